@@ -1,0 +1,27 @@
+PYTHON ?= python3
+CONFIG := signoff/galpeak.toml
+CORNER ?= tt
+
+.PHONY: all gmid test check bench crossings clean
+
+all:
+	signoff sim $(CONFIG) pulse --corner $(CORNER)
+	signoff sim $(CONFIG) power --corner $(CORNER)
+	signoff sim $(CONFIG) noise --corner $(CORNER)
+
+# the gm/ID tables are committed; this remakes them from ngspice sweeps
+gmid:
+	$(PYTHON) gmid/sweep.py
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,312 @@
+#!/usr/bin/env python3
+"""Figures of the galpeak benches, computed from the tables that the decks write with wrdata.
+
+    python3 benches/measure.py BENCH        # reads $SIGNOFF_DIR (or the current folder), prints "name = value"
+"""
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ELECTRON_FC = 1.602176634e-4
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# TABLES
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing: the deck did not write it")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data")
+    names = lines[0]
+    try:
+        data = np.array(lines[1:], dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} has a line that is not numbers: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path} has rows that do not match its {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds values that are not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"the table has no column {name}")
+    return table[name]
+
+
+# PULSES
+
+def baseline_before(time, value, start, window=20e-9):
+    """Mean of the output over the window that ends 1 ns before the signal starts."""
+    mask = (time >= start - window) & (time <= start - 1e-9)
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError(f"no samples in the {window * 1e9:.0f} ns before the pulse at {start * 1e9:.1f} ns")
+    return float(np.mean(value[mask]))
+
+
+def falling_peak(time, value, start, stop):
+    """Depth below the baseline and time of the lowest point of a falling pulse between start and stop."""
+    base = baseline_before(time, value, start)
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 5:
+        raise MeasureError(f"too few samples between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    window_time, window_value = time[mask], value[mask]
+    lowest = int(np.argmin(window_value))
+    depth = base - window_value[lowest]
+    rise = np.max(window_value) - base
+    if depth <= 0 or rise > 0.5 * depth:
+        raise MeasureError(f"the pulse at {start * 1e9:.1f} ns does not fall from its baseline "
+                           f"(falls {depth * 1e3:.3f} mV, rises {rise * 1e3:.3f} mV)")
+    peak_time = window_time[lowest]
+    if 0 < lowest < len(window_value) - 1:
+        t = window_time[lowest - 1:lowest + 2]
+        v = window_value[lowest - 1:lowest + 2]
+        a, b, c = np.polyfit(t - t[1], v, 2)
+        if a > 0:
+            offset = -b / (2 * a)
+            if t[0] - t[1] <= offset <= t[2] - t[1]:
+                peak_time = t[1] + offset
+                depth = base - (c - b * b / (4 * a))
+    if lowest == len(window_value) - 1:
+        raise MeasureError(f"the pulse at {start * 1e9:.1f} ns is still falling at {stop * 1e9:.1f} ns")
+    return depth, peak_time - start, base
+
+
+def pulse_figures(time, value, start, charge_fc, stop):
+    depth, peaking, _ = falling_peak(time, value, start, stop)
+    return {"gain_mv_per_fc": depth * 1e3 / charge_fc, "peaking_ns": peaking * 1e9}
+
+
+def linearity_figures(time, value, starts, charges_fc, spacing, vdd, settle_from):
+    """Nonlinearity over the 0 to 50 fC sweep and both output margins, baseline included."""
+    if len(starts) != len(charges_fc) or len(starts) < 3:
+        raise MeasureError("the sweep needs at least three pulses, each with its charge")
+    depths = [falling_peak(time, value, start, start + spacing - 2e-9)[0] for start in starts]
+    charges = np.array([0.0] + list(charges_fc))
+    amplitudes = np.array([0.0] + depths)
+    slope, intercept = np.polyfit(charges, amplitudes, 1)
+    deviation = amplitudes - (slope * charges + intercept)
+    full_scale = amplitudes[np.argmax(charges)]
+    mask = time >= settle_from
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError("no samples after the settling time")
+    return {
+        "nonlinearity_pct": float(np.max(np.abs(deviation)) / full_scale * 100),
+        "low_margin_v": float(np.min(value[mask])),
+        "high_margin_v": float(vdd - np.max(value[mask])),
+    }
+
+
+def settling_time(time, value, tolerance, final_from, final_to):
+    """Last time the value lies farther than tolerance from its mean over [final_from, final_to]."""
+    mask = (time >= final_from) & (time <= final_to)
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError("no samples in the final window")
+    final = float(np.mean(value[mask]))
+    early = time <= final_to
+    outside = np.nonzero(np.abs(value[early] - final) > tolerance)[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if time[early][last] >= final_from:
+        raise MeasureError(f"the value is not settled within {tolerance:g} before {final_to * 1e6:.2f} us")
+    return float(time[early][last + 1])
+
+
+# NOISE
+
+def enc_electrons(output_noise_v, gain_mv_per_fc):
+    if output_noise_v <= 0 or gain_mv_per_fc <= 0:
+        raise MeasureError("output noise and gain must both be positive")
+    return output_noise_v / (gain_mv_per_fc * 1e-3 * ELECTRON_FC)
+
+
+# LOOPS
+
+def return_ratio(v1, i2):
+    """Middlebrook's return ratio from a voltage injection (v1 at the loaded side) and a current injection
+    (i2 flowing back into the driving side)."""
+    voltage_ratio = -(v1 + 1) / v1
+    current_ratio = i2 / (1 - i2)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def phase_margin(frequency, ratio):
+    """180 degrees plus the phase of the return ratio where its magnitude first falls through 1."""
+    magnitude = np.abs(ratio)
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at the lowest frequency, below 1")
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees: the loop is positive feedback")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls below 1")
+    k = below[0]
+    x0, x1 = math.log10(frequency[k - 1]), math.log10(frequency[k])
+    y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
+    share = (0 - y0) / (y1 - y0)
+    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180 + crossing_phase, 10 ** (x0 + share * (x1 - x0))
+
+
+def loop_figures(table, names):
+    figures = {}
+    frequency = column(table, "frequency")
+    for name in names:
+        v1 = column(table, f"{name}_v1_re") + 1j * column(table, f"{name}_v1_im")
+        i2 = column(table, f"{name}_i2_re") + 1j * column(table, f"{name}_i2_im")
+        margin, crossing = phase_margin(frequency, return_ratio(v1, i2))
+        figures[f"pm_{name}_deg"] = margin
+        figures[f"crossover_{name}_mhz"] = crossing / 1e6
+    return figures
+
+
+def value_at(frequency, values, target):
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"{target:g} Hz is outside the sweep")
+    return float(np.interp(math.log10(target), np.log10(frequency), values))
+
+
+# HEADROOM
+
+def headroom_figures(table):
+    """Least Vds - Vdsat of each watched device over the run, from net voltages and replica saturation voltages."""
+    margins = {}
+    for name in table:
+        if name.startswith("vds_"):
+            device = name[len("vds_"):]
+            margins[device] = float(np.min(table[name] - column(table, f"vdsat_{device}")))
+    stack = {device[len("stack_"):]: value for device, value in margins.items() if device.startswith("stack_")}
+    if not stack:
+        raise MeasureError("the table has no preamplifier stack device")
+    return stack, {device: value for device, value in margins.items() if not device.startswith("stack_")}
+
+
+# BENCHES
+
+def run_folder():
+    return pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def supply_voltage():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return float(text)
+
+
+def bench_pulse(folder):
+    table = read_table(folder / "pulse.txt")
+    return pulse_figures(column(table, "time"), column(table, "v(out)"), 200e-9, 10.0, 600e-9)
+
+
+def bench_linearity(folder):
+    table = read_table(folder / "linearity.txt")
+    charges = [5, 10, 20, 30, 40, 50]
+    starts = [200e-9 + 400e-9 * index for index in range(len(charges))]
+    return linearity_figures(column(table, "time"), column(table, "v(out)"), starts, charges, 400e-9,
+                             supply_voltage(), 150e-9)
+
+
+def bench_noise(folder):
+    table = read_table(folder / "noise_pulse.txt")
+    gain = pulse_figures(column(table, "time"), column(table, "v(out)"), 200e-9, 10.0, 600e-9)["gain_mv_per_fc"]
+    total = read_table(folder / "noise_total.txt")
+    noise = float(column(total, "onoise_total")[0])
+    return {"enc_e": enc_electrons(noise, gain), "output_noise_uv": noise * 1e6}
+
+
+def bench_zin(folder):
+    table = read_table(folder / "zin.txt")
+    frequency = column(table, "frequency")
+    impedance = np.hypot(column(table, "zin_re"), column(table, "zin_im"))
+    return {"zin_ohm": value_at(frequency, impedance, 50e6)}
+
+
+def bench_loop(folder):
+    return loop_figures(read_table(folder / "loop.txt"), ["cdet0", "cdet47", "cascode", "shaper"])
+
+
+def bench_headroom(folder):
+    table = read_table(folder / "headroom.txt")
+    stack, others = headroom_figures(table)
+    for device in ("regulation", "regulationload", "ota_tail", "follower_source"):
+        if device not in stack and device not in others:
+            raise MeasureError(f"the table has no margin of {device}")
+    figures = {"margin_mv": min(stack.values()) * 1e3,
+               "regulation_margin_mv": min(value for device, value in stack.items()
+                                           if device.startswith("regulation")) * 1e3}
+    figures.update({f"{device}_margin_mv": value * 1e3 for device, value in {**stack, **others}.items()})
+    time = column(table, "time")
+    figures["replica_offset_mv"] = abs(baseline_before(time, column(table, "replica_offset"), 200e-9)) * 1e3
+    return figures
+
+
+def bench_power(folder):
+    table = read_table(folder / "power.txt")
+    time, current = column(table, "time"), column(table, "supply_current")
+    mask = time >= 15e-6
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError("no samples in the idle window")
+    return {"power_mw": float(np.mean(current[mask])) * supply_voltage() * 1e3}
+
+
+def bench_function(folder):
+    table = read_table(folder / "function.txt")
+    time, out, current = column(table, "time"), column(table, "v(out)"), column(table, "supply_current")
+    figures = pulse_figures(time, out, 14.4e-6, 10.0, 14.8e-6)
+    full_scale = falling_peak(time, out, 14.8e-6, 15.2e-6)[0]
+    final_from, final_to = 13.5e-6, 13.99e-6
+    final_current = float(np.mean(current[(time >= final_from) & (time <= final_to)]))
+    settled_out = settling_time(time, out, 0.01 * full_scale, final_from, final_to)
+    settled_current = settling_time(time, current, 0.01 * abs(final_current), final_from, final_to)
+    figures["startup_us"] = max(settled_out, settled_current) * 1e6
+    return figures
+
+
+def bench_overload(folder):
+    table = read_table(folder / "overload.txt")
+    time, out = column(table, "time"), column(table, "v(out)")
+    full_scale = falling_peak(time, out, 200e-9, 600e-9)[0]
+    base = baseline_before(time, out, 800e-9)
+    return {"residual_pct": float(abs(np.interp(1300e-9, time, out) - base) / full_scale * 100)}
+
+
+BENCHES = {
+    "pulse": bench_pulse,
+    "linearity": bench_linearity,
+    "noise": bench_noise,
+    "zin": bench_zin,
+    "loop": bench_loop,
+    "headroom": bench_headroom,
+    "power": bench_power,
+    "function": bench_function,
+    "overload": bench_overload,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: measure.py {{{'|'.join(BENCHES)}}}")
+    try:
+        figures = BENCHES[argv[1]](run_folder())
+    except MeasureError as error:
+        sys.exit(f"measure {argv[1]}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

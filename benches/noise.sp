@@ -1,0 +1,28 @@
+galpeak noise bench: .noise at the output with the leakage shot noise, and the 10 fC peak
+
+.include benches/sensor.spice
+.include cells/shaper.spice
+.include cells/channel.spice
+
+vdd vdd 0 {vdd}
+Xsensor pad 0 sensor
+Xsignal pad 0 charge q=10f start=200n
+Iref pad 0 dc 0 ac 1
+Xchannel pad out vdd 0 channel
+Cload out 0 2p
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(out) Iref dec 20 1k 10g
+setplot noise2
+echo "onoise_total" > noise_total.txt
+echo "$&onoise_total" >> noise_total.txt
+save v(out)
+tran 0.1n 600n 0 0.5n
+wrdata noise_pulse.txt v(out)
+.endc
+.end

@@ -1,0 +1,23 @@
+galpeak pulse bench: 10 fC through the 47 pF sensor, 2 pF at the output
+
+.include benches/sensor.spice
+.include cells/shaper.spice
+.include cells/channel.spice
+
+vdd vdd 0 {vdd}
+Xsensor pad 0 sensor
+Xsignal pad 0 charge q=10f start=200n
+Xchannel pad out vdd 0 channel
+Cload out 0 2p
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out)
+tran 0.1n 600n 0 0.5n
+wrdata pulse.txt v(out)
+.endc
+.end

@@ -1,0 +1,8 @@
+* galpeak channel: bias, preamplifier, shaper and follower
+
+.subckt channel in out vdd vss
+Xbias ipreamp iota ifollower baseline vdd vss bias
+Xpre in in preout regulation regulation replica ipreamp vdd vss preamp
+Xshaper preout shaped shaped replica baseline iota vdd vss shaper
+Xfollower shaped out ifollower vdd vss follower
+.ends channel

@@ -1,0 +1,12 @@
+.subckt follower in out ibias vdd vss
+
+* CURRENT SOURCE
+XMdiode ibias ibias vdd vdd sg13_lv_pmos w=39u l=0.5u ng=6     ; gm/ID 22, L 0.5, 0.27 uA/um
+XMsource out ibias vdd vdd sg13_lv_pmos w=819u l=0.5u ng=126  ; gm/ID 22, L 0.5, 0.27 uA/um
+
+* FOLLOWER
+XMfollow vss in out out sg13_lv_pmos w=300u l=0.26u ng=60     ; gm/ID 20, L 0.26, 0.66 uA/um
+
+Cwout out vss 20f ; estimated wire load
+
+.ends follower

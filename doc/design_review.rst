@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who read only the
+requirements and the plan. Each fault below was shown with a worked case. A second reading of the plan later
+added two headroom cases (R1 and R2). The table keeps the failing case, its severity, the fix and the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 20 ns CR-RC ignores the preamplifier's closed-loop rise (about 10 ns with 47 pF), the OTA, the
+       follower and the 2 ns signal. The chain then peaks at 30 to 40 ns, over the 26 ns limit, and the gain
+       falls to about 2.4 mV/fC at slow_cold.
+     - serious
+     - The shaper time constant is set for the whole chain (8 to 11 ns), k is set from the simulated chain,
+       and the rise is carried in the model.
+     - pulse bench (conversion_gain, peaking_time) at every corner
+   * - 2
+     - With no capacitor on the copy network at the OTA's positive input, its resistor noise reaches the
+       output with a noise gain that only falls to 1 (660 to 1350 e-), so ENC reaches 2500 e- at slow_hot.
+     - serious
+     - The positive input and ``baseline`` are bypassed to vss with cap_cmim, 0.3 to 1 us.
+     - noise bench (enc) at every corner
+   * - 3
+     - The 50 fC pulse at ``shaped`` is the output pulse over the follower gain (145 to 175 mV), so the 0.25 to
+       0.45 V window at slow_cold leaves about 10 mV for the baseline. A diode-connected replica adds DIBL
+       error and the OTA offset adds (1 + k) times its value.
+     - serious
+     - OTA output floor near 0.2 V, follower at high gm/ID, a cascoded replica whose Vds equals x, OTA offset
+       sigma at most 1.5 mV, and a ``baseline`` that tracks the top of the window with a flat drop.
+     - linearity bench with the 20-seed mismatch rows at slow_cold
+   * - 4
+     - A headroom figure built on device operating points cannot run on an extracted netlist, which renumbers
+       the devices.
+     - serious
+     - Margins come from net voltages and bench replicas of each device at the same size and terminal
+       voltages. The drawn preamplifier labels x, regulation, cascode and replica.
+     - headroom bench (stack_saturation), with a known-answer test of the method
+   * - 5
+     - The OTA inputs sit at 0.47 to 0.54 V at slow_cold, where a PMOS pair leaves its tail in triode.
+     - serious
+     - The summing node and its copy are pulled down, so the pair and its tail stay saturated.
+     - headroom bench (OTA tail margin), shaper_phase_margin and pulse at slow_cold
+   * - 6
+     - With x = Vgs,A - Vsg,LS the cascode source does not follow Vgs1, and at fast_hot M2 keeps 0 to 0.1 V
+       against a Vdsat of 0.12 V.
+     - serious
+     - The regulation amplifier's operating point holds x nearly constant, the output is lifted by a small
+       DC current through Rf, and the headroom is checked at every corner.
+     - headroom bench (stack_saturation) at every corner
+   * - 7
+     - Zin taken at the ``in`` node with 47 pF attached is at most 68 ohm at 50 MHz, whatever the
+       preamplifier does.
+     - minor
+     - The current into the preamplifier pin is measured through a 0 V probe.
+     - zin bench, and a known-answer test of the probe
+   * - 8
+     - Rf and a single PMOS load leave an open-loop gain that gives 10 to 25 % gain error and a 55 to 62 ns
+       decay.
+     - minor
+     - Cascoded PMOS load, and Rpz·Cc matched to the simulated decay.
+     - pulse and overload benches
+   * - 9
+     - The x pole needs gm2 of 3.2 to 4.3 mS, the regulation loop needs compensation, and the shaper OTA must be
+       stable at unity feedback.
+     - minor
+     - Budget lines for each.
+     - loop bench, four phase margins at every corner
+   * - 10
+     - Small faults: follower current source short at 0.13 V and 85 C, a PTAT drop in ``baseline``, a DC
+       stand-in for 50 fC, two outputs named ``out``, a long linearity run.
+     - minor
+     - Follower source at 5 UT or more, a flat drop, headroom from a real 50 fC pulse, ports renamed, pulses
+       400 ns apart.
+     - linearity, headroom and function benches
+   * - R1
+     - At slow_cold and 1.08 V the cascode gate node (x + Vgs2) can leave the regulation amplifier's PMOS
+       load 40 to 130 mV, so its gain collapses while the stack rows still pass.
+     - serious
+     - The cascode gate node is bounded by vdd - Vdsat - 50 mV. The regulation amplifier's devices are part of
+       the headroom figure.
+     - headroom bench (stack_saturation and the regulation_saturation row) at every corner
+   * - R2
+     - A DC lift of the output through Rf does not raise x, so M1 stays starved at fast_hot, and a replica
+       without the lift moves the shaper baseline by k times the lift.
+     - serious
+     - x is held by the regulation amplifier's operating point, the lift only restores M2's Vds, and the
+       replica carries a matched scaled lift.
+     - headroom bench (stack_saturation, replica_tracking row) at every corner
+
+Cases checked and found to close: start-up from 0 V, leakage (0.1 mV), Zin at slow_cold, the phase margin at
+47 pF, power, and the ENC arithmetic of M1, Rf and the leakage.

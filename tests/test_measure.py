@@ -1,0 +1,287 @@
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def crrc(time, start, depth, tau, base=0.9):
+    """Ideal CR-RC pulse falling from base, lowest at start + tau."""
+    shifted = np.clip(time - start, 0, None) / tau
+    return base - depth * shifted * np.exp(1 - shifted)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# PULSE
+
+def test_pulse_known_gain_and_peaking():
+    time = np.linspace(0, 600e-9, 6001)
+    value = crrc(time, 200e-9, 30e-3, 20e-9)
+    figures = measure.pulse_figures(time, value, 200e-9, 10.0, 600e-9)
+    assert figures["gain_mv_per_fc"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["peaking_ns"] == pytest.approx(20.0, abs=0.05)
+
+
+def test_pulse_peaking_follows_tau():
+    time = np.linspace(0, 600e-9, 6001)
+    value = crrc(time, 200e-9, 30e-3, 10e-9)
+    assert measure.pulse_figures(time, value, 200e-9, 10.0, 600e-9)["peaking_ns"] == pytest.approx(10.0, abs=0.05)
+
+
+def test_rising_pulse_fails():
+    time = np.linspace(0, 600e-9, 6001)
+    value = 1.8 - crrc(time, 200e-9, 30e-3, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.pulse_figures(time, value, 200e-9, 10.0, 600e-9)
+
+
+def test_pulse_cut_off_before_its_peak_fails():
+    time = np.linspace(0, 600e-9, 6001)
+    value = crrc(time, 200e-9, 30e-3, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.pulse_figures(time, value, 200e-9, 10.0, 210e-9)
+
+
+def test_no_baseline_samples_fails():
+    time = np.linspace(200e-9, 600e-9, 4001)
+    with pytest.raises(MeasureError):
+        measure.pulse_figures(time, crrc(time, 200e-9, 30e-3, 20e-9), 200e-9, 10.0, 600e-9)
+
+
+# LINEARITY
+
+def sweep(charges, amplitudes, base=1.0):
+    time = np.linspace(0, 200e-9 + 400e-9 * len(charges), 40001)
+    value = np.full_like(time, base)
+    starts = [200e-9 + 400e-9 * index for index in range(len(charges))]
+    for start, amplitude in zip(starts, amplitudes):
+        value += crrc(time, start, amplitude, 20e-9, base=0)
+    return time, value, starts
+
+
+def test_linear_sweep_has_no_nonlinearity():
+    charges = [5, 10, 20, 30, 40, 50]
+    time, value, starts = sweep(charges, [3e-3 * q for q in charges])
+    figures = measure.linearity_figures(time, value, starts, charges, 400e-9, 1.2, 150e-9)
+    assert figures["nonlinearity_pct"] < 0.01
+    assert figures["high_margin_v"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["low_margin_v"] == pytest.approx(1.0 - 0.150, abs=1e-4)
+
+
+def test_one_point_off_by_one_percent():
+    # a 1.5 mV error at 20 fC leaves a residual of (1 - leverage) = 0.855 of it after the fit
+    charges = [5, 10, 20, 30, 40, 50]
+    amplitudes = [3e-3 * q for q in charges]
+    amplitudes[2] += 1.5e-3
+    time, value, starts = sweep(charges, amplitudes)
+    figures = measure.linearity_figures(time, value, starts, charges, 400e-9, 1.2, 150e-9)
+    assert figures["nonlinearity_pct"] == pytest.approx(0.855, abs=0.01)
+
+
+def test_compression_at_full_scale():
+    charges = [5, 10, 20, 30, 40, 50]
+    amplitudes = [3e-3 * q * (1 - 0.002 * q) for q in charges]
+    time, value, starts = sweep(charges, amplitudes)
+    figures = measure.linearity_figures(time, value, starts, charges, 400e-9, 1.2, 150e-9)
+    assert 1.0 < figures["nonlinearity_pct"] < 4.0
+
+
+def test_sweep_needs_pulses():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        measure.linearity_figures(time, np.ones_like(time), [200e-9], [5], 400e-9, 1.2, 150e-9)
+
+
+# SETTLING
+
+def test_settling_of_an_exponential():
+    time = np.linspace(0, 20e-6, 200001)
+    value = 1 - np.exp(-time / 1e-6)
+    assert measure.settling_time(time, value, 0.01, 15e-6, 20e-6) == pytest.approx(math.log(100) * 1e-6, rel=1e-3)
+
+
+def test_unsettled_value_fails():
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, time / 20e-6, 0.01, 15e-6, 20e-6)
+
+
+# NOISE
+
+def test_enc_known_answer():
+    assert measure.enc_electrons(1e-3, 3.0) == pytest.approx(1e-3 / (3e-3 * 1.602176634e-4), rel=1e-9)
+    assert measure.enc_electrons(1e-3, 3.0) == pytest.approx(2080.5, abs=0.5)
+
+
+def test_enc_rejects_zero_gain():
+    with pytest.raises(MeasureError):
+        measure.enc_electrons(1e-3, 0.0)
+
+
+# LOOPS
+
+def two_pole(frequency, gain, first, second):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_two_poles():
+    frequency = np.logspace(3, 11, 4001)
+    ratio = two_pole(frequency, 1000, 1e6, 1.2e9)
+    margin, crossing = measure.phase_margin(frequency, ratio)
+    # |T| = 1 where 1000 / (w/w1 * sqrt(1 + (w/w2)^2)) = 1, found by bisection on the exact expression
+    low, high = 1e6, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(np.array([middle]), 1000, 1e6, 1.2e9)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    expected = 180 - math.degrees(math.atan(low / 1e6) + math.atan(low / 1.2e9))
+    assert crossing == pytest.approx(low, rel=1e-3)
+    assert margin == pytest.approx(expected, abs=0.05)
+    assert 50 < margin < 60
+
+
+def test_return_ratio_inverts_the_injections():
+    voltage_ratio, current_ratio = 250.0 - 40j, 3e4 + 5e3j
+    v1 = -1 / (1 + voltage_ratio)
+    i2 = current_ratio / (1 + current_ratio)
+    expected = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+    assert measure.return_ratio(v1, i2) == pytest.approx(expected, rel=1e-9)
+
+
+def test_loop_below_one_fails():
+    frequency = np.logspace(3, 10, 100)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, two_pole(frequency, 0.5, 1e6, 1e8))
+
+
+def test_loop_that_never_crosses_fails():
+    frequency = np.logspace(3, 5, 100)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, two_pole(frequency, 1000, 1e9, 1e10))
+
+
+def test_positive_feedback_fails():
+    frequency = np.logspace(3, 10, 400)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, -two_pole(frequency, 1000, 1e6, 1e8))
+
+
+# HEADROOM
+
+def headroom_table(first, second, count=50):
+    table = {"time": np.linspace(0, 600e-9, count)}
+    for device, margin in zip(["stack_m1", "stack_m2"], (first, second)):
+        table[f"vds_{device}"] = np.full(count, 0.3)
+        table[f"vdsat_{device}"] = np.full(count, 0.3 - margin)
+    for device in ["stack_regulation", "stack_regulationload", "ota_tail", "follower_source"]:
+        table[f"vds_{device}"] = np.full(count, 0.5)
+        table[f"vdsat_{device}"] = np.full(count, 0.1)
+    table["vds_stack_m2"][40] -= 0.02
+    table["replica_offset"] = np.full(count, -3e-3)
+    return table
+
+
+@pytest.mark.parametrize("order", [(0.10, 0.05), (0.05, 0.10)])
+def test_headroom_picks_the_least_in_both_orders(tmp_path, order):
+    write_table(tmp_path / "headroom.txt", headroom_table(*order))
+    figures = measure.bench_headroom(tmp_path)
+    expected = {(0.10, 0.05): 30.0, (0.05, 0.10): 50.0}[order]
+    assert figures["margin_mv"] == pytest.approx(expected, abs=1e-6)
+    assert figures["ota_tail_margin_mv"] == pytest.approx(400.0, abs=1e-6)
+    assert figures["regulation_margin_mv"] == pytest.approx(400.0, abs=1e-6)
+    assert figures["replica_offset_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_headroom_ignores_devices_outside_the_stack(tmp_path):
+    table = headroom_table(0.1, 0.1)
+    table["vdsat_ota_tail"][:] = 0.6
+    write_table(tmp_path / "headroom.txt", table)
+    figures = measure.bench_headroom(tmp_path)
+    assert figures["margin_mv"] == pytest.approx(80.0, abs=1e-6)
+    assert figures["ota_tail_margin_mv"] == pytest.approx(-100.0, abs=1e-6)
+
+
+def test_headroom_without_its_saturation_column_fails(tmp_path):
+    table = headroom_table(0.1, 0.1)
+    del table["vdsat_stack_m1"]
+    write_table(tmp_path / "headroom.txt", table)
+    with pytest.raises(MeasureError):
+        measure.bench_headroom(tmp_path)
+
+
+# FUNCTION
+
+@pytest.mark.parametrize("late", ["out", "current"])
+def test_startup_takes_the_later_of_output_and_current(tmp_path, monkeypatch, late):
+    time = np.linspace(0, 15.2e-6, 152001)
+    out = 1.0 + crrc(time, 14.4e-6, 30e-3, 20e-9, base=0) + crrc(time, 14.8e-6, 150e-3, 20e-9, base=0)
+    current = np.full_like(time, 2.5e-3)
+    out_tau, current_tau = (1.5e-6, 1e-6) if late == "out" else (0.5e-6, 1.5e-6)
+    out = out - 0.1 * np.exp(-time / out_tau)
+    current = current * (1 - np.exp(-time / current_tau))
+    write_table(tmp_path / "function.txt", {"time": time, "v(out)": out, "supply_current": current})
+    figures = measure.bench_function(tmp_path)
+    if late == "out":
+        expected = 1.5e-6 * math.log(0.1 / (0.01 * 0.150))
+    else:
+        expected = 1.5e-6 * math.log(100)
+    assert figures["startup_us"] == pytest.approx(expected * 1e6, rel=0.01)
+    assert figures["gain_mv_per_fc"] == pytest.approx(3.0, rel=0.01)
+
+
+# TABLES
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.bench_pulse(tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "pulse.txt").write_text("time v(out)\n0 0.9\n1e-9 nan\n")
+    with pytest.raises(MeasureError):
+        measure.bench_pulse(tmp_path)
+    (tmp_path / "pulse.txt").write_text("time v(out)\n0 0.9\n1e-9 oops\n")
+    with pytest.raises(MeasureError):
+        measure.bench_pulse(tmp_path)
+    (tmp_path / "pulse.txt").write_text("time v(out)\n0 0.9 0.1\n")
+    with pytest.raises(MeasureError):
+        measure.bench_pulse(tmp_path)
+
+
+def test_main_exits_nonzero_on_a_missing_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["measure.py", "pulse"])
+    assert stop.value.code not in (0, None)
+
+
+def test_main_rejects_an_unknown_bench():
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["measure.py", "nokit"])
+    assert stop.value.code not in (0, None)
+
+
+def test_power_needs_the_supply(tmp_path, monkeypatch):
+    time = np.linspace(0, 20e-6, 2001)
+    write_table(tmp_path / "power.txt", {"time": time, "supply_current": np.full_like(time, 2.5e-3)})
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(MeasureError):
+        measure.bench_power(tmp_path)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert measure.bench_power(tmp_path)["power_mw"] == pytest.approx(3.0, rel=1e-9)

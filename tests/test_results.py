@@ -1,0 +1,31 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+
+import results  # noqa: E402
+
+
+@pytest.mark.parametrize("values", [
+    [("tt", 3.0, "schematic"), ("slow_cold", 2.6, "schematic"), ("fast_hot", 3.3, "schematic")],
+    [("fast_hot", 3.3, "schematic"), ("slow_cold", 2.6, "schematic"), ("tt", 3.0, "schematic")],
+])
+def test_worst_is_nearest_either_limit_in_both_orders(values):
+    row = {"min": 2.55, "max": 3.45}
+    assert results.worst(row, values)[0] == "slow_cold"
+
+
+@pytest.mark.parametrize("values", [
+    [("tt", 1500.0, "schematic"), ("slow_hot", 2100.0, "schematic")],
+    [("slow_hot", 2100.0, "schematic"), ("tt", 1500.0, "schematic")],
+])
+def test_worst_of_a_maximum(values):
+    assert results.worst({"max": 2400}, values)[:2] == ("slow_hot", 2100.0)
+
+
+def test_limit_text():
+    assert results.limit_text({"min": 14, "max": 26}) == ">= 14 and <= 26"
+    assert results.limit_text({"max": 5}) == "<= 5"
