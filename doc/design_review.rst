@@ -53,8 +53,8 @@ that covers it.
      - With x = Vgs,A - Vsg,LS the cascode source does not follow Vgs1, and at fast_hot M2 keeps 0 to 0.1 V
        against a Vdsat of 0.12 V.
      - serious
-     - The regulation amplifier's operating point holds x nearly constant, the output is lifted by a small
-       DC current through Rf, and the headroom is checked at every corner.
+     - A PMOS level shift in weak inversion drives the regulation NMOS in strong inversion, so x = Vgs,A -
+       Vsg,LS stays near 0.2 V at every corner. The output is lifted by a small DC current drawn at a tap of Rf.
      - headroom bench (stack_saturation) at every corner
    * - 7
      - Zin taken at the ``in`` node with 47 pF attached is at most 68 ohm at 50 MHz, whatever the
@@ -85,15 +85,17 @@ that covers it.
      - At slow_cold and 1.08 V the cascode gate node (x + Vgs2) can leave the regulation amplifier's PMOS
        load 40 to 130 mV, so its gain collapses while the stack rows still pass.
      - serious
-     - The cascode gate node is bounded by vdd - Vdsat - 50 mV. The regulation amplifier's devices are part of
-       the headroom figure.
+     - The regulation amplifier runs at a fixed current density behind a PMOS level shift, and the cascode gate
+       node sits at 0.56 to 0.66 V. The regulation amplifier, its cascode and its load are part of the headroom
+       figure, and a row of the project's own holds them at 0 mV or more.
      - headroom bench (stack_saturation and the regulation_saturation row) at every corner
    * - R2
      - A DC lift of the output through Rf does not raise x, so M1 stays starved at fast_hot, and a replica
        without the lift moves the shaper baseline by k times the lift.
      - serious
-     - x is held by the regulation amplifier's operating point, the lift only restores M2's Vds, and the
-       replica carries a matched scaled lift.
+     - x = Vgs,A - Vsg,LS stays at 0.18 to 0.22 V because the N and P thresholds move together. The lift, drawn at
+       a tap of Rf, only restores M2's Vds, and the replica carries a matched scaled lift. A row of the project's
+       own holds the replica within 10 mV of the output.
      - headroom bench (stack_saturation, replica_tracking row) at every corner
 
 Cases checked and found to close: start-up from 0 V, leakage (0.1 mV), Zin at slow_cold, the phase margin at

@@ -22,6 +22,34 @@ core is not drawn yet). The row names are those of `signoff/galpeak.limits.toml`
 own in `signoff/galpeak.toml`. A row still open is listed with its reason in `signoff/pending`.
 
 <!-- results start -->
+From `signoff run signoff/galpeak.toml` on the schematic at commit f524774 with the pending list of that commit: tt, slow_cold, slow_hot and fast_hot, and 20 mismatch seeds at slow_cold for the rows so marked. The worst value is the one nearest its limit.
+
+| row | limit | tt | worst (where) | status |
+|---|---|---|---|---|
+| conversion_gain | >= 2.55 and <= 3.45 mV/fC | 3.023 | 2.695 (slow_cold) | met, schematic |
+| peaking_time | >= 14 and <= 26 ns | 19.58 | 24.04 (slow_cold) | met, schematic |
+| nonlinearity | <= 1 % FS | 0.08386 | 0.2889 (fast_hot) | met, schematic |
+| output_low_margin | >= 0.1 V | 0.8803 | 0.7707 (slow_cold) | met, schematic |
+| output_high_margin | >= 0.1 V | 0.1677 | 0.1677 (tt) | met, schematic |
+| stack_saturation | >= 0 mV | 72.95 | 47.96 (slow_hot) | met, schematic |
+| enc | <= 2400 e- rms | 1885 | 2147 (slow_hot) | met, schematic |
+| enc_typical_stretch | <= 1800 e- rms | 1885 | 1885 (tt) | stretch, not met, schematic |
+| input_impedance | <= 250 ohm | 136.6 | 176 (slow_cold) | met, schematic |
+| preamp_phase_margin_cdet0 | >= 50 deg | 69.52 | 66.01 (slow_cold) | met, schematic |
+| preamp_phase_margin_cdet47 | >= 50 deg | 95.83 | 94.8 (slow_cold) | met, schematic |
+| cascode_phase_margin | >= 50 deg | 56.31 | 54.07 (slow_cold) | met, schematic |
+| shaper_phase_margin | >= 50 deg | 79.88 | 79.88 (tt) | met, schematic |
+| power | <= 5 mW | 3.923 | 3.923 (tt) | met, schematic |
+| function_typical | >= 2.55 and <= 3.45 mV/fC | 3.033 | 3.033 (tt) | met, schematic |
+| function | >= 2.55 and <= 3.45 mV/fC | 3.033 | 3.303 (fast_hot) | met, schematic |
+| startup | <= 10 us | 5.895 | 7.826 (slow_cold) | met, schematic |
+| model_agreement | <= 3 % | not run | not run | pending |
+| overload_recovery_stretch | <= 1 % FS | 23.82 | 38.05 (slow_cold) | stretch, not met, schematic |
+| output_high_margin_mismatch | >= 0.1 V | - | 0.1689 (slow_cold sample 3) | met, schematic |
+| output_low_margin_mismatch | >= 0.1 V | - | 0.7602 (slow_cold sample 5) | met, schematic |
+| nonlinearity_mismatch | <= 1 % FS | - | 0.04535 (slow_cold sample 16) | met, schematic |
+| regulation_saturation | >= 0 mV | 168.8 | 124.4 (fast_hot) | met, schematic |
+| replica_tracking | <= 10 mV | 0.5289 | 3.065 (slow_hot) | met, schematic |
 <!-- results end -->
 
 ## Using it
