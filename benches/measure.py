@@ -296,6 +296,21 @@ BENCHES = {
     "overload": bench_overload,
 }
 
+# figures that the sign-off rows read, and the two margins that the headroom bench must show; the rest of what a
+# bench finds goes to details.txt in its run folder
+PRINTED = {
+    "pulse": ["gain_mv_per_fc", "peaking_ns"],
+    "linearity": ["nonlinearity_pct", "low_margin_v", "high_margin_v"],
+    "noise": ["enc_e"],
+    "zin": ["zin_ohm"],
+    "loop": ["pm_cdet0_deg", "pm_cdet47_deg", "pm_cascode_deg", "pm_shaper_deg"],
+    "headroom": ["margin_mv", "regulation_margin_mv", "replica_offset_mv", "ota_tail_margin_mv",
+                 "follower_source_margin_mv"],
+    "power": ["power_mw"],
+    "function": ["gain_mv_per_fc", "startup_us"],
+    "overload": ["residual_pct"],
+}
+
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
@@ -304,8 +319,13 @@ def main(argv):
         figures = BENCHES[argv[1]](run_folder())
     except MeasureError as error:
         sys.exit(f"measure {argv[1]}: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    missing = [name for name in PRINTED[argv[1]] if name not in figures]
+    if missing:
+        sys.exit(f"measure {argv[1]}: no figure {', '.join(missing)}")
+    for name in PRINTED[argv[1]]:
+        print(f"{name} = {figures[name]:.6g}")
+    details = "".join(f"{name} = {value:.6g}\n" for name, value in figures.items() if name not in PRINTED[argv[1]])
+    (run_folder() / "details.txt").write_text(details)
 
 
 if __name__ == "__main__":

@@ -285,3 +285,12 @@ def test_power_needs_the_supply(tmp_path, monkeypatch):
         measure.bench_power(tmp_path)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert measure.bench_power(tmp_path)["power_mw"] == pytest.approx(3.0, rel=1e-9)
+
+
+def test_main_prints_only_row_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_table(tmp_path / "headroom.txt", headroom_table(0.1, 0.05))
+    measure.main(["measure.py", "headroom"])
+    printed = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert printed == measure.PRINTED["headroom"]
+    assert "m1_margin_mv = 100" in (tmp_path / "details.txt").read_text()

@@ -2,7 +2,7 @@
 
 galpeak is a charge-readout channel for one silicon pad of a calorimeter (47 pF, up to 1 nA leakage) on IHP
 SG13G2 at 1.2 V, built from sg13_lv devices alone. A regulated-cascode charge preamplifier with an NMOS input
-(Cf = 0.5 pF in parallel with Rf of about 113 kOhm) feeds a pole-zero cancelled CR-RC shaper on a folded-cascode
+(Cf = 0.5 pF in parallel with Rf of about 114 kOhm) feeds a pole-zero cancelled CR-RC shaper on a folded-cascode
 OTA, and a PMOS source follower drives the 2 pF output. A constant-gm reference with start-up biases every
 block. A charge of electrons gives a falling pulse of 3 mV/fC at the output that peaks about 20 ns after the
 signal starts.
@@ -10,7 +10,7 @@ signal starts.
 ```
  pad (bench sensor)      preamp                              shaper                             follower
  47 pF | 1 nA | i(t) in ─► M1 + regulated cascode ─preout──► Cc‖Rpz + Rs ─► folded-cascode OTA ─shaped─► PMOS SF ─► out ── 2 pF
-                     ▲    Cf 0.5 pF ‖ Rf 113 kOhm             Rfb ‖ Cfb, DC copy network at plus
+                     ▲    Cf 0.5 pF ‖ Rf 114 kOhm             Rfb ‖ Cfb, DC copy network at plus
                      └── feedback
  bias: constant-gm reference with start-up ──► ipreamp, iota, ifollower, baseline
 ```
