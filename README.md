@@ -22,7 +22,7 @@ core is not drawn yet). The row names are those of `signoff/galpeak.limits.toml`
 own in `signoff/galpeak.toml`. A row still open is listed with its reason in `signoff/pending`.
 
 <!-- results start -->
-From `signoff run signoff/galpeak.toml` on the schematic at commit f524774 with the pending list of that commit: tt, slow_cold, slow_hot and fast_hot, and 20 mismatch seeds at slow_cold for the rows so marked. The worst value is the one nearest its limit.
+From `signoff run signoff/galpeak.toml` on the schematic, with the cells and benches of commit f524774 (later commits changed only comments of the cells and which figures a bench prints): tt, slow_cold, slow_hot and fast_hot, and 20 mismatch seeds at slow_cold for the rows so marked. The worst value is the one nearest its limit.
 
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
