@@ -36,6 +36,7 @@ DEVICES = [
 PATHS = {
     "channel": ["xchannel"],
     "preamp": ["xchannel", "xpre"],
+    "preamp_bias": ["xchannel", "xprebias"],
     "shaper": ["xchannel", "xshaper"],
     "ota": ["xchannel", "xshaper", "xota"],
     "follower": ["xchannel", "xfollower"],

@@ -2,7 +2,8 @@
 
 .subckt channel in out vdd vss
 Xbias ipreamp iota ifollower baseline vdd vss bias
-Xpre in in preout regulation regulation replica ipreamp vdd vss preamp
+Xprebias ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd vss preamp_bias
+Xpre in in preout regulation regulation replica ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd vss preamp
 Xshaper preout shaped shaped replica baseline iota vdd vss shaper
 Xfollower shaped out ifollower vdd vss follower
 .ends channel
