@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/galpeak.toml
+CONFIGS := signoff/galpeak.toml signoff/preamp.toml
 CORNER ?= tt
 
 .PHONY: all gmid test check bench crossings clean
@@ -20,7 +21,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: test
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
