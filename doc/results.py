@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Rewrites the results table of README.md from the values of a whole sign-off run.
+"""Rewrites the results table of README.md from the values of whole sign-off runs.
 
-    python3 doc/results.py build/signoff/galpeak/spec/values.csv "RUN"    # RUN names the run in the table's caption
+    python3 doc/results.py "RUN" build/signoff/galpeak/spec/values.csv build/signoff/preamp/spec/values.csv
+
+RUN names the runs in the table's caption. Each values file belongs to the configuration named by its folder.
 """
 import csv
 import pathlib
@@ -14,17 +16,17 @@ README = ROOT / "README.md"
 START, END = "<!-- results start -->", "<!-- results end -->"
 
 
-def rows():
-    limits = tomllib.loads((ROOT / "signoff" / "galpeak.limits.toml").read_text())["spec"]
-    own = tomllib.loads((ROOT / "signoff" / "galpeak.toml").read_text()).get("spec", [])
+def rows(config):
+    limits = tomllib.loads((ROOT / "signoff" / f"{config}.limits.toml").read_text())["spec"]
+    own = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text()).get("spec", [])
     return limits + own
 
 
-def pending_rows():
+def pending_rows(config):
     path = ROOT / "signoff" / "pending"
     keys = set()
     for line in path.read_text().splitlines():
-        match = re.match(r"galpeak:spec:(\S+)", line)
+        match = re.match(rf"{re.escape(config)}:spec:(\S+)", line)
         if match:
             keys.add(match.group(1))
     return keys
@@ -51,15 +53,27 @@ def worst(row, values):
     return min(values, key=lambda item: slack(item[1]))
 
 
-def table(values_path):
+def config_of(values_path):
+    """Configuration name of a values file written under build/signoff/NAME/spec/."""
+    return pathlib.Path(values_path).resolve().parents[1].name
+
+
+def table(values_paths):
+    lines = ["| row | limit | tt | worst (where) | status |", "|---|---|---|---|---|"]
+    for values_path in values_paths:
+        lines.extend(config_rows(config_of(values_path), values_path))
+    return "\n".join(lines)
+
+
+def config_rows(config, values_path):
     values = {}
     with open(values_path, newline="") as handle:
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], []).append((record["where"], float(record["value"]),
                                                          record["netlist"]))
-    pending = pending_rows()
-    lines = ["| row | limit | tt | worst (where) | status |", "|---|---|---|---|---|"]
-    for row in rows():
+    pending = pending_rows(config)
+    lines = []
+    for row in rows(config):
         name, unit = row["name"], row.get("unit", "")
         found = values.get(name)
         if not found:
@@ -76,16 +90,16 @@ def table(values_path):
         typical_text = f"{typical[0]:.4g}" if typical else "-"
         lines.append(f"| {name} | {limit_text(row)} {unit} | {typical_text} | {value:.4g} ({where}) | "
                      f"{status}, {netlist} |")
-    return "\n".join(lines)
+    return lines
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) < 3:
         sys.exit(__doc__)
     text = README.read_text()
     if START not in text or END not in text:
         sys.exit("README.md has no results markers")
-    body = f"{START}\n{argv[2]}\n\n{table(argv[1])}\n{END}"
+    body = f"{START}\n{argv[1]}\n\n{table(argv[2:])}\n{END}"
     README.write_text(re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: body, text, flags=re.S))
 
 

@@ -29,3 +29,13 @@ def test_worst_of_a_maximum(values):
 def test_limit_text():
     assert results.limit_text({"min": 14, "max": 26}) == ">= 14 and <= 26"
     assert results.limit_text({"max": 5}) == "<= 5"
+
+
+def test_config_is_read_from_the_run_folder(tmp_path):
+    assert results.config_of(tmp_path / "signoff" / "preamp" / "spec" / "values.csv") == "preamp"
+    assert results.config_of(tmp_path / "signoff" / "galpeak" / "spec" / "values.csv") == "galpeak"
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        results.table([tmp_path / "signoff" / "galpeak" / "spec" / "values.csv"])
