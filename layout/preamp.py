@@ -188,11 +188,37 @@ def trunk(drawing, net, x, y0, y1, width=0.6, layer="metal3"):
             drawing.cuts(CUTS[METALS.index(below)], left, low, right, high, 0.19, 0.29, 0.05)
 
 
-def ptap_ring(drawing, x0, y0, x1, y1, net, width=0.6):
-    """Substrate tie ring with its inner edge on the box given."""
+def tap_ring(drawing, x0, y0, x1, y1, net, well=False):
+    """Substrate tie ring, or n-well tie ring with its well, with its inner edge on the box given."""
+    width = 1.0 if well else 0.6
     for box in ((x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
                 (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)):
         drawing.box("activ", *box)
-        drawing.box("psd", box[0] - 0.03, box[1] - 0.03, box[2] + 0.03, box[3] + 0.03)
+        if not well:
+            drawing.box("psd", box[0] - 0.03, box[1] - 0.03, box[2] + 0.03, box[3] + 0.03)
         drawing.box("metal1", *box, net=net)
         drawing.cuts("cont", *box, 0.16, 0.20, 0.07)
+    if well:
+        drawing.box("nwell", x0 - width - 0.24, y0 - width - 0.24, x1 + width + 0.24, y1 + width + 0.24)
+
+
+def psd_row(drawing, x0, y0, x1, width):
+    drawing.box("psd", x0 - 0.18, y0 - 0.30, x1 + 0.18, y0 + width + 0.30)
+
+
+# KIT DEVICES
+PCELLS = ROOT / "build" / "gds" / "pcells"
+
+
+def place(drawing, name, x, y, rotation=0):
+    """Copies a PCell's shapes, without its labels and pins, with its lower left corner at (x, y)."""
+    source = gdstk.read_gds(str(PCELLS / f"{name}.gds")).top_level()[0]
+    polygons = [polygon.copy() for polygon in source.polygons if polygon.datatype != 2 and polygon.layer not in (52, 63)]
+    for polygon in polygons:
+        polygon.rotate(rotation * 3.141592653589793 / 180)
+    (left, bottom), _ = gdstk.Cell("bounds").add(*polygons).bounding_box()
+    for polygon in polygons:
+        polygon.translate(x - left, y - bottom)
+        polygon.points[:] = [[snap(a), snap(b)] for a, b in polygon.points]
+        drawing.cell.add(polygon)
+    return left, bottom
