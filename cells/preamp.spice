@@ -36,10 +36,4 @@ XRF1R replica gr vss rppd w=1u l=114.5u
 XMNFR gr liftbias vss vss sg13_lv_nmos w=32.4u l=2u ng=6             ; gm/ID 22, L 2.0, 0.25 uA/um
 XCFR replica gr cap_cmim w=1.83u l=1.83u
 XCOR replica vss cap_cmim w=4.45u l=4.45u
-
-* WIRE LOADS
-CWX x vss 20f             ; estimated wire load
-CWO out vss 20f           ; estimated wire load
-CWR regulation vss 20f    ; estimated wire load
-CWI in vss 20f            ; estimated wire load
 .ends preamp
