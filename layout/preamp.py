@@ -57,11 +57,11 @@ class Drawing:
         pitch = size + space
         columns = max(1, int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1)
         rows = max(1, int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1)
-        left = (x0 + x1 - (columns - 1) * pitch - size) / 2
-        bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+        left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
+        bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
         for column in range(columns):
             for row in range(rows):
-                x, y = snap(left + column * pitch), snap(bottom + row * pitch)
+                x, y = round(left + column * pitch, 4), round(bottom + row * pitch, 4)
                 self.box(layer, x, y, x + size, y + size)
 
     def via(self, lower, upper, x0, y0, x1, y1, net=None):
@@ -432,7 +432,7 @@ def build():
         else:
             sequence = fingers(gate, source, drain, number)
         array.append((sequence, width, length, {source}))
-    box, placed = mos_block(drawing, left + 0.6, base + 1.2, False, array,
+    box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, array,
                             [("in", 4, 0.6), ("x", 4, 0.8), ("vss", 4, 1.0), ("gr", 1, 0.4), ("xr", 1, 0.4)], "vss")
     input_box, input_trunks = box, placed
     risers += [(net, x, wire, box[3]) for net, x, wire in placed if net != "vss"]
@@ -451,14 +451,14 @@ def build():
     m2 = rows("XM2", 14)
     replica = rows("XM2R", 14)
     array = m2[:len(m2) // 2] + replica + m2[len(m2) // 2:]
-    box, placed = mos_block(drawing, left + 0.6, base + 1.2, False, array,
+    box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, array,
                             [("x", 2, 0.6), ("out", 2, 0.6), ("cascode", 1, 0.4), ("xr", 1, 0.4), ("replica", 1, 0.4)],
                             "vss")
     risers += [(net, x, wire, box[3]) for net, x, wire in placed if net != "vss"]
     left = box[2] + GAP
 
     # LIFT SINKS
-    box, placed = mos_block(drawing, left + 0.6, base + 1.2, False, rows("XMNF", 6) + rows("XMNFR", 6),
+    box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, rows("XMNF", 6) + rows("XMNFR", 6),
                             [("vss", 2, 0.6), ("tap", 1, 0.6), ("gr", 1, 0.6), ("liftbias", 1, 0.6)], "vss")
     risers += [(net, x, wire, box[3]) for net, x, wire in placed if net != "vss"]
     lower_trunks = placed
@@ -466,7 +466,7 @@ def build():
 
     # REGULATION AMPLIFIER, NMOS SIDE, WITH ITS CAPACITOR ABOVE
     array = rows("XMA", 10, {"vss"}) + rows("XMAC", 16, {"stack"})
-    box, placed = mos_block(drawing, left + 0.6, base + 1.2, False, array,
+    box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, array,
                             [("vss", 1, 0.6), ("stack", 1, 0.6), ("shift", 1, 0.6), ("vmc", 1, 0.6),
                              ("regulation", 1, 0.6)], "vss")
     risers += [(net, x, wire, box[3]) for net, x, wire in placed if net != "vss"]
@@ -496,7 +496,7 @@ def build():
         drawing.via("metal3", "metal5", lower[2] + 0.2, lower[1], lower[2] + 1.0, lower[1] + 1.0, bottom)
         x = snap(lower[2] + 0.6)
         if bottom == "vss":
-            drawing.box("metal3", x - 0.3, RAIL - 0.5, x + 0.3, lower[1] + 1.0, "vss")
+            drawing.box("metal3", x - 0.3, 0, x + 0.3, lower[1] + 1.0, "vss")
             drawing.cuts("via3", x - 0.3, RAIL - 0.5, x + 0.3, RAIL, 0.19, 0.29, 0.05)
         else:
             risers.append((bottom, x, 0.6, lower[1] + 1.0))
@@ -508,7 +508,7 @@ def build():
     # every lower vss trunk ends on the rail
     for net, x, wire in input_trunks + lower_trunks:
         if net == "vss":
-            drawing.box("metal3", x - wire / 2, RAIL - 0.5, x + wire / 2, base + 1.0, "vss")
+            drawing.box("metal3", x - wire / 2, 0, x + wire / 2, base + 1.0, "vss")
             drawing.cuts("via3", x - wire / 2, 0, x + wire / 2, RAIL, 0.19, 0.29, 0.05)
 
     # CHANNEL
@@ -535,7 +535,7 @@ def build():
     ]
     upper_top = upper
     for name, array, trunks, tie in blocks:
-        box, placed = mos_block(drawing, left + 1.3, upper + 1.3, True, array, trunks, tie)
+        box, placed = mos_block(drawing, left + 1.8, upper + 1.8, True, array, trunks, tie)
         for net, x, wire in placed:
             if net != "vdd":
                 fallers.append((net, x, wire, box[1]))
