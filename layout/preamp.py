@@ -90,6 +90,7 @@ class Drawing:
 # tied to the diffusion outside it, which carries the same net as the one inside, so the device is shorted.
 CONTACT, CONTACT_PITCH = 0.16, 0.36
 BAR_LOW, BAR_HIGH = 0.25, 0.65  # gate bar above the active, over the width
+BUS = 1.2  # Metal2 over a row kept narrow, for less capacitance on the drains
 
 
 def finger_pitch(length):
@@ -97,7 +98,9 @@ def finger_pitch(length):
 
 
 def mos_row(drawing, x0, y0, width, length, sequence, bottom):
-    """Draws one row; nets in bottom take the lower Metal2 bus, the others the upper one."""
+    """Draws one row; nets in bottom take the lower Metal2 bus, the others the upper one.
+
+    Drains go on the lower bus, away from the gate bar, to keep the gate to drain capacitance low."""
     pitch = finger_pitch(length)
     diffusions, gates = sequence[0::2], sequence[1::2]
     x1 = x0 + len(gates) * pitch + 0.30
@@ -114,7 +117,7 @@ def mos_row(drawing, x0, y0, width, length, sequence, bottom):
             y = first + row * CONTACT_PITCH
             drawing.box("cont", centre - 0.08, y, centre + 0.08, y + CONTACT)
         drawing.box("metal1", centre - 0.11, y0, centre + 0.11, y0 + width, net)
-        low, high = (y0, split - 0.105) if net in bottom else (split + 0.105, y0 + width)
+        low, high = (y0, min(split - 0.105, y0 + BUS)) if net in bottom else (max(split + 0.105, y0 + width - BUS), y0 + width)
         drawing.cuts("via1", centre - 0.095, low, centre + 0.095, high, 0.19, 0.22, 0.05)
         buses.append((net, low, high, centre))
 
@@ -362,9 +365,9 @@ def build():
         count = int(parameters.get("ng", 1))
         return nets, snap(parameters["w"] / count), parameters["l"], count
 
-    def rows(name, per_row, bottom=None):
+    def rows(name, per_row):
         (drain, gate, source, _), width, length, count = mos(name)
-        return [(fingers(gate, source, drain, number), width, length, bottom or {source})
+        return [(fingers(gate, source, drain, number), width, length, {drain})
                 for number in split_rows(count, per_row)]
 
     # kit cells for the passives
@@ -431,7 +434,7 @@ def build():
             sequence = [source, None] + sequence + [None, source]
         else:
             sequence = fingers(gate, source, drain, number)
-        array.append((sequence, width, length, {source}))
+        array.append((sequence, width, length, {drain, rdrain}))
     box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, array,
                             [("in", 4, 0.6), ("x", 4, 0.8), ("vss", 4, 1.0), ("gr", 1, 0.4), ("xr", 1, 0.4)], "vss")
     input_box, input_trunks = box, placed
@@ -465,7 +468,7 @@ def build():
     left = box[2] + GAP
 
     # REGULATION AMPLIFIER, NMOS SIDE, WITH ITS CAPACITOR ABOVE
-    array = rows("XMA", 10, {"vss"}) + rows("XMAC", 16, {"stack"})
+    array = rows("XMA", 10) + rows("XMAC", 16)
     box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, array,
                             [("vss", 1, 0.6), ("stack", 1, 0.6), ("shift", 1, 0.6), ("vmc", 1, 0.6),
                              ("regulation", 1, 0.6)], "vss")
