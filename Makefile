@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/galpeak.toml
 CORNER ?= tt
 
-.PHONY: all gmid test check bench crossings clean
+.PHONY: all gmid layout layout-plot test check bench crossings clean
 
 all:
 	signoff sim $(CONFIG) pulse --corner $(CORNER)
@@ -12,6 +12,13 @@ all:
 # the gm/ID tables are committed; this remakes them from ngspice sweeps
 gmid:
 	$(PYTHON) gmid/sweep.py
+
+# the preamplifier core; KLayout draws the kit's resistors and MIMs into build/gds/pcells first
+layout:
+	$(PYTHON) layout/preamp.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/preamp.gds doc/layout.png
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -357,8 +357,14 @@ RAIL = 3.0
 SEGMENT = 50.0  # longest resistor segment
 
 
+DRAWN = {"XM1", "XM1R", "XM2", "XM2R", "XMPS", "XRS", "XMPC", "XMPL", "XCO", "XCR", "XCF1", "XCF2", "XRF1", "XRF2",
+         "XMNF", "XMLS", "XMPLS", "XMA", "XMAC", "XMPA", "XMPR", "XMPRS", "XRF1R", "XMNFR", "XCFR", "XCOR"}
+
+
 def build():
     devices = read_devices(ROOT / "cells" / "preamp.spice")
+    if set(devices) != DRAWN:
+        raise ValueError(f"devices the script does not place: {sorted(set(devices) ^ DRAWN)}")
 
     def mos(name):
         model, nets, parameters = devices[name]

@@ -61,7 +61,8 @@ make          # simulates the channel at typical: pulse, power and noise benches
 make check    # the tests, then the whole sign-off run, then signoff/pending
 ```
 
-`make gmid` remakes the gm/ID tables in `gmid/tables/` from ngspice sweeps, and
+`make layout` draws the preamplifier core into `build/gds/preamp.gds` (gdstk, with KLayout for the kit's
+resistors and MIMs), and `make layout-plot` renews `doc/layout.png` from it. `make gmid` remakes the gm/ID tables in `gmid/tables/` from ngspice sweeps, and
 `make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner.
 
 The project needs these tools, which CI expects on the machine:
