@@ -116,8 +116,9 @@ def mos_row(drawing, x0, y0, width, length, sequence, bottom):
         for row in range(count):
             y = first + row * CONTACT_PITCH
             drawing.box("cont", centre - 0.08, y, centre + 0.08, y + CONTACT)
-        drawing.box("metal1", centre - 0.11, y0, centre + 0.11, y0 + width, net)
         low, high = (y0, min(split - 0.105, y0 + BUS)) if net in bottom else (max(split + 0.105, y0 + width - BUS), y0 + width)
+        drawing.box("metal1", centre - 0.08, y0, centre + 0.08, y0 + width, net)
+        drawing.box("metal1", centre - 0.11, low, centre + 0.11, high, net)  # wider only where the vias are
         drawing.cuts("via1", centre - 0.095, low, centre + 0.095, high, 0.19, 0.22, 0.05)
         buses.append((net, low, high, centre))
 
