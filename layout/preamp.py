@@ -1,7 +1,5 @@
-"""Draws the preamplifier core (cells/preamp.spice) into build/gds/preamp.gds."""
 import json
 import os
-import re
 import subprocess
 from pathlib import Path
 
@@ -317,7 +315,7 @@ def resistor_chain(drawing, x0, y0, chain, pitch):
 
     chain is a list of (pcell name, width, length, first net, last net); returns (net, head box) of every end
     that carries a named net, in the order of the chain."""
-    ends, x, top_next = [], x0, True
+    ends, x = [], x0
     segments = [(name, width, length, first if index == 0 else None, last if index == count - 1 else None)
                 for name, width, length, count, first, last in chain for index in range(count)]
     heads = []
@@ -444,7 +442,7 @@ def build():
         array.append((sequence, width, length, {drain, rdrain}))
     box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, array,
                             [("in", 4, 0.6), ("x", 4, 0.8), ("vss", 4, 1.0), ("gr", 1, 0.4), ("xr", 1, 0.4)], "vss")
-    input_box, input_trunks = box, placed
+    input_trunks = placed
     risers += [(net, x, wire, box[3]) for net, x, wire in placed if net != "vss"]
     left = box[2] + GAP
 
