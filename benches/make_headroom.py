@@ -22,7 +22,7 @@ DEVICES = [
     ("split", "preamp", "xmps", True),
     ("loadcascode", "preamp", "xmpc", True),
     ("load", "preamp", "xmpl", True),
-    ("regulation", "preamp", "xma", True),
+    ("regulationinput", "preamp", "xma", True),
     ("regulationcascode", "preamp", "xmac", True),
     ("regulationload", "preamp", "xmpa", True),
     ("levelshift", "preamp", "xmls", True),

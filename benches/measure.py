@@ -242,13 +242,18 @@ def bench_loop(folder):
 def bench_headroom(folder):
     table = read_table(folder / "headroom.txt")
     stack, others = headroom_figures(table)
-    for device in ("regulation", "regulationload", "ota_tail", "follower_source"):
+    for device in ("regulationinput", "regulationcascode", "regulationload", "ota_tail", "follower_source"):
         if device not in stack and device not in others:
             raise MeasureError(f"the table has no margin of {device}")
-    figures = {"margin_mv": min(stack.values()) * 1e3,
-               "regulation_margin_mv": min(value for device, value in stack.items()
-                                           if device.startswith("regulation")) * 1e3}
-    figures.update({f"{device}_margin_mv": value * 1e3 for device, value in {**stack, **others}.items()})
+    figures = {f"{device}_margin_mv": value * 1e3 for device, value in {**stack, **others}.items()}
+
+    # a device named like a summary figure would overwrite it
+    for summary in ("margin_mv", "regulation_margin_mv", "replica_offset_mv"):
+        if summary in figures:
+            raise MeasureError(f"a device margin is named {summary}, like a summary figure")
+    figures["margin_mv"] = min(stack.values()) * 1e3
+    figures["regulation_margin_mv"] = min(value for device, value in stack.items()
+                                          if device.startswith("regulation")) * 1e3
     time = column(table, "time")
     figures["replica_offset_mv"] = abs(baseline_before(time, column(table, "replica_offset"), 200e-9)) * 1e3
     return figures

@@ -13,12 +13,12 @@ XCR regulation vss cap_cmim w=12.9u l=12.9u
 * FEEDBACK
 XCF1 out feedback cap_cmim w=12.9u l=12.9u
 XCF2 out feedback cap_cmim w=12.9u l=12.9u
-XRF1 out tap vss rppd w=1u l=56u
-XRF2 tap feedback vss rppd w=1u l=383u
+XRF1 out tap vss rppd w=1u l=28u
+XRF2 tap feedback vss rppd w=1u l=411u
 
 * The lift sink hangs at the Rf tap, not at the input, so only about an eighth of its noise current reaches the input.
 * The replica lifts by the same I*R with half the current through about twice the resistor.
-XMNF tap liftbias vss vss sg13_lv_nmos w=64.8u l=2u ng=12            ; gm/ID 22, L 2.0, 0.25 uA/um
+XMNF tap liftbias vss vss sg13_lv_nmos w=97.2u l=2u ng=18            ; gm/ID 22, L 2.0, 0.25 uA/um, area for matching
 
 * REGULATION AMPLIFIER
 XMLS vss x shift shift sg13_lv_pmos w=832.5u l=0.5u ng=75            ; gm/ID 22, L 0.5, 0.27 uA/um
@@ -28,18 +28,18 @@ XMAC regulation vmc stack vss sg13_lv_nmos w=150u l=0.26u ng=15      ; gm/ID 19,
 XMPA regulation splitbias vdd vdd sg13_lv_pmos w=37.5u l=0.5u ng=10  ; gm/ID 6, L 0.5, 8.3 uA/um
 
 * REPLICA
-XM1R xr gr vss vss sg13_lv_nmos w=20u l=0.5u ng=4                    ; gm/ID 21, L 0.5, 1.0 uA/um
-XM2R replica cascode xr vss sg13_lv_nmos w=8.4u l=0.18u ng=3         ; gm/ID 19, L 0.18, 2.6 uA/um
-XMPR replica loadbias vdd vdd sg13_lv_pmos w=15.84u l=0.5u ng=3      ; gm/ID 17, L 0.5, 0.68 uA/um
-XMPRS replica ibias vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1          ; gm/ID 6, L 0.5, 8.3 uA/um
-XRF1R replica gr vss rppd w=1u l=114.5u
-XMNFR gr liftbias vss vss sg13_lv_nmos w=32.4u l=2u ng=6             ; gm/ID 22, L 2.0, 0.25 uA/um
-XCFR replica gr cap_cmim w=1.83u l=1.83u
-XCOR replica vss cap_cmim w=4.45u l=4.45u
+XM1R xr gr vss vss sg13_lv_nmos w=40u l=0.5u ng=8                    ; gm/ID 21, L 0.5, 1.0 uA/um, M1's finger
+XM2R replica cascode xr vss sg13_lv_nmos w=21u l=0.18u ng=7          ; gm/ID 20.5, L 0.18, 1.95 uA/um, M2's finger
+XMPR replica loadbias vdd vdd sg13_lv_pmos w=42.24u l=0.5u ng=8      ; gm/ID 17, L 0.5, 0.68 uA/um
+XMPRS replica ibias vdd vdd sg13_lv_pmos w=3.7u l=0.5u ng=2          ; gm/ID 6, L 0.5, 8.3 uA/um
+XRF1R replica gr vss rppd w=1u l=28u
+XMNFR gr liftbias vss vss sg13_lv_nmos w=97.2u l=2u ng=18            ; gm/ID 22, L 2.0, 0.25 uA/um, equal to XMNF
+XCFR replica gr cap_cmim w=2.59u l=2.59u
+XCOR replica vss cap_cmim w=6.29u l=6.29u
 
 * WIRE LOADS
-CWX x vss 20f             ; estimated wire load
-CWO out vss 20f           ; estimated wire load
-CWR regulation vss 20f    ; estimated wire load
-CWI in vss 20f            ; estimated wire load
+CWX x vss 200f            ; estimated wire load
+CWO out vss 60f           ; estimated wire load
+CWR regulation vss 30f    ; estimated wire load
+CWI in vss 200f           ; estimated wire load
 .ends preamp

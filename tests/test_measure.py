@@ -189,7 +189,8 @@ def headroom_table(first, second, count=50):
     for device, margin in zip(["stack_m1", "stack_m2"], (first, second)):
         table[f"vds_{device}"] = np.full(count, 0.3)
         table[f"vdsat_{device}"] = np.full(count, 0.3 - margin)
-    for device in ["stack_regulation", "stack_regulationload", "ota_tail", "follower_source"]:
+    for device in ["stack_regulationinput", "stack_regulationcascode", "stack_regulationload", "ota_tail",
+                   "follower_source"]:
         table[f"vds_{device}"] = np.full(count, 0.5)
         table[f"vdsat_{device}"] = np.full(count, 0.1)
     table["vds_stack_m2"][40] -= 0.02
@@ -215,6 +216,35 @@ def test_headroom_ignores_devices_outside_the_stack(tmp_path):
     figures = measure.bench_headroom(tmp_path)
     assert figures["margin_mv"] == pytest.approx(80.0, abs=1e-6)
     assert figures["ota_tail_margin_mv"] == pytest.approx(-100.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0.15, 0.25), (0.25, 0.15)])
+def test_regulation_margin_is_the_least_of_its_devices(tmp_path, order):
+    table = headroom_table(0.1, 0.1)
+    table["vdsat_stack_regulationinput"][:] = 0.5 - order[0]
+    table["vdsat_stack_regulationcascode"][:] = 0.5 - order[1]
+    write_table(tmp_path / "headroom.txt", table)
+    figures = measure.bench_headroom(tmp_path)
+    assert figures["regulation_margin_mv"] == pytest.approx(150.0, abs=1e-6)
+    assert figures["regulationinput_margin_mv"] == pytest.approx(order[0] * 1e3, abs=1e-6)
+    assert figures["follower_source_margin_mv"] == pytest.approx(400.0, abs=1e-6)
+
+
+def test_headroom_device_named_like_a_summary_fails(tmp_path):
+    table = headroom_table(0.1, 0.1)
+    table["vds_stack_regulation"] = table["vds_stack_regulationinput"]
+    table["vdsat_stack_regulation"] = table["vdsat_stack_regulationinput"]
+    write_table(tmp_path / "headroom.txt", table)
+    with pytest.raises(MeasureError):
+        measure.bench_headroom(tmp_path)
+
+
+def test_headroom_without_the_follower_source_fails(tmp_path):
+    table = headroom_table(0.1, 0.1)
+    del table["vds_follower_source"], table["vdsat_follower_source"]
+    write_table(tmp_path / "headroom.txt", table)
+    with pytest.raises(MeasureError):
+        measure.bench_headroom(tmp_path)
 
 
 def test_headroom_without_its_saturation_column_fails(tmp_path):
