@@ -5,7 +5,7 @@ XMdiode ibias ibias vdd vdd sg13_lv_pmos w=39u l=0.5u ng=6     ; gm/ID 22, L 0.5
 XMsource out ibias vdd vdd sg13_lv_pmos w=819u l=0.5u ng=126  ; gm/ID 22, L 0.5, 0.27 uA/um
 
 * FOLLOWER
-XMfollow vss in out out sg13_lv_pmos w=600u l=0.26u ng=120    ; gm/ID 23, L 0.26, 0.37 uA/um, half the replica's density
+XMfollow vss in out out sg13_lv_pmos w=450u l=0.26u ng=90     ; gm/ID 22, L 0.26, 0.44 uA/um, two thirds of the replica's density
 
 Cwout out vss 20f ; estimated wire load
 
