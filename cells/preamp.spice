@@ -8,7 +8,7 @@ XM2 out cascode x vss sg13_lv_nmos w=126u l=0.18u ng=42              ; gm/ID 20.
 XMPC out vcp load vdd sg13_lv_pmos w=630u l=0.26u ng=90              ; gm/ID 21, L 0.26, 0.51 uA/um
 XMPL load loadbias vdd vdd sg13_lv_pmos w=316.8u l=0.5u ng=60        ; gm/ID 16, L 0.5, 0.79 uA/um
 XCO out vss cap_cmim w=35u l=35u
-XCR regulation vss cap_cmim w=21u l=21u
+XCR regulation vss cap_cmim w=21u l=21u                               ; 60 deg with 0.2 pF on x, also at bcs
 
 * FEEDBACK
 XCF1 out feedback cap_cmim w=12.9u l=12.9u
@@ -16,8 +16,9 @@ XCF2 out feedback cap_cmim w=12.9u l=12.9u
 XRF1 out tap vss rppd w=1u l=28u
 XRF2 tap feedback vss rppd w=1u l=411u
 
-* The lift sink hangs at the Rf tap, not at the input, so only about an eighth of its noise current reaches the input.
-* The replica lifts by the same I*R with half the current through about twice the resistor.
+* The lift sink hangs at the Rf tap, not at the input, so only about a sixteenth of its noise current reaches the input.
+* The tap sits low and the sink is wide because the lift drop follows the bias current, and a large drop
+* moved the output against the load cascode under mismatch. The replica's sink and resistor equal these.
 XMNF tap liftbias vss vss sg13_lv_nmos w=97.2u l=2u ng=18            ; gm/ID 22, L 2.0, 0.25 uA/um, area for matching
 
 * REGULATION AMPLIFIER
@@ -29,7 +30,7 @@ XMPA regulation splitbias vdd vdd sg13_lv_pmos w=37.5u l=0.5u ng=10  ; gm/ID 6, 
 
 * REPLICA
 XM1R xr gr vss vss sg13_lv_nmos w=40u l=0.5u ng=8                    ; gm/ID 21, L 0.5, 1.0 uA/um, M1's finger
-XM2R replica cascode xr vss sg13_lv_nmos w=21u l=0.18u ng=7          ; gm/ID 20.5, L 0.18, 1.95 uA/um, M2's finger
+XM2R replica cascode xr vss sg13_lv_nmos w=24u l=0.18u ng=8          ; gm/ID 20.5, L 0.18, M2's finger and its 1.7 uA/um as run
 XMPR replica loadbias vdd vdd sg13_lv_pmos w=42.24u l=0.5u ng=8      ; gm/ID 17, L 0.5, 0.68 uA/um
 XMPRS replica ibias vdd vdd sg13_lv_pmos w=3.7u l=0.5u ng=2          ; gm/ID 6, L 0.5, 8.3 uA/um
 XRF1R replica gr vss rppd w=1u l=28u
@@ -38,6 +39,8 @@ XCFR replica gr cap_cmim w=2.59u l=2.59u
 XCOR replica vss cap_cmim w=6.29u l=6.29u
 
 * WIRE LOADS
+* Estimates for the drawn core: x runs along M1's drain strips to the split source, M2 and the level shift,
+* and in includes M1's gate bus and the input wire.
 CWX x vss 200f            ; estimated wire load
 CWO out vss 60f           ; estimated wire load
 CWR regulation vss 30f    ; estimated wire load
