@@ -100,3 +100,43 @@ that covers it.
 
 Cases checked and found to close: start-up from 0 V, leakage (0.1 mV), Zin at slow_cold, the phase margin at
 47 pF, power, and the ENC arithmetic of M1, Rf and the leakage.
+
+Review of the core before drawing
+---------------------------------
+
+Before the preamplifier core was drawn, the schematic was reviewed again against the mismatch runs, the margins
+that the headroom bench prints and the wire loads that the drawing will add. Entries S3 to S5 below cover the
+core and the follower.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S3
+     - In 50 seeds at slow_hot the stack margin fell from 48 to 17 mV, and the replica offset reached 10.5 mV at
+       fast_hot. The load cascode set the least margin, because the lift drop and the cascode gate diode both
+       follow the bias current, and the two lift sinks set most of the replica offset.
+     - serious
+     - Rf tap lowered and lift sink widened (drop 0.27 to 0.20 V), cascode, vbn and lift references at four
+       times their area, replica at twice its current with M1's and M2's finger widths and a lift equal to the
+       main one. 57 mV or more in 20 seeds, replica offset within 7.3 mV.
+     - stack_saturation_mismatch (20 seeds at slow_cold and slow_hot), replica_tracking at every corner
+   * - S4
+     - The headroom bench printed the OTA tail and follower source margins, but no row read them, and the
+       follower source kept 23.6 mV at fast_hot.
+     - serious
+     - Two rows of the project's own at 0 mV or more, and the follower at two thirds of its replica's current
+       density (48 mV at fast_hot).
+     - ota_tail_saturation and follower_source_saturation at every corner, output margins on the linearity bench
+   * - S5
+     - The cascode loop kept 54.1 degrees at slow_cold with 20 fF on x. Drawn, x carries about 0.2 pF along M1's
+       drain strips, and the ss, bcs crossing shrinks the regulation capacitor, which left 52 degrees there.
+     - serious
+     - Wire loads set to the drawing (0.2 pF on x and on in, 60 fF on out, 30 fF on regulation) and the
+       regulation capacitor raised from 250 to 660 fF: 64 degrees or more.
+     - cascode_phase_margin at every corner, the ss, bcs crossing run, and the extracted core later

@@ -18,7 +18,7 @@ signal starts.
 ## Results
 
 Every figure below comes from the schematic (cells as transistors with estimated wire loads; the preamplifier
-core is not drawn yet). The row names are those of `signoff/galpeak.limits.toml`, plus two rows of the project's
+core is not drawn yet). The row names are those of `signoff/galpeak.limits.toml`, plus rows of the project's
 own in `signoff/galpeak.toml`. A row still open is listed with its reason in `signoff/pending`.
 
 <!-- results start -->
