@@ -32,7 +32,7 @@ XMPA regulation splitbias vdd vdd sg13_lv_pmos w=37.5u l=0.5u ng=10  ; gm/ID 6, 
 XM1R xr gr vss vss sg13_lv_nmos w=40u l=0.5u ng=8                    ; gm/ID 21, L 0.5, 1.0 uA/um, M1's finger
 XM2R replica cascode xr vss sg13_lv_nmos w=24u l=0.18u ng=8          ; gm/ID 20.5, L 0.18, M2's finger and its 1.7 uA/um as run
 XMPR replica loadbias vdd vdd sg13_lv_pmos w=42.24u l=0.5u ng=8      ; gm/ID 17, L 0.5, 0.68 uA/um
-XMPRS replica ibias vdd vdd sg13_lv_pmos w=3.7u l=0.5u ng=2          ; gm/ID 6, L 0.5, 8.3 uA/um
+XMPRS replica ibias vdd vdd sg13_lv_pmos w=3.7u l=0.5u ng=1          ; gm/ID 6, L 0.5, 8.3 uA/um
 XRF1R replica gr vss rppd w=1u l=28u
 XMNFR gr liftbias vss vss sg13_lv_nmos w=97.2u l=2u ng=18            ; gm/ID 22, L 2.0, 0.25 uA/um, equal to XMNF
 XCFR replica gr cap_cmim w=2.59u l=2.59u

@@ -380,7 +380,8 @@ def build():
     resistors = {}
     for name in ("XRF1", "XRF2", "XRF1R", "XRS"):
         _, nets, parameters = devices[name]
-        count = max(1, -(-parameters["l"] // SEGMENT)) if name != "XRS" else 1
+        # at least two segments, so that both ends sit at the top and no riser crosses the other end
+        count = max(2, -(-parameters["l"] // SEGMENT)) if name != "XRS" else 1
         while abs(snap(parameters["l"] / count) * count - parameters["l"]) > 1e-6:  # equal segments on the grid
             count += 1
         length = snap(parameters["l"] / count)
@@ -587,7 +588,8 @@ def build():
         for plate in tops:
             centre = (plate[0] + plate[2]) / 2
             spots = [snap(centre + step * 0.25) for step in range(-40, 41)]
-            spots = [x for x in spots if plate[0] + 1.0 <= x <= plate[2] - 1.0 or plate[2] - plate[0] < 2.0]
+            margin = 1.0 if plate[2] - plate[0] >= 4.0 else -0.5  # a small plate may be reached from beside it
+            spots = [x for x in spots if plate[0] + margin <= x <= plate[2] - margin]
             free = [x for x in spots if all(abs(x - other) >= 1.0 + wire / 2 + 0.4
                                             for name, other, wire, _ in fallers if name != net)]
             x = min(free, key=lambda spot: abs(spot - centre))
