@@ -88,6 +88,28 @@ def pulse_figures(time, value, start, charge_fc, stop):
     return {"gain_mv_per_fc": depth * 1e3 / charge_fc, "peaking_ns": peaking * 1e9}
 
 
+def tail_figures(time, value, start, stop, delay=150e-9, span=150e-9):
+    """Distance from the baseline after a falling pulse, over its depth, in percent.
+
+    The figure is the largest distance over [peak + delay, peak + delay + span], so that an undershoot whose
+    extreme comes later than peak + delay counts too. tail_pct is its magnitude; tail_signed_pct is positive
+    for a tail on the pulse's side of the baseline (below it) and negative for an undershoot (above it)."""
+    depth, peaking, base = falling_peak(time, value, start, stop)
+    first = start + peaking + delay
+    last = first + span
+    if time[-1] < last:
+        raise MeasureError(f"the run ends at {time[-1] * 1e9:.0f} ns, before {last * 1e9:.0f} ns "
+                           f"({(delay + span) * 1e9:.0f} ns after the peak)")
+    mask = (time >= first) & (time <= last)
+    if np.count_nonzero(mask) < 5:
+        raise MeasureError(f"too few samples between {first * 1e9:.1f} and {last * 1e9:.1f} ns")
+    below = (base - value[mask]) / depth * 100
+    worst = int(np.argmax(np.abs(below)))
+    at_delay = float((base - np.interp(first, time, value)) / depth * 100)
+    return {"tail_pct": float(abs(below[worst])), "tail_signed_pct": float(below[worst]),
+            "tail_at_delay_pct": at_delay}
+
+
 def linearity_figures(time, value, starts, charges_fc, spacing, vdd, settle_from):
     """Nonlinearity over the 0 to 50 fC sweep and both output margins, baseline included."""
     if len(starts) != len(charges_fc) or len(starts) < 3:
@@ -209,7 +231,10 @@ def supply_voltage():
 
 def bench_pulse(folder):
     table = read_table(folder / "pulse.txt")
-    return pulse_figures(column(table, "time"), column(table, "v(out)"), 200e-9, 10.0, 600e-9)
+    time, out = column(table, "time"), column(table, "v(out)")
+    figures = pulse_figures(time, out, 200e-9, 10.0, 600e-9)
+    figures.update(tail_figures(time, out, 200e-9, 600e-9))
+    return figures
 
 
 def bench_linearity(folder):
@@ -299,7 +324,7 @@ BENCHES = {
 # figures that the sign-off rows read, and the two margins that the headroom bench must show; the rest of what a
 # bench finds goes to details.txt in its run folder
 PRINTED = {
-    "pulse": ["gain_mv_per_fc", "peaking_ns"],
+    "pulse": ["gain_mv_per_fc", "peaking_ns", "tail_pct"],
     "linearity": ["nonlinearity_pct", "low_margin_v", "high_margin_v"],
     "noise": ["enc_e"],
     "zin": ["zin_ohm"],

@@ -61,6 +61,67 @@ def test_no_baseline_samples_fails():
         measure.pulse_figures(time, crrc(time, 200e-9, 30e-3, 20e-9), 200e-9, 10.0, 600e-9)
 
 
+# TAIL AFTER THE PEAK
+
+def tailed(time, start, depth, tau, tail, tail_tau, base=0.9):
+    """CR-RC pulse plus an exponential that starts at the signal: tail > 0 stays below the baseline (a
+    pole-zero left under-compensated), tail < 0 is an undershoot above it."""
+    shifted = np.clip(time - start, 0, None)
+    return crrc(time, start, depth, tau, base) - tail * depth * (1 - np.exp(-shifted / tau)) * np.exp(-shifted / tail_tau)
+
+
+def test_crrc_alone_leaves_its_own_tail():
+    # x e^(1-x) at 150 ns after a 20 ns peak (x = 8.5) is 0.47 % of the peak
+    time = np.linspace(0, 600e-9, 6001)
+    figures = measure.tail_figures(time, crrc(time, 200e-9, 30e-3, 20e-9), 200e-9, 600e-9)
+    assert figures["tail_pct"] == pytest.approx(8.5 * math.exp(1 - 8.5) * 100, rel=0.01)
+    assert figures["tail_signed_pct"] > 0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_known_tail_both_signs(sign):
+    # an 8 ns CR-RC (its own share at peak + 150 ns is 1e-7 of the peak) with a 45 ns exponential of 5 % of
+    # the depth: 5 % x e^(-(peaking + 150 ns)/45 ns) of the depth, below the baseline or above it
+    time = np.linspace(0, 600e-9, 12001)
+    value = tailed(time, 200e-9, 30e-3, 8e-9, sign * 0.05, 45e-9)
+    figures = measure.tail_figures(time, value, 200e-9, 600e-9)
+    depth, peaking, _ = measure.falling_peak(time, value, 200e-9, 600e-9)
+    expected = 5 * math.exp(-(peaking + 150e-9) / 45e-9) * 30e-3 / depth
+    assert figures["tail_pct"] == pytest.approx(expected, rel=0.01)
+    assert figures["tail_signed_pct"] == pytest.approx(sign * expected, rel=0.01)
+    assert figures["tail_at_delay_pct"] == pytest.approx(sign * expected, rel=0.01)
+
+
+def test_late_undershoot_counts():
+    # an undershoot that crosses the baseline before peak + 150 ns and is largest later is caught by the window
+    time = np.linspace(0, 700e-9, 14001)
+    shifted = np.clip(time - 200e-9, 0, None)
+    value = crrc(time, 200e-9, 30e-3, 20e-9) + 30e-3 * 0.02 * (shifted / 200e-9) * np.exp(1 - shifted / 200e-9)
+    figures = measure.tail_figures(time, value, 200e-9, 600e-9)
+    assert figures["tail_signed_pct"] < 0
+    assert figures["tail_pct"] > abs(figures["tail_at_delay_pct"])
+
+
+def test_run_too_short_for_the_tail_fails():
+    time = np.linspace(0, 450e-9, 4501)
+    with pytest.raises(MeasureError):
+        measure.tail_figures(time, crrc(time, 200e-9, 30e-3, 20e-9), 200e-9, 450e-9)
+
+
+def test_pulse_bench_prints_the_tail(tmp_path, monkeypatch):
+    time = np.linspace(0, 600e-9, 6001)
+    write_table(tmp_path / "pulse.txt", {"time": time, "v(out)": tailed(time, 200e-9, 30e-3, 8e-9, 0.05, 45e-9)})
+    figures = measure.bench_pulse(tmp_path)
+    assert figures["tail_pct"] == pytest.approx(measure.tail_figures(time, tailed(time, 200e-9, 30e-3, 8e-9, 0.05, 45e-9),
+                                                                     200e-9, 600e-9)["tail_pct"], rel=1e-6)
+    assert figures["tail_pct"] > 0.1 and figures["gain_mv_per_fc"] == pytest.approx(3.0, rel=0.1)
+
+
+def test_pulse_bench_without_its_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.bench_pulse(tmp_path)
+
+
 # LINEARITY
 
 def sweep(charges, amplitudes, base=1.0):
