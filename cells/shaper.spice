@@ -1,20 +1,23 @@
 .subckt shaper in shaped feedback replica baseline ibias vdd vss
 
 * POLE-ZERO INPUT NETWORK
-* Rpz*Cc is matched to the preamplifier decay as simulated in the channel. That decay is Rf*Cf lengthened by the
-* finite loop gain, 1.03 to 1.29 times Rpz*Cc of the same corner for Rpz*Cc = 54 ns at tt (fitted 80 to 250 ns
-* after the signal on preout, over the corners and crossings). Rpz*Cc is now 1.18 times that, 62 ns at tt, which
-* leaves the pulse within 0.7 % of its baseline 150 ns after its peak everywhere. Cc*(Rs||Rpz) = Rfb*Cfb = 7.4 ns
-* sets a 20 ns peak for the whole chain once the preamplifier's closed-loop rise (about 7 ns with 47 pF) is added.
+* Rpz*Cc is matched to the preamplifier decay as simulated in the channel (fitted 80 to 250 ns after the signal
+* on preout). That decay is Rf*Cf lengthened by the finite loop gain, and Rpz and Cc move with the passives corner
+* as Rf and Cf do, so the match is a ratio: the decay is 1.14 (slow_cold) to 1.23 (slow_hot) times the first cut's
+* Rpz*Cc of the same corner, and 1.03 to 1.29 at the crossings. Rpz*Cc is 1.18 times the first cut's, 62 ns at tt,
+* against a decay of 63 ns there. Cc*(Rs||Rpz) = Rfb*Cfb = 7.5 ns sets a 20 ns peak for the whole chain once the
+* preamplifier's closed-loop rise (about 7 ns with 47 pF) is added.
 XCC in pz cap_cmim w=25.74u l=25.74u                 ; 1.0 pF
-XRPZ in pz vss rppd w=0.5u l=122.7u                    ; 64 kOhm
-XRS pz sum vss rppd w=1u l=32.64u                     ; 8.5 kOhm
+XRPZ in pz vss rppd w=0.5u l=122.7u                  ; 62 kOhm
+XRS pz sum vss rppd w=1u l=32.64u                    ; 8.5 kOhm
 
 * FEEDBACK
-* Rfb/Rs sets the gain, centred between slow_cold and the ff, 1.32 V, -30 C crossing. Rs and Rfb are 1 um strips,
-* twice the area of 0.5 um strips of the same value, to halve their share of the gain's mismatch.
-XRFB feedback sum vss rppd w=1u l=224.7u                ; 58 kOhm
-XCFB feedback sum cap_cmim w=9.25u l=9.25u         ; 128 fF
+* Rfb/Rs = 6.8 sets the gain, centred between the slow corners (2.66 mV/fC at slow_hot, 2.68 at slow_cold) and the
+* crossing at ff, 1.32 V and -30 C with bcs passives (3.30), 4.3 % inside each limit. k = Rfb/(Rs + Rpz) = 0.82.
+* Rs and Rfb are 1 um strips, twice the area of 0.5 um strips of the same value, which halves their share of the
+* gain's mismatch.
+XRFB feedback sum vss rppd w=1u l=224.7u             ; 58 kOhm
+XCFB feedback sum cap_cmim w=9.25u l=9.25u           ; 130 fF
 
 * SUMMING NODE PULL-DOWN
 * Pulls the OTA common mode down to about 0.4 V so that the PMOS pair's tail stays saturated at 1.08 V.
