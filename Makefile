@@ -1,6 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/galpeak.toml
 CORNER ?= tt
+# crossings of the specification's ranges beyond the sign-off corners; never run by CI (see doc/crossings.rst)
+CROSSINGS_CONFIG := crossings/galpeak.toml
+CROSSINGS := ff_lowv_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
+BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(b["name"] for b in tomllib.load(open("$(CONFIG)", "rb"))["bench"]))')
 
 .PHONY: all gmid test check bench crossings clean
 
@@ -22,6 +26,13 @@ test:
 check: test
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# every bench once at each crossing, nominal devices; the log and the values stay in build/signoff/crossings
+crossings:
+	@mkdir -p build
+	signoff validate $(CROSSINGS_CONFIG)
+	@status=0; signoff sim $(CROSSINGS_CONFIG) $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
+	  --out build/signoff/crossings > build/crossings.log 2>&1 || status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build
