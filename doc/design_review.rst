@@ -100,3 +100,49 @@ that covers it.
 
 Cases checked and found to close: start-up from 0 V, leakage (0.1 mV), Zin at slow_cold, the phase margin at
 47 pF, power, and the ENC arithmetic of M1, Rf and the leakage.
+
+Second review
+-------------
+
+A second review read the first-cut channel's schematic runs. The entries below are the ones repaired in the
+shaper, the bias and the benches; the numbers are the review's. Figures are from schematic runs at commit
+9eae06b unless a note says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 2.1
+     - The pole-zero leaves a tail: a 10 fC pulse is still 1.07 % of its peak 150 ns after the peak at tt and
+       2.04 % at slow_hot (2.26 % at the ff, 85 C, wcs crossing). Rpz·Cc was 54 ns against a preamplifier
+       decay of 63 ns at tt in the channel, because the finite loop gain lengthens Rf·Cf, most at slow_hot.
+     - serious
+     - Rpz·Cc matched to the decays fitted in the channel, as a ratio to Rpz·Cc of the same corner (1.14 at
+       slow_cold to 1.23 at slow_hot), at their middle: Rpz 54 to 62 kOhm, Rs and Rfb retuned for the same
+       7.5 ns and the gain. The tail is now 0.21 to 0.38 % at the corners and at most 0.60 % at the crossings.
+     - pulse bench, row ``pulse_tail`` of the project's own (at most 1 %) at every corner, with tests of the
+       figure on synthetic pulses
+   * - 2.2
+     - The gain under mismatch spreads with a sigma of 1.24 % at slow_cold (100 samples, -4.6 to +3.0 %), and
+       the ff, 1.32 V, -30 C crossing sits 2.3 % under the maximum, so the spread crosses it.
+     - serious
+     - The cause is the input transistor's bias current: the gain moves 0.27 % for each 1 % of it (its gm sets the
+       preamplifier's rise, which the 7.5 ns shaper sees as ballistic deficit), and it carries the mismatch of
+       the reference core's diode and PMOS mirror and of the split source's mirror in the preamplifier bias.
+       Those devices now have four times their area, Rs and Rfb are 1 um strips, and the gain is centred 4.3 %
+       inside both limits. Sigma is 0.69 % (100 samples, -2.2 to +1.7 %).
+     - ``conversion_gain_mismatch`` at slow_cold and fast_hot; 20 samples at the ff_cold crossing in
+       doc/crossings.rst
+   * - 2.6
+     - The baseline filter XCfilt is 40 pF (26,600 um2 of cap_cmim, more than the rest of the channel's
+       capacitors together) behind about 1 kOhm, and cutting it to 0.6 pF did not move the output noise.
+     - minor
+     - Shown to do nothing that a row needs: ENC moved by 0.2 e-, start-up by 0.1 us (faster when small), and
+       the supply coupling of the output only between 0.3 and 3 MHz, below the shaper's band. It is now 0.6 pF
+       (400 um2).
+     - noise bench (enc) and function bench (startup) at every corner; supply coupling in design notes

@@ -18,38 +18,41 @@ signal starts.
 ## Results
 
 Every figure below comes from the schematic (cells as transistors with estimated wire loads; the preamplifier
-core is not drawn yet). The row names are those of `signoff/galpeak.limits.toml`, plus two rows of the project's
+core is not drawn yet). The row names are those of `signoff/galpeak.limits.toml`, plus three rows of the project's
 own in `signoff/galpeak.toml`. A row still open is listed with its reason in `signoff/pending`.
 
 <!-- results start -->
-From `signoff run signoff/galpeak.toml` on the schematic, with the cells and benches of commit f524774 (later commits changed only comments of the cells and which figures a bench prints): tt, slow_cold, slow_hot and fast_hot, and 20 mismatch seeds at slow_cold for the rows so marked. The worst value is the one nearest its limit.
+From `signoff run signoff/galpeak.toml -j 4` on the schematic at commit 9eae06b (the cells of the second review; later commits changed only documents): tt, slow_cold, slow_hot and fast_hot, and 20 mismatch seeds at the corners that each mismatch row names. The worst value is the one nearest its limit.
 
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
-| conversion_gain | >= 2.55 and <= 3.45 mV/fC | 3.023 | 2.695 (slow_cold) | met, schematic |
-| peaking_time | >= 14 and <= 26 ns | 19.58 | 24.04 (slow_cold) | met, schematic |
-| nonlinearity | <= 1 % FS | 0.08386 | 0.2889 (fast_hot) | met, schematic |
-| output_low_margin | >= 0.1 V | 0.8803 | 0.7707 (slow_cold) | met, schematic |
-| output_high_margin | >= 0.1 V | 0.1677 | 0.1677 (tt) | met, schematic |
-| stack_saturation | >= 0 mV | 72.95 | 47.96 (slow_hot) | met, schematic |
-| enc | <= 2400 e- rms | 1885 | 2147 (slow_hot) | met, schematic |
-| enc_typical_stretch | <= 1800 e- rms | 1885 | 1885 (tt) | stretch, not met, schematic |
-| input_impedance | <= 250 ohm | 136.6 | 176 (slow_cold) | met, schematic |
-| preamp_phase_margin_cdet0 | >= 50 deg | 69.52 | 66.01 (slow_cold) | met, schematic |
-| preamp_phase_margin_cdet47 | >= 50 deg | 95.83 | 94.8 (slow_cold) | met, schematic |
-| cascode_phase_margin | >= 50 deg | 56.31 | 54.07 (slow_cold) | met, schematic |
-| shaper_phase_margin | >= 50 deg | 79.88 | 79.88 (tt) | met, schematic |
-| power | <= 5 mW | 3.923 | 3.923 (tt) | met, schematic |
-| function_typical | >= 2.55 and <= 3.45 mV/fC | 3.033 | 3.033 (tt) | met, schematic |
-| function | >= 2.55 and <= 3.45 mV/fC | 3.033 | 3.303 (fast_hot) | met, schematic |
-| startup | <= 10 us | 5.895 | 7.826 (slow_cold) | met, schematic |
+| conversion_gain | >= 2.55 and <= 3.45 mV/fC | 2.97 | 2.66 (slow_hot) | met, schematic |
+| peaking_time | >= 14 and <= 26 ns | 19.46 | 16.32 (fast_hot) | met, schematic |
+| nonlinearity | <= 1 % FS | 0.08693 | 0.2796 (fast_hot) | met, schematic |
+| output_low_margin | >= 0.1 V | 0.8853 | 0.7711 (slow_cold) | met, schematic |
+| output_high_margin | >= 0.1 V | 0.1652 | 0.1631 (fast_hot) | met, schematic |
+| stack_saturation | >= 0 mV | 72.8 | 42.3 (slow_hot) | met, schematic |
+| enc | <= 2400 e- rms | 1898 | 2156 (slow_hot) | met, schematic |
+| enc_typical_stretch | <= 1800 e- rms | 1898 | 1898 (tt) | stretch, not met, schematic |
+| input_impedance | <= 250 ohm | 137.2 | 172.2 (slow_cold) | met, schematic |
+| preamp_phase_margin_cdet0 | >= 50 deg | 69.55 | 66.3 (slow_cold) | met, schematic |
+| preamp_phase_margin_cdet47 | >= 50 deg | 95.79 | 94.93 (slow_cold) | met, schematic |
+| cascode_phase_margin | >= 50 deg | 56.32 | 54.06 (slow_cold) | met, schematic |
+| shaper_phase_margin | >= 50 deg | 81.04 | 81.04 (tt) | met, schematic |
+| power | <= 5 mW | 3.942 | 3.942 (tt) | met, schematic |
+| function_typical | >= 2.55 and <= 3.45 mV/fC | 2.98 | 2.98 (tt) | met, schematic |
+| function | >= 2.55 and <= 3.45 mV/fC | 2.98 | 2.666 (slow_hot) | met, schematic |
+| startup | <= 10 us | 6.057 | 8.089 (slow_cold) | met, schematic |
 | model_agreement | <= 3 % | not run | not run | pending |
-| overload_recovery_stretch | <= 1 % FS | 23.82 | 38.05 (slow_cold) | stretch, not met, schematic |
-| output_high_margin_mismatch | >= 0.1 V | - | 0.1689 (slow_cold sample 3) | met, schematic |
-| output_low_margin_mismatch | >= 0.1 V | - | 0.7602 (slow_cold sample 5) | met, schematic |
-| nonlinearity_mismatch | <= 1 % FS | - | 0.04535 (slow_cold sample 16) | met, schematic |
-| regulation_saturation | >= 0 mV | 168.8 | 124.4 (fast_hot) | met, schematic |
-| replica_tracking | <= 10 mV | 0.5289 | 3.065 (slow_hot) | met, schematic |
+| overload_recovery_stretch | <= 1 % FS | 20.98 | 33.75 (slow_cold) | stretch, not met, schematic |
+| output_high_margin_mismatch | >= 0.1 V | - | 0.1698 (slow_cold sample 3) | met, schematic |
+| output_low_margin_mismatch | >= 0.1 V | - | 0.7612 (slow_cold sample 5) | met, schematic |
+| nonlinearity_mismatch | <= 1 % FS | - | 0.04727 (slow_cold sample 16) | met, schematic |
+| conversion_gain_mismatch | >= 2.55 and <= 3.45 mV/fC | - | 2.646 (slow_cold sample 8) | met, schematic |
+| stack_saturation_mismatch | >= 0 mV | - | 26.19 (slow_hot sample 10) | met, schematic |
+| regulation_saturation | >= 0 mV | 168.4 | 121.1 (fast_hot) | met, schematic |
+| replica_tracking | <= 10 mV | 0.5118 | 3.279 (slow_hot) | met, schematic |
+| pulse_tail | <= 1 % | 0.2218 | 0.3775 (slow_cold) | met, schematic |
 <!-- results end -->
 
 ## Using it
@@ -61,8 +64,9 @@ make          # simulates the channel at typical: pulse, power and noise benches
 make check    # the tests, then the whole sign-off run, then signoff/pending
 ```
 
-`make gmid` remakes the gm/ID tables in `gmid/tables/` from ngspice sweeps, and
-`make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner.
+`make gmid` remakes the gm/ID tables in `gmid/tables/` from ngspice sweeps,
+`make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner, and `make crossings` runs every bench once
+at the four crossings of `crossings/galpeak.toml` (never in CI; the figures are in `doc/crossings.rst`).
 
 The project needs these tools, which CI expects on the machine:
 - `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -78,7 +82,8 @@ The project needs these tools, which CI expects on the machine:
 | benches/ | the sensor model, one ngspice deck a bench, and `measure.py`, which turns their tables into figures |
 | gmid/ | the gm/ID sweep, its tables and the look-up used to size the devices |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | design review, design notes and the results generator |
+| crossings/ | the configuration of the crossing runs, which adds four corners to the sign-off configuration |
+| doc/ | design review, design notes, crossing runs and the results generator |
 | tests/ | pytest of the measurements, with known-answer decks in tests/cases/ |
 
 Each deck prints its figures through `benches/measure.py`, which fails when a table is missing or garbled or
