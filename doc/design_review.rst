@@ -101,12 +101,13 @@ that covers it.
 Cases checked and found to close: start-up from 0 V, leakage (0.1 mV), Zin at slow_cold, the phase margin at
 47 pF, power, and the ENC arithmetic of M1, Rf and the leakage.
 
-Review of the core before drawing
----------------------------------
+Review of the channel before drawing the core
+---------------------------------------------
 
-Before the preamplifier core was drawn, the schematic was reviewed again against the mismatch runs, the margins
-that the headroom bench prints and the wire loads that the drawing will add. Entries S3 to S5 below cover the
-core and the follower.
+Before the preamplifier core was drawn, the first-cut channel was reviewed again against its schematic runs, the
+mismatch runs, the margins that the headroom bench prints and the wire loads that the drawing adds. Entries 2.1
+to 2.6 below are its findings, each repaired at its cause. Figures are from schematic runs unless an entry names
+the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +118,28 @@ core and the follower.
      - Severity
      - Fix
      - Covered by
-   * - S3
+   * - 2.1
+     - The pole-zero leaves a tail: a 10 fC pulse is still 1.07 % of its peak 150 ns after the peak at tt and
+       2.04 % at slow_hot (2.26 % at the ff, 85 C, wcs crossing). Rpz·Cc was 54 ns against a preamplifier
+       decay of 63 ns at tt in the channel, because the finite loop gain lengthens Rf·Cf, most at slow_hot.
+     - serious
+     - Rpz·Cc matched to the decays fitted in the channel, as a ratio to Rpz·Cc of the same corner (1.14 at
+       slow_cold to 1.23 at slow_hot), at their middle: Rpz 54 to 62 kOhm, Rs and Rfb retuned for the same
+       7.5 ns and the gain. The tail is now 0.21 to 0.38 % at the corners and at most 0.60 % at the crossings.
+     - pulse bench, row ``pulse_tail`` of the project's own (at most 1 %) at every corner, with tests of the
+       figure on synthetic pulses
+   * - 2.2
+     - The gain under mismatch spreads with a sigma of 1.24 % at slow_cold (100 samples, -4.6 to +3.0 %), and
+       the ff, 1.32 V, -30 C crossing sits 2.3 % under the maximum, so the spread crosses it.
+     - serious
+     - The cause is the input transistor's bias current: the gain moves 0.27 % for each 1 % of it (its gm sets the
+       preamplifier's rise, which the 7.5 ns shaper sees as ballistic deficit), and it carries the mismatch of
+       the reference core's diode and PMOS mirror and of the split source's mirror in the preamplifier bias.
+       Those devices now have four times their area, Rs and Rfb are 1 um strips, and the gain is centred 4.3 %
+       inside both limits. Sigma is 0.69 % (100 samples, -2.2 to +1.7 %).
+     - ``conversion_gain_mismatch`` at slow_cold and fast_hot; 20 samples at the ff_cold crossing in
+       doc/crossings.rst
+   * - 2.3
      - In 50 seeds at slow_hot the stack margin fell from 48 to 17 mV, and the replica offset reached 10.5 mV at
        fast_hot. The load cascode set the least margin, because the lift drop and the cascode gate diode both
        follow the bias current, and the two lift sinks set most of the replica offset.
@@ -126,17 +148,25 @@ core and the follower.
        times their area, replica at twice its current with M1's and M2's finger widths and a lift equal to the
        main one. 57 mV or more in 20 seeds, replica offset within 7.3 mV.
      - stack_saturation_mismatch (20 seeds at slow_cold and slow_hot), replica_tracking at every corner
-   * - S4
+   * - 2.4
      - The headroom bench printed the OTA tail and follower source margins, but no row read them, and the
        follower source kept 23.6 mV at fast_hot.
      - serious
      - Two rows of the project's own at 0 mV or more, and the follower at two thirds of its replica's current
        density (48 mV at fast_hot).
      - ota_tail_saturation and follower_source_saturation at every corner, output margins on the linearity bench
-   * - S5
+   * - 2.5
      - The cascode loop kept 54.1 degrees at slow_cold with 20 fF on x. Drawn, x carries about 0.2 pF along M1's
        drain strips, and the ss, bcs crossing shrinks the regulation capacitor, which left 52 degrees there.
      - serious
      - Wire loads set to the drawing (0.2 pF on x and on in, 60 fF on out, 30 fF on regulation) and the
        regulation capacitor raised from 250 to 660 fF: 64 degrees or more.
-     - cascode_phase_margin at every corner, the ss, bcs crossing run, and the extracted core later
+     - cascode_phase_margin at every corner on the extracted core (61.6 degrees or more, loop bench), and the ss, bcs crossing run
+   * - 2.6
+     - The baseline filter XCfilt is 40 pF (26,600 um2 of cap_cmim, more than the rest of the channel's
+       capacitors together) behind about 1 kOhm, and cutting it to 0.6 pF did not move the output noise.
+     - minor
+     - Shown to do nothing that a row needs: ENC moved by 0.2 e-, start-up by 0.1 us (faster when small), and
+       the supply coupling of the output only between 0.3 and 3 MHz, below the shaper's band. It is now 0.6 pF
+       (400 um2).
+     - noise bench (enc) and function bench (startup) at every corner; supply coupling in design notes
