@@ -229,11 +229,15 @@ def supply_voltage():
     return float(text)
 
 
+# signal start and run end of the pulse, noise and headroom decks
+PULSE_START, PULSE_STOP = 50e-9, 450e-9
+
+
 def bench_pulse(folder):
     table = read_table(folder / "pulse.txt")
     time, out = column(table, "time"), column(table, "v(out)")
-    figures = pulse_figures(time, out, 200e-9, 10.0, 600e-9)
-    figures.update(tail_figures(time, out, 200e-9, 600e-9))
+    figures = pulse_figures(time, out, PULSE_START, 10.0, PULSE_STOP)
+    figures.update(tail_figures(time, out, PULSE_START, PULSE_STOP))
     return figures
 
 
@@ -247,7 +251,8 @@ def bench_linearity(folder):
 
 def bench_noise(folder):
     table = read_table(folder / "noise_pulse.txt")
-    gain = pulse_figures(column(table, "time"), column(table, "v(out)"), 200e-9, 10.0, 600e-9)["gain_mv_per_fc"]
+    gain = pulse_figures(column(table, "time"), column(table, "v(out)"), PULSE_START, 10.0,
+                         PULSE_STOP)["gain_mv_per_fc"]
     total = read_table(folder / "noise_total.txt")
     noise = float(column(total, "onoise_total")[0])
     return {"enc_e": enc_electrons(noise, gain), "output_noise_uv": noise * 1e6}
@@ -280,7 +285,7 @@ def bench_headroom(folder):
     figures["regulation_margin_mv"] = min(value for device, value in stack.items()
                                           if device.startswith("regulation")) * 1e3
     time = column(table, "time")
-    figures["replica_offset_mv"] = abs(baseline_before(time, column(table, "replica_offset"), 200e-9)) * 1e3
+    figures["replica_offset_mv"] = abs(baseline_before(time, column(table, "replica_offset"), PULSE_START)) * 1e3
     return figures
 
 

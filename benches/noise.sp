@@ -6,12 +6,12 @@ galpeak noise bench: .noise at the output with the leakage shot noise, and the 1
 
 vdd vdd 0 {vdd}
 Xsensor pad 0 sensor
-Xsignal pad 0 charge q=10f start=200n
+Xsignal pad 0 charge q=10f start=50n
 Iref pad 0 dc 0 ac 1
 Xchannel pad out vdd 0 channel
 Cload out 0 2p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noopiter
 
 .control
 set num_threads=1
@@ -22,7 +22,7 @@ setplot noise2
 echo "onoise_total" > noise_total.txt
 echo "$&onoise_total" >> noise_total.txt
 save v(out)
-tran 0.1n 600n 0 0.5n
+tran 0.1n 450n 0 0.5n
 wrdata noise_pulse.txt v(out)
 .endc
 .end
