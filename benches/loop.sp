@@ -49,6 +49,8 @@ Iprobe_shaper 0 fb_shaper dc 0 ac 0
 Xfollower_shaper sh_shaper out_shaper ifol_shaper vdd 0 follower
 Cload_shaper out_shaper 0 2p
 
+.options noopiter
+
 .control
 set num_threads=1
 set wr_singlescale

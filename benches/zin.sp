@@ -11,6 +11,8 @@ Vprobe pad pin dc 0
 Xchannel pin out vdd 0 channel
 Cload out 0 2p
 
+.options noopiter
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -21,6 +21,8 @@ Xshaper preout shaped shaped replica baseline iota vdd 0 shaper
 Xfollower shaped out ifollower vdd 0 follower
 Cload out 0 2p
 
+.options noopiter
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -53,6 +53,23 @@ def worst(row, values):
     return min(values, key=lambda item: slack(item[1]))
 
 
+def drawn_cells(config):
+    """Cells that a configuration simulates from their extracted layout."""
+    text = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+    library = text.get("library", {})
+    cells = [cell["name"] for cell in text.get("cell", []) if cell.get("layout")]
+    if library.get("layout"):
+        cells += [name for name in library.get("cells", []) if name not in cells]
+    return cells
+
+
+def netlist_text(netlist, drawn):
+    """The netlist column of signoff names the whole run; a channel run with a drawn core says so."""
+    if netlist == "schematic" and drawn:
+        return f"schematic, {' and '.join(drawn)} extracted"
+    return netlist
+
+
 def config_of(values_path):
     """Configuration name of a values file written under build/signoff/NAME/spec/."""
     return pathlib.Path(values_path).resolve().parents[1].name
@@ -72,6 +89,7 @@ def config_rows(config, values_path):
             values.setdefault(record["row"], []).append((record["where"], float(record["value"]),
                                                          record["netlist"]))
     pending = pending_rows(config)
+    drawn = drawn_cells(config)
     lines = []
     for row in rows(config):
         name, unit = row["name"], row.get("unit", "")
@@ -89,7 +107,7 @@ def config_rows(config, values_path):
             status = "met" if met else ("pending" if name in pending else "missed")
         typical_text = f"{typical[0]:.4g}" if typical else "-"
         lines.append(f"| {name} | {limit_text(row)} {unit} | {typical_text} | {value:.4g} ({where}) | "
-                     f"{status}, {netlist} |")
+                     f"{status}, {netlist_text(netlist, drawn)} |")
     return lines
 
 

@@ -39,3 +39,14 @@ def test_config_is_read_from_the_run_folder(tmp_path):
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         results.table([tmp_path / "signoff" / "galpeak" / "spec" / "values.csv"])
+
+
+def test_a_channel_run_with_a_drawn_core_says_so():
+    assert results.netlist_text("schematic", ["preamp"]) == "schematic, preamp extracted"
+    assert results.netlist_text("schematic", []) == "schematic"
+    assert results.netlist_text("extracted", ["preamp"]) == "extracted"
+
+
+def test_drawn_cells_of_the_configurations():
+    assert results.drawn_cells("galpeak") == ["preamp"]
+    assert results.drawn_cells("preamp") == ["preamp"]
