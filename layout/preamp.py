@@ -343,6 +343,28 @@ def resistor_chain(drawing, x0, y0, chain, pitch):
     return ends, x
 
 
+def chain_with_risers(drawing, x0, y0, chain, risers):
+    """A resistor chain whose named ends rise on Metal3; returns the x where the chain ends."""
+    ends, x = resistor_chain(drawing, x0, y0, chain, chain[0][1] + 1.0)
+    for net, head in ends:
+        drawing.via("metal1", "metal3", head[0], head[1], head[0] + 0.6, head[3], net)
+        risers.append((net, snap(head[0] + 0.3), 0.6, head[3]))
+    return x
+
+
+def mim_column(drawing, capacitors, names, left, y):
+    """MIMs stacked upwards, each with its bottom plate taken to Metal3 at its lower right corner."""
+    plates = {}
+    for name in names:
+        cell, size, top, bottom = capacitors[name]
+        plates[name] = cap(drawing, cell, left, y, size)
+        lower = plates[name][0]
+        drawing.box("metal5", lower[2], lower[1], lower[2] + 1.0, lower[1] + 1.0, bottom)
+        drawing.via("metal3", "metal5", lower[2] + 0.2, lower[1], lower[2] + 1.0, lower[1] + 1.0, bottom)
+        y = lower[3] + 2.0
+    return plates
+
+
 # THE CORE
 TRACKS = [("out", 1.0), ("regulation", 0.6), ("replica", 0.6), ("x", 2.0), ("in", 0.6), ("feedback", 0.6),
           ("tap", 0.6), ("cascode", 0.6), ("xr", 0.6), ("gr", 0.6), ("shift", 0.6), ("stack", 0.6), ("vmc", 0.6),
@@ -403,21 +425,8 @@ def build():
     base = RAIL + 1.0
 
     # FEEDBACK NETWORK
-    chain = [resistors["XRF1"], resistors["XRF2"]]
-    ends, x = resistor_chain(drawing, 1.0, base + 0.6, chain, resistors["XRF1"][1] + 1.0)
-    for net, head in ends:
-        drawing.via("metal1", "metal3", head[0], head[1], head[0] + 0.6, head[3], net)
-        risers.append((net, snap(head[0] + 0.3), 0.6, head[3]))
-    left = x + GAP
-    plates = {}
-    y = base
-    for name in ("XCF1", "XCF2"):
-        cell, size, top, bottom = capacitors[name]
-        plates[name] = cap(drawing, cell, left, y, size)
-        lower = plates[name][0]
-        drawing.box("metal5", lower[2], lower[1], lower[2] + 1.0, lower[1] + 1.0, bottom)
-        drawing.via("metal3", "metal5", lower[2] + 0.2, lower[1], lower[2] + 1.0, lower[1] + 1.0, bottom)
-        y = lower[3] + 2.0
+    x = chain_with_risers(drawing, 1.0, base + 0.6, [resistors["XRF1"], resistors["XRF2"]], risers)
+    plates = mim_column(drawing, capacitors, ("XCF1", "XCF2"), x + GAP, base)
     feedback_x = snap(plates["XCF1"][0][2] + 0.6)
     drawing.box("metal3", feedback_x - 0.4, plates["XCF1"][0][1], feedback_x + 0.4, plates["XCF2"][0][1] + 1.0)
     risers.append(("feedback", feedback_x, 0.8, plates["XCF2"][0][1] + 1.0))
@@ -490,19 +499,12 @@ def build():
     left = max(box[2], plates["XCR"][0][2]) + GAP
 
     # REPLICA FEEDBACK AND LOAD
-    ends, x = resistor_chain(drawing, left + 0.2, base + 0.6, [resistors["XRF1R"]], resistors["XRF1R"][1] + 1.0)
-    for net, head in ends:
-        drawing.via("metal1", "metal3", head[0], head[1], head[0] + 0.6, head[3], net)
-        risers.append((net, snap(head[0] + 0.3), 0.6, head[3]))
-    left = x + GAP
-    y = base
+    x = chain_with_risers(drawing, left + 0.2, base + 0.6, [resistors["XRF1R"]], risers)
+    plates.update(mim_column(drawing, capacitors, ("XCFR", "XCOR"), x + GAP, base))
     small = []
     for name in ("XCFR", "XCOR"):
-        cell, size, top, bottom = capacitors[name]
-        plates[name] = cap(drawing, cell, left, y, size)
+        bottom = capacitors[name][3]
         lower = plates[name][0]
-        drawing.box("metal5", lower[2], lower[1], lower[2] + 1.0, lower[1] + 1.0, bottom)
-        drawing.via("metal3", "metal5", lower[2] + 0.2, lower[1], lower[2] + 1.0, lower[1] + 1.0, bottom)
         x = snap(lower[2] + 0.6)
         if bottom == "vss":
             drawing.box("metal3", x - 0.3, 0, x + 0.3, lower[1] + 1.0, "vss")
@@ -510,7 +512,6 @@ def build():
         else:
             risers.append((bottom, x, 0.6, lower[1] + 1.0))
         small.append(plates[name][1])
-        y = lower[3] + 2.0
     islands.append(("replica", *small))
     lower_right = max(plates["XCFR"][0][2], plates["XCOR"][0][2]) + 1.0
 
