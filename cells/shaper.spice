@@ -12,12 +12,12 @@ XRPZ in pz vss rppd w=0.5u l=122.7u                  ; 62 kOhm
 XRS pz sum vss rppd w=1u l=32.64u                    ; 8.5 kOhm
 
 * FEEDBACK
-* Rfb/Rs = 6.8 sets the gain, centred between the slow corners (2.66 mV/fC at slow_hot, 2.68 at slow_cold) and the
-* crossing at ff, 1.32 V and -30 C with bcs passives (3.30), 4.3 % inside each limit. k = Rfb/(Rs + Rpz) = 0.82.
+* Rfb/Rs = 6.9 sets the gain, centred between the slow corners and the crossing at ff, 1.32 V and -30 C with bcs
+* passives, with the core extracted, because the drawn core's wiring took about 1 % off the gain. k = 0.83.
 * Rs and Rfb are 1 um strips, twice the area of 0.5 um strips of the same value, which halves their share of the
 * gain's mismatch.
-XRFB feedback sum vss rppd w=1u l=224.7u             ; 58 kOhm
-XCFB feedback sum cap_cmim w=9.25u l=9.25u           ; 130 fF
+XRFB feedback sum vss rppd w=1u l=227.0u             ; 58.6 kOhm
+XCFB feedback sum cap_cmim w=9.20u l=9.20u           ; 129 fF
 
 * SUMMING NODE PULL-DOWN
 * Pulls the OTA common mode down to about 0.4 V so that the PMOS pair's tail stays saturated at 1.08 V.
@@ -27,7 +27,7 @@ XRPD sum vss vss rppd w=0.5u l=235u                  ; 120 kOhm
 * Ten times the summing node's DC network, so shaped sits at baseline + k*(replica - in) with k = Rfb/(Rs + Rpz).
 * The baseline leg is about 20 kOhm short for the source resistance of the baseline output.
 XRINC replica plus vss rppd w=0.5u l=137.6u b=9      ; 10 (Rs + Rpz)
-XRFBC plus baseline vss rppd w=0.5u l=105.6u b=9     ; 10 Rfb, less the source resistance
+XRFBC plus baseline vss rppd w=0.5u l=106.7u b=9     ; 10 Rfb, less the source resistance
 XRPDC plus vss vss rppd w=0.5u l=117.1u b=19         ; 1.2 MOhm
 XCPLUS plus vss cap_cmim w=32.6u l=32.6u             ; 1.6 pF, 0.4 us with the copy network
 
