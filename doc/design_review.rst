@@ -106,7 +106,7 @@ Review of the channel before drawing the core
 
 Before the preamplifier core was drawn, the first-cut channel was reviewed again against its schematic runs, the
 mismatch runs, the margins that the headroom bench prints and the wire loads that the drawing adds. Entries 2.1
-to 2.6 below are its findings, each repaired at its cause. Figures are from schematic runs unless an entry names
+to 2.7 below are its findings, each repaired at its cause. Figures are from schematic runs unless an entry names
 the extracted core.
 
 .. list-table::
@@ -126,6 +126,7 @@ the extracted core.
      - Rpz·Cc matched to the decays fitted in the channel, as a ratio to Rpz·Cc of the same corner (1.14 at
        slow_cold to 1.23 at slow_hot), at their middle: Rpz 54 to 62 kOhm, Rs and Rfb retuned for the same
        7.5 ns and the gain. The tail is now 0.21 to 0.38 % at the corners and at most 0.60 % at the crossings.
+       With the core extracted it is 0.17 to 0.48 % at the corners (pulse bench), so the match was kept.
      - pulse bench, row ``pulse_tail`` of the project's own (at most 1 %) at every corner, with tests of the
        figure on synthetic pulses
    * - 2.2
@@ -137,6 +138,8 @@ the extracted core.
        the reference core's diode and PMOS mirror and of the split source's mirror in the preamplifier bias.
        Those devices now have four times their area, Rs and Rfb are 1 um strips, and the gain is centred 4.3 %
        inside both limits. Sigma is 0.69 % (100 samples, -2.2 to +1.7 %).
+       The drawn core took about 1 % off the gain, and Rfb was raised 1 % to centre it again with the core
+       extracted: 2.66 mV/fC at slow_hot and 3.31 at the crossing, 4.2 and 4.0 % inside the limits.
      - ``conversion_gain_mismatch`` at slow_cold and fast_hot; 20 samples at the ff_cold crossing in
        doc/crossings.rst
    * - 2.3
@@ -170,3 +173,11 @@ the extracted core.
        the supply coupling of the output only between 0.3 and 3 MHz, below the shaper's band. It is now 0.6 pF
        (400 um2).
      - noise bench (enc) and function bench (startup) at every corner; supply coupling in design notes
+   * - 2.7
+     - Magic gives one device a finger, about 900 in the drawn core against 88 in the whole first-cut channel, so
+       a 600 ns pulse run takes about 50 s instead of 7 s and the whole sign-off run reached about 25 minutes on
+       8 cores. One mismatch sample at slow_cold then spent over 25 minutes in its operating point.
+     - serious
+     - The function bench keeps fine steps over its pulses only, the pulse, noise and headroom benches start
+       their signal at 50 ns, and every operating point starts with gmin stepping from zero (noopiter).
+     - CI time of the whole run, recorded in the design notes

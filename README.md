@@ -17,9 +17,18 @@ signal starts.
 
 ## Results
 
-Every figure below comes from the schematic (cells as transistors with estimated wire loads; the preamplifier
-core is not drawn yet). The row names are those of `signoff/galpeak.limits.toml`, plus three rows of the project's
-own in `signoff/galpeak.toml`. A row still open is listed with its reason in `signoff/pending`.
+The preamplifier core (`cells/preamp.spice`) is drawn by `layout/preamp.py` and every channel bench simulates it
+extracted (Magic, capacitance only), with the other cells as schematics with estimated wire loads. The core alone
+is judged in `signoff/preamp.toml`: zero DRC errors with the kit's deck, an LVS match, its extraction, and its input
+impedance with its bias, the detector and the shaper as load. A planted layout fault (a Cf half wired to the
+feedback track) must fail its LVS. The drawing is 23,173 um2 (171.1 um by 135.5 um).
+
+![drawn preamplifier core](doc/layout.png)
+
+The rows below are those of `signoff/galpeak.limits.toml` and `signoff/preamp.limits.toml`, plus the project's
+own rows in `signoff/galpeak.toml`. Each names the netlist it was met on. A row still open is listed with its
+reason in `signoff/pending`, and the runs at the crossings of the specification's ranges are in
+`doc/crossings.rst`.
 
 <!-- results start -->
 From `signoff run signoff/galpeak.toml -j 4` on the schematic at commit 9eae06b (the cells of the second review; later commits changed only documents): tt, slow_cold, slow_hot and fast_hot, and 20 mismatch seeds at the corners that each mismatch row names. The worst value is the one nearest its limit.
@@ -61,7 +70,7 @@ Two commands set the project up and check it on a fresh machine with the tools b
 
 ```
 make          # simulates the channel at typical: pulse, power and noise benches
-make check    # the tests, then the whole sign-off run, then signoff/pending
+make check    # the tests, the drawn core, the whole sign-off run of both configurations, signoff/pending
 ```
 
 `make layout` draws the preamplifier core into `build/gds/preamp.gds` (gdstk, with KLayout for the kit's
@@ -74,19 +83,22 @@ The project needs these tools, which CI expects on the machine:
 - `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
   means that everything that failed stands in `signoff/pending`.
 - ngspice with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`.
-- Python 3.11 or later with NumPy and pytest (CI installs them in a virtual environment).
+- KLayout, which draws the kit's resistor and MIM PCells and runs the kit's DRC deck, and Magic and Netgen, which
+  signoff uses for LVS and extraction.
+- Python 3.11 or later with NumPy, pytest and gdstk (CI installs them in a virtual environment).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit a file: leaves bias, preamp, ota, follower; parents shaper and channel |
+| cells/ | one subcircuit a file: leaves bias, preamp (the drawn core), preamp_bias, ota, follower; parents shaper and channel |
+| layout/ | the gdstk script of the preamplifier core, its PCell step and the plot of the drawing |
 | benches/ | the sensor model, one ngspice deck a bench, and `measure.py`, which turns their tables into figures |
 | gmid/ | the gm/ID sweep, its tables and the look-up used to size the devices |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the channel and of the drawn core, the copies of the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, which adds four corners to the sign-off configuration |
 | doc/ | design review, design notes, crossing runs and the results generator |
-| tests/ | pytest of the measurements, with known-answer decks in tests/cases/ |
+| tests/ | pytest of the measurements, with known-answer decks in tests/cases/ and the planted layout fault in tests/faults/ |
 
 Each deck prints its figures through `benches/measure.py`, which fails when a table is missing or garbled or
 when a pulse or loop does not look as it must. `benches/headroom.sp` is generated from the cell files by
