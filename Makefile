@@ -35,12 +35,16 @@ check: test layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# every bench once at each crossing, nominal devices; the log and the values stay in build/signoff/crossings
+# every bench once at each crossing with nominal devices, then the 20 gain seeds at the crossing nearest the gain's
+# maximum; the logs and the values stay in build/signoff/crossings and build/signoff/crossings_mismatch
 crossings:
 	@mkdir -p build
 	signoff validate $(CROSSINGS_CONFIG)
 	@status=0; signoff sim $(CROSSINGS_CONFIG) $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
-	  --out build/signoff/crossings > build/crossings.log 2>&1 || status=$$?; cat build/crossings.log; exit $$status
+	  --out build/signoff/crossings > build/crossings.log 2>&1 || status=$$?; cat build/crossings.log; \
+	signoff sim $(CROSSINGS_CONFIG) pulse --corner ff_cold --samples 20 -j 4 \
+	  --out build/signoff/crossings_mismatch > build/crossings_mismatch.log 2>&1 || status=$$?; \
+	cat build/crossings_mismatch.log; exit $$status
 
 clean:
 	rm -rf build
