@@ -1,10 +1,12 @@
 Crossing runs
 =============
 
-These runs are of the **schematic**: the cells as transistors with estimated wire loads, no layout and no
-extraction. They are not a sign-off and CI never runs them. Each bench runs once, with nominal devices, at the
-four crossings of process, supply, temperature and passives that the specification's ranges allow beyond the
-sign-off corners (tt, slow_cold, slow_hot, fast_hot):
+Each bench runs once, with nominal devices, at the four crossings of process, supply, temperature and passives
+that the specification's ranges allow beyond the sign-off corners (tt, slow_cold, slow_hot, fast_hot). These runs
+are not a sign-off and CI never runs them. The corners live in ``crossings/galpeak.toml``, which includes
+``signoff/galpeak.toml`` and adds four ``[[corner]]`` entries. ``--corner`` then runs every row of a bench at the
+crossings alone, including the rows that the specification gives at tt only (power, function_typical,
+enc_typical_stretch), which stand here for information and judge nothing.
 
 .. list-table::
    :header-rows: 1
@@ -36,13 +38,279 @@ sign-off corners (tt, slow_cold, slow_hot, fast_hot):
      - 85 C
      - wcs
 
-The corners live in ``crossings/galpeak.toml``, which includes ``signoff/galpeak.toml`` and adds the four
-``[[corner]]`` entries; ``--corner`` then runs every row of a bench at the crossings alone, including the rows
-that the specification gives at tt only (power, function_typical, enc_typical_stretch), which stand here for
-information and judge nothing.
+
+Extracted core
+--------------
+
+These runs simulate the drawn preamplifier core extracted (Magic, capacitance only), with the other cells as
+schematics with estimated wire loads, exactly as the sign-off configuration does.
+
+Runs
+~~~~
+
+- Run A: ``make crossings`` at commit 24f28a1 (the extracted core, the gain re-centred), which runs every bench
+  at the four crossings and then the 20 gain seeds at ff_cold::
+
+      signoff sim crossings/galpeak.toml pulse linearity headroom noise zin loop power function overload \
+          --corner ff_lowv_hot,ff_cold,ss_cold_bcs,ff_hot_wcs --samples 0 -j 4 --out build/signoff/crossings
+      signoff sim crossings/galpeak.toml pulse --corner ff_cold --samples 20 -j 4 \
+          --out build/signoff/crossings_mismatch
+
+- Run B: the function bench again at commit e062c4e, after run A found start-up at 10.03 us at ss_cold_bcs
+  and the bias filter switches were released later (design notes, preamplifier). Only the start-up transient
+  changed between the two commits, so every other bench of run A stands::
+
+      signoff sim crossings/galpeak.toml function --corner ss_cold_bcs,slow_cold,slow_hot --samples 0 -j 3
+      signoff sim crossings/galpeak.toml function --corner tt,fast_hot,ff_hot_wcs,ff_lowv_hot,ff_cold \
+          --samples 0 -j 5
+
+  The sign-off corners gave 6.0 us at tt, 7.9 us at slow_cold, 7.6 us at slow_hot and 4.4 us at fast_hot there.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 10 10 10 10 22
+
+   * - row
+     - limit
+     - ff_lowv_hot
+     - ff_cold
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - at the crossings
+   * - conversion_gain
+     - >= 2.55 and <= 3.45 mV/fC
+     - 3.016
+     - 3.312
+     - 2.913
+     - 2.935
+     - met
+   * - peaking_time
+     - >= 14 and <= 26 ns
+     - 17.66
+     - 16.6
+     - 18.61
+     - 21.96
+     - met
+   * - nonlinearity
+     - <= 1 % FS
+     - 0.09919
+     - 0.06821
+     - 0.03437
+     - 0.1137
+     - met
+   * - output_low_margin
+     - >= 0.1 V
+     - 0.749
+     - 0.979
+     - 0.74
+     - 0.9914
+     - met
+   * - output_high_margin
+     - >= 0.1 V
+     - 0.179
+     - 0.1743
+     - 0.193
+     - 0.1806
+     - met
+   * - stack_saturation
+     - >= 0 mV
+     - 54.36
+     - 79.74
+     - 71.72
+     - 65.27
+     - met
+   * - enc
+     - <= 2400 e- rms
+     - 2205
+     - 1675
+     - 1836
+     - 2034
+     - met
+   * - enc_typical_stretch
+     - <= 1800 e- rms
+     - 2205
+     - 1675
+     - 1836
+     - 2034
+     - given at tt only; over the tt limit at ff_lowv_hot, ss_cold_bcs, ff_hot_wcs (information)
+   * - input_impedance
+     - <= 250 ohm
+     - 140.2
+     - 119.5
+     - 165
+     - 135.2
+     - met
+   * - preamp_phase_margin_cdet0
+     - >= 50 deg
+     - 69.67
+     - 62.81
+     - 63.15
+     - 64.42
+     - met
+   * - preamp_phase_margin_cdet47
+     - >= 50 deg
+     - 96.23
+     - 95.23
+     - 92.94
+     - 96.31
+     - met
+   * - cascode_phase_margin
+     - >= 50 deg
+     - 66.71
+     - 64.4
+     - 60.45
+     - 67.36
+     - met
+   * - shaper_phase_margin
+     - >= 50 deg
+     - 87.64
+     - 83.97
+     - 86.59
+     - 81.9
+     - met
+   * - power
+     - <= 5 mW
+     - 5.011
+     - 4.645
+     - 2.668
+     - 5.755
+     - given at tt only; over the tt limit at ff_lowv_hot, ff_hot_wcs (information)
+   * - function_typical
+     - >= 2.55 and <= 3.45 mV/fC
+     - 3.015
+     - 3.31
+     - 2.912
+     - 2.936
+     - given at tt only; inside the tt limit (information, run B)
+   * - function
+     - >= 2.55 and <= 3.45 mV/fC
+     - 3.015
+     - 3.31
+     - 2.912
+     - 2.936
+     - met (run B)
+   * - startup
+     - <= 10 us
+     - 4.758
+     - 4.806
+     - 6.429
+     - 5.911
+     - met (run B); 10.03 us at ss_cold_bcs in run A
+   * - model_agreement
+     - <= 3 %
+     - not run
+     - not run
+     - not run
+     - not run
+     - no bench yet (model)
+   * - overload_recovery_stretch
+     - <= 1 % FS
+     - 14.61
+     - 16.57
+     - 26
+     - 11.02
+     - stretch, not met
+   * - output_high_margin_mismatch
+     - >= 0.1 V
+     - not run
+     - not run
+     - not run
+     - not run
+     - mismatch row, not run (nominal devices)
+   * - output_low_margin_mismatch
+     - >= 0.1 V
+     - not run
+     - not run
+     - not run
+     - not run
+     - mismatch row, not run (nominal devices)
+   * - nonlinearity_mismatch
+     - <= 1 % FS
+     - not run
+     - not run
+     - not run
+     - not run
+     - mismatch row, not run (nominal devices)
+   * - conversion_gain_mismatch
+     - >= 2.55 and <= 3.45 mV/fC
+     - not run
+     - 3.285 to 3.336
+     - not run
+     - not run
+     - met at ff_cold, 20 samples
+   * - stack_saturation_mismatch
+     - >= 0 mV
+     - not run
+     - not run
+     - not run
+     - not run
+     - mismatch row, not run (nominal devices)
+   * - regulation_saturation
+     - >= 0 mV
+     - 54.36
+     - 145.4
+     - 179.3
+     - 74.53
+     - met
+   * - replica_tracking
+     - <= 10 mV
+     - 1.062
+     - 2.968
+     - 0.5121
+     - 4.298
+     - met
+   * - ota_tail_saturation
+     - >= 0 mV
+     - 139.8
+     - 301.1
+     - 106.4
+     - 283.5
+     - met
+   * - follower_source_saturation
+     - >= 0 mV
+     - 35.37
+     - 75.33
+     - 97.31
+     - 39.61
+     - met
+   * - pulse_tail
+     - <= 1 %
+     - 0.1702
+     - 0.2488
+     - 0.5386
+     - 0.4531
+     - met
+
+
+What the table says
+~~~~~~~~~~~~~~~~~~~
+
+- With the core extracted, every row that holds at every corner holds at the four crossings, after the start-up
+  repair of run B. Run A missed start-up at ss_cold_bcs by 0.03 us (10.03 us against 10 us): the release of the
+  bias filter switches, timed by an RC that is shortest with bcs passives, came before the slow devices had
+  settled. The case is kept in this record and in the design notes. It is not a sign-off row, because a
+  corner added to the sign-off configuration runs every row there, and the start-up row at the four sign-off
+  corners covers the same circuit.
+- **Power is 5.75 mW at ff_hot_wcs and 5.01 mW at ff_lowv_hot**, over the 5 mW that the specification gives at
+  typical (4.08 mW at tt). It is not a failure of the specification, but it is said here plainly.
+- The gain with mismatch at ff_cold runs from 3.285 to 3.336 mV/fC over 20 samples, 3.3 % under the maximum
+  at its highest, and the nominal gain there is 3.31 mV/fC against 2.66 at slow_hot.
+- The stretch rows miss at the crossings as they miss at the corners: ENC over 1800 e- (a tt figure) and the
+  overload residual of 11 to 26 % after 1 pC.
+- The thinnest margins are the preamplifier stack and the regulation amplifier at ff_lowv_hot (54 mV each) and the
+  follower's current source there (35 mV), all positive.
+
+Schematic, before drawing
+-------------------------
+
+These runs are of the schematic: the cells as transistors with estimated wire loads, no layout and no
+extraction.
 
 Run
----
+~~~
 
 ``make crossings`` at commit 9eae06b (cells of the second review), which runs::
 
@@ -55,7 +323,7 @@ and, for the gain under mismatch at the crossing nearest the gain's maximum, at 
     signoff sim crossings/galpeak.toml pulse --corner ff_cold --samples 20 -j 4
 
 Figures
--------
+~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +527,7 @@ Figures
      - met
 
 What the table says
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 - Every row that holds at every corner holds at the four crossings, on the schematic. Nothing failed, and no
   block stopped working at a crossing.
@@ -278,7 +546,7 @@ What the table says
   under the maximum at its highest.
 
 Before the second review
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 The pulse bench at the crossings with the cells of f0eb434 (before the second review; the tail figure taken with
 the later ``benches/measure.py``, same command) gave 3.37 mV/fC at ff_cold, 2.3 % under the maximum, and a tail
