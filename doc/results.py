@@ -67,6 +67,8 @@ def netlist_text(netlist, drawn):
     """The netlist column of signoff names the whole run; a channel run with a drawn core says so."""
     if netlist == "schematic" and drawn:
         return f"schematic, {' and '.join(drawn)} extracted"
+    if netlist == "layout":
+        return "extracted layout"
     return netlist
 
 

@@ -44,7 +44,7 @@ def test_missing_values_file_fails(tmp_path):
 def test_a_channel_run_with_a_drawn_core_says_so():
     assert results.netlist_text("schematic", ["preamp"]) == "schematic, preamp extracted"
     assert results.netlist_text("schematic", []) == "schematic"
-    assert results.netlist_text("extracted", ["preamp"]) == "extracted"
+    assert results.netlist_text("layout", ["preamp"]) == "extracted layout"
 
 
 def test_drawn_cells_of_the_configurations():

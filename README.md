@@ -31,37 +31,40 @@ reason in `signoff/pending`, and the runs at the crossings of the specification'
 `doc/crossings.rst`.
 
 <!-- results start -->
-From `signoff run signoff/galpeak.toml -j 4` on the schematic at commit 9eae06b (the cells of the second review; later commits changed only documents): tt, slow_cold, slow_hot and fast_hot, and 20 mismatch seeds at the corners that each mismatch row names. The worst value is the one nearest its limit.
+From the CI run of `make check` at commit e062c4e (later commits changed only documents and the verdict check of `.ci/run`): `signoff run` of signoff/galpeak.toml at tt, slow_cold, slow_hot and fast_hot with 20 mismatch seeds at the corners that each mismatch row names, and of signoff/preamp.toml at the same four corners. The channel rows simulate the drawn core extracted with the other cells as schematics; the preamplifier row simulates the extracted core with its bias, the detector and the shaper as load. The worst value is the one nearest its limit.
 
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
-| conversion_gain | >= 2.55 and <= 3.45 mV/fC | 2.97 | 2.66 (slow_hot) | met, schematic |
-| peaking_time | >= 14 and <= 26 ns | 19.46 | 16.32 (fast_hot) | met, schematic |
-| nonlinearity | <= 1 % FS | 0.08693 | 0.2796 (fast_hot) | met, schematic |
-| output_low_margin | >= 0.1 V | 0.8853 | 0.7711 (slow_cold) | met, schematic |
-| output_high_margin | >= 0.1 V | 0.1652 | 0.1631 (fast_hot) | met, schematic |
-| stack_saturation | >= 0 mV | 72.8 | 42.3 (slow_hot) | met, schematic |
-| enc | <= 2400 e- rms | 1898 | 2156 (slow_hot) | met, schematic |
-| enc_typical_stretch | <= 1800 e- rms | 1898 | 1898 (tt) | stretch, not met, schematic |
-| input_impedance | <= 250 ohm | 137.2 | 172.2 (slow_cold) | met, schematic |
-| preamp_phase_margin_cdet0 | >= 50 deg | 69.55 | 66.3 (slow_cold) | met, schematic |
-| preamp_phase_margin_cdet47 | >= 50 deg | 95.79 | 94.93 (slow_cold) | met, schematic |
-| cascode_phase_margin | >= 50 deg | 56.32 | 54.06 (slow_cold) | met, schematic |
-| shaper_phase_margin | >= 50 deg | 81.04 | 81.04 (tt) | met, schematic |
-| power | <= 5 mW | 3.942 | 3.942 (tt) | met, schematic |
-| function_typical | >= 2.55 and <= 3.45 mV/fC | 2.98 | 2.98 (tt) | met, schematic |
-| function | >= 2.55 and <= 3.45 mV/fC | 2.98 | 2.666 (slow_hot) | met, schematic |
-| startup | <= 10 us | 6.057 | 8.089 (slow_cold) | met, schematic |
+| conversion_gain | >= 2.55 and <= 3.45 mV/fC | 2.972 | 2.657 (slow_hot) | met, schematic, preamp extracted |
+| peaking_time | >= 14 and <= 26 ns | 20.08 | 24.35 (slow_cold) | met, schematic, preamp extracted |
+| nonlinearity | <= 1 % FS | 0.05767 | 0.1227 (fast_hot) | met, schematic, preamp extracted |
+| output_low_margin | >= 0.1 V | 0.8654 | 0.7522 (slow_hot) | met, schematic, preamp extracted |
+| output_high_margin | >= 0.1 V | 0.1852 | 0.1852 (tt) | met, schematic, preamp extracted |
+| stack_saturation | >= 0 mV | 75.3 | 62.3 (slow_cold) | met, schematic, preamp extracted |
+| enc | <= 2400 e- rms | 1928 | 2195 (slow_hot) | met, schematic, preamp extracted |
+| enc_typical_stretch | <= 1800 e- rms | 1928 | 1928 (tt) | stretch, not met, schematic, preamp extracted |
+| input_impedance | <= 250 ohm | 145.7 | 184.4 (slow_cold) | met, schematic, preamp extracted |
+| preamp_phase_margin_cdet0 | >= 50 deg | 63.47 | 59.42 (slow_cold) | met, schematic, preamp extracted |
+| preamp_phase_margin_cdet47 | >= 50 deg | 95.49 | 94.45 (slow_cold) | met, schematic, preamp extracted |
+| cascode_phase_margin | >= 50 deg | 64.18 | 61.68 (slow_cold) | met, schematic, preamp extracted |
+| shaper_phase_margin | >= 50 deg | 84.29 | 84.29 (tt) | met, schematic, preamp extracted |
+| power | <= 5 mW | 4.078 | 4.078 (tt) | met, schematic, preamp extracted |
+| function_typical | >= 2.55 and <= 3.45 mV/fC | 2.972 | 2.972 (tt) | met, schematic, preamp extracted |
+| function | >= 2.55 and <= 3.45 mV/fC | 2.972 | 2.658 (slow_hot) | met, schematic, preamp extracted |
+| startup | <= 10 us | 6.031 | 7.904 (slow_cold) | met, schematic, preamp extracted |
 | model_agreement | <= 3 % | not run | not run | pending |
-| overload_recovery_stretch | <= 1 % FS | 20.98 | 33.75 (slow_cold) | stretch, not met, schematic |
-| output_high_margin_mismatch | >= 0.1 V | - | 0.1698 (slow_cold sample 3) | met, schematic |
-| output_low_margin_mismatch | >= 0.1 V | - | 0.7612 (slow_cold sample 5) | met, schematic |
-| nonlinearity_mismatch | <= 1 % FS | - | 0.04727 (slow_cold sample 16) | met, schematic |
-| conversion_gain_mismatch | >= 2.55 and <= 3.45 mV/fC | - | 2.646 (slow_cold sample 8) | met, schematic |
-| stack_saturation_mismatch | >= 0 mV | - | 26.19 (slow_hot sample 10) | met, schematic |
-| regulation_saturation | >= 0 mV | 168.4 | 121.1 (fast_hot) | met, schematic |
-| replica_tracking | <= 10 mV | 0.5118 | 3.279 (slow_hot) | met, schematic |
-| pulse_tail | <= 1 % | 0.2218 | 0.3775 (slow_cold) | met, schematic |
+| overload_recovery_stretch | <= 1 % FS | 20.35 | 32.68 (slow_cold) | stretch, not met, schematic, preamp extracted |
+| output_high_margin_mismatch | >= 0.1 V | - | 0.1845 (slow_cold sample 12) | met, schematic, preamp extracted |
+| output_low_margin_mismatch | >= 0.1 V | - | 0.7463 (slow_cold sample 19) | met, schematic, preamp extracted |
+| nonlinearity_mismatch | <= 1 % FS | - | 0.04647 (slow_cold sample 12) | met, schematic, preamp extracted |
+| conversion_gain_mismatch | >= 2.55 and <= 3.45 mV/fC | - | 2.648 (slow_cold sample 8) | met, schematic, preamp extracted |
+| stack_saturation_mismatch | >= 0 mV | - | 58.49 (slow_cold sample 18) | met, schematic, preamp extracted |
+| regulation_saturation | >= 0 mV | 134.2 | 72.42 (fast_hot) | met, schematic, preamp extracted |
+| replica_tracking | <= 10 mV | 1.918 | 3.653 (fast_hot) | met, schematic, preamp extracted |
+| ota_tail_saturation | >= 0 mV | 192.5 | 85.49 (slow_hot) | met, schematic, preamp extracted |
+| follower_source_saturation | >= 0 mV | 66.65 | 43.98 (fast_hot) | met, schematic, preamp extracted |
+| pulse_tail | <= 1 % | 0.1848 | 0.4761 (slow_cold) | met, schematic, preamp extracted |
+| preamp_input_impedance | <= 250 ohm | 145.7 | 184.4 (slow_cold) | met, extracted layout |
 <!-- results end -->
 
 ## Using it
