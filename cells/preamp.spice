@@ -8,7 +8,7 @@ XM2 out cascode x vss sg13_lv_nmos w=126u l=0.18u ng=42              ; gm/ID 20.
 XMPC out vcp load vdd sg13_lv_pmos w=630u l=0.26u ng=90              ; gm/ID 21, L 0.26, 0.51 uA/um
 XMPL load loadbias vdd vdd sg13_lv_pmos w=316.8u l=0.5u ng=60        ; gm/ID 16, L 0.5, 0.79 uA/um
 XCO out vss cap_cmim w=35u l=35u
-XCR regulation vss cap_cmim w=21u l=21u                               ; 60 deg with 0.2 pF on x, also at bcs
+XCR regulation vss cap_cmim w=21u l=21u                               ; over 60 deg with the drawn 0.57 pF on x
 
 * FEEDBACK
 XCF1 out feedback cap_cmim w=12.9u l=12.9u

@@ -31,7 +31,7 @@ reason in `signoff/pending`, and the runs at the crossings of the specification'
 `doc/crossings.rst`.
 
 <!-- results start -->
-From the CI run of `make check` at commit e062c4e (later commits changed only documents, the results generator and the verdict check of `.ci/run`): `signoff run` of signoff/galpeak.toml at tt, slow_cold, slow_hot and fast_hot with 20 mismatch seeds at the corners that each mismatch row names, and of signoff/preamp.toml at the same four corners. The channel rows simulate the drawn core extracted with the other cells as schematics; the preamplifier row simulates the extracted core with its bias, the detector and the shaper as load. The worst value is the one nearest its limit.
+From the CI run of `make check` at commit e062c4e (later commits changed only documents, comments, the results generator and the verdict check of `.ci/run`): `signoff run` of signoff/galpeak.toml at tt, slow_cold, slow_hot and fast_hot with 20 mismatch seeds at the corners that each mismatch row names, and of signoff/preamp.toml at the same four corners. The channel rows simulate the drawn core extracted with the other cells as schematics; the preamplifier row simulates the extracted core with its bias, the detector and the shaper as load. The worst value is the one nearest its limit.
 
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
