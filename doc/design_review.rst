@@ -175,9 +175,9 @@ the extracted core.
      - noise bench (enc) and function bench (startup) at every corner; supply coupling in design notes
    * - 2.7
      - Magic gives one device a finger, about 900 in the drawn core against 88 in the whole first-cut channel, so
-       a 600 ns pulse run takes about 50 s instead of 7 s and the whole sign-off run reached about 25 minutes on
-       8 cores. One mismatch sample at slow_cold then spent over 25 minutes in its operating point.
+       a 600 ns pulse run takes about 50 s instead of 7 s and the whole sign-off run took 39 minutes on 8 cores,
+       12 of them waiting on one mismatch sample at slow_cold that crawled through its operating point.
      - serious
      - The function bench keeps fine steps over its pulses only, the pulse, noise and headroom benches start
        their signal at 50 ns, and every operating point starts with gmin stepping from zero (noopiter).
-     - CI time of the whole run, recorded in the design notes
+     - CI time of the whole run (about 20 minutes), recorded in the design notes
