@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 
 import numpy as np
 
@@ -29,14 +29,20 @@ def angular(frequency):
 
 @dataclass
 class Preamp:
+    """Charge amplifier: a single-pole open loop of gain a0 and gain-bandwidth gbw_hz, with a doublet above the pole
+    (the zero at doublet_zero and the pole at doublet_pole, both in seconds) that raises the gain-bandwidth near
+    the closed-loop rise, Rf in parallel with Cf around it and Cin at its input."""
     a0: float
     gbw_hz: float
     cin: float
     rf: float
     cf: float
+    doublet_zero: float = 0.0
+    doublet_pole: float = 0.0
 
     def open_loop(self, s):
-        return self.a0 / (1 + s * self.a0 / (2 * math.pi * self.gbw_hz))
+        doublet = (1 + s * self.doublet_zero) / (1 + s * self.doublet_pole)
+        return self.a0 / (1 + s * self.a0 / (2 * math.pi * self.gbw_hz)) * doublet
 
     def feedback(self, s):
         return self.rf / (1 + s * self.rf * self.cf)
@@ -77,16 +83,26 @@ class IdealPreamp(Preamp):
 
 # SHAPER AND FOLLOWER
 
+def _pole_set(tau_poles):
+    """Pole time constants, real or in complex-conjugate pairs with a positive real part."""
+    taus = tuple(complex(tau) for tau in tau_poles)
+    for tau in taus:
+        if not tau.real > 0:
+            raise ModelError(f"a pole time constant {tau:.4g} s has no positive real part")
+        if tau.imag != 0 and not any(other == tau.conjugate() for other in taus):
+            raise ModelError(f"the complex pole time constant {tau:.4g} s has no conjugate")
+    return tuple(tau.real if tau.imag == 0 else tau for tau in taus)
+
+
 @dataclass
-class Shaper:
+class Stage:
+    """gain (1 + s tau_zero) / prod(1 + s tau_pole), with poles real or in conjugate pairs."""
     gain: float
     tau_zero: float
     tau_poles: tuple
 
     def __post_init__(self):
-        self.tau_poles = tuple(float(tau) for tau in self.tau_poles)
-        if len(self.tau_poles) not in (2, 3):
-            raise ModelError(f"the shaper needs 2 or 3 poles, not {len(self.tau_poles)}")
+        self.tau_poles = _pole_set(self.tau_poles)
 
     def response(self, s):
         denominator = np.ones(np.shape(s), dtype=complex)
@@ -94,31 +110,35 @@ class Shaper:
             denominator = denominator * (1 + s * tau)
         return self.gain * (1 + s * self.tau_zero) / denominator
 
-    H = response
+    def H(self, s):
+        return self.response(s)
 
 
-@dataclass
-class Follower:
-    gain: float
-    tau: float
+class Shaper(Stage):
+    """Pole-zero network and CR-RC on the OTA: the zero cancels the preamplifier decay, and the OTA's loop gives
+    the poles, a pair of which can be complex."""
 
-    def response(self, s):
-        return self.gain / (1 + s * self.tau)
 
-    H = response
+class Follower(Stage):
+    """Source follower into 2 pF, whose gain steps down above a few MHz as the load current source's gate follows."""
 
 
 # NOISE AND STATIC CURVES
 
 @dataclass
 class Noise:
-    series_white: float     # V^2/Hz at the gate
-    series_flicker: float   # V^2, divided by f
-    parallel_white: float   # A^2/Hz at the input
-    shaper_white: float     # V^2/Hz at the shaper input
+    series_white: float            # V^2/Hz at the gate
+    series_flicker: float          # V^2, divided by f
+    parallel_white: float          # A^2/Hz at the input
+    shaper_white: float            # V^2/Hz at the shaper input
+    shaper_flicker: float = 0.0    # V^2 at the shaper input, divided by f
+    follower_white: float = 0.0    # V^2/Hz at the follower input
 
     def series_density(self, frequency):
         return self.series_white + self.series_flicker / np.asarray(frequency, dtype=float)
+
+    def coefficients(self):
+        return np.array([getattr(self, name.name) for name in fields(self)])
 
 
 def _excursion_map(sweep_in, sweep_out, name):
@@ -291,22 +311,17 @@ class Channel:
     def output_noise(self, frequency, cdet):
         if self.noise is None:
             raise ModelError("the channel has no noise densities")
-        s = angular(frequency)
-        after = self.shaper.response(s) * self.follower.response(s)
-        series = np.abs(self.preamp.series_gain(s, cdet) * after) ** 2
-        parallel = np.abs(self.preamp.transimpedance(s, cdet) * after) ** 2
-        return (series * self.noise.series_density(frequency)
-                + parallel * self.noise.parallel_white
-                + np.abs(after) ** 2 * self.noise.shaper_white)
+        return self.noise_basis(frequency, cdet) @ self.noise.coefficients()
 
     def noise_basis(self, frequency, cdet):
         """Output PSD per unit of each Noise coefficient, in the order of its fields."""
         frequency = np.asarray(frequency, dtype=float)
         s = angular(frequency)
-        after = self.shaper.response(s) * self.follower.response(s)
-        series = np.abs(self.preamp.series_gain(s, cdet) * after) ** 2
-        parallel = np.abs(self.preamp.transimpedance(s, cdet) * after) ** 2
-        return np.column_stack([series, series / frequency, parallel, np.abs(after) ** 2])
+        follower = np.abs(self.follower.response(s)) ** 2
+        after = np.abs(self.shaper.response(s)) ** 2 * follower
+        series = np.abs(self.preamp.series_gain(s, cdet)) ** 2 * after
+        parallel = np.abs(self.preamp.transimpedance(s, cdet)) ** 2 * after
+        return np.column_stack([series, series / frequency, parallel, after, after / frequency, follower])
 
     def enc(self, cdet, frequency=None):
         if frequency is None:

@@ -1,16 +1,17 @@
 import itertools
 import math
 import pathlib
+from dataclasses import fields
 
 import numpy as np
 
-from model.channel import Follower, ModelError, Noise, Preamp, Shaper, angular
+from model.channel import Follower, ModelError, Noise, Preamp, Shaper, Stage, angular
 
-PREAMP_CAPACITANCE_BAND = (1e5, 1e7)
-PREAMP_GAIN_FLOOR = 30
-FLATNESS = 0.05
-SHAPER_BAND = (1e4, 3e8)
-NOISE_BAND = (1e4, 3e8)
+NOISE_BAND = (1e3, 1e10)
+SOURCES = len(fields(Noise))
+
+# a weight above this share of its peak marks the signal band
+SIGNIFICANT = 0.1
 
 # a complex pair this close to the real axis is a double pole to within 1e-4 of the transfer
 DOUBLE_POLE_SPREAD = 0.01
@@ -76,149 +77,161 @@ def _in_band(frequency, band, minimum, name):
     return mask
 
 
-def _flat_median(values, name):
-    middle = float(np.median(values))
-    if not middle > 0:
-        raise ModelError(f"{name} is {middle:.4g}, not positive")
-    spread = float(np.max(np.abs(values / middle - 1)))
-    if spread > FLATNESS:
-        raise ModelError(f"{name} moves {spread * 100:.1f} % across its band, more than {FLATNESS * 100:.0f} %")
-    return middle
+# SIGNAL WEIGHT
+
+def signal_weight(frequency, output):
+    """Share of each frequency in the output pulse, |H(f)| f on the log grid, peak 1.
+
+    A block is fitted closest where the 10 fC pulse has its energy, because that is what the peak sees. The
+    factor f turns a sum over a log grid into one over frequency."""
+    frequency = _frequency(frequency)
+    output = _response(output, frequency, "output")
+    weight = np.abs(output) * frequency
+    if not np.max(weight) > 0:
+        raise ModelError("the output transfer is zero everywhere")
+    return weight / np.max(weight)
+
+
+def _weight(weight, frequency):
+    if weight is None:
+        raise ModelError("the fit needs the signal weight")
+    weight = np.asarray(weight, dtype=float)
+    if weight.shape != frequency.shape or not np.all(np.isfinite(weight)) or np.any(weight < 0):
+        raise ModelError("the signal weight must be finite and not negative at every frequency")
+    if np.count_nonzero(weight > SIGNIFICANT) < 5:
+        raise ModelError("the signal weight is significant at fewer than 5 frequencies")
+    return weight
+
+
+def _weighted_mean(values, weight):
+    return float(np.sum(weight * values) / np.sum(weight))
+
+
+def _spread(values, weight):
+    """Largest distance from the weighted mean where the weight is significant, relative."""
+    middle = _weighted_mean(values, weight)
+    mask = weight > SIGNIFICANT
+    return float(np.max(np.abs(values[mask] / middle - 1)))
 
 
 # PREAMPLIFIER
 
-def preamp_from_openloop(frequency, vin, vout, iin, ifb, band=PREAMP_CAPACITANCE_BAND, gain_floor=PREAMP_GAIN_FLOOR):
-    """Preamp and the single-pole fit's largest relative error, from the open loop with feedback at AC ground."""
+def preamp_from_openloop(frequency, vin, vout, iin, ifb, weight):
+    """Preamp and its fit record, from the open loop with the feedback port at AC ground.
+
+    The open loop is fitted where the signal lies, so a0 is the gain just below the dominant pole and can sit
+    below the gain at 1 kHz, where a slow doublet of the bias adds some. Cin and Cf are the signal-weighted means
+    of the measured admittances, whose spread over the band goes to the record."""
     frequency = _frequency(frequency)
     vin = _response(vin, frequency, "vin")
     vout = _response(vout, frequency, "vout")
     iin = _response(iin, frequency, "iin")
     ifb = _response(ifb, frequency, "ifb")
+    weight = _weight(weight, frequency)
     if np.any(vin == 0) or np.any(vout == 0):
         raise ModelError("vin and vout must not be zero")
 
-    # single-pole band from the lowest frequency up to a tenth of unity gain
+    # dominant pole and doublet: a0 (1 + s tz) / ((1 + s t1) (1 + s t2)) with t1 the slowest
     gain = -vout / vin
-    magnitude = np.abs(gain)
-    usable = magnitude > gain_floor
-    below_unity = np.nonzero(magnitude < 1)[0]
-    if len(below_unity):
-        usable &= frequency <= frequency[below_unity[0]] / 10
-    leading = len(usable) if np.all(usable) else int(np.argmin(usable))
-    if leading < 3:
-        raise ModelError(f"fewer than 3 points from the lowest frequency have an open-loop gain over {gain_floor}")
-    fit_frequency, fit_gain = frequency[:leading], gain[:leading]
-
-    # 1/A = 1/a0 + j f/gbw, weighted by |A| so that the error is relative
-    inverse = 1 / fit_gain
-    weight = np.abs(fit_gain) ** 2
-    inverse_a0 = np.sum(weight * inverse.real) / np.sum(weight)
-    inverse_gbw = np.sum(weight * fit_frequency * inverse.imag) / np.sum(weight * fit_frequency ** 2)
-    if not inverse_a0 > 0 or not inverse_gbw > 0:
-        raise ModelError(f"the open-loop fit gives 1/a0 = {inverse_a0:.4g} and 1/gbw = {inverse_gbw:.4g} Hz^-1")
-    a0, gbw = 1 / inverse_a0, 1 / inverse_gbw
+    stage, gain_error = stage_from_ac(frequency, gain, weight, poles=2)
+    if any(complex(tau).imag for tau in stage.tau_poles):
+        raise ModelError("the open-loop fit gives a complex pole pair")
+    dominant, doublet_pole = stage.tau_poles
+    a0 = stage.gain
     if not a0 > 1:
         raise ModelError(f"the open-loop fit gives a0 = {a0:.4g}")
 
     # input and feedback admittances
-    mask = _in_band(frequency, band, 3, "capacitance")
     omega = 2 * math.pi * frequency
-    input_admittance = iin / vin
+    input_capacitance = (iin / vin).imag / omega
     feedback_admittance = ifb / vout
-    cin = _flat_median(input_admittance.imag[mask] / omega[mask], "cin")
-    cf = _flat_median(feedback_admittance.imag[mask] / omega[mask], "cf")
-    conductance = feedback_admittance.real[0]
-    if not conductance > 0:
-        raise ModelError(f"the feedback conductance at {frequency[0]:.3g} Hz is {conductance:.4g} S")
+    cin = _weighted_mean(input_capacitance, weight)
+    cf = _weighted_mean(feedback_admittance.imag / omega, weight)
 
-    preamp = Preamp(a0=a0, gbw_hz=gbw, cin=cin, rf=1 / conductance, cf=cf)
-    model = preamp.open_loop(angular(fit_frequency))
-    error = float(np.max(np.abs(model / fit_gain - 1)))
-    return preamp, error
+    # Rf at the feedback corner, where it sets the decay that the pole-zero network cancels
+    corner = np.nonzero(feedback_admittance.imag >= feedback_admittance.real)[0]
+    if len(corner) == 0 or corner[0] == 0:
+        raise ModelError("the feedback admittance has no corner inside the sweep")
+    pair = slice(corner[0] - 1, corner[0] + 1)
+    conductance = float(np.interp(0, (feedback_admittance.imag - feedback_admittance.real)[pair],
+                                  feedback_admittance.real[pair]))
+    if not cin > 0 or not conductance > 0 or not cf > 0:
+        raise ModelError(f"the admittances give cin = {cin:.4g} F, 1/rf = {conductance:.4g} S, cf = {cf:.4g} F")
+
+    preamp = Preamp(a0=a0, gbw_hz=a0 / (2 * math.pi * dominant), cin=cin, rf=1 / conductance, cf=cf,
+                    doublet_zero=stage.tau_zero, doublet_pole=doublet_pole)
+    record = {
+        "gain_error": gain_error,
+        "cin_spread": _spread(input_capacitance, weight),
+        "cf_spread": _spread(feedback_admittance.imag / omega, weight),
+    }
+    return preamp, record
 
 
-# SHAPER
+# SHAPER AND FOLLOWER
 
-def _levy(s, h, poles, iterations):
-    """Numerator b0 + b1 s and denominator 1 + a1 s + ... by Levy's method with Sanathanan-Koerner weights."""
+def _levy(s, h, weight, zeros, poles, iterations):
+    """Numerator and denominator (1 + a1 s + ...) by Levy's method with Sanathanan-Koerner re-weighting."""
     previous = np.ones_like(h)
     for _ in range(iterations):
-        weight = 1 / (np.abs(previous) * np.abs(h))
-        columns = [np.ones_like(s), s] + [-h * s ** order for order in range(1, poles + 1)]
-        matrix = np.column_stack(columns) * weight[:, None]
-        target = h * weight
+        scale = weight / (np.abs(previous) * np.abs(h))
+        columns = [s ** order for order in range(zeros + 1)] + [-h * s ** order for order in range(1, poles + 1)]
+        matrix = np.column_stack(columns) * scale[:, None]
+        target = h * scale
         stacked = np.vstack([matrix.real, matrix.imag])
         solution, *_ = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)
-        denominator = np.concatenate([[1.0], solution[2:]])
+        denominator = np.concatenate([[1.0], solution[zeros + 1:]])
         previous = np.polyval(denominator[::-1], s)
-    return solution[:2], denominator
+    return solution[:zeros + 1], denominator
 
 
-def _real_poles(roots):
-    real = []
+def _time_constants(roots, scale, name):
+    """1/(-root) in seconds for roots of a polynomial in s/scale; complex roots stay as conjugate pairs."""
+    taus = []
     for root in roots:
         if abs(root.imag) <= DOUBLE_POLE_SPREAD * abs(root.real):
-            real.append(root.real)
-        else:
-            raise ModelError(f"the fit gives a complex pole at {root.real:.4g} {root.imag:+.4g}j (normalised)")
-    return np.array(real)
+            root = complex(root.real, 0)
+        taus.append(-1 / (root * scale))
+    return taus
 
 
-def shaper_from_ac(frequency, h, poles=2, band=SHAPER_BAND, iterations=6):
-    """Shaper and the fit's largest relative error in its band, from v(shaped)/v(preout)."""
-    if poles not in (2, 3):
-        raise ModelError(f"the shaper fit takes 2 or 3 poles, not {poles}")
+def stage_from_ac(frequency, h, weight, poles, iterations=12):
+    """gain (1 + s tau_zero) / prod(1 + s tau_pole) and its largest weighted relative error."""
     frequency = _frequency(frequency)
     h = _response(h, frequency, "h")
-    mask = _in_band(frequency, band, 2 * (poles + 2), "shaper")
-    if np.any(h[mask] == 0):
-        raise ModelError("h is zero in the band")
+    weight = _weight(weight, frequency)
+    if np.any(h == 0):
+        raise ModelError("h is zero at some frequency")
 
-    # normalised to the band's geometric centre so that the powers of s stay near one
-    centre = 2 * math.pi * math.sqrt(frequency[mask][0] * frequency[mask][-1])
-    s = angular(frequency[mask]) / centre
-    numerator, denominator = _levy(s, h[mask], poles, iterations)
-    if not np.all(np.isfinite(denominator)) or denominator[-1] == 0:
-        raise ModelError("the shaper fit failed")
+    # normalised to where the weight peaks, so that the powers of s stay near one
+    scale = 2 * math.pi * frequency[int(np.argmax(weight))]
+    s = angular(frequency) / scale
+    numerator, denominator = _levy(s, h, weight, 1, poles, iterations)
+    if not np.all(np.isfinite(denominator)) or denominator[-1] == 0 or numerator[0] == 0:
+        raise ModelError("the fit failed")
 
-    roots = _real_poles(np.roots(denominator[::-1]))
-    tau_poles = -1 / (roots * centre)
-    gain = float(numerator[0])
-    if gain == 0:
-        raise ModelError("the shaper fit gives a gain of zero")
-    tau_zero = float(numerator[1] / numerator[0] / centre)
-    if np.any(~np.isfinite(tau_poles)) or np.any(tau_poles <= 0) or tau_zero < 0:
-        raise ModelError(f"the shaper fit gives non-physical time constants: zero {tau_zero:.4g} s, "
-                         f"poles {', '.join(f'{tau:.4g}' for tau in tau_poles)} s")
-
-    shaper = Shaper(gain=gain, tau_zero=tau_zero, tau_poles=tuple(sorted(tau_poles, reverse=True)))
-    model = shaper.response(angular(frequency[mask]))
-    error = float(np.max(np.abs(model / h[mask] - 1)))
-    return shaper, error
+    tau_poles = _time_constants(np.roots(denominator[::-1]), scale, "pole")
+    tau_zero = float(numerator[1] / numerator[0] / scale)
+    if any(not complex(tau).real > 0 for tau in tau_poles) or not tau_zero >= 0:
+        raise ModelError(f"the fit gives non-physical time constants: zero {tau_zero:.4g} s, poles "
+                         f"{', '.join(f'{complex(tau):.4g}' for tau in tau_poles)} s")
+    gain = float(numerator[0].real)
+    ordered = tuple(sorted(tau_poles, key=lambda tau: (-abs(tau), complex(tau).imag)))
+    stage = Stage(gain=gain, tau_zero=tau_zero, tau_poles=ordered)
+    error = float(np.max(weight * np.abs(stage.response(angular(frequency)) / h - 1)))
+    return stage, error
 
 
-# FOLLOWER
+def shaper_from_ac(frequency, h, weight, poles=3):
+    """Shaper from v(shaped)/v(preout): the pole-zero zero, the OTA loop's pair and its faster pole."""
+    stage, error = stage_from_ac(frequency, h, weight, poles)
+    return Shaper(stage.gain, stage.tau_zero, stage.tau_poles), error
 
-def follower_from_ac(frequency, h, lag_range=(0.5, 60.0)):
-    """Follower from v(out)/v(shaped): gain at the lowest frequency, tau from the phase lag."""
-    frequency = _frequency(frequency, minimum=2)
-    h = _response(h, frequency, "h")
-    gain = float(h[0].real)
-    if gain == 0 or abs(h[0].imag) > 0.05 * abs(gain):
-        raise ModelError(f"the follower's lowest point {h[0]:.4g} is not a real gain")
 
-    # least squares of tan(lag) = 2 pi f tau over the points with a usable lag
-    lag = -np.angle(h / gain)
-    lag_low, lag_high = np.radians(lag_range)
-    mask = (lag >= lag_low) & (lag <= lag_high)
-    if not np.any(mask):
-        raise ModelError(f"the follower's phase lag never lies between {lag_range[0]} and {lag_range[1]} degrees")
-    omega = 2 * math.pi * frequency[mask]
-    tau = float(np.sum(omega * np.tan(lag[mask])) / np.sum(omega ** 2))
-    if not tau > 0:
-        raise ModelError(f"the follower fit gives tau = {tau:.4g} s")
-    return Follower(gain=gain, tau=tau)
+def follower_from_ac(frequency, h, weight, poles=2):
+    """Follower from v(out)/v(shaped): its gain, the step down above a few MHz and the output pole."""
+    stage, error = stage_from_ac(frequency, h, weight, poles)
+    return Follower(stage.gain, stage.tau_zero, stage.tau_poles), error
 
 
 # NOISE
@@ -245,11 +258,13 @@ def _noise_rows(record, band):
             raise ModelError("a noise record needs either its basis or its channel and cdet")
         basis = channel.noise_basis(frequency, cdet)
     basis = np.asarray(basis, dtype=float)
-    if basis.shape != (len(frequency), 4) or not np.all(np.isfinite(basis)) or np.any(basis < 0):
-        raise ModelError("a noise record's basis must be finite, not negative, with 4 columns per frequency")
+    if basis.shape != (len(frequency), SOURCES) or not np.all(np.isfinite(basis)) or np.any(basis < 0):
+        raise ModelError(f"a noise record's basis must be finite, not negative, with {SOURCES} columns per frequency")
 
-    mask = _in_band(frequency, band, 4, "noise")
-    return basis[mask] / psd[mask, None]
+    # relative error, weighted by each point's share of the integrated noise on the log grid
+    mask = _in_band(frequency, band, SOURCES, "noise")
+    share = np.sqrt(psd[mask] * frequency[mask] / np.max(psd[mask] * frequency[mask]))
+    return basis[mask] * (share / psd[mask])[:, None], share
 
 
 def noise_from_spectra(records, band=NOISE_BAND):
@@ -257,17 +272,18 @@ def noise_from_spectra(records, band=NOISE_BAND):
     records = list(records) if records is not None else []
     if not records:
         raise ModelError("the noise fit has no spectra")
-    matrix = np.vstack([_noise_rows(record, band) for record in records])
-    target = np.ones(len(matrix))
+    rows = [_noise_rows(record, band) for record in records]
+    matrix = np.vstack([basis for basis, _ in rows])
+    target = np.concatenate([share for _, share in rows])
     scale = np.linalg.norm(matrix, axis=0)
     scale[scale == 0] = 1
     scaled = matrix / scale
 
     # every set of free coefficients, the others held at zero; the best one with none negative is the NNLS answer
     best, best_residual = None, math.inf
-    for count in range(1, 5):
-        for free in itertools.combinations(range(4), count):
-            solution = np.zeros(4)
+    for count in range(1, SOURCES + 1):
+        for free in itertools.combinations(range(SOURCES), count):
+            solution = np.zeros(SOURCES)
             solution[list(free)] = np.linalg.lstsq(scaled[:, free], target, rcond=None)[0]
             if np.any(solution < 0):
                 continue
@@ -278,5 +294,5 @@ def noise_from_spectra(records, band=NOISE_BAND):
         raise ModelError("the noise fit found no solution with every density positive")
 
     coefficients = best / scale
-    error = math.sqrt(best_residual / len(target))
+    error = math.sqrt(best_residual / np.sum(target ** 2))
     return Noise(*[float(value) for value in coefficients]), error

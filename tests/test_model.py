@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from model.channel import (ELECTRON, Channel, Curves, Follower, ModelError, Noise, Preamp, Shaper,  # noqa: E402
                            angular, enc_from_psd, linearity, signal_spectrum)
 from model.fit import (column, follower_from_ac, noise_from_spectra, preamp_from_openloop, read_table,  # noqa: E402
-                       shaper_from_ac)
+                       shaper_from_ac, signal_weight)
 
 CF = 0.5e-12
 RF_LARGE = 1e9
@@ -23,7 +23,7 @@ def crrc_channel(tau, a0=1e9, gbw=1e15, cin=0.0, rf=RF_LARGE, cf=CF, poles=None)
     """Charge amplifier and a shaper whose zero cancels Rf*Cf, so the chain is Q/Cf * tau/(1 + s tau)^2."""
     poles = poles or (tau, tau)
     shaper = Shaper(gain=-poles[0] / (rf * cf), tau_zero=rf * cf, tau_poles=poles)
-    return Channel(Preamp(a0, gbw, cin, rf, cf), shaper, Follower(1.0, 0.0))
+    return Channel(Preamp(a0, gbw, cin, rf, cf), shaper, Follower(1.0, 0.0, ()))
 
 
 def two_pole(tau1, tau2):
@@ -124,7 +124,7 @@ def test_channel_enc_of_shaper_noise():
 
 def test_enc_rises_with_cdet():
     channel = Channel(Preamp(3000, 1.5e9, 3e-12, 114e3, CF), Shaper(-0.83, 57e-9, (7.5e-9, 7.5e-9)),
-                      Follower(0.85, 0.2e-9), Noise(1e-18, 1e-14, 1.5e-25, 4e-16))
+                      Follower(0.85, 0.0, (0.2e-9,)), Noise(1e-18, 1e-14, 1.5e-25, 4e-16))
     values = [channel.enc(cdet) for cdet in (0.0, 47e-12, 100e-12)]
     assert values[0] < values[1] < values[2]
 
@@ -143,7 +143,7 @@ def test_gain_error_of_flat_gain(a0, expected):
 def test_gain_error_rises_with_cdet_and_falls_with_a0():
     def channel(a0):
         return Channel(Preamp(a0, 1.5e9, 3e-12, 114e3, CF), Shaper(-0.83, 57e-9, (7.5e-9, 7.5e-9)),
-                       Follower(0.85, 0.2e-9))
+                       Follower(0.85, 0.0, (0.2e-9,)))
 
     errors = [channel(3000).gain_error(cdet) for cdet in (0.0, 47e-12, 100e-12)]
     assert errors[0] < errors[1] < errors[2]
@@ -218,57 +218,69 @@ def test_read_table_and_column(tmp_path):
         column(table, "v(in)")
 
 
-def openloop_table(frequency, a0, gbw, cin, rf, cf):
+def openloop_table(frequency, a0, gbw, cin, rf, cf, doublet=(0.0, 0.0)):
     s = angular(frequency)
-    gain = a0 / (1 + s * a0 / (2 * math.pi * gbw))
+    gain = Preamp(a0, gbw, cin, rf, cf, *doublet).open_loop(s)
     vin = 1e-3 * np.exp(0.3j) * np.ones_like(s)
     vout = -gain * vin
     return {"vin": vin, "vout": vout, "iin": vin * s * cin, "ifb": vout * (1 / rf + s * cf)}
 
 
-@pytest.mark.parametrize("a0, gbw", [(3000, 1.5e9), (800, 4e8)])
-def test_preamp_fit_returns_its_parameters(a0, gbw):
+def pulse_weight(frequency, tau=7.5e-9):
+    """Signal weight of a CR-RC output of time constant tau, as the bench takes it from the channel."""
+    s = angular(frequency)
+    return signal_weight(frequency, tau / (1 + s * tau) ** 2)
+
+
+@pytest.mark.parametrize("a0, gbw, doublet", [(3000, 1.5e9, (10e-9, 7.5e-9)), (800, 4e8, (4e-9, 6e-9))])
+def test_preamp_fit_returns_its_parameters(a0, gbw, doublet):
     frequency = np.logspace(3, 10, 141)
-    table = openloop_table(frequency, a0, gbw, 3e-12, 114e3, CF)
-    preamp, error = preamp_from_openloop(frequency, **table)
+    table = openloop_table(frequency, a0, gbw, 3e-12, 114e3, CF, doublet)
+    preamp, record = preamp_from_openloop(frequency, **table, weight=pulse_weight(frequency))
     assert preamp.a0 == pytest.approx(a0, rel=0.01)
     assert preamp.gbw_hz == pytest.approx(gbw, rel=0.01)
+    assert (preamp.doublet_zero, preamp.doublet_pole) == pytest.approx(doublet, rel=0.01)
     assert preamp.cin == pytest.approx(3e-12, rel=0.01)
     assert preamp.rf == pytest.approx(114e3, rel=0.01)
     assert preamp.cf == pytest.approx(CF, rel=0.01)
-    assert error < 1e-6
+    assert record["gain_error"] < 1e-6
 
 
-@pytest.mark.parametrize("poles", [(20e-9, 5e-9), (5e-9, 20e-9), (7.5e-9, 7.5e-9)])
+@pytest.mark.parametrize("poles", [(20e-9, 5e-9, 1e-9), (1e-9, 5e-9, 20e-9),
+                                   (1.2e-9, 7.7e-9 + 3e-9j, 7.7e-9 - 3e-9j)])
 def test_shaper_fit_returns_its_parameters(poles):
     frequency = np.logspace(3, 10, 141)
     shaper = Shaper(-0.83, 60e-9, poles)
-    fitted, error = shaper_from_ac(frequency, shaper.response(angular(frequency)))
+    fitted, error = shaper_from_ac(frequency, shaper.response(angular(frequency)), pulse_weight(frequency))
+    expected = sorted((complex(tau) for tau in poles), key=lambda tau: (-abs(tau), tau.imag))
     assert fitted.gain == pytest.approx(-0.83, rel=0.01)
     assert fitted.tau_zero == pytest.approx(60e-9, rel=0.01)
+    assert np.array(fitted.tau_poles, dtype=complex) == pytest.approx(np.array(expected), rel=0.01)
+    assert error < 1e-3
+
+
+@pytest.mark.parametrize("gain, tau_zero, poles", [(0.975, 12e-9, (13e-9, 0.45e-9)), (0.7, 5e-9, (0.3e-9, 8e-9))])
+def test_follower_fit_returns_its_parameters(gain, tau_zero, poles):
+    frequency = np.logspace(3, 10, 141)
+    fitted, error = follower_from_ac(frequency, Follower(gain, tau_zero, poles).response(angular(frequency)),
+                                     pulse_weight(frequency))
+    assert fitted.gain == pytest.approx(gain, rel=0.01)
+    assert fitted.tau_zero == pytest.approx(tau_zero, rel=0.01)
     assert fitted.tau_poles == pytest.approx(sorted(poles, reverse=True), rel=0.01)
     assert error < 1e-3
 
 
-def test_shaper_fit_with_three_poles():
+def test_signal_weight_peaks_at_the_pulse_band():
     frequency = np.logspace(3, 10, 141)
-    shaper = Shaper(-0.83, 60e-9, (1e-9, 12e-9, 6e-9))
-    fitted, _ = shaper_from_ac(frequency, shaper.response(angular(frequency)), poles=3)
-    assert fitted.tau_poles == pytest.approx((12e-9, 6e-9, 1e-9), rel=0.01)
-    assert fitted.tau_zero == pytest.approx(60e-9, rel=0.01)
-
-
-@pytest.mark.parametrize("gain, tau", [(0.85, 0.2e-9), (0.7, 1e-9)])
-def test_follower_fit_returns_its_parameters(gain, tau):
-    frequency = np.logspace(3, 10, 141)
-    fitted = follower_from_ac(frequency, Follower(gain, tau).response(angular(frequency)))
-    assert fitted.gain == pytest.approx(gain, rel=0.01)
-    assert fitted.tau == pytest.approx(tau, rel=0.01)
+    for tau in (5e-9, 20e-9):
+        weight = pulse_weight(frequency, tau)
+        assert np.max(weight) == pytest.approx(1.0)
+        assert frequency[np.argmax(weight)] == pytest.approx(1 / (2 * math.pi * tau), rel=0.15)
 
 
 def test_noise_fit_returns_its_densities():
     channel = Channel(Preamp(3000, 1.5e9, 3e-12, 114e3, CF), Shaper(-0.83, 57e-9, (7.5e-9, 7.5e-9)),
-                      Follower(0.85, 0.2e-9), Noise(1.2e-18, 3e-14, 1.5e-25, 4e-16))
+                      Follower(0.85, 0.0, (0.2e-9,)), Noise(1.2e-18, 3e-14, 1.5e-25, 4e-16))
     frequency = np.logspace(3, 10, 281)
     records = [{"frequency": frequency, "psd": channel.output_noise(frequency, cdet), "cdet": cdet,
                 "channel": channel} for cdet in (0.0, 47e-12)]
@@ -280,7 +292,7 @@ def test_noise_fit_returns_its_densities():
 
 def test_noise_fit_keeps_densities_positive():
     channel = Channel(Preamp(3000, 1.5e9, 3e-12, 114e3, CF), Shaper(-0.83, 57e-9, (7.5e-9, 7.5e-9)),
-                      Follower(0.85, 0.2e-9), Noise(1.2e-18, 0.0, 1.5e-25, 0.0))
+                      Follower(0.85, 0.0, (0.2e-9,)), Noise(1.2e-18, 0.0, 1.5e-25, 0.0))
     frequency = np.logspace(3, 10, 281)
     wobble = 1 + 0.02 * np.sin(np.arange(len(frequency)))
     records = [{"frequency": frequency, "psd": channel.output_noise(frequency, cdet) * wobble,
@@ -361,39 +373,43 @@ def test_read_table_refuses_a_missing_file(tmp_path):
 
 def test_preamp_fit_refuses_missing_or_bad_data():
     frequency = np.logspace(3, 10, 141)
+    weight = pulse_weight(frequency)
     table = openloop_table(frequency, 3000, 1.5e9, 3e-12, 114e3, CF)
     with pytest.raises(ModelError):
-        preamp_from_openloop(frequency, table["vin"], table["vout"], table["iin"], None)
+        preamp_from_openloop(frequency, table["vin"], table["vout"], table["iin"], None, weight)
     broken = dict(table, vout=table["vout"].copy())
     broken["vout"][10] = np.nan
     with pytest.raises(ModelError):
-        preamp_from_openloop(frequency, **broken)
+        preamp_from_openloop(frequency, **broken, weight=weight)
     with pytest.raises(ModelError):
-        preamp_from_openloop(frequency[:-1], **table)
+        preamp_from_openloop(frequency[:-1], **table, weight=weight[:-1])
     with pytest.raises(ModelError):
-        preamp_from_openloop(frequency, **openloop_table(frequency, 0.8, 1.5e9, 3e-12, 114e3, CF))
+        preamp_from_openloop(frequency, **table, weight=None)
+    with pytest.raises(ModelError):
+        preamp_from_openloop(frequency, **openloop_table(frequency, 0.8, 1.5e9, 3e-12, 114e3, CF), weight=weight)
 
 
 def test_preamp_fit_refuses_negative_resistance():
     frequency = np.logspace(3, 10, 141)
     table = openloop_table(frequency, 3000, 1.5e9, 3e-12, -114e3, CF)
     with pytest.raises(ModelError):
-        preamp_from_openloop(frequency, **table)
+        preamp_from_openloop(frequency, **table, weight=pulse_weight(frequency))
 
 
-def test_shaper_fit_refuses_complex_poles():
+def test_shaper_fit_refuses_a_growing_pole():
     frequency = np.logspace(3, 10, 141)
     s = angular(frequency)
-    omega = 2 * math.pi * 20e6
-    resonant = -0.83 * (1 + s * 60e-9) / (1 + s / (0.7 * omega) + (s / omega) ** 2)
+    growing = -0.83 * (1 + s * 60e-9) / ((1 - s * 7.5e-9) * (1 + s * 7.5e-9) * (1 + s * 1e-9))
     with pytest.raises(ModelError):
-        shaper_from_ac(frequency, resonant)
+        shaper_from_ac(frequency, growing, pulse_weight(frequency))
 
 
-def test_follower_fit_refuses_a_flat_phase():
-    frequency = np.logspace(3, 6, 31)
-    with pytest.raises(ModelError):
-        follower_from_ac(frequency, Follower(0.85, 1e-12).response(angular(frequency)))
+def test_stage_fits_refuse_a_missing_or_empty_weight():
+    frequency = np.logspace(3, 10, 141)
+    h = Follower(0.9, 10e-9, (12e-9, 0.5e-9)).response(angular(frequency))
+    for weight in (None, np.zeros_like(frequency), -pulse_weight(frequency), pulse_weight(frequency)[:-1]):
+        with pytest.raises(ModelError):
+            follower_from_ac(frequency, h, weight)
 
 
 def test_noise_fit_refuses_empty_or_bad_spectra():
@@ -415,7 +431,7 @@ def test_enc_refuses_bad_input():
         enc_from_psd(FINE[::-1], np.ones_like(FINE), 1.0)
     with pytest.raises(ModelError):
         Channel(Preamp(3000, 1.5e9, 3e-12, 114e3, CF), Shaper(-0.83, 57e-9, (7.5e-9, 7.5e-9)),
-                Follower(0.85, 0.2e-9)).enc(47e-12)
+                Follower(0.85, 0.0, (0.2e-9,))).enc(47e-12)
 
 
 def test_nonlinearity_refuses_an_excursion_outside_the_sweep():
