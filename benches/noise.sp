@@ -4,8 +4,11 @@ galpeak noise bench: .noise at the output with the leakage shot noise, and the 1
 .include cells/shaper.spice
 .include cells/channel.spice
 
+* The plots sweep the detector with signoff sim --at cdet=..., which overrides this value.
+.param cdet=47p
+
 vdd vdd 0 {vdd}
-Xsensor pad 0 sensor
+Xsensor pad 0 sensor cdet={cdet}
 Xsignal pad 0 charge q=10f start=50n
 Iref pad 0 dc 0 ac 1
 Xchannel pad out vdd 0 channel

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Rewrites the results table of README.md from the values of whole sign-off runs.
+"""Rewrites the results table of README.md, or with --datasheet that of doc/datasheet.rst, from the values of
+whole sign-off runs.
 
-    python3 doc/results.py "RUN" build/signoff/galpeak/spec/values.csv build/signoff/preamp/spec/values.csv
+    python3 doc/results.py [--datasheet] "RUN" build/signoff/galpeak/spec/values.csv build/signoff/preamp/spec/values.csv
 
 RUN names the runs in the table's caption. Each values file belongs to the configuration named by its folder.
 """
@@ -14,6 +15,8 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 README = ROOT / "README.md"
 START, END = "<!-- results start -->", "<!-- results end -->"
+DATASHEET = ROOT / "doc" / "datasheet.rst"
+DATASHEET_START, DATASHEET_END = ".. results start", ".. results end"
 
 
 def rows(config):
@@ -84,12 +87,29 @@ def table(values_paths):
     return "\n".join(lines)
 
 
-def config_rows(config, values_path):
+def read_values(values_path):
     values = {}
     with open(values_path, newline="") as handle:
         for record in csv.DictReader(handle):
-            values.setdefault(record["row"], []).append((record["where"], float(record["value"]),
-                                                         record["netlist"]))
+            try:
+                value = float(record["value"])
+            except (KeyError, TypeError, ValueError):
+                raise ValueError(f"{values_path}: row {record.get('row')} at {record.get('where')} has no value") \
+                    from None
+            values.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
+    return values
+
+
+def status_of(row, found, pending):
+    met = all((("min" not in row) or v >= row["min"]) and (("max" not in row) or v <= row["max"])
+              for _, v, _ in found)
+    if row.get("stretch"):
+        return "stretch, met" if met else "stretch, not met"
+    return "met" if met else ("pending" if row["name"] in pending else "missed")
+
+
+def config_rows(config, values_path):
+    values = read_values(values_path)
     pending = pending_rows(config)
     drawn = drawn_cells(config)
     lines = []
@@ -101,24 +121,93 @@ def config_rows(config, values_path):
             continue
         typical = [value for where, value, _ in found if where == "tt"]
         where, value, netlist = worst(row, [(w, v, n) for w, v, n in found])
-        met = all((("min" not in row) or v >= row["min"]) and (("max" not in row) or v <= row["max"])
-                  for _, v, _ in found)
-        if row.get("stretch"):
-            status = "stretch, met" if met else "stretch, not met"
-        else:
-            status = "met" if met else ("pending" if name in pending else "missed")
+        status = status_of(row, found, pending)
         typical_text = f"{typical[0]:.4g}" if typical else "-"
         lines.append(f"| {name} | {limit_text(row)} {unit} | {typical_text} | {value:.4g} ({where}) | "
                      f"{status}, {netlist_text(netlist, drawn)} |")
     return lines
 
 
+# DATASHEET
+
+def corner_names(config):
+    return [corner["name"] for corner in tomllib.loads((ROOT / "signoff" / f"{config}.limits.toml").read_text())
+            .get("corner", [])]
+
+
+def sample_of(where):
+    """Corner and sample number of a mismatch value's place, such as 'slow_cold sample 8'."""
+    match = re.fullmatch(r"(\S+) sample (\d+)", where)
+    return (match.group(1), int(match.group(2))) if match else None
+
+
+def datasheet_rows(config, values_path):
+    """One list of cells a row: name, limit, unit, a value at each corner, the worst mismatch sample, status."""
+    values = read_values(values_path)
+    pending = pending_rows(config)
+    drawn = drawn_cells(config)
+    corners = corner_names(config)
+    table = []
+    for row in rows(config):
+        name = row["name"]
+        found = values.get(name)
+        cells = [name, limit_text(row), row.get("unit", "")]
+        if not found:
+            table.append(cells + ["not run"] * len(corners) + ["not run", "pending, not run"])
+            continue
+        nominal = {where: value for where, value, _ in found if sample_of(where) is None}
+        cells += [f"{nominal[corner]:.4g}" if corner in nominal else "" for corner in corners]
+        samples = [(where, value, netlist) for where, value, netlist in found if sample_of(where)]
+        if samples:
+            where, value, _ = worst(row, samples)
+            corner, number = sample_of(where)
+            cells.append(f"{value:.4g} ({corner}, sample {number} of {len(samples)})")
+        else:
+            cells.append("")
+        netlist = worst(row, found)[2]
+        cells.append(f"{status_of(row, found, pending)}, {netlist_text(netlist, drawn)}")
+        table.append(cells)
+    return table
+
+
+def datasheet_table(values_paths):
+    configs = [(config_of(path), path) for path in values_paths]
+    corners = corner_names(configs[0][0])
+    for config, _ in configs[1:]:
+        if corner_names(config) != corners:
+            raise ValueError(f"{config} has other corners than {configs[0][0]}")
+    header = ["Row", "Limit", "Unit"] + corners + ["Mismatch, worst", "Status, netlist"]
+    body = [cells for config, path in configs for cells in datasheet_rows(config, path)]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + body:
+        lines.append(f"   * - {cells[0]}")
+        lines.extend(f"     - {cell}" if cell else "     -" for cell in cells[1:])
+    return "\n".join(lines)
+
+
+def replace_between(text, start, end, body):
+    if start not in text or end not in text:
+        raise ValueError(f"the file has no {start!r} and {end!r} markers")
+    return re.sub(re.escape(start) + ".*?" + re.escape(end), lambda _: f"{start}\n\n{body}\n\n{end}", text,
+                  flags=re.S)
+
+
 def main(argv):
+    datasheet = len(argv) > 1 and argv[1] == "--datasheet"
+    if datasheet:
+        argv = argv[:1] + argv[2:]
     if len(argv) < 3:
         sys.exit(__doc__)
-    text = README.read_text()
-    if START not in text or END not in text:
-        sys.exit("README.md has no results markers")
+    try:
+        if datasheet:
+            body = f"{argv[1]}\n\n{datasheet_table(argv[2:])}"
+            DATASHEET.write_text(replace_between(DATASHEET.read_text(), DATASHEET_START, DATASHEET_END, body))
+            return
+        text = README.read_text()
+        if START not in text or END not in text:
+            sys.exit("README.md has no results markers")
+    except (OSError, ValueError) as error:
+        sys.exit(f"results: {error}")
     body = f"{START}\n{argv[1]}\n\n{table(argv[2:])}\n{END}"
     README.write_text(re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: body, text, flags=re.S))
 
