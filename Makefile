@@ -7,7 +7,7 @@ CROSSINGS_CONFIG := crossings/galpeak.toml
 CROSSINGS := ff_lowv_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
 BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(b["name"] for b in tomllib.load(open("$(CONFIG)", "rb"))["bench"]))')
 
-.PHONY: all gmid layout layout-plot test check bench crossings clean
+.PHONY: all gmid layout layout-plot plots test check bench crossings clean
 
 all:
 	signoff sim $(CONFIG) pulse --corner $(CORNER)
@@ -24,6 +24,20 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/preamp.gds doc/layout.png
+
+# the datasheet's plots, never run by CI: the channel with the core extracted at the four corners, the linearity
+# and loops at tt, the noise bench over the detector at tt, and the model's ENC sweep from make model-sweeps
+PLOT_CORNERS := tt,slow_cold,slow_hot,fast_hot
+PLOT_DETECTORS := 0,22p,47p,100p
+
+# The detector sweep's verdict is ignored, because ENC at 100 pF is meant to exceed the 47 pF row. doc/plots.py
+# fails on any table that a run did not write.
+plots: layout
+	signoff sim $(CONFIG) pulse zin --corner $(PLOT_CORNERS) --samples 0 -j 2 --out build/plots/corners
+	signoff sim $(CONFIG) linearity loop --corner tt --samples 0 -j 2 --out build/plots/typical
+	-signoff sim $(CONFIG) noise --corner tt --at cdet=$(PLOT_DETECTORS) -j 2 --out build/plots/enc
+	$(PYTHON) doc/area.py build/gds/preamp.gds
+	$(PYTHON) doc/plots.py build/plots build/model-sweeps/tt/enc.csv doc
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

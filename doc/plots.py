@@ -190,7 +190,8 @@ def plot_linearity(runs, path):
     right.plot(fit["charge_fc"], fit["deviation_pct"], "s--", color="tab:red",
                label=f"deviation, largest {np.max(np.abs(fit['deviation_pct'])):.3f} % FS")
     right.set_ylabel("deviation from the fit (% FS)")
-    right.set_ylim(-1, 1)
+    span = max(0.1, 1.5 * float(np.max(np.abs(fit["deviation_pct"]))))
+    right.set_ylim(-span, span)
     handles = axes.get_legend_handles_labels()
     more = right.get_legend_handles_labels()
     axes.legend(handles[0] + more[0], handles[1] + more[1], loc="upper left")
@@ -206,6 +207,11 @@ def plot_impedance(runs, path):
                     label=f"{corner}: {at_limit:.0f} ohm at 50 MHz")
     axes.plot([ZIN_FREQUENCY / 1e6], [ZIN_LIMIT], "kv", markersize=9, label="limit, 250 ohm at 50 MHz")
     axes.axvline(ZIN_FREQUENCY / 1e6, color="k", lw=0.8, ls=":")
+    from matplotlib.ticker import ScalarFormatter
+    for axis in (axes.xaxis, axes.yaxis):
+        axis.set_major_formatter(ScalarFormatter())
+    axes.set_yticks([10, 20, 50, 100, 200, 400])
+    axes.set_ylim(10, 400)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("|Zin| at the preamplifier pin (ohm)")
     axes.grid(alpha=0.3, which="both")
@@ -235,21 +241,25 @@ def plot_loops(runs, path):
     bottom.set_xlabel("frequency (Hz)")
     for axes in (top, bottom):
         axes.grid(alpha=0.3, which="both")
-    top.legend(loc="lower left", fontsize=9, title="phase margin at crossover (dots)", title_fontsize=9)
+    lines, labels = top.get_legend_handles_labels()
+    bottom.legend(lines, labels, loc="lower left", fontsize=9, title="phase margin at the crossover (dots)",
+                  title_fontsize=9)
     save(fig, path)
 
 
 def plot_enc(runs, model_csv, path):
-    cdet, enc = model_enc(model_csv)
     folders = sorted((runs / "enc" / "spec" / "noise").glob("*_cdet_*"))
     points_cdet, points_enc = transistor_enc(folders)
+    for detector, value in zip(points_cdet, points_enc):
+        print(f"plots: transistor ENC at {detector:g} pF: {value:.0f} e-")
+    cdet, enc = model_enc(model_csv)
     fig, axes = figure()
     axes.plot(cdet, enc, color="tab:blue", label="model")
     axes.plot(points_cdet, points_enc, "o", color="tab:red", label="transistors, .noise")
-    axes.axhline(2400, color="k", lw=0.8, ls="--", label="limit at 47 pF, 2400 e-")
+    axes.plot([47], [2400], "kv", markersize=9, label="limit, 2400 e- at 47 pF")
     axes.axvline(47, color="k", lw=0.8, ls=":")
-    axes.set_xlim(0, 100)
-    axes.set_ylim(bottom=0)
+    axes.set_xlim(-2, 102)
+    axes.set_ylim(0, 1.1 * max(np.max(enc), np.max(points_enc), 2400))
     axes.set_xlabel("detector capacitance (pF)")
     axes.set_ylabel("ENC (e- rms)")
     axes.grid(alpha=0.3)
@@ -259,6 +269,7 @@ def plot_enc(runs, model_csv, path):
 
 def draw(runs, model_csv, output):
     runs, output = pathlib.Path(runs), pathlib.Path(output)
+    output.mkdir(parents=True, exist_ok=True)
     plots = {
         "pulse_corners.png": lambda path: plot_pulses(runs, path),
         "linearity.png": lambda path: plot_linearity(runs, path),

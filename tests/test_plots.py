@@ -122,7 +122,7 @@ def test_loop_table_without_a_loop_fails():
 
 # ENC
 
-@pytest.mark.parametrize("name, cdet", [("tt_cdet_0", 0.0), ("tt_cdet_22p", 22.0), ("slow_hot_cdet_100p", 100.0)])
+@pytest.mark.parametrize("name, cdet", [("tt_cdet_0", 0.0), ("tt_cdet_0.0", 0.0), ("tt_cdet_22p", 22.0), ("slow_hot_cdet_100p", 100.0)])
 def test_detector_from_the_run_folder(name, cdet):
     assert plots.detector_of(pathlib.Path("build") / name) == cdet
 

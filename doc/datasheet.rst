@@ -1,0 +1,523 @@
+galpeak channel datasheet
+=========================
+
+galpeak reads the charge of one silicon pad of a calorimeter and gives a shaped voltage pulse at its output. It is
+built on IHP SG13G2 from sg13_lv devices alone and runs from 1.2 V. The pad collects electrons, and a charge Q
+gives a falling CR-RC pulse of about 3 mV/fC that peaks about 20 ns after the signal starts, on a baseline near
+vdd - 0.19 V. The channel is continuous-time and needs no clock, reset or trim.
+
+The chain has four blocks:
+
+- A regulated-cascode charge preamplifier with an NMOS input transistor M1 (2000 um by 0.5 um at about 2 mA).
+  Its feedback is Cf = 0.5 pF in two halves in parallel with Rf of about 114 kOhm in rppd, and its output decays
+  over about 63 ns at tt.
+- A pole-zero cancelled CR-RC shaper on a folded-cascode OTA, with a time constant of 7.5 ns and a DC gain k of
+  0.83. Its positive input is held by a filtered copy of its input network.
+- A PMOS source follower that drives the 2 pF load.
+- A constant-gm reference with start-up, which biases every block and sets the output baseline.
+
+::
+
+   pad (47 pF, 1 nA)     preamp (drawn core)                  shaper                                follower
+   electrons ── in ──► M1 + regulated cascode ──preout──► Cc‖Rpz + Rs ─► folded-cascode OTA ─shaped─► PMOS SF ──► out ── 2 pF
+                  ▲     Cf 0.5 pF ‖ Rf 114 kOhm, lift at the Rf tap   Rfb ‖ Cfb, DC copy at plus
+                  └──── feedback                                           ▲ baseline
+   bias: constant-gm reference with start-up ──► ipreamp, iota, ifollower, baseline
+
+The preamplifier core is drawn and is simulated extracted (capacitance only) in every channel bench. The bias
+leaf of the core, the shaper, the OTA, the follower and the reference are schematics with estimated wire loads.
+
+Pins
+----
+
+The channel is the subcircuit ``channel`` with four ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 42 40
+
+   * - Pin
+     - Direction
+     - Level
+     - Connection
+   * - in
+     - input
+     - DC at the input transistor's Vgs, set through Rf: 0.30 V at tt, 0.23 V at fast_hot and 0.36 V at
+       slow_cold
+     - the pad, DC coupled. The signal current leaves the pin (electrons). The leakage flows through Rf, where
+       1 nA moves the input by about 0.1 mV.
+   * - out
+     - output
+     - baseline 1.014 V at tt, 0.885 to 1.131 V over the corners, about 0.19 V below vdd at every corner, falling
+       by 3 mV/fC
+     - a load of 2 pF. The follower's source current is about 0.2 mA, so the output is not meant for a
+       resistive load.
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V, 3.4 mA at tt
+     - the analog supply of the channel
+   * - vss
+     - ground
+     - 0 V
+     - ground and substrate
+
+The levels are the baselines of the headroom bench before its signal, from the CI run named under Results
+(``python3 doc/plots.py levels`` on its headroom run folders).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Sign-off corners
+   * - supply
+     - 1.08 to 1.32 V
+     - 1.08 V (slow), 1.2 V (tt), 1.32 V (fast)
+   * - temperature
+     - -30 to 85 C
+     - -30 C, 27 C, 85 C
+   * - detector capacitance
+     - 47 pF
+     - 47 pF, and 0 pF for the preamplifier loop's phase margin
+   * - detector leakage
+     - up to 1 nA, leaving the pad
+     - 1 nA with its shot noise
+   * - signal
+     - 0 to 50 fC of electrons
+     - 10 fC pulse, 5 to 50 fC sweep, 1 pC overload
+   * - output load
+     - 2 pF
+     - 2 pF
+
+The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -30 C, wcs passives), slow_hot (ss, 1.08 V, 85 C,
+wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). The runs at the crossings of these ranges are given in the crossing
+runs document.
+
+Results
+-------
+
+The table is generated from the values of a whole sign-off run of both configurations, and a later CI run renews
+it with ``python3 doc/results.py --datasheet "RUN" build/signoff/galpeak/spec/values.csv
+build/signoff/preamp/spec/values.csv``. Mismatch rows give their worst sample. The last column says which
+netlist the figure comes from: the channel with its preamplifier core extracted, or the extracted core alone. No
+figure in the table comes from the model.
+
+.. results start
+
+From the CI run of ``make check`` on a clean clone at commit 7300812: ``signoff run`` of signoff/galpeak.toml at tt, slow_cold, slow_hot and fast_hot with 20 mismatch seeds at the corners that each mismatch row names, and of signoff/preamp.toml at the same four corners. The channel rows simulate the drawn core extracted with the other cells as schematics, and the preamplifier row simulates the extracted core with its bias, the detector and the shaper as load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - Mismatch, worst
+     - Status, netlist
+   * - conversion_gain
+     - >= 2.55 and <= 3.45
+     - mV/fC
+     - 2.972
+     - 2.679
+     - 2.657
+     - 3.217
+     -
+     - met, schematic, preamp extracted
+   * - peaking_time
+     - >= 14 and <= 26
+     - ns
+     - 20.08
+     - 24.35
+     - 24.11
+     - 16.85
+     -
+     - met, schematic, preamp extracted
+   * - nonlinearity
+     - <= 1
+     - % FS
+     - 0.05767
+     - 0.04296
+     - 0.02621
+     - 0.1227
+     -
+     - met, schematic, preamp extracted
+   * - output_low_margin
+     - >= 0.1
+     - V
+     - 0.8654
+     - 0.7558
+     - 0.7522
+     - 0.9691
+     -
+     - met, schematic, preamp extracted
+   * - output_high_margin
+     - >= 0.1
+     - V
+     - 0.1852
+     - 0.1893
+     - 0.1946
+     - 0.1885
+     -
+     - met, schematic, preamp extracted
+   * - stack_saturation
+     - >= 0
+     - mV
+     - 75.3
+     - 62.3
+     - 79.28
+     - 72.36
+     -
+     - met, schematic, preamp extracted
+   * - enc
+     - <= 2400
+     - e- rms
+     - 1928
+     - 1752
+     - 2195
+     - 2134
+     -
+     - met, schematic, preamp extracted
+   * - enc_typical_stretch
+     - <= 1800
+     - e- rms
+     - 1928
+     -
+     -
+     -
+     -
+     - stretch, not met, schematic, preamp extracted
+   * - input_impedance
+     - <= 250
+     - ohm
+     - 145.7
+     - 184.4
+     - 177.4
+     - 124.2
+     -
+     - met, schematic, preamp extracted
+   * - preamp_phase_margin_cdet0
+     - >= 50
+     - deg
+     - 63.47
+     - 59.42
+     - 65.37
+     - 68.2
+     -
+     - met, schematic, preamp extracted
+   * - preamp_phase_margin_cdet47
+     - >= 50
+     - deg
+     - 95.49
+     - 94.45
+     - 96.09
+     - 96.28
+     -
+     - met, schematic, preamp extracted
+   * - cascode_phase_margin
+     - >= 50
+     - deg
+     - 64.18
+     - 61.68
+     - 65.11
+     - 66.03
+     -
+     - met, schematic, preamp extracted
+   * - shaper_phase_margin
+     - >= 50
+     - deg
+     - 84.29
+     - 85.02
+     - 84.35
+     - 85.15
+     -
+     - met, schematic, preamp extracted
+   * - power
+     - <= 5
+     - mW
+     - 4.078
+     -
+     -
+     -
+     -
+     - met, schematic, preamp extracted
+   * - function_typical
+     - >= 2.55 and <= 3.45
+     - mV/fC
+     - 2.972
+     -
+     -
+     -
+     -
+     - met, schematic, preamp extracted
+   * - function
+     - >= 2.55 and <= 3.45
+     - mV/fC
+     - 2.972
+     - 2.68
+     - 2.658
+     - 3.216
+     -
+     - met, schematic, preamp extracted
+   * - startup
+     - <= 10
+     - us
+     - 6.031
+     - 7.904
+     - 7.577
+     - 4.449
+     -
+     - met, schematic, preamp extracted
+   * - model_agreement
+     - <= 3
+     - %
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - pending, not run
+   * - overload_recovery_stretch
+     - <= 1
+     - % FS
+     - 20.35
+     - 32.68
+     - 22.65
+     - 10.29
+     -
+     - stretch, not met, schematic, preamp extracted
+   * - output_high_margin_mismatch
+     - >= 0.1
+     - V
+     -
+     -
+     -
+     -
+     - 0.1845 (slow_cold, sample 12 of 20)
+     - met, schematic, preamp extracted
+   * - output_low_margin_mismatch
+     - >= 0.1
+     - V
+     -
+     -
+     -
+     -
+     - 0.7463 (slow_cold, sample 19 of 20)
+     - met, schematic, preamp extracted
+   * - nonlinearity_mismatch
+     - <= 1
+     - % FS
+     -
+     -
+     -
+     -
+     - 0.04647 (slow_cold, sample 12 of 20)
+     - met, schematic, preamp extracted
+   * - conversion_gain_mismatch
+     - >= 2.55 and <= 3.45
+     - mV/fC
+     -
+     -
+     -
+     -
+     - 2.648 (slow_cold, sample 8 of 40)
+     - met, schematic, preamp extracted
+   * - stack_saturation_mismatch
+     - >= 0
+     - mV
+     -
+     -
+     -
+     -
+     - 58.49 (slow_cold, sample 18 of 40)
+     - met, schematic, preamp extracted
+   * - regulation_saturation
+     - >= 0
+     - mV
+     - 134.2
+     - 203.4
+     - 115.9
+     - 72.42
+     -
+     - met, schematic, preamp extracted
+   * - replica_tracking
+     - <= 10
+     - mV
+     - 1.918
+     - 0.8012
+     - 0.003578
+     - 3.653
+     -
+     - met, schematic, preamp extracted
+   * - ota_tail_saturation
+     - >= 0
+     - mV
+     - 192.5
+     - 118.6
+     - 85.49
+     - 264.7
+     -
+     - met, schematic, preamp extracted
+   * - follower_source_saturation
+     - >= 0
+     - mV
+     - 66.65
+     - 95.58
+     - 56.39
+     - 43.98
+     -
+     - met, schematic, preamp extracted
+   * - pulse_tail
+     - <= 1
+     - %
+     - 0.1848
+     - 0.4761
+     - 0.1814
+     - 0.167
+     -
+     - met, schematic, preamp extracted
+   * - preamp_input_impedance
+     - <= 250
+     - ohm
+     - 145.7
+     - 184.4
+     - 177.4
+     - 124.2
+     -
+     - met, extracted layout
+
+.. results end
+
+Main curves
+-----------
+
+The plots are renewed by ``make plots``, which runs the benches through ``signoff sim`` on the channel with the
+core extracted, the other cells as schematics. The figures printed in the plots equal those of the CI run above to
+the digits shown.
+
+.. image:: pulse_corners.png
+
+The 10 fC pulse at the four corners (pulse bench). The peak moves from 16.9 ns at fast_hot to 24.4 ns at
+slow_cold, mostly with the preamplifier's closed-loop rise, and the pulse is back within 0.5 % of its baseline
+150 ns after its peak.
+
+.. image:: linearity.png
+
+Pulse depth against charge at tt (linearity bench, pulses 400 ns apart), with the straight line fitted through
+the origin point and the six pulses. The deviation stays within 0.06 % of the 50 fC depth.
+
+.. image:: zin.png
+
+Input impedance at the preamplifier pin with the detector connected, at the four corners (zin bench, current
+through a 0 V probe). It is flat up to about 100 MHz and is highest at slow_cold, 184 ohm at 50 MHz.
+
+.. image:: loop_gain.png
+
+Return ratios of the four loops at tt (loop bench), each broken at the port pair that the channel joins. The
+preamplifier loop without the detector and the regulated cascode's local loop cross over near 130 and 216 MHz,
+and set the least margins.
+
+ENC against detector capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ENC is taken from ``.noise`` at the output with the leakage shot noise, over the 10 fC peak of the same run (noise
+bench at tt, detector set by ``--at cdet=...``, from ``make plots``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Detector capacitance
+     - ENC at tt
+   * - 0 pF
+     - 824 e- rms
+   * - 22 pF
+     - 1305 e- rms
+   * - 47 pF
+     - 1928 e- rms
+   * - 100 pF
+     - 3199 e- rms
+
+ENC grows by about 24 e- for each pF. Interpolated between these points, the channel meets the 2400 e- limit up
+to about 67 pF at tt.
+The plot of ENC against detector capacitance from 0 to 100 pF with these points over the model's curve
+(enc_cdet.png) is drawn by ``make plots`` once the model's sweep exists, and is not drawn yet.
+
+Layout and area
+---------------
+
+.. image:: layout.png
+
+The preamplifier core is drawn and measures 171.08 um by 135.45 um, 23,173 um2, the bounding box of the top cell
+of the GDS that ``make layout`` writes (``python3 doc/area.py build/gds/preamp.gds``). It passes the kit's DRC and
+LVS in the CI run above.
+
+The rest of the channel is not drawn, and its area is an estimate. The schematics hold 38,853 um2 of device area
+(W times L of every MOS, resistor strip and MIM plate), of which 5,521 um2 are in the core. The core's drawn area
+is 4.20 times its device area, and the same factor on the other 33,332 um2 gives about 0.16 mm2 for the whole
+channel. Most of that rest is the 20,900 um2 of filter capacitors in the core's bias leaf, and plain MIM arrays
+pack closer than the core's mixed rows, so the estimate is likely high.
+
+Changes for 1.2 V and one threshold
+-----------------------------------
+
+The front end was first built for 1.5 V, in a process with a native NMOS and more than one threshold. At 1.2 V,
+with the one sg13_lv threshold and no native device, the same topology leaves the stack and the output window
+without headroom at 1.08 V. Five changes follow from this. The figures are from the CI run named under Results, on
+the channel with the core extracted, and the margins are Vds - Vdsat of each device at baseline and over a 50 fC
+pulse (headroom and linearity benches).
+
+- **Level-shifted regulation amplifier.** Rf holds the preamplifier output near M1's Vgs, and a grounded NMOS
+  regulation amplifier would hold x, the cascode's source, at its own Vgs, about the same voltage, which leaves
+  nothing for the cascode M2. With no native or low-threshold NMOS there is no device with a small enough Vgs to
+  do it, so the regulation NMOS is driven from x through a PMOS level shift in weak inversion. x is then the
+  regulation NMOS's Vgs less the shift's Vsg, and because the N and P thresholds move together it stays at 0.18 to
+  0.22 V over the corners. The regulation NMOS, its cascode and its load keep at least 72.4 mV (fast_hot,
+  regulation_saturation), M1 at least 72.4 mV and M2 at least 107 mV.
+- **DC lift at the Rf tap.** At fast_hot M1's Vgs falls to 0.23 V, which leaves the output too low for x and M2.
+  A second threshold would have lifted it. Here a small sink at a tap of Rf draws a DC current from the output
+  through the short part of Rf, which lifts the output above the input by 0.13 V at slow_cold to 0.25 V at
+  fast_hot. The tap sits 28 um into the 439 um strip, and only about a sixteenth of the sink's noise current
+  reaches the input. The whole stack keeps at least 62.3 mV (slow_cold, stack_saturation) and 58.5 mV in 20 mismatch seeds
+  there, and the replica that sets the shaper's DC copy carries a matched lift and tracks the output within
+  3.7 mV (fast_hot, replica_tracking).
+- **PMOS follower and its output window.** The follower's source sits a Vsg above the shaper output, so at 1.08 V
+  the shaper output has only about 0.25 to 0.45 V to move in. The follower runs at a high gm/ID (22) for a small
+  Vsg, at two thirds of its replica's current density, and its current source keeps at least 44.0 mV (fast_hot,
+  follower_source_saturation). The output keeps 0.185 V from vdd at tt, its least, and 0.752 V above vss
+  (slow_hot) over the 0 to 50 fC sweep (output_high_margin and output_low_margin), against 0.1 V each.
+- **Baseline reference.** The window's top moves with vdd and the follower's Vsg, so the baseline is vdd less the
+  Vsg of a replica of the follower device less a drop that stays flat over temperature. The output baseline then
+  stays 0.185 to 0.195 V below vdd at every corner, and 0.184 V in 20 mismatch seeds at slow_cold
+  (output_high_margin_mismatch), with the nonlinearity at most 0.12 % FS.
+- **OTA inputs pulled down.** With the preamplifier output and the DC copy near 0.5 V, the OTA's inputs would sit
+  where the PMOS pair leaves its tail in triode at slow_cold. The summing node is pulled down by 120 kOhm and its
+  copy at the positive input by a matched 1.2 MOhm, and the pair sits in its own well tied to the tail. The tail
+  keeps at least 85.5 mV (slow_hot) and 118.6 mV at slow_cold (ota_tail_saturation).
+
+The design notes keep the failures met on the way to these figures, each with its cause and fix.
+
+Not met and not run
+-------------------
+
+- **ENC at typical, stretch row.** 1928 e- rms at tt against 1800 e-. The stretch row gates nothing, and the
+  limit of 2400 e- is met at every corner (2195 e- at slow_hot).
+- **Overload recovery, stretch row.** 500 ns after a 1 pC signal the output is still 20.4 % (tt) to 32.7 %
+  (slow_cold) of full scale from its baseline, against 1 %. Noise was kept lower at the cost of this residual.
+- **Model agreement.** Not run. The Python model and its bench are not built yet, and the row stands as pending.
+- **Noise under mismatch.** Not run. ENC is simulated at the four corners with nominal devices only.
+- **Supply rejection.** Not run. No bench measures it. The output's coupling to vdd was looked at once on the
+  schematic while the baseline filter was sized (design notes, section Bias and follower).
+- Leakage compensation and a time-of-arrival discriminator are not part of this channel.
+
+Channel model
+-------------
+
+The model's figures are given by ``make model-sweeps`` and by the model bench.

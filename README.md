@@ -17,6 +17,9 @@ signal starts.
 
 ## Results
 
+The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, results at every corner and under
+mismatch, the main curves, the area and what the move to 1.2 V changed in the design.
+
 The preamplifier core (`cells/preamp.spice`) is drawn by `layout/preamp.py` and every channel bench simulates it
 extracted (Magic, capacitance only), with the other cells as schematics with estimated wire loads. The core alone
 is judged in `signoff/preamp.toml`: zero DRC errors with the kit's deck, an LVS match, its extraction, and its input
@@ -77,7 +80,8 @@ make check    # the tests, the drawn core, the whole sign-off run of both config
 ```
 
 `make layout` draws the preamplifier core into `build/gds/preamp.gds` (gdstk, with KLayout for the kit's
-resistors and MIMs), and `make layout-plot` renews `doc/layout.png` from it. `make gmid` remakes the gm/ID
+resistors and MIMs), and `make layout-plot` renews `doc/layout.png` from it. `make plots` runs the benches that the
+datasheet's plots need and redraws them in `doc/` (never in CI). `make gmid` remakes the gm/ID
 tables in `gmid/tables/` from ngspice sweeps, `make bench BENCH=loop CORNER=slow_cold` runs one bench at one
 corner, and `make crossings` runs every bench once at the four crossings of `crossings/galpeak.toml` (never in
 CI; the figures are in `doc/crossings.rst`).
@@ -88,7 +92,8 @@ The project needs these tools, which CI expects on the machine:
 - ngspice with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`.
 - KLayout, which draws the kit's resistor and MIM PCells and runs the kit's DRC deck, and Magic and Netgen, which
   signoff uses for LVS and extraction.
-- Python 3.11 or later with NumPy, pytest and gdstk (CI installs them in a virtual environment).
+- Python 3.11 or later with NumPy, pytest and gdstk (CI installs them in a virtual environment), and matplotlib
+  for `make plots` alone, which CI does not run.
 
 ## Layout of the repository
 
@@ -100,7 +105,7 @@ The project needs these tools, which CI expects on the machine:
 | gmid/ | the gm/ID sweep, its tables and the look-up used to size the devices |
 | signoff/ | the sign-off configurations of the channel and of the drawn core, the copies of the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, which adds four corners to the sign-off configuration |
-| doc/ | design review, design notes, crossing runs and the results generator |
+| doc/ | datasheet with its plots, design review, design notes, crossing runs, and the results, plot and area scripts |
 | tests/ | pytest of the measurements, with known-answer decks in tests/cases/ and the planted layout fault in tests/faults/ |
 
 Each deck prints its figures through `benches/measure.py`, which fails when a table is missing or garbled or
