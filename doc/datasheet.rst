@@ -94,8 +94,7 @@ Operating conditions
      - 2 pF
 
 The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -30 C, wcs passives), slow_hot (ss, 1.08 V, 85 C,
-wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). The runs at the crossings of these ranges are given in the crossing
-runs document.
+wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). The runs at the crossings of these ranges are given in Crossing runs.
 
 Results
 -------
@@ -398,9 +397,9 @@ From the CI run of ``make check`` on a clean clone at commit 7300812: ``signoff 
 Main curves
 -----------
 
-The plots are renewed by ``make plots``, which runs the benches through ``signoff sim`` on the channel with the
-core extracted, the other cells as schematics. The figures printed in the plots equal those of the CI run above to
-the digits shown.
+The plots are generated files. ``make plots`` runs the benches through ``signoff sim`` on the channel with the
+core extracted and the other cells as schematics, and redraws them. Those here were made from the cells of commit
+7300812, and the figures printed in them equal those of the CI run above to the digits shown.
 
 .. image:: pulse_corners.png
 
@@ -447,6 +446,7 @@ bench at tt, detector set by ``--at cdet=...``, from ``make plots``).
 
 ENC grows by about 24 e- for each pF. Interpolated between these points, the channel meets the 2400 e- limit up
 to about 67 pF at tt.
+
 The plot of ENC against detector capacitance from 0 to 100 pF with these points over the model's curve
 (enc_cdet.png) is drawn by ``make plots`` once the model's sweep exists, and is not drawn yet.
 
@@ -482,12 +482,12 @@ pulse (headroom and linearity benches).
   0.22 V over the corners. The regulation NMOS, its cascode and its load keep at least 72.4 mV (fast_hot,
   regulation_saturation), M1 at least 72.4 mV and M2 at least 107 mV.
 - **DC lift at the Rf tap.** At fast_hot M1's Vgs falls to 0.23 V, which leaves the output too low for x and M2.
-  A second threshold would have lifted it. Here a small sink at a tap of Rf draws a DC current from the output
-  through the short part of Rf, which lifts the output above the input by 0.13 V at slow_cold to 0.25 V at
-  fast_hot. The tap sits 28 um into the 439 um strip, and only about a sixteenth of the sink's noise current
-  reaches the input. The whole stack keeps at least 62.3 mV (slow_cold, stack_saturation) and 58.5 mV in 20 mismatch seeds
-  there, and the replica that sets the shaper's DC copy carries a matched lift and tracks the output within
-  3.7 mV (fast_hot, replica_tracking).
+  A low-threshold input device would have given that room. Here a small sink at a tap of Rf draws a DC current
+  from the output through the short part of Rf, which lifts the output above the input by 0.13 V at slow_cold to
+  0.25 V at fast_hot. The tap sits 28 um into the 439 um strip, and only about a sixteenth of the sink's noise
+  current reaches the input. The whole stack keeps at least 62.3 mV (slow_cold, stack_saturation) and 58.5 mV in
+  20 mismatch seeds there. The replica that sets the shaper's DC copy carries a matched lift and tracks the
+  output within 3.7 mV (fast_hot, replica_tracking).
 - **PMOS follower and its output window.** The follower's source sits a Vsg above the shaper output, so at 1.08 V
   the shaper output has only about 0.25 to 0.45 V to move in. The follower runs at a high gm/ID (22) for a small
   Vsg, at two thirds of its replica's current density, and its current source keeps at least 44.0 mV (fast_hot,
@@ -513,8 +513,10 @@ Not met and not run
   (slow_cold) of full scale from its baseline, against 1 %. Noise was kept lower at the cost of this residual.
 - **Model agreement.** Not run. The Python model and its bench are not built yet, and the row stands as pending.
 - **Noise under mismatch.** Not run. ENC is simulated at the four corners with nominal devices only.
-- **Supply rejection.** Not run. No bench measures it. The output's coupling to vdd was looked at once on the
-  schematic while the baseline filter was sized (design notes, section Bias and follower).
+- **Supply rejection.** Not run, and no bench measures it. The baseline is referred to vdd, so the output follows
+  the supply closely. The only figures are from the schematic while the baseline filter was sized, where the
+  output followed vdd with a gain of 0.96 at 10 kHz and 0.61 at 10 MHz at tt (design notes, section Bias and
+  follower).
 - Leakage compensation and a time-of-arrival discriminator are not part of this channel.
 
 Channel model

@@ -50,3 +50,70 @@ def test_a_channel_run_with_a_drawn_core_says_so():
 def test_drawn_cells_of_the_configurations():
     assert results.drawn_cells("galpeak") == ["preamp"]
     assert results.drawn_cells("preamp") == ["preamp"]
+
+
+# DATASHEET
+
+def values_file(tmp_path, lines):
+    path = tmp_path / "signoff" / "galpeak" / "spec" / "values.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+    return path
+
+
+def datasheet_row(table, name):
+    return next(cells for cells in table if cells[0] == name)
+
+
+def test_sample_place():
+    assert results.sample_of("slow_cold sample 8") == ("slow_cold", 8)
+    assert results.sample_of("slow_cold") is None
+
+
+@pytest.mark.parametrize("order", [[1, 2], [2, 1]])
+def test_datasheet_row_gives_each_corner_and_the_worst_sample(tmp_path, order):
+    samples = {1: "conversion_gain_mismatch,slow_cold sample 1,2.70,mV/fC,schematic",
+               2: "conversion_gain_mismatch,fast_hot sample 2,3.40,mV/fC,schematic"}
+    path = values_file(tmp_path, [
+        "conversion_gain,tt,2.97,mV/fC,schematic",
+        "conversion_gain,slow_cold,2.68,mV/fC,schematic",
+        "conversion_gain,slow_hot,2.66,mV/fC,schematic",
+        "conversion_gain,fast_hot,3.22,mV/fC,schematic",
+    ] + [samples[number] for number in order])
+    table = results.datasheet_rows("galpeak", path)
+    assert datasheet_row(table, "conversion_gain")[3:8] == ["2.97", "2.68", "2.66", "3.22", ""]
+    mismatch = datasheet_row(table, "conversion_gain_mismatch")
+    assert mismatch[3:7] == ["", "", "", ""]
+    assert mismatch[7] == "3.4 (fast_hot, sample 2 of 2)"
+    assert mismatch[8] == "met, schematic, preamp extracted"
+
+
+def test_datasheet_row_that_misses_and_one_not_run(tmp_path):
+    path = values_file(tmp_path, ["peaking_time,tt,27.5,ns,schematic", "peaking_time,slow_cold,24,ns,schematic"])
+    table = results.datasheet_rows("galpeak", path)
+    assert datasheet_row(table, "peaking_time")[8].startswith("missed")
+    assert datasheet_row(table, "enc")[3] == "not run"
+
+
+def test_datasheet_table_is_a_list_table(tmp_path):
+    path = values_file(tmp_path, ["power,tt,4.08,mW,schematic"])
+    text = results.datasheet_table([path])
+    assert text.startswith(".. list-table::")
+    assert "   * - power\n     - <= 5\n     - mW\n     - 4.08\n" in text
+
+
+def test_garbled_value_fails(tmp_path):
+    path = values_file(tmp_path, ["power,tt,four,mW,schematic"])
+    with pytest.raises(ValueError):
+        results.datasheet_rows("galpeak", path)
+
+
+def test_missing_markers_fail():
+    with pytest.raises(ValueError):
+        results.replace_between("no markers here", results.DATASHEET_START, results.DATASHEET_END, "table")
+
+
+def test_table_between_markers_is_replaced():
+    text = f"head\n{results.DATASHEET_START}\n\nold\n\n{results.DATASHEET_END}\ntail\n"
+    new = results.replace_between(text, results.DATASHEET_START, results.DATASHEET_END, "new")
+    assert "old" not in new and "\nnew\n" in new and new.startswith("head\n") and new.endswith("tail\n")
