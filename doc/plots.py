@@ -143,28 +143,36 @@ def run_supply(folder):
 
 # FIGURES
 
-def figure():
+def figure(rows=1):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     plt.rcParams.update({"font.size": 11})
-    return plt.subplots(figsize=(8, 5), dpi=100)
+    return plt.subplots(rows, 1, sharex=True, figsize=(8, 5), dpi=100)
 
 
 def save(fig, path):
-    fig.tight_layout()
-    fig.savefig(path, dpi=100)
+    import io
+
     import matplotlib.pyplot as plt
+    from PIL import Image
+
+    # a 128-colour palette keeps every plot near a fifth of its RGBA size, with no visible change
+    fig.tight_layout()
+    buffer = io.BytesIO()
+    fig.savefig(buffer, format="png", dpi=100)
     plt.close(fig)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=128).save(path, optimize=True)
 
 
 def plot_pulses(runs, path):
-    fig, axes = figure()
+    pulses = {}
     for corner in CORNERS:
         folder = runs / "corners" / "spec" / "pulse" / corner
-        table = measure.read_table(folder / "pulse.txt")
-        figures = measure.bench_pulse(folder)
-        time, out = pulse_curve(table)
+        pulses[corner] = pulse_curve(measure.read_table(folder / "pulse.txt")), measure.bench_pulse(folder)
+    fig, axes = figure()
+    for corner, ((time, out), figures) in pulses.items():
         axes.plot(time, out, color=COLORS[corner],
                   label=f"{corner}: {figures['gain_mv_per_fc']:.2f} mV/fC, peak at {figures['peaking_ns']:.1f} ns")
     axes.set_xlim(0, 300)
@@ -199,10 +207,10 @@ def plot_linearity(runs, path):
 
 
 def plot_impedance(runs, path):
+    curves = {corner: impedance_curve(measure.read_table(runs / "corners" / "spec" / "zin" / corner / "zin.txt"))
+              for corner in CORNERS}
     fig, axes = figure()
-    for corner in CORNERS:
-        table = measure.read_table(runs / "corners" / "spec" / "zin" / corner / "zin.txt")
-        frequency, magnitude, at_limit = impedance_curve(table)
+    for corner, (frequency, magnitude, at_limit) in curves.items():
         axes.loglog(frequency / 1e6, magnitude, color=COLORS[corner],
                     label=f"{corner}: {at_limit:.0f} ohm at 50 MHz")
     axes.plot([ZIN_FREQUENCY / 1e6], [ZIN_LIMIT], "kv", markersize=9, label="limit, 250 ohm at 50 MHz")
@@ -220,9 +228,8 @@ def plot_impedance(runs, path):
 
 
 def plot_loops(runs, path):
-    import matplotlib.pyplot as plt
     curves = loop_curves(measure.read_table(runs / "typical" / "spec" / "loop" / "tt" / "loop.txt"))
-    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 5), dpi=100)
+    fig, (top, bottom) = figure(rows=2)
     for (name, label), color in zip(LOOPS.items(), ["tab:blue", "tab:green", "tab:red", "tab:purple"]):
         curve = curves[name]
         frequency = curve["frequency"]
