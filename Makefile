@@ -7,7 +7,7 @@ CROSSINGS_CONFIG := crossings/galpeak.toml
 CROSSINGS := ff_lowv_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
 BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(b["name"] for b in tomllib.load(open("$(CONFIG)", "rb"))["bench"]))')
 
-.PHONY: all gmid layout layout-plot plots test check bench crossings clean
+.PHONY: all gmid layout layout-plot plots model-sweeps test check bench crossings clean
 
 all:
 	signoff sim $(CONFIG) pulse --corner $(CORNER)
@@ -38,6 +38,17 @@ plots: layout
 	-signoff sim $(CONFIG) noise --corner tt --at cdet=$(PLOT_DETECTORS) -j 2 --out build/plots/enc
 	$(PYTHON) doc/area.py build/gds/preamp.gds
 	$(PYTHON) doc/plots.py build/plots build/model-sweeps/tt/enc.csv doc
+
+# the model's ENC against detector capacitance and its linearity in 1 fC steps at the four corners, never run by
+# CI; the curves stay in build/model-sweeps and the record, failures too, is doc/model_sweeps.rst
+COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(shell git diff --quiet HEAD 2>/dev/null || echo ' with local changes')
+
+model-sweeps: layout
+	@mkdir -p build/model-sweeps
+	@status=0; signoff sim $(CONFIG) model --corner $(PLOT_CORNERS) --samples 0 -j 4 --out build/model-sweeps/signoff \
+	  > build/model-sweeps/signoff.log 2>&1 || status=$$?; cat build/model-sweeps/signoff.log; \
+	$(PYTHON) model/sweeps.py build/model-sweeps/signoff/spec/model build/model-sweeps doc/model_sweeps.rst \
+	  "make model-sweeps at commit $(COMMIT)" || status=$$?; exit $$status
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
