@@ -447,8 +447,7 @@ bench at tt, detector set by ``--at cdet=...``, from ``make plots``).
 ENC grows by about 24 e- for each pF. Interpolated between these points, the channel meets the 2400 e- limit up
 to about 67 pF at tt.
 
-The plot of ENC against detector capacitance from 0 to 100 pF with these points over the model's curve
-(enc_cdet.png) is drawn by ``make plots`` once the model's sweep exists, and is not drawn yet.
+The model's ENC against detector capacitance, with these points over it, is plotted under Channel model below.
 
 Layout and area
 ---------------
@@ -511,7 +510,6 @@ Not met and not run
   limit of 2400 e- is met at every corner (2195 e- at slow_hot).
 - **Overload recovery, stretch row.** 500 ns after a 1 pC signal the output is still 20.4 % (tt) to 32.7 %
   (slow_cold) of full scale from its baseline, against 1 %. Noise was kept lower at the cost of this residual.
-- **Model agreement.** Not run. The Python model and its bench are not built yet, and the row stands as pending.
 - **Noise under mismatch.** Not run. ENC is simulated at the four corners with nominal devices only.
 - **Supply rejection.** Not run, and no bench measures it. The baseline is referred to vdd, so the output follows
   the supply closely. The only figures are from the schematic while the baseline filter was sized, where the
@@ -522,4 +520,138 @@ Not met and not run
 Channel model
 -------------
 
-The model's figures are given by ``make model-sweeps`` and by the model bench.
+``model/`` holds a small-signal model of the channel in Python, with the stages' DC transfer curves for the
+nonlinearity. The model bench builds it at each corner from block simulations of the same netlist that the
+channel benches run (core extracted), and prints its figures beside the transistors' of the same corner.
+
+- **Preamplifier.** A charge amplifier with input capacitance Cin and Rf in parallel with Cf, around an open loop
+  A(s) = a0 (1 + s tz) / ((1 + s t1)(1 + s t2)). The dominant pole t1 gives the gain-bandwidth a0/(2 pi t1), and
+  the doublet (tz, t2) near 10 to 20 MHz raises the gain-bandwidth by about 30 % where the closed loop rises. It
+  gives the closed-loop rise, the lengthened decay and the gain error against detector capacitance.
+- **Shaper.** k (1 + s tz) over three poles. tz is the pole-zero network's zero. The OTA's loop gives a complex
+  pair near 7.7 ns, and the OTA's own pole is the third, near 1.2 ns.
+- **Follower.** Its gain of 0.97 steps down to about 0.86 above a few MHz, which a zero and two poles describe.
+- **Noise.** Series white and 1/f noise at M1's gate, white parallel noise at the input, white and 1/f noise at
+  the shaper's input and white noise at the follower's input. ENC is the output noise integrated over 1 kHz to
+  10 GHz through the model's own transfer (the CR-RC with the preamplifier's rise), over the model's 10 fC peak.
+- **Nonlinearity.** The linear peak at the shaper output goes through the shaper's DC transfer curve and then the
+  follower's, both simulated with a DC current drawn from the input.
+
+The blocks are simulated as follows (``model/decks``). The open loop drives ``in`` through 1 F with the feedback
+port held on 1 F, and a 1 GH inductor closes the loop at DC, so the operating point is the channel's. A, Cin and
+the feedback admittance come from that run. The closed-loop channel at 0 and 47 pF gives the shaper's and
+follower's transfers as node ratios and the output noise. Every fit is weighted by the output pulse's spectrum,
+so that it is closest where the 10 fC pulse has its energy. The parameters come from these runs only, and a run
+or a fit that fails stops the bench.
+
+.. list-table:: Model parameters (model bench, CI run named under Results)
+   :header-rows: 1
+
+   * - Corner
+     - a0
+     - GBW (GHz)
+     - Cin (pF)
+     - Rf (kOhm)
+     - Cf (pF)
+     - shaper k
+     - shaper zero (ns)
+     - follower gain
+   * - tt
+     - 885
+     - 1.65
+     - 7.39
+     - 133.2
+     - 0.490
+     - -0.791
+     - 62.8
+     - 0.975
+   * - slow_cold
+     - 831
+     - 1.20
+     - 6.74
+     - 140.9
+     - 0.540
+     - -0.789
+     - 75.2
+     - 0.978
+   * - slow_hot
+     - 733
+     - 1.21
+     - 7.12
+     - 148.2
+     - 0.541
+     - -0.788
+     - 76.6
+     - 0.973
+   * - fast_hot
+     - 890
+     - 2.13
+     - 8.11
+     - 124.3
+     - 0.441
+     - -0.790
+     - 51.5
+     - 0.969
+
+The model against the transistors at 47 pF (model bench, CI run named under Results; the nonlinearity of the
+transistors is the linearity bench's, the model's is over 1 to 50 fC in 1 fC steps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 fC peak, model / transistors (mV)
+     - peak error (%)
+     - gain error against Q/Cf, model / transistors (%)
+     - nonlinearity, model / transistors (% FS)
+     - ENC, model / transistors (e- rms)
+   * - tt
+     - 29.68 / 29.72
+     - 0.14
+     - 29.4 / 29.3
+     - 0.060 / 0.058
+     - 1886 / 1932
+   * - slow_cold
+     - 26.74 / 26.79
+     - 0.19
+     - 29.6 / 29.4
+     - 0.034 / 0.043
+     - 1713 / 1756
+   * - slow_hot
+     - 26.54 / 26.57
+     - 0.10
+     - 30.1 / 30.0
+     - 0.046 / 0.026
+     - 2143 / 2200
+   * - fast_hot
+     - 32.04 / 32.18
+     - 0.43
+     - 31.2 / 30.9
+     - 0.120 / 0.123
+     - 2096 / 2139
+
+The row model_agreement (at most 3 %) is met at every corner with 0.43 % at most. The gain error is taken against
+the same chain with an ideal charge amplifier (a 10 fC step of Q/Cf decaying with Rf Cf), so it holds both the
+finite loop gain and the ballistic deficit of the closed-loop rise. With 47 pF the rise, about 7 ns, is close to
+the shaper's time constants and makes most of the 29 to 31 %. The shaper's gain was set on the simulated chain,
+so the conversion gain row holds it. The low-frequency part alone, (Ct + Cf)/(a0 Cf), is about 13 % at tt.
+
+The transistor ENC in this table is the integrated ``.noise`` of the model bench's own run over its 10 fC peak, so
+it differs from the noise bench's by under 0.5 %. The model reads 2 to 3 % low, because its six sources fit the
+simulated output spectra to about 22 % rms, and the rest of the noise lies below 300 kHz where the CR-RC weights
+it little. The rows model_enc and model_nonlinearity hold the model's own figures to the specification's limits,
+because the sweeps below rest on them.
+
+.. image:: enc_cdet.png
+
+ENC against detector capacitance from 0 to 100 pF at tt, from the model (``make model-sweeps``), with the noise
+bench's points over it. The sweeps over detector capacitance and over charge in 1 fC steps at every corner are
+recorded in model_sweeps.rst, which ``make model-sweeps`` writes with its failures.
+
+Limits of the model:
+
+- It is linear apart from the static curves at the peak, so it does not show slewing, overload or the recovery
+  from it.
+- Cin falls from about 11 pF at 1 kHz to 7 pF above 10 MHz (Miller effect at x), and the model keeps one value,
+  weighted to the pulse band. Its spread over that band is 32 to 38 %.
+- The open-loop fit leaves at most 3 % weighted error, the shaper's 1.5 % and the follower's 0.2 %.

@@ -75,6 +75,13 @@ def netlist_text(netlist, drawn):
     return netlist
 
 
+def source_text(row, netlist, drawn):
+    """The netlist a figure comes from; a figure of the model bench comes from the model, built from block
+    simulations on that netlist."""
+    text = netlist_text(netlist, drawn)
+    return f"model from {text}" if row["figure"].startswith("model.") else text
+
+
 def config_of(values_path):
     """Configuration name of a values file written under build/signoff/NAME/spec/."""
     return pathlib.Path(values_path).resolve().parents[1].name
@@ -124,7 +131,7 @@ def config_rows(config, values_path):
         status = status_of(row, found, pending)
         typical_text = f"{typical[0]:.4g}" if typical else "-"
         lines.append(f"| {name} | {limit_text(row)} {unit} | {typical_text} | {value:.4g} ({where}) | "
-                     f"{status}, {netlist_text(netlist, drawn)} |")
+                     f"{status}, {source_text(row, netlist, drawn)} |")
     return lines
 
 
@@ -165,7 +172,7 @@ def datasheet_rows(config, values_path):
         else:
             cells.append("")
         netlist = worst(row, found)[2]
-        cells.append(f"{status_of(row, found, pending)}, {netlist_text(netlist, drawn)}")
+        cells.append(f"{status_of(row, found, pending)}, {source_text(row, netlist, drawn)}")
         table.append(cells)
     return table
 

@@ -117,3 +117,11 @@ def test_table_between_markers_is_replaced():
     text = f"head\n{results.DATASHEET_START}\n\nold\n\n{results.DATASHEET_END}\ntail\n"
     new = results.replace_between(text, results.DATASHEET_START, results.DATASHEET_END, "new")
     assert "old" not in new and "\nnew\n" in new and new.startswith("head\n") and new.endswith("tail\n")
+
+
+def test_a_figure_of_the_model_bench_says_it_comes_from_the_model():
+    drawn = ["preamp"]
+    model_row = {"name": "model_enc", "figure": "model.enc_e"}
+    bench_row = {"name": "enc", "figure": "noise.enc_e"}
+    assert results.source_text(model_row, "schematic", drawn) == "model from schematic, preamp extracted"
+    assert results.source_text(bench_row, "schematic", drawn) == "schematic, preamp extracted"

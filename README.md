@@ -28,6 +28,14 @@ feedback track) must fail its LVS. The drawing is 23,173 um2 (171.1 um by 135.5 
 
 ![drawn preamplifier core](doc/layout.png)
 
+A Python model of the channel (`model/`) is built at each corner from block simulations of the same netlist, with
+the core extracted: the preamplifier's open loop, input capacitance and feedback admittance, the shaper's and
+follower's transfers, the output noise at 0 and 47 pF and the stages' DC transfer curves. The model bench prints
+its 10 fC peak against the transistors' (row model_agreement), and its gain error, nonlinearity and ENC beside the
+transistors' figures. `make model-sweeps` runs it over detector capacitance and charge and records the result in
+`doc/model_sweeps.rst`. Two planted circuit faults must fail their rows in the sign-off run: a pole-zero resistor
+at the wrong width (pulse_tail) and a bias filter capacitor on the wrong side of its resistor (model_enc).
+
 The rows below are those of `signoff/galpeak.limits.toml` and `signoff/preamp.limits.toml`, plus the project's
 own rows in `signoff/galpeak.toml`. Each names the netlist it was met on. A row still open is listed with its
 reason in `signoff/pending`, and the runs at the crossings of the specification's ranges are in
@@ -81,7 +89,8 @@ make check    # the tests, the drawn core, the whole sign-off run of both config
 
 `make layout` draws the preamplifier core into `build/gds/preamp.gds` (gdstk, with KLayout for the kit's
 resistors and MIMs), and `make layout-plot` renews `doc/layout.png` from it. `make plots` runs the benches that the
-datasheet's plots need and redraws them in `doc/` (never in CI). `make gmid` remakes the gm/ID
+datasheet's plots need and redraws them in `doc/` (never in CI), with the model's ENC curve from
+`make model-sweeps`, which must run first. `make gmid` remakes the gm/ID
 tables in `gmid/tables/` from ngspice sweeps, `make bench BENCH=loop CORNER=slow_cold` runs one bench at one
 corner, and `make crossings` runs every bench once at the four crossings of `crossings/galpeak.toml` (never in
 CI; the figures are in `doc/crossings.rst`).
@@ -103,10 +112,11 @@ The project needs these tools, which CI expects on the machine:
 | layout/ | the gdstk script of the preamplifier core, its PCell step and the plot of the drawing |
 | benches/ | the sensor model, one ngspice deck a bench, and `measure.py`, which turns their tables into figures |
 | gmid/ | the gm/ID sweep, its tables and the look-up used to size the devices |
+| model/ | the Python model of the channel, its fits, the model bench with its block decks, and the sweeps |
 | signoff/ | the sign-off configurations of the channel and of the drawn core, the copies of the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, which adds four corners to the sign-off configuration |
 | doc/ | datasheet with its plots, design review, design notes, crossing runs, and the results, plot and area scripts |
-| tests/ | pytest of the measurements, with known-answer decks in tests/cases/ and the planted layout fault in tests/faults/ |
+| tests/ | pytest of the measurements and the model, with known-answer decks in tests/cases/ and the planted faults in tests/faults/ |
 
 Each deck prints its figures through `benches/measure.py`, which fails when a table is missing or garbled or
 when a pulse or loop does not look as it must. `benches/headroom.sp` is generated from the cell files by
