@@ -22,7 +22,8 @@ that covers it.
      - serious
      - The shaper time constant is set for the whole chain (8 to 11 ns), k is set from the simulated chain,
        and the rise is carried in the model.
-     - pulse bench (conversion_gain, peaking_time) at every corner
+     - pulse bench (conversion_gain, peaking_time) at every corner; model bench (model_agreement, with the
+       rise in the preamplifier's open loop)
    * - 2
      - With no capacitor on the copy network at the OTA's positive input, its resistor noise reaches the
        output with a noise gain that only falls to 1 (660 to 1350 e-), so ENC reaches 2500 e- at slow_hot.
@@ -67,7 +68,7 @@ that covers it.
        decay.
      - minor
      - Cascoded PMOS load, and Rpz·Cc matched to the simulated decay.
-     - pulse and overload benches
+     - pulse and overload benches; model bench (a0 and the gain error, see the design notes on the model)
    * - 9
      - The x pole needs gm2 of 3.2 to 4.3 mS, the regulation loop needs compensation, and the shaper OTA must be
        stable at unity feedback.

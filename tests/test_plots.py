@@ -222,7 +222,6 @@ def fill_runs(runs):
 
 
 def test_missing_model_fails_that_plot_after_drawing_the_others(tmp_path):
-    pytest.importorskip("matplotlib", reason="matplotlib is installed for make plots only, not in CI")
     fill_runs(tmp_path / "runs")
     failures = plots.draw(tmp_path / "runs", tmp_path / "enc.csv", tmp_path)
     assert len(failures) == 1 and "enc_cdet.png" in failures[0] and "make model-sweeps" in failures[0]
@@ -232,7 +231,6 @@ def test_missing_model_fails_that_plot_after_drawing_the_others(tmp_path):
 
 
 def test_every_plot_is_drawn_with_the_model(tmp_path):
-    pytest.importorskip("matplotlib", reason="matplotlib is installed for make plots only, not in CI")
     fill_runs(tmp_path / "runs")
     (tmp_path / "enc.csv").write_text("cdet_pf,enc_e\n0,500\n50,1900\n100,3500\n")
     assert plots.draw(tmp_path / "runs", tmp_path / "enc.csv", tmp_path) == []

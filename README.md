@@ -101,8 +101,8 @@ The project needs these tools, which CI expects on the machine:
 - ngspice with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`.
 - KLayout, which draws the kit's resistor and MIM PCells and runs the kit's DRC deck, and Magic and Netgen, which
   signoff uses for LVS and extraction.
-- Python 3.11 or later with NumPy, pytest and gdstk (CI installs them in a virtual environment), and matplotlib
-  for `make plots` alone, which CI does not run.
+- Python 3.11 or later with NumPy, pytest, gdstk and matplotlib (CI installs them in a virtual environment).
+  CI does not run `make plots`, but its tests draw the plots from small tables.
 
 ## Layout of the repository
 
