@@ -4,7 +4,6 @@ from dataclasses import dataclass, fields
 import numpy as np
 
 ELECTRON = 1.602176634e-19
-BOLTZMANN = 1.380649e-23
 
 # benches' signal current: 0.5 ns edges around a 1 ns top, area equal to the charge
 SIGNAL_EDGE = 0.5e-9
@@ -110,9 +109,6 @@ class Stage:
             denominator = denominator * (1 + s * tau)
         return self.gain * (1 + s * self.tau_zero) / denominator
 
-    def H(self, s):
-        return self.response(s)
-
 
 class Shaper(Stage):
     """Pole-zero network and CR-RC on the OTA: the zero cancels the preamplifier decay, and the OTA's loop gives
@@ -120,7 +116,7 @@ class Shaper(Stage):
 
 
 class Follower(Stage):
-    """Source follower into 2 pF, whose gain steps down above a few MHz as the load current source's gate follows."""
+    """Source follower into 2 pF, whose gain steps down above a few MHz with little phase, so a zero and two poles."""
 
 
 # NOISE AND STATIC CURVES

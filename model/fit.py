@@ -185,7 +185,7 @@ def _levy(s, h, weight, zeros, poles, iterations):
     return solution[:zeros + 1], denominator
 
 
-def _time_constants(roots, scale, name):
+def _time_constants(roots, scale):
     """1/(-root) in seconds for roots of a polynomial in s/scale; complex roots stay as conjugate pairs."""
     taus = []
     for root in roots:
@@ -210,7 +210,7 @@ def stage_from_ac(frequency, h, weight, poles, iterations=12):
     if not np.all(np.isfinite(denominator)) or denominator[-1] == 0 or numerator[0] == 0:
         raise ModelError("the fit failed")
 
-    tau_poles = _time_constants(np.roots(denominator[::-1]), scale, "pole")
+    tau_poles = _time_constants(np.roots(denominator[::-1]), scale)
     tau_zero = float(numerator[1] / numerator[0] / scale)
     if any(not complex(tau).real > 0 for tau in tau_poles) or not tau_zero >= 0:
         raise ModelError(f"the fit gives non-physical time constants: zero {tau_zero:.4g} s, poles "
