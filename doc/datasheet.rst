@@ -102,12 +102,13 @@ Results
 The table is generated from the values of a whole sign-off run of both configurations, and a later CI run renews
 it with ``python3 doc/results.py --datasheet "RUN" build/signoff/galpeak/spec/values.csv
 build/signoff/preamp/spec/values.csv``. Mismatch rows give their worst sample. The last column says which
-netlist the figure comes from: the channel with its preamplifier core extracted, or the extracted core alone. No
-figure in the table comes from the model.
+netlist the figure comes from: the channel with its preamplifier core extracted, the extracted core alone, or
+the model built from block simulations of the channel (the rows model_agreement, model_enc and
+model_nonlinearity).
 
 .. results start
 
-From the CI run of ``make check`` on a clean clone at commit 7300812: ``signoff run`` of signoff/galpeak.toml at tt, slow_cold, slow_hot and fast_hot with 20 mismatch seeds at the corners that each mismatch row names, and of signoff/preamp.toml at the same four corners. The channel rows simulate the drawn core extracted with the other cells as schematics, and the preamplifier row simulates the extracted core with its bias, the detector and the shaper as load.
+From the CI run of ``make check`` on a clean clone at commit f51e932 (later commits changed only documents): ``signoff run`` of signoff/galpeak.toml at tt, slow_cold, slow_hot and fast_hot with 20 mismatch seeds at the corners that each mismatch row names, and of signoff/preamp.toml at the same four corners. Both ended SIGNOFF PASS. The channel rows simulate the drawn core extracted with the other cells as schematics, the model rows come from the model built from block simulations of that netlist, and the preamplifier row simulates the extracted core with its bias, the detector and the shaper as load.
 
 .. list-table::
    :header-rows: 1
@@ -277,12 +278,12 @@ From the CI run of ``make check`` on a clean clone at commit 7300812: ``signoff 
    * - model_agreement
      - <= 3
      - %
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - pending, not run
+     - 0.1442
+     - 0.191
+     - 0.09962
+     - 0.4252
+     -
+     - met, model from schematic, preamp extracted
    * - overload_recovery_stretch
      - <= 1
      - % FS
@@ -382,6 +383,24 @@ From the CI run of ``make check`` on a clean clone at commit 7300812: ``signoff 
      - 0.167
      -
      - met, schematic, preamp extracted
+   * - model_enc
+     - <= 2400
+     - e- rms
+     - 1886
+     - 1713
+     - 2143
+     - 2096
+     -
+     - met, model from schematic, preamp extracted
+   * - model_nonlinearity
+     - <= 1
+     - % FS
+     - 0.05993
+     - 0.0338
+     - 0.04605
+     - 0.1196
+     -
+     - met, model from schematic, preamp extracted
    * - preamp_input_impedance
      - <= 250
      - ohm
@@ -508,8 +527,9 @@ Not met and not run
 
 - **ENC at typical, stretch row.** 1928 e- rms at tt against 1800 e-. The stretch row gates nothing, and the
   limit of 2400 e- is met at every corner (2195 e- at slow_hot).
-- **Overload recovery, stretch row.** 500 ns after a 1 pC signal the output is still 20.4 % (tt) to 32.7 %
-  (slow_cold) of full scale from its baseline, against 1 %. Noise was kept lower at the cost of this residual.
+- **Overload recovery, stretch row.** 500 ns after a 1 pC signal the output is still 10.3 % (fast_hot) to
+  32.7 % (slow_cold) of full scale from its baseline, 20.4 % at tt, against 1 %. Noise was kept lower at the cost
+  of this residual.
 - **Noise under mismatch.** Not run. ENC is simulated at the four corners with nominal devices only.
 - **Supply rejection.** Not run, and no bench measures it. The baseline is referred to vdd, so the output follows
   the supply closely. The only figures are from the schematic while the baseline filter was sized, where the
@@ -646,7 +666,7 @@ because the sweeps below rest on them.
 
 ENC against detector capacitance from 0 to 100 pF at tt, from the model (``make model-sweeps``), with the noise
 bench's points over it. The sweeps over detector capacitance and over charge in 1 fC steps at every corner are
-recorded in model_sweeps.rst, which ``make model-sweeps`` writes with its failures.
+recorded in Model sweeps, which ``make model-sweeps`` writes with its failures.
 
 Limits of the model:
 

@@ -42,7 +42,7 @@ reason in `signoff/pending`, and the runs at the crossings of the specification'
 `doc/crossings.rst`.
 
 <!-- results start -->
-From the CI run of `make check` at commit e062c4e (later commits changed only documents, comments, the results generator and the verdict check of `.ci/run`): `signoff run` of signoff/galpeak.toml at tt, slow_cold, slow_hot and fast_hot with 20 mismatch seeds at the corners that each mismatch row names, and of signoff/preamp.toml at the same four corners. The channel rows simulate the drawn core extracted with the other cells as schematics; the preamplifier row simulates the extracted core with its bias, the detector and the shaper as load. The worst value is the one nearest its limit.
+From the CI run of `make check` on a clean clone at commit f51e932 (later commits changed only documents): `signoff run` of signoff/galpeak.toml at tt, slow_cold, slow_hot and fast_hot with 20 mismatch seeds at the corners that each mismatch row names, and of signoff/preamp.toml at the same four corners. Both ended SIGNOFF PASS. The channel rows simulate the drawn core extracted with the other cells as schematics, the model rows come from the model built from block simulations of that netlist, and the preamplifier row simulates the extracted core with its bias, the detector and the shaper as load. The worst value is the one nearest its limit.
 
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ From the CI run of `make check` at commit e062c4e (later commits changed only do
 | function_typical | >= 2.55 and <= 3.45 mV/fC | 2.972 | 2.972 (tt) | met, schematic, preamp extracted |
 | function | >= 2.55 and <= 3.45 mV/fC | 2.972 | 2.658 (slow_hot) | met, schematic, preamp extracted |
 | startup | <= 10 us | 6.031 | 7.904 (slow_cold) | met, schematic, preamp extracted |
-| model_agreement | <= 3 % | not run | not run | pending |
+| model_agreement | <= 3 % | 0.1442 | 0.4252 (fast_hot) | met, model from schematic, preamp extracted |
 | overload_recovery_stretch | <= 1 % FS | 20.35 | 32.68 (slow_cold) | stretch, not met, schematic, preamp extracted |
 | output_high_margin_mismatch | >= 0.1 V | - | 0.1845 (slow_cold sample 12) | met, schematic, preamp extracted |
 | output_low_margin_mismatch | >= 0.1 V | - | 0.7463 (slow_cold sample 19) | met, schematic, preamp extracted |
@@ -75,6 +75,8 @@ From the CI run of `make check` at commit e062c4e (later commits changed only do
 | ota_tail_saturation | >= 0 mV | 192.5 | 85.49 (slow_hot) | met, schematic, preamp extracted |
 | follower_source_saturation | >= 0 mV | 66.65 | 43.98 (fast_hot) | met, schematic, preamp extracted |
 | pulse_tail | <= 1 % | 0.1848 | 0.4761 (slow_cold) | met, schematic, preamp extracted |
+| model_enc | <= 2400 e- rms | 1886 | 2143 (slow_hot) | met, model from schematic, preamp extracted |
+| model_nonlinearity | <= 1 % FS | 0.05993 | 0.1196 (fast_hot) | met, model from schematic, preamp extracted |
 | preamp_input_impedance | <= 250 ohm | 145.7 | 184.4 (slow_cold) | met, extracted layout |
 <!-- results end -->
 
