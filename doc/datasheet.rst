@@ -549,7 +549,7 @@ channel benches run (core extracted), and prints its figures beside the transist
   the doublet (tz, t2) near 10 to 20 MHz raises the gain-bandwidth by about 30 % where the closed loop rises. It
   gives the closed-loop rise, the lengthened decay and the gain error against detector capacitance.
 - **Shaper.** k (1 + s tz) over three poles. tz is the pole-zero network's zero. The OTA's loop gives a complex
-  pair near 7.7 ns, and the OTA's own pole is the third, near 1.2 ns.
+  pair near 7.7 ns, and a third, real pole lies near 1.2 ns.
 - **Follower.** Its gain of 0.97 steps down to about 0.86 above a few MHz, which a zero and two poles describe.
 - **Noise.** Series white and 1/f noise at M1's gate, white parallel noise at the input, white and 1/f noise at
   the shaper's input and white noise at the follower's input. ENC is the output noise integrated over 1 kHz to
@@ -654,7 +654,7 @@ The row model_agreement (at most 3 %) is met at every corner with 0.43 % at most
 the same chain with an ideal charge amplifier (a 10 fC step of Q/Cf decaying with Rf Cf), so it holds both the
 finite loop gain and the ballistic deficit of the closed-loop rise. With 47 pF the rise, about 7 ns, is close to
 the shaper's time constants and makes most of the 29 to 31 %. The shaper's gain was set on the simulated chain,
-so the conversion gain row holds it. The low-frequency part alone, (Ct + Cf)/(a0 Cf), is about 13 % at tt.
+so the conversion gain row holds it. The low-frequency part alone, (Ct + Cf)/(a0 Cf), is 12.6 % at tt.
 
 The transistor ENC in this table is the integrated ``.noise`` of the model bench's own run over its 10 fC peak, so
 it differs from the noise bench's by under 0.5 %. The model reads 2 to 3 % low, because its six sources fit the
@@ -674,4 +674,6 @@ Limits of the model:
   from it.
 - Cin falls from about 11 pF at 1 kHz to 7 pF above 10 MHz (Miller effect at x), and the model keeps one value,
   weighted to the pulse band. Its spread over that band is 32 to 38 %.
-- The open-loop fit leaves at most 3 % weighted error, the shaper's 1.5 % and the follower's 0.2 %.
+- The open-loop fit leaves at most 3.2 % weighted error, the shaper's 1.5 % and the follower's 0.2 %. The
+  preamplifier rebuilt from the open loop meets the simulated closed loop within 2 to 3.2 % at 0 and 47 pF, and
+  the bench stops if it misses by more than 10 %.

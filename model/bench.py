@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
-from model.channel import Channel, Curves, ModelError, linearity  # noqa: E402
+from model.channel import Channel, Curves, ModelError, angular, linearity  # noqa: E402
 from model.fit import (column, follower_from_ac, noise_from_spectra, preamp_from_openloop, read_table,  # noqa: E402
                        shaper_from_ac, signal_weight)
 
@@ -26,6 +26,10 @@ CDET = 47e-12
 CHARGE = 10e-15
 SWEEP_CHARGES = np.arange(1, 51) * 1e-15
 TIMEOUT = 1800
+
+# largest signal-weighted distance of the rebuilt closed-loop preamplifier from the simulated one (2 to 3.2 % at the
+# sign-off corners)
+CLOSED_LOOP_LIMIT = 0.10
 
 # lines of an ngspice log that void a run
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|no such vector|"
@@ -112,6 +116,19 @@ def build_channel(folder):
     follower, follower_error = follower_from_ac(frequency, out / shaped, weight)
     channel = Channel(preamp, shaper, follower)
 
+    # The fitted open loop must rebuild the closed loop that the channel runs gave at both detectors. A miss of
+    # several times the fits' few percent means a run went wrong, for example a detector value that was not applied.
+    closed_loop_error = 0.0
+    for name, cdet in (("cdet47", CDET), ("cdet0", 0.0)):
+        table = loaded if name == "cdet47" else read_table(folder / f"ac_{name}.txt")
+        same_grid(frequency, table, f"ac_{name}.txt")
+        rebuilt = -preamp.transimpedance(angular(frequency), cdet)
+        miss = float(np.max(weight * np.abs(rebuilt / complex_column(table, "preout") - 1)))
+        closed_loop_error = max(closed_loop_error, miss)
+    if closed_loop_error > CLOSED_LOOP_LIMIT:
+        raise ModelError(f"the open loop rebuilds the closed-loop preamplifier only within "
+                         f"{closed_loop_error * 100:.1f} %, over {CLOSED_LOOP_LIMIT * 100:.0f} %")
+
     records = []
     for name, cdet in (("cdet47", CDET), ("cdet0", 0.0)):
         table = read_table(folder / f"noise_{name}.txt")
@@ -123,6 +140,7 @@ def build_channel(folder):
     channel.curves = Curves(column(transfer, "v(preout)"), column(transfer, "v(shaped)"),
                             column(transfer, "v(shaped)"), column(transfer, "v(out)"))
     fit = {"preamp_fit_error_pct": preamp_record["gain_error"] * 100,
+           "closed_loop_error_pct": closed_loop_error * 100,
            "cin_spread_pct": preamp_record["cin_spread"] * 100,
            "shaper_fit_error_pct": shaper_error * 100, "follower_fit_error_pct": follower_error * 100,
            "noise_fit_error_pct": noise_error * 100}

@@ -1,11 +1,15 @@
 import itertools
 import math
 import pathlib
+import sys
 from dataclasses import fields
 
 import numpy as np
 
-from model.channel import Follower, ModelError, Noise, Preamp, Shaper, Stage, angular
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import measure  # noqa: E402
+from model.channel import Follower, ModelError, Noise, Preamp, Shaper, Stage, angular  # noqa: E402
 
 NOISE_BAND = (1e3, 1e10)
 SOURCES = len(fields(Noise))
@@ -20,29 +24,18 @@ DOUBLE_POLE_SPREAD = 0.01
 # TABLES
 
 def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise ModelError(f"{path} holds no data")
-    names = lines[0]
-    if any(len(line) != len(names) for line in lines[1:]):
-        raise ModelError(f"{path} has rows that do not match its {len(names)} names")
+    """Columns of a wrdata file by name, read as the benches read theirs."""
     try:
-        data = np.array(lines[1:], dtype=float)
-    except ValueError as error:
-        raise ModelError(f"{path} has a line that is not numbers: {error}") from None
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path} holds values that are not finite")
-    return {name: data[:, index] for index, name in enumerate(names)}
+        return measure.read_table(path)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def column(table, name):
-    if name not in table:
-        raise ModelError(f"the table has no column {name}")
-    return table[name]
+    try:
+        return measure.column(table, name)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 # CHECKS

@@ -85,6 +85,7 @@ def test_figures_of_a_known_channel_agree(tmp_path):
     assert figures["enc_e"] == pytest.approx(channel.enc(47e-12), rel=0.02)
     assert figures["gain_error_pct"] == pytest.approx(figures["transistor_gain_error_pct"], abs=0.3)
     assert figures["nonlinearity_pct"] < 0.01
+    assert figures["closed_loop_error_pct"] < 0.1
 
 
 @pytest.mark.parametrize("scale, expected", [(2.0, 50.0), (0.5, 100.0)])
@@ -124,6 +125,15 @@ def test_a_garbled_table_fails(tmp_path):
     lines[20] = lines[20].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ModelError):
+        bench.figures(tmp_path)
+
+
+def test_detector_runs_swapped_fail(tmp_path):
+    block_tables(tmp_path, reference_channel())
+    loaded, bare = (tmp_path / "ac_cdet47.txt").read_text(), (tmp_path / "ac_cdet0.txt").read_text()
+    (tmp_path / "ac_cdet47.txt").write_text(bare)
+    (tmp_path / "ac_cdet0.txt").write_text(loaded)
+    with pytest.raises(ModelError, match="rebuilds the closed-loop"):
         bench.figures(tmp_path)
 
 
