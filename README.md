@@ -42,7 +42,7 @@ reason in `signoff/pending`, and the runs at the crossings of the specification'
 `doc/crossings.rst`.
 
 <!-- results start -->
-From the CI run of `make check` on a clean clone at commit f51e932 (later commits changed only documents): `signoff run` of signoff/galpeak.toml at tt, slow_cold, slow_hot and fast_hot with 20 mismatch seeds at the corners that each mismatch row names, and of signoff/preamp.toml at the same four corners. Both ended SIGNOFF PASS. The channel rows simulate the drawn core extracted with the other cells as schematics, the model rows come from the model built from block simulations of that netlist, and the preamplifier row simulates the extracted core with its bias, the detector and the shaper as load. The worst value is the one nearest its limit.
+From the CI run of `make check` on a clean clone at commit 434370d (later commits changed only documents): `signoff run` of signoff/galpeak.toml at tt, slow_cold, slow_hot and fast_hot with 20 mismatch seeds at the corners that each mismatch row names, and of signoff/preamp.toml at the same four corners. Both ended SIGNOFF PASS. The channel rows simulate the drawn core extracted with the other cells as schematics, the model rows come from the model built from block simulations of that netlist, and the preamplifier row simulates the extracted core with its bias, the detector and the shaper as load. The worst value is the one nearest its limit.
 
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
