@@ -1,11 +1,13 @@
 PYTHON ?= python3
 CONFIG := signoff/galpeak.toml
-CONFIGS := signoff/galpeak.toml signoff/preamp.toml
+CONFIGS := signoff/galpeak.toml signoff/galpeak_rc.toml signoff/preamp.toml
 CORNER ?= tt
 # crossings of the specification's ranges beyond the sign-off corners; never run by CI (see doc/crossings.rst)
 CROSSINGS_CONFIG := crossings/galpeak.toml
 CROSSINGS := ff_lowv_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
-BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(b["name"] for b in tomllib.load(open("$(CONFIG)", "rb"))["bench"]))')
+BENCHES = $(shell $(PYTHON) -c 'import tomllib; top = tomllib.load(open("$(CONFIG)", "rb")); \
+  parts = [top] + [tomllib.load(open(path, "rb")) for path in top["include"] if "limits" not in path]; \
+  print(" ".join(bench["name"] for part in parts for bench in part.get("bench", [])))')
 
 .PHONY: all gmid layout layout-plot plots model-sweeps test check bench crossings clean
 

@@ -1,7 +1,7 @@
-.subckt preamp in feedback out regulation cascode replica ibias splitgate splitbias loadbias liftbias vcp vmc vdd vss
+.subckt preamp in feedback out regulation cascode replica ibias splitgate splitbias loadbias liftbias vcp vmc vdd vss vssin
 
 * INPUT BRANCH
-XM1 x in vss vss sg13_lv_nmos w=2000u l=0.5u ng=400                  ; gm/ID 21, L 0.5, 1.0 uA/um
+XM1 x in vssin vss sg13_lv_nmos w=2000u l=0.5u ng=400                  ; gm/ID 21, L 0.5, 1.0 uA/um
 XMPS x splitgate degeneration vdd sg13_lv_pmos w=216u l=0.5u ng=90    ; gm/ID 6, L 0.5, 8.3 uA/um
 XRS vdd degeneration vss rppd w=45u l=14u
 XM2 out cascode x vss sg13_lv_nmos w=126u l=0.18u ng=42              ; gm/ID 20.5, L 0.18, 1.95 uA/um
@@ -29,7 +29,7 @@ XMAC regulation vmc stack vss sg13_lv_nmos w=150u l=0.26u ng=15      ; gm/ID 19,
 XMPA regulation splitbias vdd vdd sg13_lv_pmos w=37.5u l=0.5u ng=10  ; gm/ID 6, L 0.5, 8.3 uA/um
 
 * REPLICA
-XM1R xr gr vss vss sg13_lv_nmos w=40u l=0.5u ng=8                    ; gm/ID 21, L 0.5, 1.0 uA/um, M1's finger
+XM1R xr gr vssin vss sg13_lv_nmos w=40u l=0.5u ng=8                    ; gm/ID 21, L 0.5, 1.0 uA/um, M1's finger
 XM2R replica cascode xr vss sg13_lv_nmos w=24u l=0.18u ng=8          ; gm/ID 20.5, L 0.18, M2's finger and its 1.7 uA/um as run
 XMPR replica loadbias vdd vdd sg13_lv_pmos w=42.24u l=0.5u ng=8      ; gm/ID 17, L 0.5, 0.68 uA/um
 XMPRS replica ibias vdd vdd sg13_lv_pmos w=3.7u l=0.5u ng=1          ; gm/ID 6, L 0.5, 8.3 uA/um
