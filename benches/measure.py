@@ -319,6 +319,48 @@ def bench_overload(folder):
     return {"residual_pct": float(abs(np.interp(1300e-9, time, out) - base) / full_scale * 100)}
 
 
+# signal starts of the package deck: the neighbour's 50 fC, then 10 and 50 fC into the packaged and ideal channels
+PACKAGE_NEIGHBOUR_START = 50e-9
+PACKAGE_STARTS = {10: 350e-9, 50: 650e-9}
+PACKAGE_SPACING = 300e-9
+
+
+def gain_shift(time, packaged, ideal, start, stop):
+    """Peak of the packaged channel against the ideal one for the same signal, in percent of the ideal peak."""
+    depth_packaged = falling_peak(time, packaged, start, stop)[0]
+    depth_ideal = falling_peak(time, ideal, start, stop)[0]
+    return float((depth_packaged / depth_ideal - 1) * 100)
+
+
+def crosstalk(time, quiet, active, start, stop):
+    """Largest distance of the quiet output from its baseline from start to stop, over the active channel's peak,
+    in percent; positive below the baseline, on the side of the signal."""
+    depth = falling_peak(time, active, start, stop)[0]
+    base = baseline_before(time, quiet, start)
+    mask = (time >= start) & (time <= stop)
+    distance = base - quiet[mask]
+    worst = int(np.argmax(np.abs(distance)))
+    return float(distance[worst] / depth * 100)
+
+
+def bench_package(folder):
+    table = read_table(folder / "package.txt")
+    time = column(table, "time")
+    packaged, neighbour, ideal = (column(table, f"v(out_{name})") for name in ("packaged", "neighbour", "ideal"))
+    stop = time[-1]
+    if stop < max(PACKAGE_STARTS.values()) + PACKAGE_SPACING - 1e-9:
+        raise MeasureError(f"the run ends at {stop * 1e9:.0f} ns, before the last pulse window closes")
+    figures = {}
+    for charge, start in PACKAGE_STARTS.items():
+        figures[f"gain_shift_{charge}fc_pct"] = gain_shift(time, packaged, ideal, start,
+                                                          start + PACKAGE_SPACING - 1e-9)
+    figures["gain_shift_pct"] = max(abs(figures[f"gain_shift_{charge}fc_pct"]) for charge in PACKAGE_STARTS)
+    figures["crosstalk_signed_pct"] = crosstalk(time, packaged, neighbour, PACKAGE_NEIGHBOUR_START,
+                                                PACKAGE_NEIGHBOUR_START + PACKAGE_SPACING - 1e-9)
+    figures["crosstalk_pct"] = abs(figures["crosstalk_signed_pct"])
+    return figures
+
+
 BENCHES = {
     "pulse": bench_pulse,
     "linearity": bench_linearity,
@@ -329,6 +371,7 @@ BENCHES = {
     "power": bench_power,
     "function": bench_function,
     "overload": bench_overload,
+    "package": bench_package,
 }
 
 # figures that the sign-off rows read, and the two margins that the headroom bench must show; the rest of what a
@@ -344,6 +387,7 @@ PRINTED = {
     "power": ["power_mw"],
     "function": ["gain_mv_per_fc", "startup_us"],
     "overload": ["residual_pct"],
+    "package": ["gain_shift_pct", "crosstalk_pct"],
 }
 
 
