@@ -2,9 +2,12 @@
 """Rewrites the results table of README.md, or with --datasheet that of doc/datasheet.rst, from the values of
 whole sign-off runs.
 
-    python3 doc/results.py [--datasheet] "RUN" build/signoff/galpeak/spec/values.csv build/signoff/preamp/spec/values.csv
+    python3 doc/results.py [--datasheet] "RUN" build/signoff/galpeak/spec/values.csv \
+        build/signoff/galpeak_rc/spec/values.csv build/signoff/preamp/spec/values.csv
 
-RUN names the runs in the table's caption. Each values file belongs to the configuration named by its folder.
+RUN names the runs in the table's caption. Each values file belongs to the configuration named by its folder, and
+a configuration NAME_rc is the view of NAME with the drawn core's wiring resistance, whose values stand beside
+those of NAME.
 """
 import csv
 import pathlib
@@ -19,10 +22,26 @@ DATASHEET = ROOT / "doc" / "datasheet.rst"
 DATASHEET_START, DATASHEET_END = ".. results start", ".. results end"
 
 
+def parts(config):
+    """The configuration and every file that it includes, included files first."""
+    text = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+    included = text.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    return [tomllib.loads((ROOT / path).read_text()) for path in included] + [text]
+
+
 def rows(config):
-    limits = tomllib.loads((ROOT / "signoff" / f"{config}.limits.toml").read_text())["spec"]
-    own = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text()).get("spec", [])
-    return limits + own
+    return [row for part in parts(config) for row in part.get("spec", [])]
+
+
+RC_SUFFIX = "_rc"
+
+
+def resistance_view(config):
+    """True where the configuration extracts a drawn cell with its wiring resistance."""
+    text = parts(config)[-1]
+    cells = text.get("cell", []) + [text.get("library", {})]
+    return any(cell.get("parasitics") == "rc" and cell.get("layout") for cell in cells)
 
 
 def pending_rows(config):
@@ -66,19 +85,20 @@ def drawn_cells(config):
     return cells
 
 
-def netlist_text(netlist, drawn):
+def netlist_text(netlist, drawn, resistance=False):
     """The netlist column of signoff names the whole run; a channel run with a drawn core says so."""
+    extracted = "extracted with wiring resistance" if resistance else "extracted"
     if netlist == "schematic" and drawn:
-        return f"schematic, {' and '.join(drawn)} extracted"
+        return f"schematic, {' and '.join(drawn)} {extracted}"
     if netlist == "layout":
-        return "extracted layout"
+        return f"{extracted} layout" if not resistance else "extracted layout with wiring resistance"
     return netlist
 
 
-def source_text(row, netlist, drawn):
+def source_text(row, netlist, drawn, resistance=False):
     """The netlist a figure comes from; a figure of the model bench comes from the model, built from block
     simulations on that netlist."""
-    text = netlist_text(netlist, drawn)
+    text = netlist_text(netlist, drawn, resistance)
     return f"model from {text}" if row["figure"].startswith("model.") else text
 
 
@@ -87,10 +107,26 @@ def config_of(values_path):
     return pathlib.Path(values_path).resolve().parents[1].name
 
 
+def views(values_paths):
+    """(configuration, its values file, the values file of its view with resistance or None), in the given order."""
+    named = {config_of(path): path for path in values_paths}
+    if len(named) != len(values_paths):
+        raise ValueError("two values files belong to one configuration")
+    listed = []
+    for config, path in named.items():
+        if config.endswith(RC_SUFFIX):
+            if config[:-len(RC_SUFFIX)] not in named:
+                raise ValueError(f"{config} is given without {config[:-len(RC_SUFFIX)]}")
+            continue
+        listed.append((config, path, named.get(config + RC_SUFFIX)))
+    return listed
+
+
 def table(values_paths):
-    lines = ["| row | limit | tt | worst (where) | status |", "|---|---|---|---|---|"]
-    for values_path in values_paths:
-        lines.extend(config_rows(config_of(values_path), values_path))
+    lines = ["| row | limit | tt | worst (where) | tt, with resistance | worst, with resistance (where) | status |",
+             "|---|---|---|---|---|---|---|"]
+    for config, path, rc_path in views(values_paths):
+        lines.extend(config_rows(config, path, rc_path))
     return "\n".join(lines)
 
 
@@ -115,31 +151,58 @@ def status_of(row, found, pending):
     return "met" if met else ("pending" if row["name"] in pending else "missed")
 
 
-def config_rows(config, values_path):
+def view_cells(row, found):
+    """The typical value and the worst value with its place, as table text."""
+    typical = [value for where, value, _ in found if where == "tt"]
+    where, value, _ = worst(row, found)
+    return (f"{typical[0]:.4g}" if typical else "-"), f"{value:.4g} ({where})"
+
+
+def second_view(rc_config, rc_path):
+    """Rows and values of the view with resistance, or nothing where there is none."""
+    if rc_path is None:
+        return {}, {}, set()
+    return {row["name"]: row for row in rows(rc_config)}, read_values(rc_path), pending_rows(rc_config)
+
+
+def rc_status_text(row, rc_rows, rc_values, rc_pending):
+    if row["name"] not in rc_rows:
+        return ""
+    found = rc_values.get(row["name"])
+    if not found:
+        return "; with resistance not run"
+    return f"; with resistance {status_of(rc_rows[row['name']], found, rc_pending)}"
+
+
+def config_rows(config, values_path, rc_path=None):
     values = read_values(values_path)
     pending = pending_rows(config)
     drawn = drawn_cells(config)
+    resistance = resistance_view(config)
+    rc_rows, rc_values, rc_pending = second_view(config + RC_SUFFIX, rc_path)
     lines = []
     for row in rows(config):
         name, unit = row["name"], row.get("unit", "")
         found = values.get(name)
+        rc_found = rc_values.get(name) if name in rc_rows else None
+        rc_typical, rc_worst = view_cells(rc_rows[name], rc_found) if rc_found else ("-", "-")
         if not found:
-            lines.append(f"| {name} | {limit_text(row)} {unit} | not run | not run | pending |")
+            lines.append(f"| {name} | {limit_text(row)} {unit} | not run | not run | {rc_typical} | {rc_worst} | "
+                         f"pending |")
             continue
-        typical = [value for where, value, _ in found if where == "tt"]
-        where, value, netlist = worst(row, [(w, v, n) for w, v, n in found])
+        typical, worst_text = view_cells(row, found)
+        netlist = worst(row, found)[2]
         status = status_of(row, found, pending)
-        typical_text = f"{typical[0]:.4g}" if typical else "-"
-        lines.append(f"| {name} | {limit_text(row)} {unit} | {typical_text} | {value:.4g} ({where}) | "
-                     f"{status}, {source_text(row, netlist, drawn)} |")
+        lines.append(f"| {name} | {limit_text(row)} {unit} | {typical} | {worst_text} | {rc_typical} | {rc_worst} | "
+                     f"{status}, {source_text(row, netlist, drawn, resistance)}"
+                     f"{rc_status_text(row, rc_rows, rc_values, rc_pending)} |")
     return lines
 
 
 # DATASHEET
 
 def corner_names(config):
-    return [corner["name"] for corner in tomllib.loads((ROOT / "signoff" / f"{config}.limits.toml").read_text())
-            .get("corner", [])]
+    return [corner["name"] for part in parts(config) for corner in part.get("corner", [])]
 
 
 def sample_of(where):
@@ -148,12 +211,15 @@ def sample_of(where):
     return (match.group(1), int(match.group(2))) if match else None
 
 
-def datasheet_rows(config, values_path):
-    """One list of cells a row: name, limit, unit, a value at each corner, the worst mismatch sample, status."""
+def datasheet_rows(config, values_path, rc_path=None):
+    """One list of cells a row: name, limit, unit, a value at each corner (capacitance-only view / view with
+    resistance, where there is one), the worst mismatch sample, status."""
     values = read_values(values_path)
     pending = pending_rows(config)
     drawn = drawn_cells(config)
+    resistance = resistance_view(config)
     corners = corner_names(config)
+    rc_rows, rc_values, rc_pending = second_view(config + RC_SUFFIX, rc_path)
     table = []
     for row in rows(config):
         name = row["name"]
@@ -163,28 +229,36 @@ def datasheet_rows(config, values_path):
             table.append(cells + ["not run"] * len(corners) + ["not run", "pending, not run"])
             continue
         nominal = {where: value for where, value, _ in found if sample_of(where) is None}
-        cells += [f"{nominal[corner]:.4g}" if corner in nominal else "" for corner in corners]
+        rc_nominal = {where: value for where, value, _ in rc_values.get(name, []) if sample_of(where) is None} \
+            if name in rc_rows else {}
+        for corner in corners:
+            text = f"{nominal[corner]:.4g}" if corner in nominal else ""
+            if corner in rc_nominal:
+                text = f"{text} / {rc_nominal[corner]:.4g}"
+            cells.append(text)
         samples = [(where, value, netlist) for where, value, netlist in found if sample_of(where)]
         if samples:
             where, value, _ = worst(row, samples)
             corner, number = sample_of(where)
-            cells.append(f"{value:.4g} ({corner}, sample {number} of {len(samples)})")
+            count = sum(1 for place, _, _ in samples if sample_of(place)[0] == corner)
+            cells.append(f"{value:.4g} ({corner}, sample {number} of {count})")
         else:
             cells.append("")
         netlist = worst(row, found)[2]
-        cells.append(f"{status_of(row, found, pending)}, {source_text(row, netlist, drawn)}")
+        cells.append(f"{status_of(row, found, pending)}, {source_text(row, netlist, drawn, resistance)}"
+                     f"{rc_status_text(row, rc_rows, rc_values, rc_pending)}")
         table.append(cells)
     return table
 
 
 def datasheet_table(values_paths):
-    configs = [(config_of(path), path) for path in values_paths]
-    corners = corner_names(configs[0][0])
-    for config, _ in configs[1:]:
+    listed = views(values_paths)
+    corners = corner_names(listed[0][0])
+    for config, _, _ in listed[1:]:
         if corner_names(config) != corners:
-            raise ValueError(f"{config} has other corners than {configs[0][0]}")
+            raise ValueError(f"{config} has other corners than {listed[0][0]}")
     header = ["Row", "Limit", "Unit"] + corners + ["Mismatch, worst", "Status, netlist"]
-    body = [cells for config, path in configs for cells in datasheet_rows(config, path)]
+    body = [cells for config, path, rc_path in listed for cells in datasheet_rows(config, path, rc_path)]
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for cells in [header] + body:
         lines.append(f"   * - {cells[0]}")

@@ -73,13 +73,14 @@ def test_sample_place():
 @pytest.mark.parametrize("order", [[1, 2], [2, 1]])
 def test_datasheet_row_gives_each_corner_and_the_worst_sample(tmp_path, order):
     samples = {1: "conversion_gain_mismatch,slow_cold sample 1,2.70,mV/fC,schematic",
-               2: "conversion_gain_mismatch,fast_hot sample 2,3.40,mV/fC,schematic"}
+               2: "conversion_gain_mismatch,fast_hot sample 2,3.40,mV/fC,schematic",
+               3: "conversion_gain_mismatch,fast_hot sample 1,3.30,mV/fC,schematic"}
     path = values_file(tmp_path, [
         "conversion_gain,tt,2.97,mV/fC,schematic",
         "conversion_gain,slow_cold,2.68,mV/fC,schematic",
         "conversion_gain,slow_hot,2.66,mV/fC,schematic",
         "conversion_gain,fast_hot,3.22,mV/fC,schematic",
-    ] + [samples[number] for number in order])
+    ] + [samples[number] for number in order] + [samples[3]])
     table = results.datasheet_rows("galpeak", path)
     assert datasheet_row(table, "conversion_gain")[3:8] == ["2.97", "2.68", "2.66", "3.22", ""]
     mismatch = datasheet_row(table, "conversion_gain_mismatch")
@@ -125,3 +126,59 @@ def test_a_figure_of_the_model_bench_says_it_comes_from_the_model():
     bench_row = {"name": "enc", "figure": "noise.enc_e"}
     assert results.source_text(model_row, "schematic", drawn) == "model from schematic, preamp extracted"
     assert results.source_text(bench_row, "schematic", drawn) == "schematic, preamp extracted"
+
+
+# TWO VIEWS OF THE DRAWN CORE
+
+def view_values(tmp_path, config, lines):
+    path = tmp_path / "signoff" / config / "spec" / "values.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+    return path
+
+
+def test_which_configurations_extract_resistance():
+    assert results.resistance_view("galpeak_rc")
+    assert results.resistance_view("preamp")
+    assert not results.resistance_view("galpeak")
+
+
+def test_the_resistance_view_reads_its_rows_from_its_included_part():
+    names = {row["name"] for row in results.rows("galpeak_rc")}
+    assert {"conversion_gain", "enc", "pulse_tail", "replica_tracking"} <= names
+    assert not any("samples" in row for row in results.rows("galpeak_rc"))
+    assert results.corner_names("galpeak_rc") == results.corner_names("galpeak")
+
+
+def test_netlist_names_the_view():
+    assert results.netlist_text("schematic", ["preamp"], True) == "schematic, preamp extracted with wiring resistance"
+    assert results.netlist_text("layout", ["preamp"], True) == "extracted layout with wiring resistance"
+
+
+@pytest.mark.parametrize("order", [["galpeak", "galpeak_rc"], ["galpeak_rc", "galpeak"]])
+def test_the_view_with_resistance_stands_beside_its_own_in_either_order(tmp_path, order):
+    lines = {"galpeak": ["conversion_gain,tt,2.97,mV/fC,schematic", "conversion_gain,slow_hot,2.66,mV/fC,schematic"],
+             "galpeak_rc": ["conversion_gain,tt,2.45,mV/fC,schematic",
+                            "conversion_gain,slow_hot,2.25,mV/fC,schematic"]}
+    paths = [view_values(tmp_path, config, lines[config]) for config in order]
+    row = next(line for line in results.table(paths).splitlines() if line.startswith("| conversion_gain |"))
+    assert "| 2.97 | 2.66 (slow_hot) | 2.45 | 2.25 (slow_hot) |" in row
+    assert row.endswith("met, schematic, preamp extracted; with resistance missed |")
+    datasheet = results.datasheet_table(paths)
+    assert "     - 2.97 / 2.45\n" in datasheet and "     - 2.66 / 2.25\n" in datasheet
+
+
+def test_a_resistance_view_without_its_own_fails(tmp_path):
+    path = view_values(tmp_path, "galpeak_rc", ["conversion_gain,tt,2.45,mV/fC,schematic"])
+    with pytest.raises(ValueError):
+        results.table([path])
+
+
+def test_a_row_that_the_resistance_view_did_not_run_says_so(tmp_path):
+    paths = [view_values(tmp_path, "galpeak", ["enc,tt,1900,e- rms,schematic"]),
+             view_values(tmp_path, "galpeak_rc", ["conversion_gain,tt,2.9,mV/fC,schematic"])]
+    row = next(line for line in results.table(paths).splitlines() if line.startswith("| enc |"))
+    assert row.endswith("; with resistance not run |")
+    mismatch = next(line for line in results.table(paths).splitlines()
+                    if line.startswith("| conversion_gain_mismatch |"))
+    assert "with resistance" not in mismatch
