@@ -16,6 +16,11 @@ XCF2 out feedback cap_cmim w=12.9u l=12.9u
 XRF1 out tap vss rppd w=1u l=28u
 XRF2 tap feedback vss rppd w=1u l=411u
 
+* Dummy strips at the ends of the Rf array, shorted to vss
+XRFD1 vss vss vss rppd w=1u l=14u
+XRFD2 vss vss vss rppd w=1u l=14u
+XRFD3 vss vss vss rppd w=1u l=41.1u
+
 * The lift sink hangs at the Rf tap, not at the input, so only about a sixteenth of its noise current reaches the input.
 * The tap sits low and the sink is wide because the lift drop follows the bias current, and a large drop
 * moved the output against the load cascode under mismatch. The replica's sink and resistor equal these.

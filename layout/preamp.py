@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 import gdstk
+import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID = 0.005
@@ -16,9 +17,28 @@ LAYERS = {
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
 CUTS = ["via1", "via2", "via3", "via4", "topvia1"]
 
+# CURRENT TABLE
+# Largest DC current of each net, mA, from operating points of the channel at tt and fast_hot; every one is
+# largest at fast_hot. Nets not listed carry gate or leakage current only.
+CURRENT = {
+    "vdd": 4.2, "vssin": 3.3, "x": 3.3, "degeneration": 2.9, "vss": 0.9, "regulation": 0.46, "stack": 0.46,
+    "out": 0.38, "load": 0.38, "shift": 0.33, "replica": 0.10, "xr": 0.06, "tap": 0.04, "gr": 0.04,
+}
+WIRE_LIMIT = 2.0  # mA per um of Metal2 to Metal5 width at 105 C, SG13G2 process specification, section 2.15
+CUT_LIMIT = 0.4  # mA per via cut at 105 C
+TIE_REACH = 20.0  # latch-up rule LU.b
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
+
+
+def rated(net, current, width=None, cuts=None):
+    """Fails where a wire or a via array carries more than the kit's limit."""
+    if width is not None and current > width * WIRE_LIMIT + 1e-9:
+        raise ValueError(f"{net}: {current:g} mA on a {width:g} um wire")
+    if cuts is not None and current > cuts * CUT_LIMIT + 1e-9:
+        raise ValueError(f"{net}: {current:g} mA through {cuts} cuts")
 
 
 # SCHEMATIC SIZES
@@ -41,6 +61,8 @@ class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.shapes = []  # (net, layer, box) for the wiring to find its own metal
+        self.actives = []  # n+ active boxes, for the tie distance
+        self.ties = []  # substrate tie boxes
 
     def box(self, layer, x0, y0, x1, y1, net=None):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -51,7 +73,7 @@ class Drawing:
         return (x0, y0, x1, y1)
 
     def cuts(self, layer, x0, y0, x1, y1, size, space, margin):
-        """An array of square cuts centred in the box, at least margin inside it."""
+        """An array of square cuts centred in the box, at least margin inside it; returns their number."""
         pitch = size + space
         columns = max(1, int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1)
         rows = max(1, int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1)
@@ -61,17 +83,19 @@ class Drawing:
             for row in range(rows):
                 x, y = round(left + column * pitch, 4), round(bottom + row * pitch, 4)
                 self.box(layer, x, y, x + size, y + size)
+        return columns * rows
+
+    def via_cuts(self, layer, x0, y0, x1, y1):
+        if layer == "topvia1":
+            return self.cuts("topvia1", x0, y0, x1, y1, 0.42, 0.42, 0.42)
+        return self.cuts(layer, x0, y0, x1, y1, 0.19, 0.29, 0.05)
 
     def via(self, lower, upper, x0, y0, x1, y1, net=None):
-        """Cuts and metal from one metal level up to another over the box."""
+        """Cuts and metal from one metal level up to another over the box; returns the fewest cuts of a level."""
         first, last = METALS.index(lower), METALS.index(upper)
         for level in range(first, last + 1):
             self.box(METALS[level], x0, y0, x1, y1, net)
-        for level in range(first, last):
-            if CUTS[level] == "topvia1":
-                self.cuts("topvia1", x0, y0, x1, y1, 0.42, 0.42, 0.42)
-            else:
-                self.cuts(CUTS[level], x0, y0, x1, y1, 0.19, 0.29, 0.05)
+        return min((self.via_cuts(CUTS[level], x0, y0, x1, y1) for level in range(first, last)), default=0)
 
     def label(self, layer, net, x0, y0, x1, y1):
         number = LAYERS[layer][0]
@@ -81,6 +105,20 @@ class Drawing:
 
     def metal_of(self, net, layer):
         return [box for name, level, box in self.shapes if name == net and level == layer]
+
+
+def tie_distance(actives, ties, step=0.25):
+    """Largest distance from any point of any active box to the nearest tie box."""
+    ties = numpy.array(ties)
+    worst = 0.0
+    for x0, y0, x1, y1 in actives:
+        xs = numpy.append(numpy.arange(x0, x1, step), x1)
+        ys = numpy.append(numpy.arange(y0, y1, step), y1)
+        points = numpy.array([(x, y) for x in xs for y in ys])
+        dx = numpy.maximum(0, numpy.maximum(ties[None, :, 0] - points[:, None, 0], points[:, None, 0] - ties[None, :, 2]))
+        dy = numpy.maximum(0, numpy.maximum(ties[None, :, 1] - points[:, None, 1], points[:, None, 1] - ties[None, :, 3]))
+        worst = max(worst, float(numpy.sqrt(dx ** 2 + dy ** 2).min(axis=1).max()))
+    return worst
 
 
 # TRANSISTOR ROWS
@@ -95,14 +133,17 @@ def finger_pitch(length):
     return snap(length + 0.38)
 
 
-def mos_row(drawing, x0, y0, width, length, sequence, bottom):
+def mos_row(drawing, x0, y0, width, length, sequence, bottom, pmos, spread=0.6):
     """Draws one row; nets in bottom take the lower Metal2 bus, the others the upper one.
 
-    Drains go on the lower bus, away from the gate bar, to keep the gate to drain capacitance low."""
+    Drains go on the lower bus, away from the gate bar, to keep the gate to drain capacitance low. A lower bus
+    over a single diffusion is spread wide, so that trunks of two rows can land on it side by side."""
     pitch = finger_pitch(length)
     diffusions, gates = sequence[0::2], sequence[1::2]
     x1 = x0 + len(gates) * pitch + 0.30
     drawing.box("activ", x0, y0, x1, y0 + width)
+    if not pmos:
+        drawing.actives.append((x0, y0, x1, y0 + width))
     count = int((width - 0.14 - CONTACT) / CONTACT_PITCH + 1e-6) + 1
     first = y0 + (width - (count - 1) * CONTACT_PITCH - CONTACT) / 2
     split = y0 + width / 2
@@ -162,7 +203,7 @@ def mos_row(drawing, x0, y0, width, length, sequence, bottom):
             else:
                 runs.append([net, low, high, centre, centre])
         for net, low, high, left, right in runs:
-            grow = max(0.11, 0.30 - (right - left) / 2)
+            grow = max(0.11, (spread if side else 0.6) / 2 - (right - left) / 2)
             drawing.box("metal2", left - grow, low, right + grow, high, net)
     return x1
 
@@ -182,14 +223,26 @@ def row_width(sequence, length):
 
 
 def trunk(drawing, net, x, y0, y1, width=0.6, layer="metal3"):
-    """A vertical wire with cuts down to every Metal2 shape of its net that it crosses."""
+    """A vertical wire with cuts down to every Metal2 shape of its net that it crosses; returns the rows landed."""
     drawing.box(layer, x - width / 2, y0, x + width / 2, y1, net)
     below = METALS[METALS.index(layer) - 1]
+    landed = []
     for box in drawing.metal_of(net, below):
         left, right = max(box[0], x - width / 2), min(box[2], x + width / 2)
         low, high = max(box[1], y0), min(box[3], y1)
         if right - left >= 0.29 and high - low >= 0.29:
             drawing.cuts(CUTS[METALS.index(below)], left, low, right, high, 0.19, 0.29, 0.05)
+            landed.append(box)
+    return landed
+
+
+def tie_strip(drawing, box, net, well=False):
+    drawing.box("activ", *box)
+    if not well:
+        drawing.box("psd", box[0] - 0.03, box[1] - 0.03, box[2] + 0.03, box[3] + 0.03)
+        drawing.ties.append(box)
+    drawing.box("metal1", *box, net=net)
+    drawing.cuts("cont", *box, 0.16, 0.20, 0.07)
 
 
 def tap_ring(drawing, x0, y0, x1, y1, net, well=False):
@@ -197,11 +250,7 @@ def tap_ring(drawing, x0, y0, x1, y1, net, well=False):
     width = 1.0 if well else 0.6
     for box in ((x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
                 (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)):
-        drawing.box("activ", *box)
-        if not well:
-            drawing.box("psd", box[0] - 0.03, box[1] - 0.03, box[2] + 0.03, box[3] + 0.03)
-        drawing.box("metal1", *box, net=net)
-        drawing.cuts("cont", *box, 0.16, 0.20, 0.07)
+        tie_strip(drawing, box, net, well)
     if well:
         drawing.box("nwell", x0 - width - 0.24, y0 - width - 0.24, x1 + width + 0.24, y1 + width + 0.24)
 
@@ -226,68 +275,55 @@ def place(drawing, name, x, y, rotation=0):
 
 # BLOCKS
 ROW_GAP = 1.0
+TIE_GAP = 0.6  # n+ active to a tie strip inside an array
 
 
-def mos_block(drawing, x0, y0, pmos, rows, trunks, tie):
-    """Rows stacked upwards and centred, a tie ring, and vertical Metal3 trunks over all of it.
+def mos_block(drawing, x0, y0, pmos, rows, trunks, tie, spread=0.6):
+    """Rows stacked upwards in columns split by tie strips, a tie ring, and vertical Metal3 trunks over all of it.
 
-    rows are (sequence, finger width, length, nets on the lower bus); trunks are (net, count, wire width).
-    Returns the ring's outer box and the trunks placed."""
-    widest = max(row_width(sequence, length) for sequence, _, length, _ in rows)
-    spans, y = [], y0
-    for sequence, width, length, bottom in rows:
-        left = x0 + snap((widest - row_width(sequence, length)) / 2)
-        right = mos_row(drawing, left, y, width, length, sequence, bottom)
-        if pmos:
-            drawing.box("psd", left - 0.18, y - 0.30, right + 0.18, y + width + 0.30)
-        spans.append((y - 0.2, y + width + BAR_HIGH + 0.01, x0 - 0.5, x0 + widest + 0.5))
+    rows are (segments, finger width, length, nets on the lower bus), a segment being a sequence; trunks are
+    (net, wire width, offsets from x0, current in mA through all of them). Every row that has a net's Metal2 is
+    reached by one of its trunks at least. Returns the ring's outer box and the trunks placed."""
+    columns = max(len(segments) for segments, *_ in rows)
+    slots = [max(row_width(segments[index], length) for segments, _, length, _ in rows if index < len(segments))
+             for index in range(columns)]
+    starts, x = [], x0
+    for slot in slots:
+        starts.append(x)
+        x += slot + 2 * TIE_GAP + 0.6
+    right = x - 2 * TIE_GAP - 0.6
+    y = y0
+    for segments, width, length, bottom in rows:
+        for index, sequence in enumerate(segments):
+            left = starts[index] + snap((slots[index] - row_width(sequence, length)) / 2)
+            end = mos_row(drawing, left, y, width, length, sequence, bottom, pmos, spread)
+            if pmos:
+                drawing.box("psd", left - 0.18, y - 0.30, end + 0.18, y + width + 0.30)
         y += width + ROW_GAP
     top = y - ROW_GAP + BAR_HIGH
-    gap, ring = (0.8, 1.0) if pmos else (0.6, 0.6)
-    inner = (x0 - gap, y0 - gap, x0 + widest + gap, top + gap)
+    gap, ring = (0.8, 1.0) if pmos else (TIE_GAP, 0.6)
+    inner = (x0 - gap, y0 - gap, right + gap, top + gap)
     tap_ring(drawing, *inner, tie, well=pmos)
+    for start in starts[1:]:
+        tie_strip(drawing, (start - TIE_GAP - 0.6, inner[1], start - TIE_GAP, inner[3]), tie)
     outer = (inner[0] - ring, inner[1] - ring, inner[2] + ring, inner[3] + ring)
+
     placed = []
-    for net, count, wire in sorted(trunks, key=lambda spec: reach(drawing, spec[0], spans, spec[2])[1]):
-        for x in trunk_positions(drawing, net, count, wire, spans, placed, x0, x0 + widest):
-            trunk(drawing, net, x, outer[1], outer[3], wire)
+    for net, wire, offsets, current in trunks:
+        rated(net, current / len(offsets), width=wire)
+        landed = []
+        for offset in offsets:
+            x = snap(x0 + offset)
+            landed += trunk(drawing, net, x, outer[1], outer[3], wire)
             if net == tie:
                 for low in (outer[1], inner[3]):
                     drawing.via("metal1", "metal3", x - wire / 2, low, x + wire / 2, low + ring, net)
             placed.append((net, x, wire))
+        missed = [box for box in drawing.metal_of(net, "metal2") if box not in landed
+                  and inner[0] <= box[0] and box[2] <= inner[2] and inner[1] <= box[1] and box[3] <= inner[3]]
+        if missed:
+            raise ValueError(f"trunks of {net} miss its Metal2 at {missed[0][:2]} in the block at {x0:g}")
     return outer, placed
-
-
-def reach(drawing, net, spans, wire):
-    """Centres, on a 50 nm grid, where a trunk of the net lands on its Metal2 in every row that has it."""
-    allowed = None
-    for low, high, left, right in spans:
-        boxes = [box for box in drawing.metal_of(net, "metal2")
-                 if box[1] >= low and box[3] <= high and box[0] >= left and box[2] <= right]
-        if not boxes:
-            continue
-        here = set()
-        for box in boxes:
-            first, last = box[0] + 0.30 - wire / 2, box[2] - 0.30 + wire / 2
-            here |= set(range(int(first / 0.05) + 1, int(last / 0.05)))
-        allowed = here if allowed is None else allowed & here
-    if allowed is None:
-        allowed = set(range(int((spans[0][2] + 1.0) / 0.05), int((spans[0][3] - 1.0) / 0.05)))
-    allowed = sorted(allowed)
-    return allowed, len(allowed)
-
-
-def trunk_positions(drawing, net, count, wire, spans, placed, left, right):
-    allowed, _ = reach(drawing, net, spans, wire)
-    chosen = []
-    for index in range(count):
-        target = left + (index + 0.5) / count * (right - left)
-        free = [step for step in allowed
-                if all(abs(step * 0.05 - x) >= (wire + other) / 2 + 0.3 for _, x, other in placed + chosen)]
-        if not free:
-            raise ValueError(f"no room for trunk {index + 1} of {net}")
-        chosen.append((net, snap(min(free, key=lambda step: abs(step * 0.05 - target)) * 0.05), wire))
-    return [x for _, x, _ in chosen]
 
 
 def split_rows(count, per_row):
@@ -310,6 +346,11 @@ def top_plate_tab(drawing, plate, net, x, y):
     drawing.via("metal4", "metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5, net)
 
 
+def resistor_heads(x, y, width, length):
+    return ((x + 0.22, y + 0.18, x + width + 0.18, y + 0.48),
+            (x + 0.22, y + length + 0.74, x + width + 0.18, y + length + 1.04))
+
+
 def resistor_chain(drawing, x0, y0, chain, pitch):
     """Series rppd segments side by side, bottoms aligned, joined at alternate ends by Metal1.
 
@@ -321,8 +362,7 @@ def resistor_chain(drawing, x0, y0, chain, pitch):
     heads = []
     for name, width, length, _, _ in segments:
         place(drawing, name, x, y0)
-        heads.append(((x + 0.22, y0 + 0.18, x + width + 0.18, y0 + 0.48),
-                      (x + 0.22, y0 + length + 0.74, x + width + 0.18, y0 + length + 1.04)))
+        heads.append(resistor_heads(x, y0, width, length))
         x += pitch
     top_first = True
     for index, (name, width, length, first, last) in enumerate(segments):
@@ -352,6 +392,17 @@ def chain_with_risers(drawing, x0, y0, chain, risers):
     return x
 
 
+def dummy_strip(drawing, resistor, x, y):
+    """A resistor segment with both heads on vss, taken down to the rail on Metal1."""
+    cell, width, length = resistor
+    place(drawing, cell, x, y)
+    low, high = resistor_heads(x, y, width, length)
+    drawing.box("metal1", low[0], low[1], low[2], high[3], "vss")
+    drawing.box("metal1", low[0], 0.3, low[2], low[3], "vss")
+    drawing.via("metal1", "metal4", low[0], 0.3, low[2], RAIL - 0.3, "vss")
+    return x + width + 1.0
+
+
 def mim_column(drawing, capacitors, names, left, y):
     """MIMs stacked upwards, each with its bottom plate taken to Metal3 at its lower right corner."""
     plates = {}
@@ -365,10 +416,16 @@ def mim_column(drawing, capacitors, names, left, y):
     return plates
 
 
+def rail(drawing, net, x0, y0, x1, y1):
+    """A Metal4 rail strapped on Metal5 and TopMetal1 over its whole length."""
+    drawing.box("metal4", x0, y0, x1, y1, net)
+    drawing.via("metal4", "topmetal1", x0, y0, x1, y1, net)
+
+
 # THE CORE
-TRACKS = [("out", 1.0), ("regulation", 0.6), ("replica", 0.6), ("x", 2.0), ("in", 0.6), ("feedback", 0.6),
-          ("tap", 0.6), ("cascode", 0.6), ("xr", 0.6), ("gr", 0.6), ("shift", 0.6), ("stack", 0.6), ("vmc", 0.6),
-          ("liftbias", 0.6), ("splitgate", 0.6), ("degeneration", 0.6), ("load", 0.6), ("vcp", 0.6),
+TRACKS = [("out", 1.0), ("regulation", 1.0), ("replica", 0.6), ("x", 2.0), ("in", 0.6), ("feedback", 0.6),
+          ("tap", 0.6), ("cascode", 0.6), ("xr", 0.6), ("gr", 0.6), ("shift", 0.8), ("stack", 0.6), ("vmc", 0.6),
+          ("liftbias", 0.6), ("splitgate", 0.6), ("load", 0.6), ("vcp", 0.6),
           ("loadbias", 0.6), ("splitbias", 0.6), ("ibias", 0.6), ("vss", 1.0)]
 LEFT_PORTS = {"in", "feedback"}
 RIGHT_PORTS = {"out", "regulation", "cascode", "replica", "ibias", "splitgate", "splitbias", "loadbias",
@@ -377,9 +434,35 @@ GAP = 1.5
 RAIL = 3.0
 SEGMENT = 50.0  # longest resistor segment
 
+# TRUNK TABLE
+# Offsets of the vertical trunks from the left edge of each block's first column, in um, with the trunks'
+# width and the current of the block through them (mA).
+M1_SEGMENT = 17.02  # slot of one column of M1's array
+TRUNKS = {
+    "XM1": [("vssin", 1.2, [1.0, 7.6, 14.2, 19.82, 26.42, 33.87, 38.64, 45.24, 51.84], 3.3),
+            ("x", 1.0, [4.3, 10.9, 21.62, 29.72, 31.67, 41.94, 48.54], 3.3),
+            ("in", 0.6, [12.6, 22.77, 32.72, 50.24], 0.0),
+            ("gr", 0.4, [24.02], 0.0), ("xr", 0.4, [24.82], 0.06)],
+    "XM2": [("x", 0.6, [1.35, 7.85], 0.34), ("out", 0.6, [2.3, 6.95], 0.34), ("cascode", 0.4, [3.95], 0.0),
+            ("replica", 0.4, [4.65], 0.06), ("xr", 0.4, [5.35], 0.06), ("vss", 0.6, [9.6], 0.0)],
+    "LIFT": [("tap", 0.6, [4.36, 9.12, 13.88], 0.04), ("gr", 0.6, [5.46, 10.22, 14.98], 0.04), ("liftbias", 0.6, [6.9], 0.0),
+             ("vss", 0.6, [2.2, 12.6], 0.08)],
+    "XMA": [("vmc", 0.6, [3.6], 0.0), ("vss", 0.6, [4.5], 0.46), ("shift", 0.6, [5.4], 0.0),
+            ("stack", 1.0, [6.5], 0.46), ("regulation", 1.0, [7.8], 0.46)],
+    "XMPS": [("x", 1.0, [3.0, 13.0, 23.0, 33.0], 2.9), ("splitgate", 0.6, [18.0], 0.0),
+             ("degeneration", 1.0, [1.0, 5.5, 8.0, 10.5, 15.5, 20.5, 25.5, 28.0, 30.5, 35.5, 38.0], 2.9)],
+    "XMLS": [("x", 0.6, [12.04], 0.0), ("vss", 1.0, [13.14], 0.33), ("shift", 0.6, [5.99, 18.04], 0.33)],
+    "XMPC": [("out", 0.6, [5.18, 15.58], 0.38), ("vcp", 0.6, [10.38], 0.0), ("vdd", 0.6, [11.28], 0.0),
+             ("load", 0.6, [6.08, 16.48], 0.38)],
+    "XMPL": [("replica", 0.6, [14.25], 0.05), ("loadbias", 0.6, [13.35], 0.0), ("vdd", 1.0, [9.55, 18.85], 0.44),
+             ("load", 0.6, [7.1, 21.35], 0.38)],
+    "XMPA": [("ibias", 0.6, [5.44], 0.0), ("vdd", 0.6, [4.54], 0.83), ("replica", 0.6, [6.34], 0.05),
+             ("splitbias", 0.6, [3.64], 0.0), ("shift", 0.6, [7.24], 0.33), ("regulation", 1.0, [8.34], 0.46)],
+}
 
 DRAWN = {"XM1", "XM1R", "XM2", "XM2R", "XMPS", "XRS", "XMPC", "XMPL", "XCO", "XCR", "XCF1", "XCF2", "XRF1", "XRF2",
-         "XMNF", "XMLS", "XMPLS", "XMA", "XMAC", "XMPA", "XMPR", "XMPRS", "XRF1R", "XMNFR", "XCFR", "XCOR"}
+         "XMNF", "XMLS", "XMPLS", "XMA", "XMAC", "XMPA", "XMPR", "XMPRS", "XRF1R", "XMNFR", "XCFR", "XCOR",
+         "XRFD1", "XRFD2", "XRFD3"}
 
 
 def build():
@@ -394,16 +477,16 @@ def build():
 
     def rows(name, per_row):
         (drain, gate, source, _), width, length, count = mos(name)
-        return [(fingers(gate, source, drain, number), width, length, {drain})
+        return [([fingers(gate, source, drain, number)], width, length, {drain})
                 for number in split_rows(count, per_row)]
 
     # kit cells for the passives
     requests = {}
     resistors = {}
-    for name in ("XRF1", "XRF2", "XRF1R", "XRS"):
+    for name in ("XRF1", "XRF2", "XRF1R", "XRS", "XRFD1", "XRFD2", "XRFD3"):
         _, nets, parameters = devices[name]
         # at least two segments, so that both ends sit at the top and no riser crosses the other end
-        count = max(2, -(-parameters["l"] // SEGMENT)) if name != "XRS" else 1
+        count = max(2, -(-parameters["l"] // SEGMENT)) if name in ("XRF1", "XRF2", "XRF1R") else 1
         while abs(snap(parameters["l"] / count) * count - parameters["l"]) > 1e-6:  # equal segments on the grid
             count += 1
         length = snap(parameters["l"] / count)
@@ -422,73 +505,125 @@ def build():
 
     drawing = Drawing("preamp")
     risers, fallers = [], []  # trunks of the lower band going up, of the upper band going down
-    base = RAIL + 1.0
+    rail_taps = []  # vss trunks of the lower band, ending on the rail
+    base = RAIL + 1.6
 
     # FEEDBACK NETWORK
-    x = chain_with_risers(drawing, 1.0, base + 0.6, [resistors["XRF1"], resistors["XRF2"]], risers)
-    plates = mim_column(drawing, capacitors, ("XCF1", "XCF2"), x + GAP, base)
-    feedback_x = snap(plates["XCF1"][0][2] + 0.6)
-    drawing.box("metal3", feedback_x - 0.4, plates["XCF1"][0][1], feedback_x + 0.4, plates["XCF2"][0][1] + 1.0)
-    risers.append(("feedback", feedback_x, 0.8, plates["XCF2"][0][1] + 1.0))
-    islands = [("out", plates["XCF1"][1], plates["XCF2"][1])]
-    left = plates["XCF1"][0][2] + 1.0 + GAP
+    # Rf array: the replica's XRF1R beside XRF1, both between short dummies, then XRF2 and a long dummy.
+    def dummy(name):
+        return resistors[name][:3]
 
-    # INPUT PAIR: M1 WITH ITS REPLICA, DUMMIES AT THE ROW ENDS
+    x = dummy_strip(drawing, dummy("XRFD1"), 1.0, base + 0.6)
+    x = chain_with_risers(drawing, x, base + 0.6, [resistors["XRF1R"]], risers)
+    x = chain_with_risers(drawing, x, base + 0.6, [resistors["XRF1"]], risers)
+    x = dummy_strip(drawing, dummy("XRFD2"), x, base + 0.6)
+    x = chain_with_risers(drawing, x, base + 0.6, [resistors["XRF2"]], risers)
+    x = dummy_strip(drawing, dummy("XRFD3"), x, base + 0.6)
+
+    # Cf halves side by side, each taken up to the out track on its own
+    plates = {}
+    for name in ("XCF1", "XCF2"):
+        cell, size, top, bottom = capacitors[name]
+        plates[name] = cap(drawing, cell, x + GAP, base, size)
+        x = plates[name][0][2] - GAP + 1.0
+    first, second = plates["XCF1"][0], plates["XCF2"][0]
+    drawing.box("metal5", first[2] - 0.5, first[1], second[0] + 0.5, first[1] + 1.0, "feedback")
+    drawing.box("metal5", second[2], second[1], second[2] + 1.0, second[1] + 1.0, "feedback")
+    drawing.via("metal3", "metal5", second[2] + 0.2, second[1], second[2] + 1.0, second[1] + 1.0, "feedback")
+    risers.append(("feedback", snap(second[2] + 0.6), 0.8, second[1] + 1.0))
+    islands = [("out", plates["XCF1"][1]), ("out", plates["XCF2"][1])]
+    left = second[2] + 1.0 + GAP
+
+    # INPUT PAIR: M1 AND ITS REPLICA IN THREE COLUMNS OF TIES, DUMMIES AT EVERY SEGMENT END
     (drain, gate, source, _), width, length, count = mos("XM1")
     (rdrain, rgate, rsource, _), rwidth, rlength, rcount = mos("XM1R")
     if (rwidth, rlength, rsource) != (width, length, source) or rcount % 2:
         raise ValueError("XM1R must share finger, length and source with XM1 and have an even count")
-    counts = split_rows(count, 50)
-    middle = len(counts) // 2
+    segments = 24
+    if (count + rcount) % segments:
+        raise ValueError("XM1 and XM1R must fill 24 equal segments")
+    per_segment = (count + rcount) // segments
+    if row_width(fingers(gate, source, drain, per_segment), length) > M1_SEGMENT + 1e-6:
+        raise ValueError("M1's segment is wider than its slot in the trunk table")
     array = []
-    for index, number in enumerate(counts):
-        if index == middle:
-            half = number // 2 - (number // 2) % 2
-            sequence = (fingers(gate, source, drain, half, False) + fingers(rgate, source, rdrain, rcount, False)[1:]
-                        + fingers(gate, source, drain, number - half, False)[1:])
-            sequence = [source, None] + sequence + [None, source]
-        else:
-            sequence = fingers(gate, source, drain, number)
-        array.append((sequence, width, length, {drain, rdrain}))
-    box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, array,
-                            [("in", 4, 0.6), ("x", 4, 0.8), ("vss", 4, 1.0), ("gr", 1, 0.4), ("xr", 1, 0.4)], "vss")
-    input_trunks = placed
-    risers += [(net, x, wire, box[3]) for net, x, wire in placed if net != "vss"]
-    left = box[2] + GAP
+    for row in range(8):
+        pieces = []
+        for column in range(3):
+            if (row, column) == (4, 1):
+                half = (per_segment - rcount) // 2 - (per_segment - rcount) // 2 % 2
+                sequence = (fingers(gate, source, drain, half, False) + fingers(rgate, source, rdrain, rcount, False)[1:]
+                            + fingers(gate, source, drain, per_segment - rcount - half, False)[1:])
+                sequence = [source, None] + sequence + [None, sequence[-1]]
+            else:
+                sequence = fingers(gate, source, drain, per_segment)
+            pieces.append(sequence)
+        array.append((pieces, width, length, {drain, rdrain}))
+    box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, array, TRUNKS["XM1"], "vss")
+    risers += [(net, x, wire, box[3]) for net, x, wire in placed if net != "vssin"]
 
-    # output capacitor over the input pair, its lower plate on the pair's vss trunks
-    cell, size, top, bottom = capacitors["XCO"]
-    corner = (snap((box[0] + box[2] - size) / 2 - 0.6), snap((box[1] + box[3] - size) / 2 - 0.6))
-    plates["XCO"] = cap(drawing, cell, *corner, size)
+    # Sources rise to a TopMetal1 comb over the whole array, where the input ground's pin is; its teeth stay
+    # under the 30 um that needs slits.
+    teeth = [(max(box[0] + 0.5, start), min(box[2] - 0.5, start + M1_SEGMENT))
+             for start in (left + 1.2 + column * (M1_SEGMENT + 2 * TIE_GAP + 0.6) for column in range(3))]
+    for first, last in teeth + [(box[0] + 0.5, box[2] - 0.5)]:
+        low = box[1] + 0.5 if last - first < 30 else box[3] - 3.5
+        drawing.box("metal5", first, low, last, box[3] - 0.5)
+        drawing.box("topmetal1", first, low, last, box[3] - 0.5, net="vssin")
+        if last - first < 30:
+            drawing.via_cuts("topvia1", first, low, last, box[3] - 0.5)
     for net, x, wire in placed:
-        if net == "vss" and plates["XCO"][0][0] + 0.5 < x < plates["XCO"][0][2] - 0.5:
-            drawing.via("metal3", "metal5", x - wire / 2, corner[1] + 1.0, x + wire / 2, corner[1] + 2.0, "vss")
-    islands.append(("out", plates["XCO"][1]))
+        if net != "vssin":
+            continue
+        for low, high in [(b[1], b[3]) for b in drawing.metal_of("vssin", "metal2") if b[0] <= x <= b[2]]:
+            middle = (low + high) / 2
+            drawing.box("metal4", x - 0.8, middle - 0.8, x + 0.8, middle + 0.8)
+            cuts = drawing.via_cuts("via3", x - wire / 2, middle - 0.6, x + wire / 2, middle + 0.6)
+            rated("vssin", CURRENT["vssin"] / 48, cuts=cuts)
+            drawing.via_cuts("via4", x - 0.8, middle - 0.8, x + 0.8, middle + 0.8)
+    centre = ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    drawing.label("topmetal1", "vssin", centre[0] - 1.0, centre[1] - 1.0, centre[0] + 1.0, centre[1] + 1.0)
+
+    # the ring and the tie columns go straight down to the rail
+    columns = sorted({(tie[0] + tie[2]) / 2 for tie in drawing.ties if tie[0] > box[0] + 1 and tie[2] < box[2] - 1
+                      and tie[3] - tie[1] > 10})
+    for x in [box[0] + 0.3, box[2] - 0.3] + columns:
+        drawing.via("metal1", "metal3", x - 0.3, box[1], x + 0.3, box[1] + 0.6, "vss")
+        rail_taps.append(("vss", snap(x), 0.6))
+    left = box[2] + GAP
 
     # CASCODE PAIR: M2 WITH ITS REPLICA
     m2 = rows("XM2", 14)
     replica = rows("XM2R", 14)
     array = m2[:len(m2) // 2] + replica + m2[len(m2) // 2:]
-    box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, array,
-                            [("x", 2, 0.6), ("out", 2, 0.6), ("cascode", 1, 0.4), ("xr", 1, 0.4), ("replica", 1, 0.4)],
-                            "vss")
+    box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, array, TRUNKS["XM2"], "vss")
     risers += [(net, x, wire, box[3]) for net, x, wire in placed if net != "vss"]
+    rail_taps += [trunk for trunk in placed if trunk[0] == "vss"]
     left = box[2] + GAP
 
-    # LIFT SINKS
-    box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, rows("XMNF", 6) + rows("XMNFR", 6),
-                            [("vss", 2, 0.6), ("tap", 1, 0.6), ("gr", 1, 0.6), ("liftbias", 1, 0.6)], "vss")
+    # LIFT SINKS IN COMMON CENTROID
+    # Pairs of fingers share a drain; the rows alternate ABA and BAB, so the two centroids coincide across
+    # and lie a ninth of a row pitch apart upwards.
+    (tap, lift, sink, _), width, length, count = mos("XMNF")
+    (gr, rlift, rsink, _), rwidth, rlength, rcount = mos("XMNFR")
+    if (rwidth, rlength, rcount, rlift, rsink) != (width, length, count, lift, sink) or count != 18:
+        raise ValueError("XMNFR must equal XMNF, 18 fingers")
+    array = []
+    for pattern in ("ABA", "BAB", "BAB", "ABA", "BAB", "ABA"):
+        sequence = [sink]
+        for unit in pattern:
+            sequence += [lift, tap if unit == "A" else gr, lift, sink]
+        array.append(([[sink, None] + sequence + [None, sink]], width, length, {tap, gr}))
+    box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, array, TRUNKS["LIFT"], "vss", spread=2.0)
     risers += [(net, x, wire, box[3]) for net, x, wire in placed if net != "vss"]
-    lower_trunks = placed
+    rail_taps += [trunk for trunk in placed if trunk[0] == "vss"]
     left = box[2] + GAP
 
     # REGULATION AMPLIFIER, NMOS SIDE, WITH ITS CAPACITOR ABOVE
     array = rows("XMA", 10) + rows("XMAC", 16)
-    box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, array,
-                            [("vss", 1, 0.6), ("stack", 1, 0.6), ("shift", 1, 0.6), ("vmc", 1, 0.6),
-                             ("regulation", 1, 0.6)], "vss")
+    box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, array, TRUNKS["XMA"], "vss")
     risers += [(net, x, wire, box[3]) for net, x, wire in placed if net != "vss"]
-    lower_trunks += placed
+    rail_taps += [trunk for trunk in placed if trunk[0] == "vss"]
+    vss_entry = [x for net, x, _ in placed if net == "vss"][0]
     cell, size, top, bottom = capacitors["XCR"]
     corner = (snap((box[0] + box[2] - size) / 2 - 0.6), snap(box[1] + 0.5))
     plates["XCR"] = cap(drawing, cell, *corner, size)
@@ -498,9 +633,8 @@ def build():
     islands.append(("regulation", plates["XCR"][1]))
     left = max(box[2], plates["XCR"][0][2]) + GAP
 
-    # REPLICA FEEDBACK AND LOAD
-    x = chain_with_risers(drawing, left + 0.2, base + 0.6, [resistors["XRF1R"]], risers)
-    plates.update(mim_column(drawing, capacitors, ("XCFR", "XCOR"), x + GAP, base))
+    # REPLICA CAPACITORS
+    plates.update(mim_column(drawing, capacitors, ("XCFR", "XCOR"), left, base))
     small = []
     for name in ("XCFR", "XCOR"):
         bottom = capacitors[name][3]
@@ -516,61 +650,82 @@ def build():
     lower_right = max(plates["XCFR"][0][2], plates["XCOR"][0][2]) + 1.0
 
     # every lower vss trunk ends on the rail
-    for net, x, wire in input_trunks + lower_trunks:
-        if net == "vss":
-            drawing.box("metal3", x - wire / 2, 0, x + wire / 2, base + 1.0, "vss")
-            drawing.cuts("via3", x - wire / 2, 0, x + wire / 2, RAIL, 0.19, 0.29, 0.05)
+    for net, x, wire in rail_taps:
+        drawing.box("metal3", x - wire / 2, 0, x + wire / 2, base + 1.0, "vss")
+        drawing.cuts("via3", x - wire / 2, 0, x + wire / 2, RAIL, 0.19, 0.29, 0.05)
 
     # CHANNEL
     channel_bottom = max(risers_top for *_, risers_top in risers)
     channel_bottom = max(channel_bottom, max(plate[0][3] for plate in plates.values())) + 1.0
     tracks, y = {}, channel_bottom
     for net, wire in TRACKS:
+        rated(net, CURRENT.get(net, 0.0), width=wire)
         tracks[net] = (snap(y), snap(y + wire))
         y += wire + 0.6
     channel_top = snap(y + 1.2)
     upper = channel_top + 0.6
 
     # UPPER BAND: PMOS
+    # The split source's resistor sits on top of it: its lower head takes the sources' trunks, its upper head
+    # goes up to the vdd rail on a TopMetal1 strap.
     left = 6.0
+    box, placed = mos_block(drawing, left + 1.8, upper + 1.8, True, rows("XMPS", 45), TRUNKS["XMPS"], "vdd")
+    fallers += [(net, x, wire, box[1]) for net, x, wire in placed if net != "degeneration"]
+    cell, width, length, _, first, second = resistors["XRS"]
+    resistor_x, resistor_y = snap(box[0] + 1.6), snap(box[3] + 2.0)
+    place(drawing, cell, resistor_x, resistor_y)
+    lower, upper_head = resistor_heads(resistor_x, resistor_y, width, length)
+    strap = (lower[0], box[3] + 0.5, lower[2], lower[3])
+    cuts = drawing.via("metal1", "metal3", *strap, "degeneration")
+    rated("degeneration", CURRENT["degeneration"], cuts=cuts)
+    for net, x, wire in placed:
+        if net == "degeneration":
+            drawing.box("metal3", x - wire / 2, box[3] - 0.5, x + wire / 2, strap[1] + 0.5, net)
+    drawing.label("metal3", "degeneration", strap[0], strap[1], strap[0] + 2.0, strap[3])
+    head = (min(box[0], upper_head[0]), upper_head[1], upper_head[2], upper_head[3] + 1.5)
+    drawing.box("metal1", box[0], box[3] - 1.0, box[0] + 1.0, head[3], "vdd")  # the well ring
+    cuts = drawing.via("metal1", "topmetal1", *head, "vdd")
+    rated("vdd", CURRENT["degeneration"], cuts=cuts)
+    supply_strap = (head[0], head[1], head[2], None)
+    upper_top = head[3]
+    left = max(box[2], lower[2]) + GAP
+
     blocks = [
-        ("XMPS", rows("XMPS", 30), [("x", 3, 0.8), ("degeneration", 2, 0.6), ("splitgate", 1, 0.6), ("vdd", 1, 0.6)], "vdd"),
-        ("XMLS", rows("XMLS", 25), [("shift", 2, 0.6), ("vss", 1, 0.6), ("x", 1, 0.6)], "shift"),
-        ("XMPC", rows("XMPC", 30), [("out", 2, 0.6), ("load", 2, 0.6), ("vcp", 1, 0.6), ("vdd", 1, 0.6)], "vdd"),
-        ("XMPL", rows("XMPL", 30) + rows("XMPR", 30),
-         [("vdd", 2, 0.6), ("load", 2, 0.6), ("loadbias", 1, 0.6), ("replica", 1, 0.6)], "vdd"),
-        ("XMPA", rows("XMPLS", 10) + rows("XMPA", 10) + rows("XMPRS", 10),
-         [("vdd", 1, 0.6), ("shift", 1, 0.6), ("regulation", 1, 0.6), ("replica", 1, 0.6), ("splitbias", 1, 0.6),
-          ("ibias", 1, 0.6)], "vdd"),
+        ("XMLS", rows("XMLS", 25), "shift"),
+        ("XMPC", rows("XMPC", 30), "vdd"),
+        ("XMPL", rows("XMPL", 30) + rows("XMPR", 30), "vdd"),
+        ("XMPA", rows("XMPLS", 10) + rows("XMPA", 10) + rows("XMPRS", 10), "vdd"),
     ]
-    upper_top = upper
-    for name, array, trunks, tie in blocks:
-        box, placed = mos_block(drawing, left + 1.8, upper + 1.8, True, array, trunks, tie)
+    for name, array, tie in blocks:
+        box, placed = mos_block(drawing, left + 1.8, upper + 1.8, True, array, TRUNKS[name], tie)
         for net, x, wire in placed:
             if net != "vdd":
                 fallers.append((net, x, wire, box[1]))
-        upper_trunks = [(net, x, wire, box[3]) for net, x, wire in placed if net == "vdd"]
-        fallers += [("vdd", x, wire, top) for _, x, wire, top in upper_trunks]
+            else:
+                fallers.append(("vdd", x, wire, box[3]))
         upper_top = max(upper_top, box[3])
         left = box[2] + GAP
 
-    # split source resistor, turned so its heads run vertically
-    cell, width, length, _, first, second = resistors["XRS"]
-    place(drawing, cell, left, upper, rotation=90)
-    heads = {first: (left + 0.18, upper + 0.22, left + 0.48, upper + width + 0.18),
-             second: (left + length + 0.74, upper + 0.22, left + length + 1.04, upper + width + 0.18)}
-    for net, head in heads.items():
-        drawing.via("metal1", "metal3", *head, net)
-        fallers.append((net, snap((head[0] + head[2]) / 2), 0.3, head[1]))
-    upper_top = max(upper_top, upper + width + 1.0)
-    right = max(lower_right, left + length + 2.0) + 1.0
+    # output capacitor at the end of the band, its lower plate down to the vss track
+    cell, size, top, bottom = capacitors["XCO"]
+    plates["XCO"] = cap(drawing, cell, left, upper, size)
+    lower_plate = plates["XCO"][0]
+    low, high = tracks["vss"]
+    vss_drop = snap(lower_plate[2] - 1.5)
+    drawing.box("metal5", vss_drop - 1.0, low, vss_drop + 1.0, lower_plate[1] + 1.0, "vss")
+    drawing.cuts("via4", vss_drop - 1.0, low, vss_drop + 1.0, high, 0.19, 0.29, 0.05)
+    islands.append(("out", plates["XCO"][1]))
+    upper_top = max(upper_top, lower_plate[3] + 1.0)
+    right = max(lower_right, lower_plate[2] + 1.0) + 1.0
     rail_top = snap(upper_top + 1.0)
+    drawing.box("topmetal1", supply_strap[0], supply_strap[1], supply_strap[2], rail_top, "vdd")
 
     # RISERS AND FALLERS
     for net, x, wire, start in risers:
         low, high = tracks[net]
         drawing.box("metal3", x - wire / 2, start, x + wire / 2, high, net)
-        drawing.cuts("via3", x - wire / 2, low, x + wire / 2, high, 0.19, 0.29, 0.05)
+        cuts = drawing.cuts("via3", x - wire / 2, low, x + wire / 2, high, 0.19, 0.29, 0.05)
+        rated(net, CURRENT.get(net, 0.0) / max(1, sum(1 for other in risers if other[0] == net)), cuts=cuts)
     for net, x, wire, start in fallers:
         if net == "vdd":
             drawing.box("metal3", x - wire / 2, start, x + wire / 2, rail_top + RAIL, net)
@@ -579,9 +734,12 @@ def build():
         low, high = tracks[net]
         wide = max(wire, 0.6)
         drawing.box("metal3", x - wire / 2, channel_top, x + wire / 2, start, net)
-        drawing.via("metal3", "metal5", x - wide / 2, channel_top, x + wide / 2, channel_top + 0.6, net)
-        drawing.box("metal5", x - wide / 2, low, x + wide / 2, channel_top + 0.6, net)
-        drawing.cuts("via4", x - wide / 2, low, x + wide / 2, high, 0.19, 0.29, 0.05)
+        share = CURRENT.get(net, 0.0) / sum(1 for other in fallers if other[0] == net)
+        cuts = drawing.via("metal3", "metal5", x - wide / 2, channel_top, x + wide / 2, channel_top + 1.0, net)
+        rated(net, share, cuts=cuts)
+        drawing.box("metal5", x - wide / 2, low, x + wide / 2, channel_top + 1.0, net)
+        cuts = drawing.cuts("via4", x - wide / 2, low, x + wide / 2, high, 0.19, 0.29, 0.05)
+        rated(net, share, cuts=cuts)
 
     # MIM top plates to their tracks, clear of the fallers
     for net, *tops in islands:
@@ -591,14 +749,15 @@ def build():
             spots = [snap(centre + step * 0.25) for step in range(-40, 41)]
             margin = 1.0 if plate[2] - plate[0] >= 4.0 else -0.5  # a small plate may be reached from beside it
             spots = [x for x in spots if plate[0] + margin <= x <= plate[2] - margin]
+            blocked = fallers + [("vss", vss_drop, 2.0, None)]
             free = [x for x in spots if all(abs(x - other) >= 1.0 + wire / 2 + 0.4
-                                            for name, other, wire, _ in fallers if name != net)]
+                                            for name, other, wire, _ in blocked if name != net)]
             x = min(free, key=lambda spot: abs(spot - centre))
             top_plate_tab(drawing, plate, net, x, (low + high) / 2)
 
     # TRACKS, RAILS AND LABELS
     edge = (0.0, snap(right))
-    ends = {}
+    ends = {"vss": (vss_drop - 1.5, vss_drop + 1.5)}
     for net, x, wire, _ in risers + fallers:
         if net in tracks:
             first, last = ends.get(net, (x, x))
@@ -616,16 +775,25 @@ def build():
         drawing.box("metal4", first, low, last, high, net)
         at = edge[0] if net in LEFT_PORTS else edge[1] - 2.0 if net in RIGHT_PORTS else first + 0.5
         drawing.label("metal4", net, at, low, at + 2.0 if net in LEFT_PORTS | RIGHT_PORTS else at + 1.0, high)
-    drawing.box("metal4", *edge[:1], 0, edge[1], RAIL, "vss")
-    drawing.label("metal4", "vss", 0, 0, 2.0, RAIL)
-    drawing.box("metal4", 0, rail_top, edge[1], rail_top + RAIL, "vdd")
-    drawing.label("metal4", "vdd", 0, rail_top, 2.0, rail_top + RAIL)
+
+    # The supply pins sit where their currents enter: vdd over the split source's resistor, vss over the
+    # regulation amplifier's sources.
+    rail(drawing, "vss", 0, 0, edge[1], RAIL)
+    drawing.label("topmetal1", "vss", vss_entry - 1.0, 0, vss_entry + 1.0, RAIL)
+    rail(drawing, "vdd", 0, rail_top, edge[1], rail_top + RAIL)
+    middle = (supply_strap[0] + supply_strap[2]) / 2
+    drawing.label("topmetal1", "vdd", middle - 1.0, rail_top, middle + 1.0, rail_top + RAIL)
 
     # the vss track of the channel joins the rail at the left edge
     low, high = tracks["vss"]
     drawing.box("metal3", 0.2, 0, 0.8, high, "vss")
     drawing.cuts("via3", 0.2, 0, 0.8, RAIL, 0.19, 0.29, 0.05)
     drawing.cuts("via3", 0.2, low, 0.8, high, 0.19, 0.29, 0.05)
+
+    # LATCH-UP
+    reach = tie_distance(drawing.actives, drawing.ties)
+    if reach > TIE_REACH:
+        raise ValueError(f"n+ active {reach:.1f} um from a substrate tie")
     return drawing
 
 
