@@ -308,18 +308,18 @@ def mos_block(drawing, x0, y0, pmos, rows, trunks, tie, spread=0.6):
         tie_strip(drawing, (start - TIE_GAP - 0.6, inner[1], start - TIE_GAP, inner[3]), tie)
     outer = (inner[0] - ring, inner[1] - ring, inner[2] + ring, inner[3] + ring)
 
-    placed = []
+    placed, landed = [], {}
     for net, wire, offsets, current in trunks:
         rated(net, current / len(offsets), width=wire)
-        landed = []
         for offset in offsets:
             x = snap(x0 + offset)
-            landed += trunk(drawing, net, x, outer[1], outer[3], wire)
+            landed.setdefault(net, []).extend(trunk(drawing, net, x, outer[1], outer[3], wire))
             if net == tie:
                 for low in (outer[1], inner[3]):
                     drawing.via("metal1", "metal3", x - wire / 2, low, x + wire / 2, low + ring, net)
             placed.append((net, x, wire))
-        missed = [box for box in drawing.metal_of(net, "metal2") if box not in landed
+    for net, boxes in landed.items():
+        missed = [box for box in drawing.metal_of(net, "metal2") if box not in boxes
                   and inner[0] <= box[0] and box[2] <= inner[2] and inner[1] <= box[1] and box[3] <= inner[3]]
         if missed:
             raise ValueError(f"trunks of {net} miss its Metal2 at {missed[0][:2]} in the block at {x0:g}")
@@ -423,11 +423,13 @@ def rail(drawing, net, x0, y0, x1, y1):
 
 
 # THE CORE
-TRACKS = [("out", 1.0), ("regulation", 1.0), ("replica", 0.6), ("x", 2.0), ("in", 0.6), ("feedback", 0.6),
-          ("tap", 0.6), ("cascode", 0.6), ("xr", 0.6), ("gr", 0.6), ("shift", 0.8), ("stack", 0.6), ("vmc", 0.6),
-          ("liftbias", 0.6), ("splitgate", 0.6), ("load", 0.6), ("vcp", 0.6),
-          ("loadbias", 0.6), ("splitbias", 0.6), ("ibias", 0.6), ("vss", 1.0)]
-LEFT_PORTS = {"in", "feedback"}
+# The gates whose wiring noise reaches the input (M1, the split source, the load, the regulation amplifier's
+# input) get wide tracks.
+TRACKS = [("out", 1.0), ("regulation", 1.0), ("replica", 0.6), ("x", 2.0), ("in", 2.0), ("feedback", 0.6),
+          ("tap", 0.6), ("cascode", 1.0), ("xr", 0.6), ("gr", 0.6), ("shift", 2.0), ("stack", 0.6), ("vmc", 0.6),
+          ("liftbias", 0.6), ("splitgate", 2.0), ("load", 0.6), ("vcp", 1.0),
+          ("loadbias", 2.0), ("splitbias", 0.6), ("ibias", 0.6), ("vss", 1.0)]
+LEFT_PORTS = {"feedback"}
 RIGHT_PORTS = {"out", "regulation", "cascode", "replica", "ibias", "splitgate", "splitbias", "loadbias",
                "liftbias", "vcp", "vmc"}
 GAP = 1.5
@@ -441,7 +443,7 @@ M1_SEGMENT = 17.02  # slot of one column of M1's array
 TRUNKS = {
     "XM1": [("vssin", 1.2, [1.0, 7.6, 14.2, 19.82, 26.42, 33.87, 38.64, 45.24, 51.84], 3.3),
             ("x", 1.0, [4.3, 10.9, 21.62, 29.72, 31.67, 41.94, 48.54], 3.3),
-            ("in", 0.6, [12.6, 22.77, 32.72, 50.24], 0.0),
+            ("in", 1.0, [5.9, 12.6, 43.54, 50.24], 0.0), ("in", 0.6, [22.77, 32.72], 0.0),
             ("gr", 0.4, [24.02], 0.0), ("xr", 0.4, [24.82], 0.06)],
     "XM2": [("x", 0.6, [1.35, 7.85], 0.34), ("out", 0.6, [2.3, 6.95], 0.34), ("cascode", 0.4, [3.95], 0.0),
             ("replica", 0.4, [4.65], 0.06), ("xr", 0.4, [5.35], 0.06), ("vss", 0.6, [9.6], 0.0)],
@@ -449,7 +451,7 @@ TRUNKS = {
              ("vss", 0.6, [2.2, 12.6], 0.08)],
     "XMA": [("vmc", 0.6, [3.6], 0.0), ("vss", 0.6, [4.5], 0.46), ("shift", 0.6, [5.4], 0.0),
             ("stack", 1.0, [6.5], 0.46), ("regulation", 1.0, [7.8], 0.46)],
-    "XMPS": [("x", 1.0, [3.0, 13.0, 23.0, 33.0], 2.9), ("splitgate", 0.6, [18.0], 0.0),
+    "XMPS": [("x", 1.0, [3.0, 13.0, 23.0, 33.0], 2.9), ("splitgate", 1.0, [18.0], 0.0),
              ("degeneration", 1.0, [1.0, 5.5, 8.0, 10.5, 15.5, 20.5, 25.5, 28.0, 30.5, 35.5, 38.0], 2.9)],
     "XMLS": [("x", 0.6, [12.04], 0.0), ("vss", 1.0, [13.14], 0.33), ("shift", 0.6, [5.99, 18.04], 0.33)],
     "XMPC": [("out", 0.6, [5.18, 15.58], 0.38), ("vcp", 0.6, [10.38], 0.0), ("vdd", 0.6, [11.28], 0.0),
@@ -774,7 +776,9 @@ def build():
             last = edge[1]
         drawing.box("metal4", first, low, last, high, net)
         at = edge[0] if net in LEFT_PORTS else edge[1] - 2.0 if net in RIGHT_PORTS else first + 0.5
-        drawing.label("metal4", net, at, low, at + 2.0 if net in LEFT_PORTS | RIGHT_PORTS else at + 1.0, high)
+        if net == "in":  # the detector's pin in the middle of M1's gate risers, to keep the gate wiring short
+            at = snap((first + last) / 2 - 1.0)
+        drawing.label("metal4", net, at, low, at + 2.0 if net in LEFT_PORTS | RIGHT_PORTS | {"in"} else at + 1.0, high)
 
     # The supply pins sit where their currents enter: vdd over the split source's resistor, vss over the
     # regulation amplifier's sources.
