@@ -430,8 +430,10 @@ TRACKS = [("out", 1.0), ("regulation", 1.0), ("replica", 0.6), ("x", 2.0), ("in"
           ("liftbias", 0.6), ("splitgate", 2.0), ("load", 0.6), ("vcp", 1.0),
           ("loadbias", 2.0), ("splitbias", 0.6), ("ibias", 0.6), ("vss", 1.0)]
 LEFT_PORTS = {"feedback"}
-RIGHT_PORTS = {"out", "regulation", "cascode", "replica", "ibias", "splitgate", "splitbias", "loadbias",
-               "liftbias", "vcp", "vmc"}
+RIGHT_PORTS = {"out", "regulation", "cascode", "replica"}
+# The bias pins sit on their devices' own trunk, because the bias filter capacitors connect at the pin and
+# wire between them and the gates adds its noise to the signal path.
+BIAS_PORTS = {"ibias", "splitgate", "splitbias", "loadbias", "liftbias", "vcp", "vmc"}
 GAP = 1.5
 RAIL = 3.0
 SEGMENT = 50.0  # longest resistor segment
@@ -588,9 +590,10 @@ def build():
     # the ring and the tie columns go straight down to the rail
     columns = sorted({(tie[0] + tie[2]) / 2 for tie in drawing.ties if tie[0] > box[0] + 1 and tie[2] < box[2] - 1
                       and tie[3] - tie[1] > 10})
-    for x in [box[0] + 0.3, box[2] - 0.3] + columns:
-        drawing.via("metal1", "metal3", x - 0.3, box[1], x + 0.3, box[1] + 0.6, "vss")
-        rail_taps.append(("vss", snap(x), 0.6))
+    # M1's body noise reaches its drain through gmb, so each tap gets a full via array down to the rail.
+    for x, wire in [(box[0] + 0.6, 1.2), (box[2] - 0.6, 1.2)] + [(x, 2.0) for x in columns]:
+        drawing.via("metal1", "metal3", x - wire / 2, RAIL + 0.2, x + wire / 2, box[1] + 0.6, "vss")
+        rail_taps.append(("vss", snap(x), wire))
     left = box[2] + GAP
 
     # CASCODE PAIR: M2 WITH ITS REPLICA
@@ -737,9 +740,9 @@ def build():
         wide = max(wire, 0.6)
         drawing.box("metal3", x - wire / 2, channel_top, x + wire / 2, start, net)
         share = CURRENT.get(net, 0.0) / sum(1 for other in fallers if other[0] == net)
-        cuts = drawing.via("metal3", "metal5", x - wide / 2, channel_top, x + wide / 2, channel_top + 1.0, net)
+        cuts = drawing.via("metal3", "metal5", x - wide / 2, channel_top, x + wide / 2, channel_top + 2.0, net)
         rated(net, share, cuts=cuts)
-        drawing.box("metal5", x - wide / 2, low, x + wide / 2, channel_top + 1.0, net)
+        drawing.box("metal5", x - wide / 2, low, x + wide / 2, channel_top + 2.0, net)
         cuts = drawing.cuts("via4", x - wide / 2, low, x + wide / 2, high, 0.19, 0.29, 0.05)
         rated(net, share, cuts=cuts)
 
@@ -776,9 +779,10 @@ def build():
             last = edge[1]
         drawing.box("metal4", first, low, last, high, net)
         at = edge[0] if net in LEFT_PORTS else edge[1] - 2.0 if net in RIGHT_PORTS else first + 0.5
-        if net == "in":  # the detector's pin in the middle of M1's gate risers, to keep the gate wiring short
+        if net == "in" or net in BIAS_PORTS:  # the detector's pin in the middle of M1's gate risers
             at = snap((first + last) / 2 - 1.0)
-        drawing.label("metal4", net, at, low, at + 2.0 if net in LEFT_PORTS | RIGHT_PORTS | {"in"} else at + 1.0, high)
+        pin = net in LEFT_PORTS | RIGHT_PORTS | BIAS_PORTS | {"in"}
+        drawing.label("metal4", net, at, low, at + 2.0 if pin else at + 1.0, high)
 
     # The supply pins sit where their currents enter: vdd over the split source's resistor, vss over the
     # regulation amplifier's sources.
