@@ -424,8 +424,8 @@ def rail(drawing, net, x0, y0, x1, y1):
 
 # THE CORE
 # The gates whose wiring noise reaches the input (M1, the split source, the load, the regulation amplifier's
-# input) get wide tracks.
-TRACKS = [("out", 1.0), ("regulation", 1.0), ("replica", 0.6), ("x", 2.0), ("in", 2.0), ("feedback", 0.6),
+# input) get wide tracks. The input and M1's drain take the lowest tracks, to keep M1's risers short.
+TRACKS = [("in", 2.0), ("x", 2.0), ("out", 1.0), ("regulation", 1.0), ("replica", 0.6), ("feedback", 0.6),
           ("tap", 0.6), ("cascode", 1.0), ("xr", 0.6), ("gr", 0.6), ("shift", 2.0), ("stack", 0.6), ("vmc", 0.6),
           ("liftbias", 0.6), ("splitgate", 2.0), ("load", 0.6), ("vcp", 1.0),
           ("loadbias", 2.0), ("splitbias", 0.6), ("ibias", 0.6), ("vss", 1.0)]
@@ -453,12 +453,12 @@ TRUNKS = {
              ("vss", 0.6, [2.2, 12.6], 0.08)],
     "XMA": [("vmc", 0.6, [3.3], 0.0), ("vss", 1.0, [4.35], 0.46), ("shift", 1.0, [5.6], 0.0),
             ("stack", 1.0, [6.85], 0.46), ("regulation", 1.0, [8.2], 0.46)],
-    "XMPS": [("x", 1.0, [3.0, 13.0, 23.0, 33.0], 2.9), ("splitgate", 2.0, [18.0], 0.0),
+    "XMPS": [("x", 1.0, [3.0, 13.0, 23.0, 33.0], 2.9), ("splitgate", 2.0, [18.0], 0.0), ("splitgate", 0.6, [6.75, 29.25], 0.0),
              ("degeneration", 1.0, [1.0, 5.5, 8.0, 10.5, 15.5, 20.5, 25.5, 28.0, 30.5, 35.5, 38.0], 2.9)],
     "XMLS": [("x", 1.0, [8.0, 16.0], 0.0), ("vss", 1.0, [12.0], 0.33), ("shift", 1.0, [4.0, 20.0], 0.33)],
     "XMPC": [("out", 0.6, [5.18, 15.58], 0.38), ("vcp", 0.6, [10.38], 0.0), ("vdd", 0.6, [11.28], 0.0),
              ("load", 0.6, [6.08, 16.48], 0.38)],
-    "XMPL": [("replica", 0.6, [14.25], 0.05), ("loadbias", 1.0, [12.9], 0.0), ("vdd", 1.0, [9.55, 18.85], 0.44),
+    "XMPL": [("replica", 0.6, [14.25], 0.05), ("loadbias", 1.0, [4.0, 12.9, 24.5], 0.0), ("vdd", 1.0, [9.55, 18.85], 0.44),
              ("load", 0.6, [7.1, 21.35], 0.38)],
     "XMPA": [("ibias", 0.6, [5.44], 0.0), ("vdd", 0.6, [4.54], 0.83), ("replica", 0.6, [6.34], 0.05),
              ("splitbias", 0.6, [3.64], 0.0), ("shift", 0.6, [7.24], 0.33), ("regulation", 1.0, [8.34], 0.46)],
