@@ -424,14 +424,16 @@ def rail(drawing, net, x0, y0, x1, y1):
 
 # THE CORE
 # The gates whose wiring noise reaches the input (M1, the split source, the load, the regulation amplifier's
-# input) get wide tracks.
-TRACKS = [("out", 1.0), ("regulation", 1.0), ("replica", 0.6), ("x", 2.0), ("in", 2.0), ("feedback", 0.6),
+# input) get wide tracks. The input and M1's drain take the lowest tracks, to keep M1's risers short.
+TRACKS = [("in", 2.0), ("x", 2.0), ("out", 1.0), ("regulation", 1.0), ("replica", 0.6), ("feedback", 0.6),
           ("tap", 0.6), ("cascode", 1.0), ("xr", 0.6), ("gr", 0.6), ("shift", 2.0), ("stack", 0.6), ("vmc", 0.6),
           ("liftbias", 0.6), ("splitgate", 2.0), ("load", 0.6), ("vcp", 1.0),
           ("loadbias", 2.0), ("splitbias", 0.6), ("ibias", 0.6), ("vss", 1.0)]
 LEFT_PORTS = {"feedback"}
-RIGHT_PORTS = {"out", "regulation", "cascode", "replica", "ibias", "splitgate", "splitbias", "loadbias",
-               "liftbias", "vcp", "vmc"}
+RIGHT_PORTS = {"out", "regulation", "cascode", "replica"}
+# The bias pins sit on their devices' own trunk, because the bias filter capacitors connect at the pin and
+# wire between them and the gates adds its noise to the signal path.
+BIAS_PORTS = {"ibias", "splitgate", "splitbias", "loadbias", "liftbias", "vcp", "vmc"}
 GAP = 1.5
 RAIL = 3.0
 SEGMENT = 50.0  # longest resistor segment
@@ -449,14 +451,14 @@ TRUNKS = {
             ("replica", 0.4, [4.65], 0.06), ("xr", 0.4, [5.35], 0.06), ("vss", 0.6, [9.6], 0.0)],
     "LIFT": [("tap", 0.6, [4.36, 9.12, 13.88], 0.04), ("gr", 0.6, [5.46, 10.22, 14.98], 0.04), ("liftbias", 0.6, [6.9], 0.0),
              ("vss", 0.6, [2.2, 12.6], 0.08)],
-    "XMA": [("vmc", 0.6, [3.6], 0.0), ("vss", 0.6, [4.5], 0.46), ("shift", 0.6, [5.4], 0.0),
-            ("stack", 1.0, [6.5], 0.46), ("regulation", 1.0, [7.8], 0.46)],
-    "XMPS": [("x", 1.0, [3.0, 13.0, 23.0, 33.0], 2.9), ("splitgate", 1.0, [18.0], 0.0),
+    "XMA": [("vmc", 0.6, [3.3], 0.0), ("vss", 1.0, [4.35], 0.46), ("shift", 1.0, [5.6], 0.0),
+            ("stack", 1.0, [6.85], 0.46), ("regulation", 1.0, [8.2], 0.46)],
+    "XMPS": [("x", 1.0, [3.0, 13.0, 23.0, 33.0], 2.9), ("splitgate", 2.0, [18.0], 0.0), ("splitgate", 0.6, [6.75, 29.25], 0.0),
              ("degeneration", 1.0, [1.0, 5.5, 8.0, 10.5, 15.5, 20.5, 25.5, 28.0, 30.5, 35.5, 38.0], 2.9)],
-    "XMLS": [("x", 0.6, [12.04], 0.0), ("vss", 1.0, [13.14], 0.33), ("shift", 0.6, [5.99, 18.04], 0.33)],
+    "XMLS": [("x", 1.0, [8.0, 16.0], 0.0), ("vss", 1.0, [12.0], 0.33), ("shift", 1.0, [4.0, 20.0], 0.33)],
     "XMPC": [("out", 0.6, [5.18, 15.58], 0.38), ("vcp", 0.6, [10.38], 0.0), ("vdd", 0.6, [11.28], 0.0),
              ("load", 0.6, [6.08, 16.48], 0.38)],
-    "XMPL": [("replica", 0.6, [14.25], 0.05), ("loadbias", 0.6, [13.35], 0.0), ("vdd", 1.0, [9.55, 18.85], 0.44),
+    "XMPL": [("replica", 0.6, [14.25], 0.05), ("loadbias", 1.0, [4.0, 12.9, 24.5], 0.0), ("vdd", 1.0, [9.55, 18.85], 0.44),
              ("load", 0.6, [7.1, 21.35], 0.38)],
     "XMPA": [("ibias", 0.6, [5.44], 0.0), ("vdd", 0.6, [4.54], 0.83), ("replica", 0.6, [6.34], 0.05),
              ("splitbias", 0.6, [3.64], 0.0), ("shift", 0.6, [7.24], 0.33), ("regulation", 1.0, [8.34], 0.46)],
@@ -588,9 +590,10 @@ def build():
     # the ring and the tie columns go straight down to the rail
     columns = sorted({(tie[0] + tie[2]) / 2 for tie in drawing.ties if tie[0] > box[0] + 1 and tie[2] < box[2] - 1
                       and tie[3] - tie[1] > 10})
-    for x in [box[0] + 0.3, box[2] - 0.3] + columns:
-        drawing.via("metal1", "metal3", x - 0.3, box[1], x + 0.3, box[1] + 0.6, "vss")
-        rail_taps.append(("vss", snap(x), 0.6))
+    # M1's body noise reaches its drain through gmb, so each tap gets a full via array down to the rail.
+    for x, wire in [(box[0] + 0.6, 1.2), (box[2] - 0.6, 1.2)] + [(x, 2.0) for x in columns]:
+        drawing.via("metal1", "metal3", x - wire / 2, RAIL + 0.2, x + wire / 2, box[1] + 0.6, "vss")
+        rail_taps.append(("vss", snap(x), wire))
     left = box[2] + GAP
 
     # CASCODE PAIR: M2 WITH ITS REPLICA
@@ -737,9 +740,9 @@ def build():
         wide = max(wire, 0.6)
         drawing.box("metal3", x - wire / 2, channel_top, x + wire / 2, start, net)
         share = CURRENT.get(net, 0.0) / sum(1 for other in fallers if other[0] == net)
-        cuts = drawing.via("metal3", "metal5", x - wide / 2, channel_top, x + wide / 2, channel_top + 1.0, net)
+        cuts = drawing.via("metal3", "metal5", x - wide / 2, channel_top, x + wide / 2, channel_top + 2.0, net)
         rated(net, share, cuts=cuts)
-        drawing.box("metal5", x - wide / 2, low, x + wide / 2, channel_top + 1.0, net)
+        drawing.box("metal5", x - wide / 2, low, x + wide / 2, channel_top + 2.0, net)
         cuts = drawing.cuts("via4", x - wide / 2, low, x + wide / 2, high, 0.19, 0.29, 0.05)
         rated(net, share, cuts=cuts)
 
@@ -776,9 +779,10 @@ def build():
             last = edge[1]
         drawing.box("metal4", first, low, last, high, net)
         at = edge[0] if net in LEFT_PORTS else edge[1] - 2.0 if net in RIGHT_PORTS else first + 0.5
-        if net == "in":  # the detector's pin in the middle of M1's gate risers, to keep the gate wiring short
+        if net == "in" or net in BIAS_PORTS:  # the detector's pin in the middle of M1's gate risers
             at = snap((first + last) / 2 - 1.0)
-        drawing.label("metal4", net, at, low, at + 2.0 if net in LEFT_PORTS | RIGHT_PORTS | {"in"} else at + 1.0, high)
+        pin = net in LEFT_PORTS | RIGHT_PORTS | BIAS_PORTS | {"in"}
+        drawing.label("metal4", net, at, low, at + 2.0 if pin else at + 1.0, high)
 
     # The supply pins sit where their currents enter: vdd over the split source's resistor, vss over the
     # regulation amplifier's sources.
