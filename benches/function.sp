@@ -18,7 +18,7 @@ Cload out 0 2p
 Vguide guide 0 pulse(0 1 13.95u 1n 1n 1n 4n 315)
 Rguide guide 0 1meg
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ Xsignal50 pad 0 charge q=50f start=2200n
 Xchannel pad out vdd 0 0 channel
 Cload out 0 2p
 
-.options method=gear reltol=1e-4 noopiter
+.options method=gear reltol=1e-4 noopiter klu
 
 .control
 set num_threads=1

@@ -146,7 +146,7 @@ def deck(cells):
         "",
         "* DEVICE REPLICAS",
         *lines,
-        ".options method=gear reltol=1e-4 noopiter",
+        ".options method=gear reltol=1e-4 noopiter klu",
         "",
         ".control",
         "set num_threads=1",

@@ -11,7 +11,7 @@ Xsignal1000 pad 0 charge q=1p start=800n
 Xchannel pad out vdd 0 0 channel
 Cload out 0 2p
 
-.options method=gear reltol=1e-4 noopiter
+.options method=gear reltol=1e-4 noopiter klu
 
 .control
 set num_threads=1

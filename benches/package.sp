@@ -43,7 +43,7 @@ Rguide350 guide350 0 1meg
 Vguide650 guide650 0 pulse(0 1 648n 0.5n 0.5n 0.5n 2n 50)
 Rguide650 guide650 0 1meg
 
-.options method=gear reltol=1e-4 noopiter
+.options method=gear reltol=1e-4 noopiter klu
 
 .control
 set num_threads=1

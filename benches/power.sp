@@ -9,7 +9,7 @@ Xsensor pad 0 sensor
 Xchannel pad out vdd 0 0 channel
 Cload out 0 2p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

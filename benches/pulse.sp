@@ -10,7 +10,7 @@ Xsignal pad 0 charge q=10f start=50n
 Xchannel pad out vdd 0 0 channel
 Cload out 0 2p
 
-.options method=gear reltol=1e-4 noopiter
+.options method=gear reltol=1e-4 noopiter klu
 
 .control
 set num_threads=1

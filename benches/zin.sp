@@ -11,7 +11,7 @@ Vprobe pad pin dc 0
 Xchannel pin out vdd 0 0 channel
 Cload out 0 2p
 
-.options noopiter
+.options noopiter klu
 
 .control
 set num_threads=1

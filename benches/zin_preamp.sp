@@ -21,7 +21,7 @@ Xshaper preout shaped shaped replica baseline iota vdd 0 shaper
 Xfollower shaped out ifollower vdd 0 follower
 Cload out 0 2p
 
-.options noopiter
+.options noopiter klu
 
 .control
 set num_threads=1

@@ -182,3 +182,114 @@ the extracted core.
      - The function bench keeps fine steps over its pulses only, the pulse, noise and headroom benches start
        their signal at 50 ns, and every operating point starts with gmin stepping from zero (noopiter).
      - CI time of the whole run (about 20 minutes), recorded in the design notes
+
+Review of the signed-off channel
+--------------------------------
+
+After the drawn core, the model and the datasheet were signed off, the channel was reviewed once more with runs
+that the sign-off did not make: the core extracted with its wiring resistance, the cascode loop with no
+detector, a package model, supply dropouts and ac on vdd. Entries S1 to S7 below were repaired in the core's
+drawing, its ports and the benches. Entries S8 to S13 are still open, and each says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Extracted with its wiring resistance, the core lost 16 to 23 % of the channel's gain, and ENC rose to
+       2379 to 3059 e-, Zin to 206 to 262 ohm, the tail to 1.05 to 1.74 %, the replica offset to 19 to 37 mV,
+       and the stack margin fell to -79 mV at fast_hot. M1's sources sat 36 mV above the vss port (about 17 ohm
+       shared by 2 mA), and the split source's sources 84 mV below the head of XRS. The capacitance-only
+       sign-off saw none of it.
+     - serious
+     - The core is drawn again from a current table, with widths and cut arrays within the kit's current
+       limits. M1's sources reach the new vssin pin through a TopMetal1 comb over the array (0.2 to 0.3 mV at
+       tt), XRS sits on top of XMPS (0.4 to 0.6 ohm to its sources), both rails carry Metal5 and TopMetal1
+       straps, and the bias pins sit on their devices' trunks. Gain and ENC with resistance are within 1 and
+       2.5 % of the capacitance-only view.
+     - signoff/galpeak_rc.toml at the four corners, signoff/preamp.toml with wiring resistance
+   * - S2
+     - The split source's 1.8 mA ran on 0.3 um Metal3 and single via3 and via4 cuts, over the kit's current
+       limits.
+     - serious
+     - As S1. The layout script fails when a wire or cut array on a current path exceeds 2 mA a um of width
+       or 0.4 mA a cut.
+     - current table and its checks in layout/preamp.py; RC view
+   * - S3
+     - M1's centre fingers were 24.3 um from a tie. The latch-up rule asks for 20 um from any part of an N+
+       active, and the kit's deck tests whole polygons, so it passed.
+     - serious
+     - M1 is drawn in three columns with p+ tie columns between them, and the script measures every N+
+       active against the nearest tie.
+     - assertion in layout/preamp.py; drc
+   * - S4
+     - The replica's parts were not matched in the drawing: XRF1R 155 um from XRF1, the lift sinks stacked
+       19 um apart, M1R under the output MIM while most of M1 was not. No mismatch run sees such offsets, and
+       the replica window is 10 mV.
+     - serious
+     - XRF1R beside XRF1 in one Rf array with dummy strips, the lift sinks interleaved in rows so that their
+       centroids coincide across the array, and the same TopMetal1 and Metal5 comb over M1R as over M1.
+     - replica_tracking in both views
+   * - S5
+     - The layout fault's Cf-half wire crossed the other half's top plate, so the patch shorted out to
+       feedback instead of halving Cf.
+     - serious
+     - Each Cf half has its own tab to the out track and crosses no other MIM. In the fault's extraction out
+       and feedback stay apart, and LVS finds XCF1 at half its area.
+     - the layout fault of signoff/preamp.toml
+   * - S6
+     - The cascode loop was measured with 47 pF only. With no detector it kept 53.2 degrees at slow_cold
+       (61.7 with 47 pF), and the margin was read at the first unity crossing only.
+     - serious
+     - The loop bench breaks the cascode loop at 0 and 47 pF, reads every loop at its worst unity crossing
+       and prints its gain margins. COMPENSATION_FIX
+     - cascode_phase_margin, the worse of the two cases, in both views
+   * - S7
+     - M1's source and the output stage shared vss. With 1 nH and 0.5 ohm in each supply pin and the detector
+       returned at the board, the gain rose 1.9 to 2.4 % from microvolts of vss bounce through the 47 pF
+       detector.
+     - serious
+     - An input ground pin, vssin, for M1, its replica and the detector, and a package bench with a second
+       channel on the same pins. The rows are not met: PACKAGE_FIGURES The vss bounce still reaches M1
+       through its body, which must stay on the vss ties, and M1's own current change drops across the vssin
+       lead. The attempts are recorded in the design notes, and both rows stand in signoff/pending.
+     - package_gain_shift and package_crosstalk (pending)
+   * - S8
+     - After a supply dropout of 1 to 3 us the bias filters' bypass is not re-armed, and 10 us after the
+       return the gain is 2.48 mV/fC at slow_cold.
+     - serious
+     - Open: not repaired yet.
+     - none yet
+   * - S9
+     - The output follows vdd at -1.4 dB at 12.6 MHz, and 1 mV rms of supply noise from 1 to 100 MHz gives
+       about 1,100 e-. No bench measures it.
+     - serious
+     - Open: not repaired yet.
+     - none yet
+   * - S10
+     - The model fits the shaper, the follower and every noise density from runs of the whole channel, the
+       same runs it is then compared with.
+     - serious
+     - Open: not repaired yet.
+     - none yet
+   * - S11
+     - Six of twelve one-line slips planted in the model passed its tests.
+     - serious
+     - Open: not repaired yet.
+     - none yet
+   * - S12
+     - The crossings record lists the model rows as not run, and the datasheet lacks per-block power,
+       instantiation, the detector range and the noise densities.
+     - minor
+     - Open: not repaired yet.
+     - none yet
+   * - S13
+     - The fitted Rf (133 kOhm) exceeds the drawn 114 kOhm, and the model's decay is shorter than its Rf·Cf.
+     - minor
+     - Open: not repaired yet.
+     - none yet
