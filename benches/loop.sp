@@ -1,4 +1,4 @@
-galpeak loop bench: return ratios of the four loops, each broken at the port pair that the channel joins
+galpeak loop bench: return ratios of the five loops, each broken at the port pair that the channel joins
 
 .include benches/sensor.spice
 .include cells/shaper.spice
@@ -27,16 +27,27 @@ Xshaper_cdet47 pre_cdet47 sh_cdet47 sh_cdet47 rep_cdet47 base_cdet47 iota_cdet47
 Xfollower_cdet47 sh_cdet47 out_cdet47 ifol_cdet47 vdd 0 follower
 Cload_cdet47 out_cdet47 0 2p
 
-* REGULATED CASCODE LOOP
-Xsensor_cascode in_cascode 0 sensor cdet=47p
-Xbias_cascode ipre_cascode iota_cascode ifol_cascode base_cascode vdd 0 bias
-Xprebias_cascode ipre_cascode sg_cascode sb_cascode lb_cascode lf_cascode vcp_cascode vmc_cascode vdd 0 preamp_bias
-Xpre_cascode in_cascode in_cascode pre_cascode reg_cascode cas_cascode rep_cascode ipre_cascode sg_cascode sb_cascode lb_cascode lf_cascode vcp_cascode vmc_cascode vdd 0 0 preamp
-Vprobe_cascode reg_cascode cas_cascode dc 0 ac 1
-Iprobe_cascode 0 cas_cascode dc 0 ac 0
-Xshaper_cascode pre_cascode sh_cascode sh_cascode rep_cascode base_cascode iota_cascode vdd 0 shaper
-Xfollower_cascode sh_cascode out_cascode ifol_cascode vdd 0 follower
-Cload_cascode out_cascode 0 2p
+* REGULATED CASCODE LOOP, NO DETECTOR
+Xsensor_cascode_cdet0 in_cascode_cdet0 0 sensor cdet=0
+Xbias_cascode_cdet0 ipre_cascode_cdet0 iota_cascode_cdet0 ifol_cascode_cdet0 base_cascode_cdet0 vdd 0 bias
+Xprebias_cascode_cdet0 ipre_cascode_cdet0 sg_cascode_cdet0 sb_cascode_cdet0 lb_cascode_cdet0 lf_cascode_cdet0 vcp_cascode_cdet0 vmc_cascode_cdet0 vdd 0 preamp_bias
+Xpre_cascode_cdet0 in_cascode_cdet0 in_cascode_cdet0 pre_cascode_cdet0 reg_cascode_cdet0 cas_cascode_cdet0 rep_cascode_cdet0 ipre_cascode_cdet0 sg_cascode_cdet0 sb_cascode_cdet0 lb_cascode_cdet0 lf_cascode_cdet0 vcp_cascode_cdet0 vmc_cascode_cdet0 vdd 0 0 preamp
+Vprobe_cascode_cdet0 reg_cascode_cdet0 cas_cascode_cdet0 dc 0 ac 1
+Iprobe_cascode_cdet0 0 cas_cascode_cdet0 dc 0 ac 0
+Xshaper_cascode_cdet0 pre_cascode_cdet0 sh_cascode_cdet0 sh_cascode_cdet0 rep_cascode_cdet0 base_cascode_cdet0 iota_cascode_cdet0 vdd 0 shaper
+Xfollower_cascode_cdet0 sh_cascode_cdet0 out_cascode_cdet0 ifol_cascode_cdet0 vdd 0 follower
+Cload_cascode_cdet0 out_cascode_cdet0 0 2p
+
+* REGULATED CASCODE LOOP, 47 PF DETECTOR
+Xsensor_cascode_cdet47 in_cascode_cdet47 0 sensor cdet=47p
+Xbias_cascode_cdet47 ipre_cascode_cdet47 iota_cascode_cdet47 ifol_cascode_cdet47 base_cascode_cdet47 vdd 0 bias
+Xprebias_cascode_cdet47 ipre_cascode_cdet47 sg_cascode_cdet47 sb_cascode_cdet47 lb_cascode_cdet47 lf_cascode_cdet47 vcp_cascode_cdet47 vmc_cascode_cdet47 vdd 0 preamp_bias
+Xpre_cascode_cdet47 in_cascode_cdet47 in_cascode_cdet47 pre_cascode_cdet47 reg_cascode_cdet47 cas_cascode_cdet47 rep_cascode_cdet47 ipre_cascode_cdet47 sg_cascode_cdet47 sb_cascode_cdet47 lb_cascode_cdet47 lf_cascode_cdet47 vcp_cascode_cdet47 vmc_cascode_cdet47 vdd 0 0 preamp
+Vprobe_cascode_cdet47 reg_cascode_cdet47 cas_cascode_cdet47 dc 0 ac 1
+Iprobe_cascode_cdet47 0 cas_cascode_cdet47 dc 0 ac 0
+Xshaper_cascode_cdet47 pre_cascode_cdet47 sh_cascode_cdet47 sh_cascode_cdet47 rep_cascode_cdet47 base_cascode_cdet47 iota_cascode_cdet47 vdd 0 shaper
+Xfollower_cascode_cdet47 sh_cascode_cdet47 out_cascode_cdet47 ifol_cascode_cdet47 vdd 0 follower
+Cload_cascode_cdet47 out_cascode_cdet47 0 2p
 
 * SHAPER LOOP
 Xsensor_shaper in_shaper 0 sensor cdet=47p
@@ -58,37 +69,45 @@ set wr_vecnames
 ac dec 40 10k 20g
 let cdet0_v1 = v(in_cdet0)
 let cdet47_v1 = v(in_cdet47)
-let cascode_v1 = v(cas_cascode)
+let cascode_cdet0_v1 = v(cas_cascode_cdet0)
+let cascode_cdet47_v1 = v(cas_cascode_cdet47)
 let shaper_v1 = v(fb_shaper)
 alter @Vprobe_cdet0[acmag] = 0
 alter @Vprobe_cdet47[acmag] = 0
-alter @Vprobe_cascode[acmag] = 0
+alter @Vprobe_cascode_cdet0[acmag] = 0
+alter @Vprobe_cascode_cdet47[acmag] = 0
 alter @Vprobe_shaper[acmag] = 0
 alter @Iprobe_cdet0[acmag] = 1
 alter @Iprobe_cdet47[acmag] = 1
-alter @Iprobe_cascode[acmag] = 1
+alter @Iprobe_cascode_cdet0[acmag] = 1
+alter @Iprobe_cascode_cdet47[acmag] = 1
 alter @Iprobe_shaper[acmag] = 1
 ac dec 40 10k 20g
 let cdet0_i2 = -i(Vprobe_cdet0)
 let cdet47_i2 = -i(Vprobe_cdet47)
-let cascode_i2 = -i(Vprobe_cascode)
+let cascode_cdet0_i2 = -i(Vprobe_cascode_cdet0)
+let cascode_cdet47_i2 = -i(Vprobe_cascode_cdet47)
 let shaper_i2 = -i(Vprobe_shaper)
 let cdet0_v1_re = real(ac1.cdet0_v1)
 let cdet0_v1_im = imag(ac1.cdet0_v1)
 let cdet47_v1_re = real(ac1.cdet47_v1)
 let cdet47_v1_im = imag(ac1.cdet47_v1)
-let cascode_v1_re = real(ac1.cascode_v1)
-let cascode_v1_im = imag(ac1.cascode_v1)
+let cascode_cdet0_v1_re = real(ac1.cascode_cdet0_v1)
+let cascode_cdet0_v1_im = imag(ac1.cascode_cdet0_v1)
+let cascode_cdet47_v1_re = real(ac1.cascode_cdet47_v1)
+let cascode_cdet47_v1_im = imag(ac1.cascode_cdet47_v1)
 let shaper_v1_re = real(ac1.shaper_v1)
 let shaper_v1_im = imag(ac1.shaper_v1)
 let cdet0_i2_re = real(cdet0_i2)
 let cdet0_i2_im = imag(cdet0_i2)
 let cdet47_i2_re = real(cdet47_i2)
 let cdet47_i2_im = imag(cdet47_i2)
-let cascode_i2_re = real(cascode_i2)
-let cascode_i2_im = imag(cascode_i2)
+let cascode_cdet0_i2_re = real(cascode_cdet0_i2)
+let cascode_cdet0_i2_im = imag(cascode_cdet0_i2)
+let cascode_cdet47_i2_re = real(cascode_cdet47_i2)
+let cascode_cdet47_i2_im = imag(cascode_cdet47_i2)
 let shaper_i2_re = real(shaper_i2)
 let shaper_i2_im = imag(shaper_i2)
-wrdata loop.txt cdet0_v1_re cdet0_v1_im cdet0_i2_re cdet0_i2_im cdet47_v1_re cdet47_v1_im cdet47_i2_re cdet47_i2_im cascode_v1_re cascode_v1_im cascode_i2_re cascode_i2_im shaper_v1_re shaper_v1_im shaper_i2_re shaper_i2_im
+wrdata loop.txt cdet0_v1_re cdet0_v1_im cdet0_i2_re cdet0_i2_im cdet47_v1_re cdet47_v1_im cdet47_i2_re cdet47_i2_im cascode_cdet0_v1_re cascode_cdet0_v1_im cascode_cdet0_i2_re cascode_cdet0_i2_im cascode_cdet47_v1_re cascode_cdet47_v1_im cascode_cdet47_i2_re cascode_cdet47_i2_im shaper_v1_re shaper_v1_im shaper_i2_re shaper_i2_im
 .endc
 .end

@@ -156,6 +156,10 @@ def enc_electrons(output_noise_v, gain_mv_per_fc):
 
 # LOOPS
 
+# most that the phase (at a unity crossing) or the gain in dB (at a phase crossing) may move between two points
+PHASE_STEP_LIMIT, GAIN_STEP_LIMIT = 5.0, 6.0
+
+
 def return_ratio(v1, i2):
     """Middlebrook's return ratio from a voltage injection (v1 at the loaded side) and a current injection
     (i2 flowing back into the driving side)."""
@@ -164,23 +168,81 @@ def return_ratio(v1, i2):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def phase_margin(frequency, ratio):
-    """180 degrees plus the phase of the return ratio where its magnitude first falls through 1."""
+def checked_loop(frequency, ratio):
+    """Frequency, magnitude and unwrapped phase in degrees of a return ratio, after the checks that every margin
+    needs: a rising sweep of finite values, gain above 1 and negative feedback at its start, and gain below 1 at its
+    end, so that no crossing lies beyond it."""
+    frequency, ratio = np.asarray(frequency, dtype=float), np.asarray(ratio, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != ratio.shape or frequency.size < 3:
+        raise MeasureError("the sweep needs at least three frequencies, each with its return ratio")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(ratio))):
+        raise MeasureError("the return ratio or its frequencies hold values that are not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequencies of the sweep do not rise from above 0 Hz")
     magnitude = np.abs(ratio)
     phase = np.degrees(np.unwrap(np.angle(ratio)))
     if magnitude[0] <= 1:
         raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at the lowest frequency, below 1")
     if abs(phase[0]) > 90:
         raise MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees: the loop is positive feedback")
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0:
+    if np.all(magnitude >= 1):
         raise MeasureError("the loop gain never falls below 1")
-    k = below[0]
-    x0, x1 = math.log10(frequency[k - 1]), math.log10(frequency[k])
-    y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
-    share = (0 - y0) / (y1 - y0)
-    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return 180 + crossing_phase, 10 ** (x0 + share * (x1 - x0))
+    if magnitude[-1] >= 1:
+        raise MeasureError(f"the loop gain is {magnitude[-1]:.3g} at {frequency[-1]:.3g} Hz, the end of the sweep, "
+                           f"so a crossing may lie beyond it")
+    return frequency, magnitude, phase
+
+
+def crossings(frequency, level, other, step_limit, period=None):
+    """Frequency and interpolated value of `other` wherever `level` passes through 0 (or through any whole number of
+    periods), linearly in log frequency between the two samples around it.
+
+    A sample that lies exactly on the boundary counts once. A crossing where `other` moves by more than step_limit
+    between its two samples fails, because the sweep is too coarse there to read it."""
+    if period is None:
+        band = (level >= 0).astype(int)
+    else:
+        band = np.floor(level / period)
+    found = []
+    for k in np.nonzero(band[1:] != band[:-1])[0]:
+        boundary = 0.0 if period is None else max(band[k], band[k + 1]) * period
+        share = (boundary - level[k]) / (level[k + 1] - level[k])
+        if abs(other[k + 1] - other[k]) > step_limit:
+            raise MeasureError(f"the sweep is too coarse at {frequency[k]:.4g} Hz to read a crossing "
+                               f"(moves {abs(other[k + 1] - other[k]):.3g} between two points)")
+        x0, x1 = math.log10(frequency[k]), math.log10(frequency[k + 1])
+        found.append((10 ** (x0 + share * (x1 - x0)), other[k] + share * (other[k + 1] - other[k])))
+    return found
+
+
+def unity_crossings(frequency, ratio):
+    """Frequency and phase margin in degrees at every crossing of unity gain, down or up, in sweep order."""
+    frequency, magnitude, phase = checked_loop(frequency, ratio)
+    return [(crossing, 180 + value)
+            for crossing, value in crossings(frequency, np.log10(magnitude), phase, PHASE_STEP_LIMIT)]
+
+
+def phase_margin(frequency, ratio):
+    """Least phase margin over every unity crossing of the return ratio, and the frequency of that crossing.
+
+    The margin is 180 degrees plus the unwrapped phase, so a loop whose lag passes 180 degrees before it crosses
+    gives a negative margin."""
+    crossing, margin = min(unity_crossings(frequency, ratio), key=lambda pair: pair[1])
+    return margin, crossing
+
+
+def gain_margin(frequency, ratio):
+    """Least gain margin in dB over every crossing of -180 degrees (or of -180 plus a whole number of turns), and the
+    frequency of that crossing.
+
+    A loop whose phase never reaches those values in the sweep has no gain margin to read there, and fails."""
+    frequency, magnitude, phase = checked_loop(frequency, ratio)
+    found = crossings(frequency, phase + 180, -20 * np.log10(magnitude), GAIN_STEP_LIMIT, period=360)
+    if not found:
+        raise MeasureError(f"the phase stays between {np.min(phase):.0f} and {np.max(phase):.0f} degrees up to "
+                           f"{frequency[-1]:.3g} Hz, so the sweep shows no gain margin")
+    crossing, margin = min(found, key=lambda pair: pair[1])
+    return margin, crossing
 
 
 def loop_figures(table, names):
@@ -189,9 +251,14 @@ def loop_figures(table, names):
     for name in names:
         v1 = column(table, f"{name}_v1_re") + 1j * column(table, f"{name}_v1_im")
         i2 = column(table, f"{name}_i2_re") + 1j * column(table, f"{name}_i2_im")
-        margin, crossing = phase_margin(frequency, return_ratio(v1, i2))
+        ratio = return_ratio(v1, i2)
+        margin, crossing = phase_margin(frequency, ratio)
         figures[f"pm_{name}_deg"] = margin
         figures[f"crossover_{name}_mhz"] = crossing / 1e6
+        figures[f"unity_crossings_{name}"] = len(unity_crossings(frequency, ratio))
+        margin, crossing = gain_margin(frequency, ratio)
+        figures[f"gm_{name}_db"] = margin
+        figures[f"phase_crossover_{name}_mhz"] = crossing / 1e6
     return figures
 
 
@@ -266,7 +333,14 @@ def bench_zin(folder):
 
 
 def bench_loop(folder):
-    return loop_figures(read_table(folder / "loop.txt"), ["cdet0", "cdet47", "cascode", "shaper"])
+    figures = loop_figures(read_table(folder / "loop.txt"),
+                           ["cdet0", "cdet47", "cascode_cdet0", "cascode_cdet47", "shaper"])
+
+    # the cascode row takes the worse detector
+    for kind, unit in (("pm", "deg"), ("gm", "db")):
+        figures[f"{kind}_cascode_{unit}"] = min(figures[f"{kind}_cascode_cdet0_{unit}"],
+                                                figures[f"{kind}_cascode_cdet47_{unit}"])
+    return figures
 
 
 def bench_headroom(folder):
@@ -338,7 +412,8 @@ PRINTED = {
     "linearity": ["nonlinearity_pct", "low_margin_v", "high_margin_v"],
     "noise": ["enc_e"],
     "zin": ["zin_ohm"],
-    "loop": ["pm_cdet0_deg", "pm_cdet47_deg", "pm_cascode_deg", "pm_shaper_deg"],
+    "loop": ["pm_cdet0_deg", "pm_cdet47_deg", "pm_cascode_deg", "pm_shaper_deg", "gm_cdet0_db", "gm_cdet47_db",
+             "gm_cascode_db", "gm_shaper_db"],
     "headroom": ["margin_mv", "regulation_margin_mv", "replica_offset_mv", "ota_tail_margin_mv",
                  "follower_source_margin_mv"],
     "power": ["power_mw"],

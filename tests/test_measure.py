@@ -243,6 +243,170 @@ def test_positive_feedback_fails():
         measure.phase_margin(frequency, -two_pole(frequency, 1000, 1e6, 1e8))
 
 
+def shaped_loop(frequency, log_gain, phase):
+    """Return ratio with a given log10 magnitude and phase in degrees, each a function of log10 frequency. Below
+    3.16 MHz the phase ramps from 0 at 10 kHz, so that every loop starts as negative feedback."""
+    x = np.log10(frequency)
+    return 10 ** log_gain(x) * np.exp(1j * np.radians(np.where(x < 6.5, phase(6.5) * (x - 4) / 2.5, phase(x))))
+
+
+def cubic_gain(x):
+    # log10 |T| crosses 0 falling at 10 MHz, rising at 100 MHz and falling at 1 GHz
+    return -0.5 * (x - 7) * (x - 8) * (x - 9)
+
+
+@pytest.mark.parametrize("margins", [(40.0, 70.0), (70.0, 40.0)])
+def test_phase_margin_is_the_worst_of_three_crossings(margins):
+    # the phase runs linearly in log frequency from the first margin at 10 MHz to the second at 1 GHz, so the
+    # rising crossing at 100 MHz lies half way between them
+    first, last = margins
+    frequency = np.logspace(4, 10.5, 2601)
+    ratio = shaped_loop(frequency, cubic_gain, lambda x: first - 180 + (last - first) * (x - 7) / 2)
+    found = measure.unity_crossings(frequency, ratio)
+    assert [crossing for crossing, _ in found] == pytest.approx([1e7, 1e8, 1e9], rel=1e-3)
+    assert [margin for _, margin in found] == pytest.approx([first, (first + last) / 2, last], abs=0.05)
+    margin, crossing = measure.phase_margin(frequency, ratio)
+    assert margin == pytest.approx(min(margins), abs=0.05)
+    assert crossing == pytest.approx(1e7 if first < last else 1e9, rel=1e-3)
+
+
+def test_negative_margin_at_a_later_crossing_is_reported():
+    frequency = np.logspace(4, 10.5, 2601)
+    ratio = shaped_loop(frequency, cubic_gain, lambda x: -90 - 60 * (x - 7))
+    margin, crossing = measure.phase_margin(frequency, ratio)
+    assert margin == pytest.approx(-30.0, abs=0.05)
+    assert crossing == pytest.approx(1e9, rel=1e-3)
+
+
+def test_gain_margin_of_three_equal_poles():
+    # A / (1 + s/p)^3 reaches -180 degrees at sqrt(3) p, where its gain is A / 8
+    frequency = np.logspace(3, 11, 3201)
+    s = 1j * frequency / 1e7
+    margin, crossing = measure.gain_margin(frequency, 4 / (1 + s) ** 3)
+    assert margin == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert crossing == pytest.approx(math.sqrt(3) * 1e7, rel=1e-3)
+
+
+@pytest.mark.parametrize("gains", [(-20.0, -12.0), (-12.0, -20.0)])
+def test_gain_margin_is_the_worst_of_two_phase_crossings(gains):
+    # the phase passes -180 degrees falling at 1 GHz and rising at 3.16 GHz, and stays at -140 degrees above
+    # 5.6 GHz; the gain in dB runs linearly in log frequency from the first given value to the second
+    first, last = gains
+    frequency = np.logspace(4, 10.5, 2601)
+    phase = lambda x: np.where(x < 9, -90 - 90 * (x - 7) / 2,
+                               -180 - 40 * np.sin(2 * np.pi * np.clip(x - 9, None, 0.75)))
+    gain = lambda x: np.where(x < 9, 1 - (x - 7) / 2 * (1 - first / 20),
+                              (first + (last - first) * (x - 9) / 0.5) / 20 - np.clip(x - 9.5, 0, None))
+    ratio = shaped_loop(frequency, gain, phase)
+    margin, crossing = measure.gain_margin(frequency, ratio)
+    assert margin == pytest.approx(-max(gains), abs=0.05)
+    assert crossing == pytest.approx(1e9 if first > last else 10 ** 9.5, rel=2e-3)
+
+
+def test_loop_with_no_phase_crossing_has_no_gain_margin():
+    frequency = np.logspace(3, 11, 801)
+    ratio = two_pole(frequency, 1000, 1e6, 1.2e9)
+    assert measure.phase_margin(frequency, ratio)[0] > 50
+    with pytest.raises(MeasureError, match="no gain margin"):
+        measure.gain_margin(frequency, ratio)
+
+
+def test_loop_still_above_one_at_the_sweep_end_fails():
+    frequency = np.logspace(4, 8.7, 1881)
+    with pytest.raises(MeasureError, match="end of the sweep"):
+        measure.phase_margin(frequency, shaped_loop(frequency, cubic_gain, lambda x: -100 + 0 * x))
+
+
+def test_sweep_too_coarse_at_a_crossing_fails():
+    frequency = np.logspace(4, 10.5, 14)
+    ratio = shaped_loop(frequency, cubic_gain, lambda x: -100 - 30 * (x - 7))
+    with pytest.raises(MeasureError, match="too coarse"):
+        measure.phase_margin(frequency, ratio)
+
+
+@pytest.mark.parametrize("spoil", ["nan", "short", "falling"])
+def test_garbled_loop_fails(spoil):
+    frequency = np.logspace(3, 11, 801)
+    ratio = two_pole(frequency, 1000, 1e6, 1e8)
+    if spoil == "nan":
+        ratio[400] = np.nan
+    elif spoil == "short":
+        ratio = ratio[:-1]
+    else:
+        frequency = frequency[::-1]
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, ratio)
+    with pytest.raises(MeasureError):
+        measure.gain_margin(frequency, ratio)
+
+
+def three_pole(frequency, gain, first, second, third):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second) * (1 + s / third))
+
+
+def loop_table(frequency, ratios):
+    """Injection columns whose return ratio is each given one: equal voltage and current ratios A give
+    T = (A - 1) / 2."""
+    table = {"frequency": frequency}
+    for name, ratio in ratios.items():
+        injection = 2 * ratio + 1
+        v1, i2 = -1 / (1 + injection), injection / (1 + injection)
+        table.update({f"{name}_v1_re": v1.real, f"{name}_v1_im": v1.imag,
+                      f"{name}_i2_re": i2.real, f"{name}_i2_im": i2.imag})
+    return table
+
+
+def bench_loops(frequency, worse_cascode):
+    # the cascode loop at one detector has its upper poles lower, so both its margins are smaller
+    loops = {"cdet0": (1000, 1e6, 1.2e9, 1e11), "cdet47": (1000, 1e5, 1e9, 1e11), "shaper": (300, 1e6, 2e9, 2e10),
+             "cascode_cdet0": (100, 1e7, 1e9, 2e10), "cascode_cdet47": (100, 1e7, 1e9, 2e10)}
+    loops[worse_cascode] = (100, 1e7, 3e8, 3e9)
+    return {name: three_pole(frequency, *poles) for name, poles in loops.items()}
+
+
+@pytest.mark.parametrize("worse", ["cascode_cdet0", "cascode_cdet47"])
+def test_cascode_figures_take_the_worse_detector_in_both_orders(tmp_path, monkeypatch, capsys, worse):
+    frequency = np.logspace(3, 12, 3601)
+    ratios = bench_loops(frequency, worse)
+    write_table(tmp_path / "loop.txt", loop_table(frequency, ratios))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.main(["measure.py", "loop"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == measure.PRINTED["loop"]
+    details = dict(line.split(" = ") for line in (tmp_path / "details.txt").read_text().splitlines())
+
+    better = "cascode_cdet47" if worse == "cascode_cdet0" else "cascode_cdet0"
+    margin, _ = measure.phase_margin(frequency, ratios[worse])
+    gain, _ = measure.gain_margin(frequency, ratios[worse])
+    assert float(printed["pm_cascode_deg"]) == pytest.approx(margin, abs=1e-4)
+    assert float(printed["gm_cascode_db"]) == pytest.approx(gain, abs=1e-4)
+    assert float(details[f"pm_{worse}_deg"]) == pytest.approx(margin, abs=1e-4)
+    assert float(details[f"pm_{better}_deg"]) > margin + 5
+    assert float(details[f"gm_{better}_db"]) > gain + 3
+    for name in ("cdet0", "cdet47", "shaper"):
+        assert float(printed[f"pm_{name}_deg"]) == pytest.approx(measure.phase_margin(frequency, ratios[name])[0],
+                                                                 abs=1e-4)
+        assert float(printed[f"gm_{name}_db"]) == pytest.approx(measure.gain_margin(frequency, ratios[name])[0],
+                                                                abs=1e-4)
+
+
+def test_loop_bench_without_a_cascode_loop_fails(tmp_path):
+    frequency = np.logspace(3, 12, 3601)
+    ratios = bench_loops(frequency, "cascode_cdet47")
+    del ratios["cascode_cdet0"]
+    write_table(tmp_path / "loop.txt", loop_table(frequency, ratios))
+    with pytest.raises(MeasureError, match="cascode_cdet0"):
+        measure.bench_loop(tmp_path)
+
+
+def test_loop_bench_without_its_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["measure.py", "loop"])
+    assert stop.value.code not in (0, None)
+
+
 # HEADROOM
 
 def headroom_table(first, second, count=50):
