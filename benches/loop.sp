@@ -60,13 +60,15 @@ Iprobe_shaper 0 fb_shaper dc 0 ac 0
 Xfollower_shaper sh_shaper out_shaper ifol_shaper vdd 0 follower
 Cload_shaper out_shaper 0 2p
 
-.options noopiter
+* KLU solves the operating points, which take most of the run with the core's wiring resistance, about three
+* times faster than the default solver and gives the same return ratios. It must stay out of .noise decks.
+.options noopiter klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac dec 40 10k 20g
+ac dec 20 10k 20g
 let cdet0_v1 = v(in_cdet0)
 let cdet47_v1 = v(in_cdet47)
 let cascode_cdet0_v1 = v(cas_cascode_cdet0)
@@ -82,7 +84,7 @@ alter @Iprobe_cdet47[acmag] = 1
 alter @Iprobe_cascode_cdet0[acmag] = 1
 alter @Iprobe_cascode_cdet47[acmag] = 1
 alter @Iprobe_shaper[acmag] = 1
-ac dec 40 10k 20g
+ac dec 20 10k 20g
 let cdet0_i2 = -i(Vprobe_cdet0)
 let cdet47_i2 = -i(Vprobe_cdet47)
 let cascode_cdet0_i2 = -i(Vprobe_cascode_cdet0)
