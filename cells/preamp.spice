@@ -1,14 +1,18 @@
 .subckt preamp in feedback out regulation cascode replica ibias splitgate splitbias loadbias liftbias vcp vmc vdd vss vssin
 
 * INPUT BRANCH
-XM1 x in vssin vss sg13_lv_nmos w=2000u l=0.5u ng=400                  ; gm/ID 21, L 0.5, 1.0 uA/um
+XM1 x in vssin vss sg13_lv_nmos w=2000u l=0.5u ng=400                  ; gm/ID 20, L 0.5, 1.1 uA/um
 XMPS x splitgate degeneration vdd sg13_lv_pmos w=216u l=0.5u ng=90    ; gm/ID 6, L 0.5, 8.3 uA/um
 XRS vdd degeneration vss rppd w=45u l=14u
-XM2 out cascode x vss sg13_lv_nmos w=126u l=0.18u ng=42              ; gm/ID 20.5, L 0.18, 1.95 uA/um
-XMPC out vcp load vdd sg13_lv_pmos w=630u l=0.26u ng=90              ; gm/ID 21, L 0.26, 0.51 uA/um
-XMPL load loadbias vdd vdd sg13_lv_pmos w=316.8u l=0.5u ng=60        ; gm/ID 16, L 0.5, 0.79 uA/um
+XM2 out cascode x vss sg13_lv_nmos w=126u l=0.18u ng=42              ; gm/ID 17, L 0.18, 3.5 uA/um
+
+* The load runs M2 at 0.25 mA at slow_cold and more elsewhere, so that gm2 holds x against M1's gds in the cascode
+* loop with no detector. XMPC keeps its width, because its drain loads the output.
+XMPC out vcp load vdd sg13_lv_pmos w=630u l=0.26u ng=90              ; gm/ID 19, L 0.26, 0.75 uA/um
+XMPL load loadbias vdd vdd sg13_lv_pmos w=633.6u l=0.5u ng=120       ; gm/ID 16, L 0.5, 0.74 uA/um
+
 XCO out vss cap_cmim w=35u l=35u
-XCR regulation vss cap_cmim w=21u l=21u                               ; over 60 deg with the drawn 0.57 pF on x
+XCR regulation vss cap_cmim w=29.7u l=29.7u                           ; cascode loop at 110 to 180 MHz, under the drawn x pole
 
 * FEEDBACK
 XCF1 out feedback cap_cmim w=12.9u l=12.9u
@@ -29,9 +33,9 @@ XMAC regulation vmc stack vss sg13_lv_nmos w=150u l=0.26u ng=15      ; gm/ID 19,
 XMPA regulation splitbias vdd vdd sg13_lv_pmos w=37.5u l=0.5u ng=10  ; gm/ID 6, L 0.5, 8.3 uA/um
 
 * REPLICA
-XM1R xr gr vssin vss sg13_lv_nmos w=40u l=0.5u ng=8                    ; gm/ID 21, L 0.5, 1.0 uA/um, M1's finger
-XM2R replica cascode xr vss sg13_lv_nmos w=24u l=0.18u ng=8          ; gm/ID 20.5, L 0.18, M2's finger and its 1.7 uA/um as run
-XMPR replica loadbias vdd vdd sg13_lv_pmos w=42.24u l=0.5u ng=8      ; gm/ID 17, L 0.5, 0.68 uA/um
+XM1R xr gr vssin vss sg13_lv_nmos w=40u l=0.5u ng=8                    ; gm/ID 20, L 0.5, 1.2 uA/um, M1's finger
+XM2R replica cascode xr vss sg13_lv_nmos w=24u l=0.18u ng=8          ; gm/ID 20, L 0.18, M2's finger at M1R's 2.0 uA/um
+XMPR replica loadbias vdd vdd sg13_lv_pmos w=52.8u l=0.5u ng=10       ; gm/ID 16, L 0.5, 0.82 uA/um, M1R at M1's density
 XMPRS replica ibias vdd vdd sg13_lv_pmos w=3.7u l=0.5u ng=1          ; gm/ID 6, L 0.5, 8.3 uA/um
 XRF1R replica gr vss rppd w=1u l=28u
 XMNFR gr liftbias vss vss sg13_lv_nmos w=97.2u l=2u ng=18            ; gm/ID 22, L 2.0, 0.25 uA/um, equal to XMNF
