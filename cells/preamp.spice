@@ -4,7 +4,7 @@
 XM1 x in vssin vss sg13_lv_nmos w=2000u l=0.5u ng=400                  ; gm/ID 20, L 0.5, 1.1 uA/um
 XMPS x splitgate degeneration vdd sg13_lv_pmos w=216u l=0.5u ng=90    ; gm/ID 6, L 0.5, 8.3 uA/um
 XRS vdd degeneration vss rppd w=45u l=14u
-XM2 out cascode x vss sg13_lv_nmos w=126u l=0.18u ng=42              ; gm/ID 17, L 0.18, 3.5 uA/um
+XM2 out cascode x vss sg13_lv_nmos w=168u l=0.18u ng=56              ; gm/ID 19, L 0.18, 2.6 uA/um
 
 * The load runs M2 at 0.25 mA at slow_cold and more elsewhere, so that gm2 holds x against M1's gds in the cascode
 * loop with no detector. XMPC keeps its width, because its drain loads the output.
