@@ -21,8 +21,8 @@ CUTS = ["via1", "via2", "via3", "via4", "topvia1"]
 # Largest DC current of each net, mA, from operating points of the channel at tt and fast_hot; every one is
 # largest at fast_hot. Nets not listed carry gate or leakage current only.
 CURRENT = {
-    "vdd": 4.2, "vssin": 3.3, "x": 3.3, "degeneration": 2.9, "vss": 0.9, "regulation": 0.46, "stack": 0.46,
-    "out": 0.38, "load": 0.38, "shift": 0.33, "replica": 0.10, "xr": 0.06, "tap": 0.04, "gr": 0.04,
+    "vdd": 4.6, "vssin": 3.7, "x": 3.6, "degeneration": 2.9, "vss": 0.9, "regulation": 0.46, "stack": 0.46,
+    "out": 0.75, "load": 0.75, "shift": 0.33, "replica": 0.10, "xr": 0.06, "tap": 0.04, "gr": 0.04,
 }
 WIRE_LIMIT = 2.0  # mA per um of Metal2 to Metal5 width at 105 C, SG13G2 process specification, section 2.15
 CUT_LIMIT = 0.4  # mA per via cut at 105 C
