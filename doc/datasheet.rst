@@ -30,7 +30,7 @@ leaf of the core, the shaper, the OTA, the follower and the reference are schema
 Pins
 ----
 
-The channel is the subcircuit ``channel`` with four ports.
+The channel is the subcircuit ``channel`` with five ports.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,11 @@ The channel is the subcircuit ``channel`` with four ports.
    * - vss
      - ground
      - 0 V
-     - ground and substrate
+     - ground and substrate of every block
+   * - vssin
+     - ground
+     - 0 V
+     - the sources of M1 and its replica, and the detector's return. It taps no substrate.
 
 The levels are the baselines of the headroom bench before its signal, from the CI run named under Results
 (``python3 doc/plots.py levels`` on its headroom run folders).
@@ -108,7 +112,7 @@ model_nonlinearity).
 
 .. results start
 
-From the CI run of ``make check`` on a clean clone at commit 434370d (later commits changed only documents): ``signoff run`` of signoff/galpeak.toml at tt, slow_cold, slow_hot and fast_hot with 20 mismatch seeds at the corners that each mismatch row names, and of signoff/preamp.toml at the same four corners. Both ended SIGNOFF PASS. The channel rows simulate the drawn core extracted with the other cells as schematics, the model rows come from the model built from block simulations of that netlist, and the preamplifier row simulates the extracted core with its bias, the detector and the shaper as load.
+From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 mismatch seeds at the corners that each mismatch row names), signoff/galpeak_rc.toml (core extracted with its wiring resistance, nominal devices) and signoff/preamp.toml (the core alone, with wiring resistance) at commit 05b93a6, at tt, slow_cold, slow_hot and fast_hot. galpeak_rc and preamp ended SIGNOFF PASS; galpeak ended SIGNOFF FAIL on the two package rows only, which stand in signoff/pending. The worst value is the one nearest its limit.
 
 .. list-table::
    :header-rows: 1
@@ -125,133 +129,133 @@ From the CI run of ``make check`` on a clean clone at commit 434370d (later comm
    * - conversion_gain
      - >= 2.55 and <= 3.45
      - mV/fC
-     - 2.972
-     - 2.679
-     - 2.657
-     - 3.217
+     - 2.948 / 2.925
+     - 2.672 / 2.655
+     - 2.644 / 2.624
+     - 3.171 / 3.139
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - peaking_time
      - >= 14 and <= 26
      - ns
-     - 20.08
-     - 24.35
-     - 24.11
-     - 16.85
+     - 19.9 / 20
+     - 24.06 / 24.14
+     - 23.81 / 23.9
+     - 16.76 / 16.86
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - nonlinearity
      - <= 1
      - % FS
-     - 0.05767
-     - 0.04296
-     - 0.02621
-     - 0.1227
+     - 0.05363 / 0.05471
+     - 0.03496 / 0.03526
+     - 0.02377 / 0.02625
+     - 0.1273 / 0.1322
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - output_low_margin
      - >= 0.1
      - V
-     - 0.8654
-     - 0.7558
-     - 0.7522
-     - 0.9691
+     - 0.8696 / 0.8717
+     - 0.7585 / 0.7599
+     - 0.7558 / 0.7577
+     - 0.9751 / 0.9781
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - output_high_margin
      - >= 0.1
      - V
-     - 0.1852
-     - 0.1893
-     - 0.1946
-     - 0.1885
+     - 0.1822 / 0.1812
+     - 0.1869 / 0.1864
+     - 0.1916 / 0.1907
+     - 0.1848 / 0.1833
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - stack_saturation
      - >= 0
      - mV
-     - 75.3
-     - 62.3
-     - 79.28
-     - 72.36
+     - 71.59 / 68.82
+     - 41.72 / 40.19
+     - 72.17 / 69.45
+     - 69.9 / 74.39
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - enc
      - <= 2400
      - e- rms
-     - 1928
-     - 1752
-     - 2195
-     - 2134
+     - 1954 / 1990
+     - 1771 / 1797
+     - 2218 / 2252
+     - 2167 / 2218
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - enc_typical_stretch
      - <= 1800
      - e- rms
-     - 1928
+     - 1954 / 1990
      -
      -
      -
      -
-     - stretch, not met, schematic, preamp extracted
+     - stretch, not met, schematic, preamp extracted; with resistance stretch, not met
    * - input_impedance
      - <= 250
      - ohm
-     - 145.7
-     - 184.4
-     - 177.4
-     - 124.2
+     - 139.4 / 141.8
+     - 173.5 / 175.6
+     - 167.7 / 169.8
+     - 120.6 / 123.2
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - preamp_phase_margin_cdet0
      - >= 50
      - deg
-     - 63.47
-     - 59.42
-     - 65.37
-     - 68.2
+     - 71.42 / 73.16
+     - 67.92 / 70.04
+     - 72.31 / 74.34
+     - 75.18 / 76.44
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - preamp_phase_margin_cdet47
      - >= 50
      - deg
-     - 95.49
-     - 94.45
-     - 96.09
-     - 96.28
+     - 97.05 / 97.04
+     - 95.94 / 95.99
+     - 97.71 / 97.8
+     - 97.98 / 97.88
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - cascode_phase_margin
      - >= 50
      - deg
-     - 64.18
-     - 61.68
-     - 65.11
-     - 66.03
+     - 66.24 / 68.1
+     - 63.52 / 65.86
+     - 67.75 / 70.23
+     - 69.42 / 70.78
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - shaper_phase_margin
      - >= 50
      - deg
-     - 84.29
-     - 85.02
-     - 84.35
-     - 85.15
+     - 84.34 / 84.28
+     - 85.07 / 85
+     - 84.41 / 84.36
+     - 85.38 / 85.4
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - power
      - <= 5
      - mW
-     - 4.078
+     - 4.367 / 4.315
      -
      -
      -
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - function_typical
      - >= 2.55 and <= 3.45
      - mV/fC
-     - 2.972
+     - 2.948
      -
      -
      -
@@ -260,37 +264,37 @@ From the CI run of ``make check`` on a clean clone at commit 434370d (later comm
    * - function
      - >= 2.55 and <= 3.45
      - mV/fC
-     - 2.972
-     - 2.68
-     - 2.658
-     - 3.216
+     - 2.948
+     - 2.673
+     - 2.645
+     - 3.169
      -
      - met, schematic, preamp extracted
    * - startup
      - <= 10
      - us
-     - 6.031
-     - 7.904
-     - 7.577
-     - 4.449
+     - 6.033
+     - 7.893
+     - 7.549
+     - 4.503
      -
      - met, schematic, preamp extracted
    * - model_agreement
      - <= 3
      - %
-     - 0.1442
-     - 0.191
-     - 0.09962
-     - 0.4252
+     - 0.1008
+     - 0.1088
+     - 0.07602
+     - 0.4397
      -
      - met, model from schematic, preamp extracted
    * - overload_recovery_stretch
      - <= 1
      - % FS
-     - 20.35
-     - 32.68
-     - 22.65
-     - 10.29
+     - 6.095
+     - 19.49
+     - 2.359
+     - 1.393
      -
      - stretch, not met, schematic, preamp extracted
    * - output_high_margin_mismatch
@@ -300,7 +304,7 @@ From the CI run of ``make check`` on a clean clone at commit 434370d (later comm
      -
      -
      -
-     - 0.1845 (slow_cold, sample 12 of 20)
+     - 0.1806 (slow_cold, sample 18 of 20)
      - met, schematic, preamp extracted
    * - output_low_margin_mismatch
      - >= 0.1
@@ -309,7 +313,7 @@ From the CI run of ``make check`` on a clean clone at commit 434370d (later comm
      -
      -
      -
-     - 0.7463 (slow_cold, sample 19 of 20)
+     - 0.7526 (slow_cold, sample 13 of 20)
      - met, schematic, preamp extracted
    * - nonlinearity_mismatch
      - <= 1
@@ -318,7 +322,7 @@ From the CI run of ``make check`` on a clean clone at commit 434370d (later comm
      -
      -
      -
-     - 0.04647 (slow_cold, sample 12 of 20)
+     - 0.03739 (slow_cold, sample 4 of 20)
      - met, schematic, preamp extracted
    * - conversion_gain_mismatch
      - >= 2.55 and <= 3.45
@@ -327,7 +331,7 @@ From the CI run of ``make check`` on a clean clone at commit 434370d (later comm
      -
      -
      -
-     - 2.648 (slow_cold, sample 8 of 40)
+     - 2.65 (slow_cold, sample 7 of 20)
      - met, schematic, preamp extracted
    * - stack_saturation_mismatch
      - >= 0
@@ -336,80 +340,98 @@ From the CI run of ``make check`` on a clean clone at commit 434370d (later comm
      -
      -
      -
-     - 58.49 (slow_cold, sample 18 of 40)
+     - 37.81 (slow_cold, sample 18 of 20)
      - met, schematic, preamp extracted
    * - regulation_saturation
      - >= 0
      - mV
-     - 134.2
-     - 203.4
-     - 115.9
-     - 72.42
+     - 136.1 / 137.2
+     - 197.2 / 198.5
+     - 92.16 / 93.12
+     - 73.95 / 75.5
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - replica_tracking
      - <= 10
      - mV
-     - 1.918
-     - 0.8012
-     - 0.003578
-     - 3.653
+     - 1.925 / 3.195
+     - 2.129 / 2.863
+     - 3.938 / 5.123
+     - 1.208 / 3.145
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - ota_tail_saturation
      - >= 0
      - mV
-     - 192.5
-     - 118.6
-     - 85.49
-     - 264.7
+     - 189.2 / 189.6
+     - 116.2 / 116.4
+     - 81.67 / 82.05
+     - 260.3 / 261
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - follower_source_saturation
      - >= 0
      - mV
-     - 66.65
-     - 95.58
-     - 56.39
-     - 43.98
+     - 63.6 / 62.63
+     - 93.18 / 92.63
+     - 53.35 / 52.45
+     - 40.26 / 38.77
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - pulse_tail
      - <= 1
      - %
-     - 0.1848
-     - 0.4761
-     - 0.1814
-     - 0.167
+     - 0.2583 / 0.2558
+     - 0.5839 / 0.5754
+     - 0.1455 / 0.1705
+     - 0.1798 / 0.1807
      -
-     - met, schematic, preamp extracted
+     - met, schematic, preamp extracted; with resistance met
    * - model_enc
      - <= 2400
      - e- rms
-     - 1886
-     - 1713
-     - 2143
-     - 2096
+     - 1914
+     - 1733
+     - 2168
+     - 2133
      -
      - met, model from schematic, preamp extracted
    * - model_nonlinearity
      - <= 1
      - % FS
-     - 0.05993
-     - 0.0338
-     - 0.04605
-     - 0.1196
+     - 0.06121
+     - 0.03393
+     - 0.04975
+     - 0.127
      -
      - met, model from schematic, preamp extracted
+   * - package_gain_shift
+     - <= 0.5
+     - %
+     - 1.765
+     - 1.336
+     - 1.539
+     - 2.307
+     -
+     - pending, schematic, preamp extracted
+   * - package_crosstalk
+     - <= 1
+     - %
+     - 1.93
+     - 1.455
+     - 1.568
+     - 2.471
+     -
+     - pending, schematic, preamp extracted
    * - preamp_input_impedance
      - <= 250
      - ohm
-     - 145.7
-     - 184.4
-     - 177.4
-     - 124.2
+     - 141.7
+     - 175.5
+     - 169.8
+     - 123.2
      -
-     - met, extracted layout
+     - met, extracted layout with wiring resistance
 
 .. results end
 

@@ -247,7 +247,7 @@ drawing, its ports and the benches. Entries S8 to S13 are still open, and each s
        (61.7 with 47 pF), and the margin was read at the first unity crossing only.
      - serious
      - The loop bench breaks the cascode loop at 0 and 47 pF, reads every loop at its worst unity crossing
-       and prints its gain margins. COMPENSATION_FIX
+       and prints its gain margins. The load runs twice the current through M2 (XMPL twice as wide, M2 a third wider) and XCR is twice its area: 63.5 degrees or more with the core extracted for capacitance and 65.9 with its wiring resistance, the worse detector at the worst corner (slow_cold).
      - cascode_phase_margin, the worse of the two cases, in both views
    * - S7
      - M1's source and the output stage shared vss. With 1 nH and 0.5 ohm in each supply pin and the detector
@@ -255,7 +255,7 @@ drawing, its ports and the benches. Entries S8 to S13 are still open, and each s
        detector.
      - serious
      - An input ground pin, vssin, for M1, its replica and the detector, and a package bench with a second
-       channel on the same pins. The rows are not met: PACKAGE_FIGURES The vss bounce still reaches M1
+       channel on the same pins. The rows are not met: the gain shift is 1.34 to 2.31 % and the crosstalk 1.45 to 2.47 % over the corners. The vss bounce still reaches M1
        through its body, which must stay on the vss ties, and M1's own current change drops across the vssin
        lead. The attempts are recorded in the design notes, and both rows stand in signoff/pending.
      - package_gain_shift and package_crosstalk (pending)

@@ -22,7 +22,8 @@ COLORS = {"tt": "tab:blue", "slow_cold": "tab:cyan", "slow_hot": "tab:red", "fas
 LOOPS = {
     "cdet0": "preamplifier, no detector",
     "cdet47": "preamplifier, 47 pF",
-    "cascode": "regulated cascode",
+    "cascode_cdet0": "regulated cascode, no detector",
+    "cascode_cdet47": "regulated cascode, 47 pF",
     "shaper": "shaper OTA",
 }
 LINEARITY_CHARGES = [5, 10, 20, 30, 40, 50]

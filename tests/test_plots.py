@@ -103,7 +103,7 @@ def test_impedance_at_fifty_megahertz():
 def test_loop_curves_give_each_margin_in_its_own_column():
     frequency = np.logspace(3, 11, 2001)
     ratios = {"cdet0": two_pole(frequency, 1000, 1e6, 1.2e9), "cdet47": two_pole(frequency, 1000, 1e6, 1e11),
-              "cascode": two_pole(frequency, 100, 1e7, 3e8), "shaper": two_pole(frequency, 1000, 1e5, 1e12)}
+              "cascode_cdet0": two_pole(frequency, 100, 1e7, 3e8), "cascode_cdet47": two_pole(frequency, 100, 1e7, 4e8), "shaper": two_pole(frequency, 1000, 1e5, 1e12)}
     curves = plots.loop_curves(loop_table(frequency, ratios))
     for name, ratio in ratios.items():
         margin, crossover = measure.phase_margin(frequency, ratio)

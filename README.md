@@ -20,11 +20,14 @@ signal starts.
 The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, results at every corner and under
 mismatch, the main curves, the area and what the move to 1.2 V changed in the design.
 
-The preamplifier core (`cells/preamp.spice`) is drawn by `layout/preamp.py` and every channel bench simulates it
-extracted (Magic, capacitance only), with the other cells as schematics with estimated wire loads. The core alone
+The preamplifier core (`cells/preamp.spice`) is drawn by `layout/preamp.py` from a current table, and every channel
+bench simulates it extracted, with the other cells as schematics with estimated wire loads: capacitance only in
+`signoff/galpeak.toml`, with its mismatch rows, and with Magic's wiring resistance too in `signoff/galpeak_rc.toml`
+at the four corners. M1 and its replica return to their own pin, `vssin`, to which the detector returns, and a
+package bench runs two channels on shared supply pins. The core alone
 is judged in `signoff/preamp.toml`: zero DRC errors with the kit's deck, an LVS match, its extraction, and its input
 impedance with its bias, the detector and the shaper as load. A planted layout fault (a Cf half wired to the
-feedback track) must fail its LVS. The drawing is 23,173 um2 (171.1 um by 135.5 um).
+feedback track) must fail its LVS. The drawing is 26,640 um2 (197.0 um by 135.2 um).
 
 ![drawn preamplifier core](doc/layout.png)
 
@@ -42,42 +45,44 @@ reason in `signoff/pending`, and the runs at the crossings of the specification'
 `doc/crossings.rst`.
 
 <!-- results start -->
-From the CI run of `make check` on a clean clone at commit 434370d (later commits changed only documents): `signoff run` of signoff/galpeak.toml at tt, slow_cold, slow_hot and fast_hot with 20 mismatch seeds at the corners that each mismatch row names, and of signoff/preamp.toml at the same four corners. Both ended SIGNOFF PASS. The channel rows simulate the drawn core extracted with the other cells as schematics, the model rows come from the model built from block simulations of that netlist, and the preamplifier row simulates the extracted core with its bias, the detector and the shaper as load. The worst value is the one nearest its limit.
+From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 mismatch seeds at the corners that each mismatch row names), signoff/galpeak_rc.toml (core extracted with its wiring resistance, nominal devices) and signoff/preamp.toml (the core alone, with wiring resistance) at commit 05b93a6, at tt, slow_cold, slow_hot and fast_hot. galpeak_rc and preamp ended SIGNOFF PASS; galpeak ended SIGNOFF FAIL on the two package rows only, which stand in signoff/pending. The worst value is the one nearest its limit.
 
-| row | limit | tt | worst (where) | status |
-|---|---|---|---|---|
-| conversion_gain | >= 2.55 and <= 3.45 mV/fC | 2.972 | 2.657 (slow_hot) | met, schematic, preamp extracted |
-| peaking_time | >= 14 and <= 26 ns | 20.08 | 24.35 (slow_cold) | met, schematic, preamp extracted |
-| nonlinearity | <= 1 % FS | 0.05767 | 0.1227 (fast_hot) | met, schematic, preamp extracted |
-| output_low_margin | >= 0.1 V | 0.8654 | 0.7522 (slow_hot) | met, schematic, preamp extracted |
-| output_high_margin | >= 0.1 V | 0.1852 | 0.1852 (tt) | met, schematic, preamp extracted |
-| stack_saturation | >= 0 mV | 75.3 | 62.3 (slow_cold) | met, schematic, preamp extracted |
-| enc | <= 2400 e- rms | 1928 | 2195 (slow_hot) | met, schematic, preamp extracted |
-| enc_typical_stretch | <= 1800 e- rms | 1928 | 1928 (tt) | stretch, not met, schematic, preamp extracted |
-| input_impedance | <= 250 ohm | 145.7 | 184.4 (slow_cold) | met, schematic, preamp extracted |
-| preamp_phase_margin_cdet0 | >= 50 deg | 63.47 | 59.42 (slow_cold) | met, schematic, preamp extracted |
-| preamp_phase_margin_cdet47 | >= 50 deg | 95.49 | 94.45 (slow_cold) | met, schematic, preamp extracted |
-| cascode_phase_margin | >= 50 deg | 64.18 | 61.68 (slow_cold) | met, schematic, preamp extracted |
-| shaper_phase_margin | >= 50 deg | 84.29 | 84.29 (tt) | met, schematic, preamp extracted |
-| power | <= 5 mW | 4.078 | 4.078 (tt) | met, schematic, preamp extracted |
-| function_typical | >= 2.55 and <= 3.45 mV/fC | 2.972 | 2.972 (tt) | met, schematic, preamp extracted |
-| function | >= 2.55 and <= 3.45 mV/fC | 2.972 | 2.658 (slow_hot) | met, schematic, preamp extracted |
-| startup | <= 10 us | 6.031 | 7.904 (slow_cold) | met, schematic, preamp extracted |
-| model_agreement | <= 3 % | 0.1442 | 0.4252 (fast_hot) | met, model from schematic, preamp extracted |
-| overload_recovery_stretch | <= 1 % FS | 20.35 | 32.68 (slow_cold) | stretch, not met, schematic, preamp extracted |
-| output_high_margin_mismatch | >= 0.1 V | - | 0.1845 (slow_cold sample 12) | met, schematic, preamp extracted |
-| output_low_margin_mismatch | >= 0.1 V | - | 0.7463 (slow_cold sample 19) | met, schematic, preamp extracted |
-| nonlinearity_mismatch | <= 1 % FS | - | 0.04647 (slow_cold sample 12) | met, schematic, preamp extracted |
-| conversion_gain_mismatch | >= 2.55 and <= 3.45 mV/fC | - | 2.648 (slow_cold sample 8) | met, schematic, preamp extracted |
-| stack_saturation_mismatch | >= 0 mV | - | 58.49 (slow_cold sample 18) | met, schematic, preamp extracted |
-| regulation_saturation | >= 0 mV | 134.2 | 72.42 (fast_hot) | met, schematic, preamp extracted |
-| replica_tracking | <= 10 mV | 1.918 | 3.653 (fast_hot) | met, schematic, preamp extracted |
-| ota_tail_saturation | >= 0 mV | 192.5 | 85.49 (slow_hot) | met, schematic, preamp extracted |
-| follower_source_saturation | >= 0 mV | 66.65 | 43.98 (fast_hot) | met, schematic, preamp extracted |
-| pulse_tail | <= 1 % | 0.1848 | 0.4761 (slow_cold) | met, schematic, preamp extracted |
-| model_enc | <= 2400 e- rms | 1886 | 2143 (slow_hot) | met, model from schematic, preamp extracted |
-| model_nonlinearity | <= 1 % FS | 0.05993 | 0.1196 (fast_hot) | met, model from schematic, preamp extracted |
-| preamp_input_impedance | <= 250 ohm | 145.7 | 184.4 (slow_cold) | met, extracted layout |
+| row | limit | tt | worst (where) | tt, with resistance | worst, with resistance (where) | status |
+|---|---|---|---|---|---|---|
+| conversion_gain | >= 2.55 and <= 3.45 mV/fC | 2.948 | 2.644 (slow_hot) | 2.925 | 2.624 (slow_hot) | met, schematic, preamp extracted; with resistance met |
+| peaking_time | >= 14 and <= 26 ns | 19.9 | 24.06 (slow_cold) | 20 | 24.14 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| nonlinearity | <= 1 % FS | 0.05363 | 0.1273 (fast_hot) | 0.05471 | 0.1322 (fast_hot) | met, schematic, preamp extracted; with resistance met |
+| output_low_margin | >= 0.1 V | 0.8696 | 0.7558 (slow_hot) | 0.8717 | 0.7577 (slow_hot) | met, schematic, preamp extracted; with resistance met |
+| output_high_margin | >= 0.1 V | 0.1822 | 0.1822 (tt) | 0.1812 | 0.1812 (tt) | met, schematic, preamp extracted; with resistance met |
+| stack_saturation | >= 0 mV | 71.59 | 41.72 (slow_cold) | 68.82 | 40.19 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| enc | <= 2400 e- rms | 1954 | 2218 (slow_hot) | 1990 | 2252 (slow_hot) | met, schematic, preamp extracted; with resistance met |
+| enc_typical_stretch | <= 1800 e- rms | 1954 | 1954 (tt) | 1990 | 1990 (tt) | stretch, not met, schematic, preamp extracted; with resistance stretch, not met |
+| input_impedance | <= 250 ohm | 139.4 | 173.5 (slow_cold) | 141.8 | 175.6 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| preamp_phase_margin_cdet0 | >= 50 deg | 71.42 | 67.92 (slow_cold) | 73.16 | 70.04 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| preamp_phase_margin_cdet47 | >= 50 deg | 97.05 | 95.94 (slow_cold) | 97.04 | 95.99 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| cascode_phase_margin | >= 50 deg | 66.24 | 63.52 (slow_cold) | 68.1 | 65.86 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| shaper_phase_margin | >= 50 deg | 84.34 | 84.34 (tt) | 84.28 | 84.28 (tt) | met, schematic, preamp extracted; with resistance met |
+| power | <= 5 mW | 4.367 | 4.367 (tt) | 4.315 | 4.315 (tt) | met, schematic, preamp extracted; with resistance met |
+| function_typical | >= 2.55 and <= 3.45 mV/fC | 2.948 | 2.948 (tt) | - | - | met, schematic, preamp extracted |
+| function | >= 2.55 and <= 3.45 mV/fC | 2.948 | 2.645 (slow_hot) | - | - | met, schematic, preamp extracted |
+| startup | <= 10 us | 6.033 | 7.893 (slow_cold) | - | - | met, schematic, preamp extracted |
+| model_agreement | <= 3 % | 0.1008 | 0.4397 (fast_hot) | - | - | met, model from schematic, preamp extracted |
+| overload_recovery_stretch | <= 1 % FS | 6.095 | 19.49 (slow_cold) | - | - | stretch, not met, schematic, preamp extracted |
+| output_high_margin_mismatch | >= 0.1 V | - | 0.1806 (slow_cold sample 18) | - | - | met, schematic, preamp extracted |
+| output_low_margin_mismatch | >= 0.1 V | - | 0.7526 (slow_cold sample 13) | - | - | met, schematic, preamp extracted |
+| nonlinearity_mismatch | <= 1 % FS | - | 0.03739 (slow_cold sample 4) | - | - | met, schematic, preamp extracted |
+| conversion_gain_mismatch | >= 2.55 and <= 3.45 mV/fC | - | 2.65 (slow_cold sample 7) | - | - | met, schematic, preamp extracted |
+| stack_saturation_mismatch | >= 0 mV | - | 37.81 (slow_cold sample 18) | - | - | met, schematic, preamp extracted |
+| regulation_saturation | >= 0 mV | 136.1 | 73.95 (fast_hot) | 137.2 | 75.5 (fast_hot) | met, schematic, preamp extracted; with resistance met |
+| replica_tracking | <= 10 mV | 1.925 | 3.938 (slow_hot) | 3.195 | 5.123 (slow_hot) | met, schematic, preamp extracted; with resistance met |
+| ota_tail_saturation | >= 0 mV | 189.2 | 81.67 (slow_hot) | 189.6 | 82.05 (slow_hot) | met, schematic, preamp extracted; with resistance met |
+| follower_source_saturation | >= 0 mV | 63.6 | 40.26 (fast_hot) | 62.63 | 38.77 (fast_hot) | met, schematic, preamp extracted; with resistance met |
+| pulse_tail | <= 1 % | 0.2583 | 0.5839 (slow_cold) | 0.2558 | 0.5754 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| model_enc | <= 2400 e- rms | 1914 | 2168 (slow_hot) | - | - | met, model from schematic, preamp extracted |
+| model_nonlinearity | <= 1 % FS | 0.06121 | 0.127 (fast_hot) | - | - | met, model from schematic, preamp extracted |
+| package_gain_shift | <= 0.5 % | 1.765 | 2.307 (fast_hot) | - | - | pending, schematic, preamp extracted |
+| package_crosstalk | <= 1 % | 1.93 | 2.471 (fast_hot) | - | - | pending, schematic, preamp extracted |
+| preamp_input_impedance | <= 250 ohm | 141.7 | 175.5 (slow_cold) | - | - | met, extracted layout with wiring resistance |
 <!-- results end -->
 
 ## Using it
