@@ -15,7 +15,7 @@ Rvssin lead_vssin chip_vssin 0.5
 Cdecouple chip_vdd chip_vss 100p
 
 * PACKAGED CHANNELS
-* The detectors return to the board ground, beyond the vssin lead, so the lead's voltage is in series with each.
+* The detectors return to the board ground, beyond the vssin bond wire, so the drop across it is in series with each.
 Xsensor_packaged pad_packaged 0 sensor
 Xsignal_packaged10 pad_packaged 0 charge q=10f start=350n
 Xsignal_packaged50 pad_packaged 0 charge q=50f start=650n

@@ -257,7 +257,7 @@ drawing, its ports and the benches. Entries S8 to S13 are still open, and each s
      - An input ground pin, vssin, for M1, its replica and the detector, and a package bench with a second
        channel on the same pins. The rows are not met: the gain shift is 1.34 to 2.31 % and the crosstalk 1.45 to 2.47 % over the corners. The vss bounce still reaches M1
        through its body, which must stay on the vss ties, and M1's own current change drops across the vssin
-       lead. The attempts are recorded in the design notes, and both rows stand in signoff/pending.
+       bond wire. The attempts are recorded in the design notes, and both rows stand in signoff/pending.
      - package_gain_shift and package_crosstalk (pending)
    * - S8
      - After a supply dropout of 1 to 3 us the bias filters' bypass is not re-armed, and 10 us after the

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from test_plots import loop_table  # noqa: E402
 
 
 def crrc(time, start, depth, tau, base=0.9):
@@ -345,18 +346,6 @@ def three_pole(frequency, gain, first, second, third):
     return gain / ((1 + s / first) * (1 + s / second) * (1 + s / third))
 
 
-def loop_table(frequency, ratios):
-    """Injection columns whose return ratio is each given one: equal voltage and current ratios A give
-    T = (A - 1) / 2."""
-    table = {"frequency": frequency}
-    for name, ratio in ratios.items():
-        injection = 2 * ratio + 1
-        v1, i2 = -1 / (1 + injection), injection / (1 + injection)
-        table.update({f"{name}_v1_re": v1.real, f"{name}_v1_im": v1.imag,
-                      f"{name}_i2_re": i2.real, f"{name}_i2_im": i2.imag})
-    return table
-
-
 def bench_loops(frequency, worse_cascode):
     # the cascode loop at one detector has its upper poles lower, so both its margins are smaller
     loops = {"cdet0": (1000, 1e6, 1.2e9, 1e11), "cdet47": (1000, 1e5, 1e9, 1e11), "shaper": (300, 1e6, 2e9, 2e10),
@@ -398,13 +387,6 @@ def test_loop_bench_without_a_cascode_loop_fails(tmp_path):
     write_table(tmp_path / "loop.txt", loop_table(frequency, ratios))
     with pytest.raises(MeasureError, match="cascode_cdet0"):
         measure.bench_loop(tmp_path)
-
-
-def test_loop_bench_without_its_table_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit) as stop:
-        measure.main(["measure.py", "loop"])
-    assert stop.value.code not in (0, None)
 
 
 # HEADROOM
@@ -519,10 +501,11 @@ def test_garbled_table_fails(tmp_path):
         measure.bench_pulse(tmp_path)
 
 
-def test_main_exits_nonzero_on_a_missing_table(tmp_path, monkeypatch):
+@pytest.mark.parametrize("bench", ["pulse", "loop"])
+def test_main_exits_nonzero_on_a_missing_table(tmp_path, monkeypatch, bench):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
-        measure.main(["measure.py", "pulse"])
+        measure.main(["measure.py", bench])
     assert stop.value.code not in (0, None)
 
 
