@@ -1,6 +1,5 @@
 PYTHON ?= python3
 CONFIG := signoff/galpeak.toml
-CONFIGS := signoff/galpeak.toml signoff/galpeak_rc.toml signoff/preamp.toml
 CORNER ?= tt
 # crossings of the specification's ranges beyond the sign-off corners; never run by CI (see doc/crossings.rst)
 CROSSINGS_CONFIG := crossings/galpeak.toml
@@ -58,8 +57,17 @@ bench:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The three configurations run side by side, each on its share of the cores, because the views with wiring
+# resistance keep a few long runs going after the rest have ended. Each writes its own log, printed in turn.
+JOBS ?= galpeak:4 galpeak_rc:3 preamp:1
+
 check: test layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+	@mkdir -p build/check
+	@status=0; for entry in $(JOBS); do name=$${entry%%:*}; \
+	  signoff run signoff/$$name.toml -j $${entry##*:} > build/check/$$name.log 2>&1 & \
+	done; wait; \
+	for entry in $(JOBS); do name=$${entry%%:*}; cat build/check/$$name.log; \
+	  tail -n 1 build/check/$$name.log | grep -qE "^SIGNOFF (PASS|OPEN)" || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # every bench once at each crossing with nominal devices, then the 20 gain seeds at the crossing nearest the gain's
