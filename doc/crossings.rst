@@ -39,11 +39,269 @@ enc_typical_stretch), which stand here for information and judge nothing.
      - wcs
 
 
-Extracted core
---------------
+Redrawn core
+------------
 
-These runs simulate the drawn preamplifier core extracted (Magic, capacitance only), with the other cells as
-schematics with estimated wire loads, exactly as the sign-off configuration does.
+These runs simulate the core as redrawn from its current table, with the input ground vssin and the doubled load
+current through M2, extracted by Magic for capacitance only, with the other cells as schematics with estimated
+wire loads, as signoff/galpeak.toml does. They include the model bench and the package bench.
+
+Run
+~~~
+
+``make crossings`` at commit 87c9f28, which ran every bench of signoff/galpeak.toml at the four crossings and then
+the 20 gain seeds at ff_cold::
+
+    signoff sim crossings/galpeak.toml pulse linearity headroom noise zin loop power function overload package \
+        model --corner ff_lowv_hot,ff_cold,ss_cold_bcs,ff_hot_wcs --samples 0 -j 4 --out build/signoff/crossings
+    signoff sim crossings/galpeak.toml pulse --corner ff_cold --samples 20 -j 4 \
+        --out build/signoff/crossings_mismatch
+
+Both runs took 14 minutes together on 4 cores. The make target exits with an error, because the rows listed
+below as not met or over a tt limit are judged at the crossings too.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 10 10 10 10 22
+
+   * - row
+     - limit
+     - ff_lowv_hot
+     - ff_cold
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - at the crossings
+   * - conversion_gain
+     - >= 2.55 and <= 3.45 mV/fC
+     - 2.968
+     - 3.265
+     - 2.887
+     - 2.912
+     - met
+   * - peaking_time
+     - >= 14 and <= 26 ns
+     - 17.49
+     - 16.51
+     - 18.38
+     - 21.83
+     - met
+   * - nonlinearity
+     - <= 1 % FS
+     - 0.09852
+     - 0.06236
+     - 0.02342
+     - 0.1191
+     - met
+   * - output_low_margin
+     - >= 0.1 V
+     - 0.7547
+     - 0.9843
+     - 0.7437
+     - 0.9961
+     - met
+   * - output_high_margin
+     - >= 0.1 V
+     - 0.1757
+     - 0.1712
+     - 0.1905
+     - 0.177
+     - met
+   * - stack_saturation
+     - >= 0 mV
+     - 56.11
+     - 66.79
+     - 50.01
+     - 63.18
+     - met
+   * - enc
+     - <= 2400 e- rms
+     - 2237
+     - 1704
+     - 1858
+     - 2063
+     - met
+   * - enc_typical_stretch
+     - <= 1800 e- rms
+     - 2237
+     - 1704
+     - 1858
+     - 2063
+     - given at tt only; over the tt limit at ff_lowv_hot, ss_cold_bcs, ff_hot_wcs (information)
+   * - input_impedance
+     - <= 250 ohm
+     - 134.9
+     - 115.9
+     - 157.2
+     - 129.9
+     - met
+   * - preamp_phase_margin_cdet0
+     - >= 50 deg
+     - 76.21
+     - 71.39
+     - 70.48
+     - 72.6
+     - met
+   * - preamp_phase_margin_cdet47
+     - >= 50 deg
+     - 98.26
+     - 96.99
+     - 94.81
+     - 97.57
+     - met
+   * - cascode_phase_margin
+     - >= 50 deg
+     - 71.06
+     - 66.16
+     - 64.52
+     - 68.19
+     - met
+   * - shaper_phase_margin
+     - >= 50 deg
+     - 87.81
+     - 84.03
+     - 86.69
+     - 82.05
+     - met
+   * - power
+     - <= 5 mW
+     - 5.374
+     - 4.968
+     - 2.847
+     - 6.168
+     - given at tt only; over the tt limit at ff_lowv_hot, ff_hot_wcs (information)
+   * - function_typical
+     - >= 2.55 and <= 3.45 mV/fC
+     - 2.967
+     - 3.263
+     - 2.886
+     - 2.913
+     - given at tt only; inside the tt limit (information)
+   * - function
+     - >= 2.55 and <= 3.45 mV/fC
+     - 2.967
+     - 3.263
+     - 2.886
+     - 2.913
+     - met
+   * - startup
+     - <= 10 us
+     - 4.806
+     - 4.826
+     - 6.831
+     - 5.93
+     - met
+   * - model_agreement
+     - <= 3 %
+     - 0.3683
+     - 0.1305
+     - 0.0806
+     - 0.3484
+     - met
+   * - overload_recovery_stretch
+     - <= 1 % FS
+     - 1.456
+     - 7.291
+     - 15.43
+     - 1.675
+     - stretch, not met
+   * - conversion_gain_mismatch
+     - >= 2.55 and <= 3.45 mV/fC
+     - not run
+     - 3.242 to 3.296
+     - not run
+     - not run
+     - met at ff_cold, 20 samples
+   * - regulation_saturation
+     - >= 0 mV
+     - 56.11
+     - 146.7
+     - 161.5
+     - 75.9
+     - met
+   * - replica_tracking
+     - <= 10 mV
+     - 3.221
+     - 0.7014
+     - 2.477
+     - 0.4418
+     - met
+   * - ota_tail_saturation
+     - >= 0 mV
+     - 135.7
+     - 298.3
+     - 103.9
+     - 279.4
+     - met
+   * - follower_source_saturation
+     - >= 0 mV
+     - 32.1
+     - 72.27
+     - 94.79
+     - 35.99
+     - met
+   * - pulse_tail
+     - <= 1 %
+     - 0.1858
+     - 0.3545
+     - 0.6808
+     - 0.3418
+     - met
+   * - model_enc
+     - <= 2400 e- rms
+     - 2197
+     - 1673
+     - 1821
+     - 2025
+     - met
+   * - model_nonlinearity
+     - <= 1 % FS
+     - 0.1197
+     - 0.06532
+     - 0.03691
+     - 0.1201
+     - met
+   * - package_gain_shift
+     - <= 0.5 %
+     - 2.262
+     - 2.126
+     - 1.81
+     - 1.696
+     - not met (pending in signoff/pending)
+   * - package_crosstalk
+     - <= 1 %
+     - 2.28
+     - 2.395
+     - 1.93
+     - 1.857
+     - not met (pending in signoff/pending)
+
+What the table says
+~~~~~~~~~~~~~~~~~~~
+
+- Every row that holds at the four sign-off corners holds at the four crossings with the redrawn core, the model
+  rows included. No block stopped working at a crossing.
+- The package rows miss at the crossings as they miss at the corners (1.70 to 2.26 % gain shift, 1.86 to 2.40 %
+  crosstalk), and stand in signoff/pending with their cause.
+- **Power is 6.17 mW at ff_hot_wcs and 5.37 mW at ff_lowv_hot**, over the 5 mW that the specification gives at
+  typical (4.37 mW at tt). The doubled load current through M2 added about 0.4 mW at ff_hot_wcs against the first
+  drawing. It is not a failure of the specification, but it is said here plainly.
+- The gain with mismatch at ff_cold runs from 3.242 to 3.296 mV/fC over 20 samples, 4.5 % under the maximum at
+  its highest.
+- The thinnest margins are the stack at ss_cold_bcs (50 mV), the regulation amplifier at ff_lowv_hot (56 mV) and
+  the follower's current source there (32 mV), all positive. Start-up is 6.8 us at ss_cold_bcs.
+- The stretch rows miss as they do at the corners: ENC over 1800 e- (a tt figure) at three crossings, and the
+  overload residual of 1.5 to 15.4 % after 1 pC.
+- The model's 10 fC peak is within 0.37 % of the transistors' at every crossing.
+- The mismatch rows other than the gain were not run at the crossings (nominal devices).
+
+Extracted core, first drawing
+-----------------------------
+
+These runs simulate the first drawing of the core (before the redraw from a current table and before the input
+ground), extracted by Magic for capacitance only, with the other cells as schematics with estimated wire loads.
 
 Runs
 ~~~~
