@@ -91,7 +91,7 @@ Two commands set the project up and check it on a fresh machine with the tools b
 
 ```
 make          # simulates the channel at typical: pulse, power and noise benches
-make check    # the tests, the drawn core, the whole sign-off run of both configurations, signoff/pending
+make check    # the tests, the drawn core, the three sign-off configurations side by side, signoff/pending
 ```
 
 `make layout` draws the preamplifier core into `build/gds/preamp.gds` (gdstk, with KLayout for the kit's
