@@ -18,11 +18,13 @@ METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
 CUTS = ["via1", "via2", "via3", "via4", "topvia1"]
 
 # CURRENT TABLE
-# Largest DC current of each net, mA, from operating points of the channel at tt and fast_hot; every one is
-# largest at fast_hot. Nets not listed carry gate or leakage current only.
+# Largest DC current of each device, mA, rounded up, from operating points of the channel at tt, slow_hot and
+# fast_hot; every one is largest at fast_hot. A MOS current flows from drain to source (NMOS) or source to drain
+# (PMOS), a resistor's from its first node to its second. Devices not listed carry leakage only.
 CURRENT = {
-    "vdd": 4.6, "vssin": 3.7, "x": 3.6, "degeneration": 2.9, "vss": 0.9, "regulation": 0.46, "stack": 0.46,
-    "out": 0.75, "load": 0.75, "shift": 0.33, "replica": 0.10, "xr": 0.06, "tap": 0.04, "gr": 0.04,
+    "XM1": 3.6, "XM1R": 0.075, "XMPS": 2.9, "XRS": 2.9, "XM2": 0.71, "XM2R": 0.075, "XMPC": 0.75, "XMPL": 0.75,
+    "XMPR": 0.067, "XMPRS": 0.046, "XMLS": 0.33, "XMPLS": 0.33, "XMA": 0.46, "XMAC": 0.46, "XMPA": 0.46,
+    "XMNF": 0.038, "XMNFR": 0.038, "XRF1": 0.038, "XRF1R": 0.038,
 }
 WIRE_LIMIT = 2.0  # mA per um of Metal2 to Metal5 width at 105 C, SG13G2 process specification, section 2.15
 CUT_LIMIT = 0.4  # mA per via cut at 105 C
@@ -34,11 +36,25 @@ def snap(value):
 
 
 def rated(net, current, width=None, cuts=None):
-    """Fails where a wire or a via array carries more than the kit's limit."""
-    if width is not None and current > width * WIRE_LIMIT + 1e-9:
+    """Fails where a wire or a via array carries more than the kit's limit, or where there is nothing to rate."""
+    if not current >= 0 or (width is None and cuts is None):
+        raise ValueError(f"{net}: no current or no wire to rate")
+    if width is not None and not (width > 0 and current <= width * WIRE_LIMIT + 1e-9):
         raise ValueError(f"{net}: {current:g} mA on a {width:g} um wire")
-    if cuts is not None and current > cuts * CUT_LIMIT + 1e-9:
+    if cuts is not None and not (cuts >= 1 and current <= cuts * CUT_LIMIT + 1e-9):
         raise ValueError(f"{net}: {current:g} mA through {cuts} cuts")
+
+
+def net_currents(devices, currents):
+    """Largest current through each net: the sum of what its devices draw from it or feed into it, the larger."""
+    drawn, fed = {}, {}
+    for name, current in currents.items():
+        model, nets, _ = devices[name]
+        ends = {"sg13_lv_pmos": (nets[2], nets[0]), "sg13_lv_nmos": (nets[0], nets[2])}
+        source, sink = ends.get(model, nets[:2])
+        drawn[source] = drawn.get(source, 0.0) + current
+        fed[sink] = fed.get(sink, 0.0) + current
+    return {net: max(drawn.get(net, 0.0), fed.get(net, 0.0)) for net in drawn | fed}
 
 
 # SCHEMATIC SIZES
@@ -63,6 +79,7 @@ class Drawing:
         self.shapes = []  # (net, layer, box) for the wiring to find its own metal
         self.actives = []  # n+ active boxes, for the tie distance
         self.ties = []  # substrate tie boxes
+        self.currents = {}  # (net, x) -> mA of a block's own devices through its trunk at x
 
     def box(self, layer, x0, y0, x1, y1, net=None):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -313,6 +330,7 @@ def mos_block(drawing, x0, y0, pmos, rows, trunks, tie, spread=0.6):
         rated(net, current / len(offsets), width=wire)
         for offset in offsets:
             x = snap(x0 + offset)
+            drawing.currents[(net, x)] = current / len(offsets)
             landed.setdefault(net, []).extend(trunk(drawing, net, x, outer[1], outer[3], wire))
             if net == tie:
                 for low in (outer[1], inner[3]):
@@ -440,28 +458,34 @@ SEGMENT = 50.0  # longest resistor segment
 
 # TRUNK TABLE
 # Offsets of the vertical trunks from the left edge of each block's first column, in um, with the trunks'
-# width and the current of the block through them (mA).
+# width and the current of the block's own devices through them (mA).
 M1_SEGMENT = 17.02  # slot of one column of M1's array
 TRUNKS = {
-    "XM1": [("vssin", 1.2, [1.0, 7.6, 14.2, 19.82, 26.42, 33.87, 38.64, 45.24, 51.84], 3.3),
-            ("x", 1.0, [4.3, 10.9, 21.62, 29.72, 31.67, 41.94, 48.54], 3.3),
+    "XM1": [("vssin", 1.2, [1.0, 7.6, 14.2, 19.82, 26.42, 33.87, 38.64, 45.24, 51.84],
+             CURRENT["XM1"] + CURRENT["XM1R"]),
+            ("x", 1.0, [4.3, 10.9, 21.62, 29.72, 31.67, 41.94, 48.54], CURRENT["XM1"]),
             ("in", 1.0, [5.9, 12.6, 43.54, 50.24], 0.0), ("in", 0.6, [22.77, 32.72], 0.0),
-            ("gr", 0.4, [24.02], 0.0), ("xr", 0.4, [24.82], 0.06)],
-    "XM2": [("x", 0.6, [1.35, 7.85], 0.34), ("out", 0.6, [2.3, 6.95], 0.34), ("cascode", 0.4, [3.95], 0.0),
-            ("replica", 0.4, [4.65], 0.06), ("xr", 0.4, [5.35], 0.06), ("vss", 0.6, [9.6], 0.0)],
-    "LIFT": [("tap", 0.6, [4.36, 9.12, 13.88], 0.04), ("gr", 0.6, [5.46, 10.22, 14.98], 0.04), ("liftbias", 0.6, [6.9], 0.0),
-             ("vss", 0.6, [2.2, 12.6], 0.08)],
-    "XMA": [("vmc", 0.6, [3.3], 0.0), ("vss", 1.0, [4.35], 0.46), ("shift", 1.0, [5.6], 0.0),
-            ("stack", 1.0, [6.85], 0.46), ("regulation", 1.0, [8.2], 0.46)],
-    "XMPS": [("x", 1.0, [3.0, 13.0, 23.0, 33.0], 2.9), ("splitgate", 2.0, [18.0], 0.0), ("splitgate", 0.6, [6.75, 29.25], 0.0),
-             ("degeneration", 1.0, [1.0, 5.5, 8.0, 10.5, 15.5, 20.5, 25.5, 28.0, 30.5, 35.5, 38.0], 2.9)],
-    "XMLS": [("x", 1.0, [8.0, 16.0], 0.0), ("vss", 1.0, [12.0], 0.33), ("shift", 1.0, [4.0, 20.0], 0.33)],
-    "XMPC": [("out", 0.6, [5.18, 15.58], 0.38), ("vcp", 0.6, [10.38], 0.0), ("vdd", 0.6, [11.28], 0.0),
-             ("load", 0.6, [6.08, 16.48], 0.38)],
-    "XMPL": [("replica", 0.6, [14.25], 0.05), ("loadbias", 1.0, [4.0, 12.9, 24.5], 0.0), ("vdd", 1.0, [9.55, 18.85], 0.44),
-             ("load", 0.6, [7.1, 21.35], 0.38)],
-    "XMPA": [("ibias", 0.6, [5.44], 0.0), ("vdd", 0.6, [4.54], 0.83), ("replica", 0.6, [6.34], 0.05),
-             ("splitbias", 0.6, [3.64], 0.0), ("shift", 0.6, [7.24], 0.33), ("regulation", 1.0, [8.34], 0.46)],
+            ("gr", 0.4, [24.02], 0.0), ("xr", 0.4, [24.82], CURRENT["XM1R"])],
+    "XM2": [("x", 0.6, [1.35, 7.85], CURRENT["XM2"]), ("out", 0.6, [2.3, 6.95], CURRENT["XM2"]),
+            ("cascode", 0.4, [3.95], 0.0), ("replica", 0.4, [4.65], CURRENT["XM2R"]),
+            ("xr", 0.4, [5.35], CURRENT["XM2R"]), ("vss", 0.6, [9.6], 0.0)],
+    "LIFT": [("tap", 0.6, [4.36, 9.12, 13.88], CURRENT["XMNF"]), ("gr", 0.6, [5.46, 10.22, 14.98], CURRENT["XMNFR"]),
+             ("liftbias", 0.6, [6.9], 0.0), ("vss", 0.6, [2.2, 12.6], CURRENT["XMNF"] + CURRENT["XMNFR"])],
+    "XMA": [("vmc", 0.6, [3.3], 0.0), ("vss", 1.0, [4.35], CURRENT["XMA"]), ("shift", 1.0, [5.6], 0.0),
+            ("stack", 1.0, [6.85], CURRENT["XMA"]), ("regulation", 1.0, [8.2], CURRENT["XMAC"])],
+    "XMPS": [("x", 1.0, [3.0, 13.0, 23.0, 33.0], CURRENT["XMPS"]), ("splitgate", 2.0, [18.0], 0.0),
+             ("splitgate", 0.6, [6.75, 29.25], 0.0),
+             ("degeneration", 1.0, [1.0, 5.5, 8.0, 10.5, 15.5, 20.5, 25.5, 28.0, 30.5, 35.5, 38.0], CURRENT["XMPS"])],
+    "XMLS": [("x", 1.0, [8.0, 16.0], 0.0), ("vss", 1.0, [12.0], CURRENT["XMLS"]),
+             ("shift", 1.0, [4.0, 20.0], CURRENT["XMLS"])],
+    "XMPC": [("out", 0.6, [5.18, 15.58], CURRENT["XMPC"]), ("vcp", 0.6, [10.38], 0.0), ("vdd", 0.6, [11.28], 0.0),
+             ("load", 0.6, [6.08, 16.48], CURRENT["XMPC"])],
+    "XMPL": [("replica", 0.6, [14.25], CURRENT["XMPR"]), ("loadbias", 1.0, [4.0, 12.9, 24.5], 0.0),
+             ("vdd", 1.0, [9.55, 18.85], CURRENT["XMPL"] + CURRENT["XMPR"]),
+             ("load", 0.6, [7.1, 21.35], CURRENT["XMPL"])],
+    "XMPA": [("ibias", 0.6, [5.44], 0.0), ("vdd", 0.6, [4.54], CURRENT["XMPLS"] + CURRENT["XMPA"] + CURRENT["XMPRS"]),
+             ("replica", 0.6, [6.34], CURRENT["XMPRS"]), ("splitbias", 0.6, [3.64], 0.0),
+             ("shift", 0.6, [7.24], CURRENT["XMPLS"]), ("regulation", 1.0, [8.34], CURRENT["XMPA"])],
 }
 
 DRAWN = {"XM1", "XM1R", "XM2", "XM2R", "XMPS", "XRS", "XMPC", "XMPL", "XCO", "XCR", "XCF1", "XCF2", "XRF1", "XRF2",
@@ -473,6 +497,7 @@ def build():
     devices = read_devices(ROOT / "cells" / "preamp.spice")
     if set(devices) != DRAWN:
         raise ValueError(f"devices the script does not place: {sorted(set(devices) ^ DRAWN)}")
+    net_current = net_currents(devices, CURRENT)
 
     def mos(name):
         model, nets, parameters = devices[name]
@@ -575,15 +600,13 @@ def build():
         drawing.box("topmetal1", first, low, last, box[3] - 0.5, net="vssin")
         if last - first < 30:
             drawing.via_cuts("topvia1", first, low, last, box[3] - 0.5)
-    for net, x, wire in placed:
-        if net != "vssin":
-            continue
-        for low, high in [(b[1], b[3]) for b in drawing.metal_of("vssin", "metal2") if b[0] <= x <= b[2]]:
-            middle = (low + high) / 2
-            drawing.box("metal4", x - 0.8, middle - 0.8, x + 0.8, middle + 0.8)
-            cuts = drawing.via_cuts("via3", x - wire / 2, middle - 0.6, x + wire / 2, middle + 0.6)
-            rated("vssin", CURRENT["vssin"] / 48, cuts=cuts)
-            drawing.via_cuts("via4", x - 0.8, middle - 0.8, x + 0.8, middle + 0.8)
+    stacks = [(x, wire, (b[1] + b[3]) / 2) for net, x, wire in placed if net == "vssin"
+              for b in drawing.metal_of("vssin", "metal2") if b[0] <= x <= b[2]]
+    for x, wire, middle in stacks:
+        drawing.box("metal4", x - 0.8, middle - 0.8, x + 0.8, middle + 0.8)
+        cuts = min(drawing.via_cuts("via3", x - wire / 2, middle - 0.6, x + wire / 2, middle + 0.6),
+                   drawing.via_cuts("via4", x - 0.8, middle - 0.8, x + 0.8, middle + 0.8))
+        rated("vssin", net_current["vssin"] / len(stacks), cuts=cuts)
     centre = ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     drawing.label("topmetal1", "vssin", centre[0] - 1.0, centre[1] - 1.0, centre[0] + 1.0, centre[1] + 1.0)
 
@@ -657,14 +680,15 @@ def build():
     # every lower vss trunk ends on the rail
     for net, x, wire in rail_taps:
         drawing.box("metal3", x - wire / 2, 0, x + wire / 2, base + 1.0, "vss")
-        drawing.cuts("via3", x - wire / 2, 0, x + wire / 2, RAIL, 0.19, 0.29, 0.05)
+        cuts = drawing.cuts("via3", x - wire / 2, 0, x + wire / 2, RAIL, 0.19, 0.29, 0.05)
+        rated("vss", drawing.currents.get(("vss", x), net_current["vss"]), cuts=cuts)
 
     # CHANNEL
     channel_bottom = max(risers_top for *_, risers_top in risers)
     channel_bottom = max(channel_bottom, max(plate[0][3] for plate in plates.values())) + 1.0
     tracks, y = {}, channel_bottom
     for net, wire in TRACKS:
-        rated(net, CURRENT.get(net, 0.0), width=wire)
+        rated(net, net_current.get(net, 0.0), width=wire)
         tracks[net] = (snap(y), snap(y + wire))
         y += wire + 0.6
     channel_top = snap(y + 1.2)
@@ -682,7 +706,7 @@ def build():
     lower, upper_head = resistor_heads(resistor_x, resistor_y, width, length)
     strap = (lower[0], box[3] + 0.5, lower[2], lower[3])
     cuts = drawing.via("metal1", "metal3", *strap, "degeneration")
-    rated("degeneration", CURRENT["degeneration"], cuts=cuts)
+    rated("degeneration", CURRENT["XRS"], cuts=cuts)
     for net, x, wire in placed:
         if net == "degeneration":
             drawing.box("metal3", x - wire / 2, box[3] - 0.5, x + wire / 2, strap[1] + 0.5, net)
@@ -690,7 +714,7 @@ def build():
     head = (min(box[0], upper_head[0]), upper_head[1], upper_head[2], upper_head[3] + 1.5)
     drawing.box("metal1", box[0], box[3] - 1.0, box[0] + 1.0, head[3], "vdd")  # the well ring
     cuts = drawing.via("metal1", "topmetal1", *head, "vdd")
-    rated("vdd", CURRENT["degeneration"], cuts=cuts)
+    rated("vdd", CURRENT["XRS"], cuts=cuts)
     supply_strap = (head[0], head[1], head[2], None)
     upper_top = head[3]
     left = max(box[2], lower[2]) + GAP
@@ -730,16 +754,17 @@ def build():
         low, high = tracks[net]
         drawing.box("metal3", x - wire / 2, start, x + wire / 2, high, net)
         cuts = drawing.cuts("via3", x - wire / 2, low, x + wire / 2, high, 0.19, 0.29, 0.05)
-        rated(net, CURRENT.get(net, 0.0) / max(1, sum(1 for other in risers if other[0] == net)), cuts=cuts)
+        rated(net, drawing.currents.get((net, x), net_current.get(net, 0.0)), cuts=cuts)
     for net, x, wire, start in fallers:
+        share = drawing.currents.get((net, x), net_current.get(net, 0.0))
         if net == "vdd":
             drawing.box("metal3", x - wire / 2, start, x + wire / 2, rail_top + RAIL, net)
-            drawing.cuts("via3", x - wire / 2, rail_top, x + wire / 2, rail_top + RAIL, 0.19, 0.29, 0.05)
+            cuts = drawing.cuts("via3", x - wire / 2, rail_top, x + wire / 2, rail_top + RAIL, 0.19, 0.29, 0.05)
+            rated(net, share, cuts=cuts)
             continue
         low, high = tracks[net]
         wide = max(wire, 0.6)
         drawing.box("metal3", x - wire / 2, channel_top, x + wire / 2, start, net)
-        share = CURRENT.get(net, 0.0) / sum(1 for other in fallers if other[0] == net)
         cuts = drawing.via("metal3", "metal5", x - wide / 2, channel_top, x + wide / 2, channel_top + 2.0, net)
         rated(net, share, cuts=cuts)
         drawing.box("metal5", x - wide / 2, low, x + wide / 2, channel_top + 2.0, net)
@@ -796,7 +821,8 @@ def build():
     low, high = tracks["vss"]
     drawing.box("metal3", 0.2, 0, 0.8, high, "vss")
     drawing.cuts("via3", 0.2, 0, 0.8, RAIL, 0.19, 0.29, 0.05)
-    drawing.cuts("via3", 0.2, low, 0.8, high, 0.19, 0.29, 0.05)
+    cuts = drawing.cuts("via3", 0.2, low, 0.8, high, 0.19, 0.29, 0.05)
+    rated("vss", CURRENT["XMLS"], width=0.6, cuts=cuts)  # the level shift's current, the track's only one
 
     # LATCH-UP
     reach = tie_distance(drawing.actives, drawing.ties)
