@@ -445,7 +445,7 @@ def rail(drawing, net, x0, y0, x1, y1):
 # input) get wide tracks. The input and M1's drain take the lowest tracks, to keep M1's risers short.
 TRACKS = [("in", 2.0), ("x", 2.0), ("out", 1.0), ("regulation", 1.0), ("replica", 0.6), ("feedback", 0.6),
           ("tap", 0.6), ("cascode", 1.0), ("xr", 0.6), ("gr", 0.6), ("shift", 2.0), ("stack", 0.6), ("vmc", 0.6),
-          ("liftbias", 0.6), ("splitgate", 2.0), ("load", 0.6), ("vcp", 1.0),
+          ("liftbias", 0.6), ("splitgate", 2.0), ("load", 1.0), ("vcp", 1.0),
           ("loadbias", 2.0), ("splitbias", 0.6), ("ibias", 0.6), ("vss", 1.0)]
 LEFT_PORTS = {"feedback"}
 RIGHT_PORTS = {"out", "regulation", "cascode", "replica"}
