@@ -125,7 +125,12 @@ class Drawing:
 
 
 def tie_distance(actives, ties, step=0.25):
-    """Largest distance from any point of any active box to the nearest tie box."""
+    """Largest distance from any point of any active box to the nearest tie box, as an upper bound.
+
+    The distance is sampled on a grid of the step given, and a point between samples can lie up to step/sqrt(2)
+    farther from a tie than the nearest sample, so that is added to the worst sample."""
+    if len(actives) == 0 or len(ties) == 0:
+        raise ValueError("no active or no tie to measure the latch-up distance on")
     ties = numpy.array(ties)
     worst = 0.0
     for x0, y0, x1, y1 in actives:
@@ -135,7 +140,7 @@ def tie_distance(actives, ties, step=0.25):
         dx = numpy.maximum(0, numpy.maximum(ties[None, :, 0] - points[:, None, 0], points[:, None, 0] - ties[None, :, 2]))
         dy = numpy.maximum(0, numpy.maximum(ties[None, :, 1] - points[:, None, 1], points[:, None, 1] - ties[None, :, 3]))
         worst = max(worst, float(numpy.sqrt(dx ** 2 + dy ** 2).min(axis=1).max()))
-    return worst
+    return worst + step / 2 ** 0.5
 
 
 # TRANSISTOR ROWS
