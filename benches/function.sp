@@ -9,7 +9,7 @@ Xsensor pad 0 sensor
 Xsignal1 pad 0 charge q=1f start=14u
 Xsignal10 pad 0 charge q=10f start=14.4u
 Xsignal50 pad 0 charge q=50f start=14.8u
-Xchannel pad out vdd 0 0 channel
+Xchannel pad out vdd 0 0 vdd 0 channel
 Cload out 0 2p
 
 * TIME-STEP GUIDE

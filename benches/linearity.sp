@@ -12,7 +12,7 @@ Xsignal20 pad 0 charge q=20f start=1000n
 Xsignal30 pad 0 charge q=30f start=1400n
 Xsignal40 pad 0 charge q=40f start=1800n
 Xsignal50 pad 0 charge q=50f start=2200n
-Xchannel pad out vdd 0 0 channel
+Xchannel pad out vdd 0 0 vdd 0 channel
 Cload out 0 2p
 
 .options method=gear reltol=1e-4 noopiter klu

@@ -42,7 +42,7 @@ PATHS = {
     "follower": ["xchannel", "xfollower"],
     "bias": ["xchannel", "xbias"],
 }
-TOP_NETS = {"in": "pad", "out": "out", "vdd": "vdd", "vss": "0", "vssin": "0"}
+TOP_NETS = {"in": "pad", "out": "out", "vdd": "vdd", "vss": "0", "vssin": "0", "vddo": "vdd", "vsso": "0"}
 
 
 def read_cells():
@@ -141,7 +141,7 @@ def deck(cells):
         "vdd vdd 0 {vdd}",
         "Xsensor pad 0 sensor",
         "Xsignal pad 0 charge q=50f start=50n",
-        "Xchannel pad out vdd 0 0 channel",
+        "Xchannel pad out vdd 0 0 vdd 0 channel",
         "Cload out 0 2p",
         "",
         "* DEVICE REPLICAS",

@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 Xsensor pad 0 sensor cdet={cdet}
 Xsignal pad 0 charge q=10f start=50n
 Iref pad 0 dc 0 ac 1
-Xchannel pad out vdd 0 0 channel
+Xchannel pad out vdd 0 0 vdd 0 channel
 Cload out 0 2p
 
 .options method=gear reltol=1e-4 noopiter

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 Xsensor pad 0 sensor
 Xsignal50 pad 0 charge q=50f start=200n
 Xsignal1000 pad 0 charge q=1p start=800n
-Xchannel pad out vdd 0 0 channel
+Xchannel pad out vdd 0 0 vdd 0 channel
 Cload out 0 2p
 
 .options method=gear reltol=1e-4 noopiter klu

@@ -6,7 +6,7 @@ galpeak power bench: idle channel after a supply ramp from 0 V
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 Xsensor pad 0 sensor
-Xchannel pad out vdd 0 0 channel
+Xchannel pad out vdd 0 0 vdd 0 channel
 Cload out 0 2p
 
 .options method=gear reltol=1e-4 klu

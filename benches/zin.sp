@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 Xsensor pad 0 sensor
 Idrive 0 pad dc 0 ac 1
 Vprobe pad pin dc 0
-Xchannel pin out vdd 0 0 channel
+Xchannel pin out vdd 0 0 vdd 0 channel
 Cload out 0 2p
 
 .options noopiter klu

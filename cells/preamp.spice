@@ -11,8 +11,8 @@ XM2 out cascode x vss sg13_lv_nmos w=168u l=0.18u ng=56              ; gm/ID 19,
 XMPC out vcp load vdd sg13_lv_pmos w=630u l=0.26u ng=90              ; gm/ID 19, L 0.26, 0.75 uA/um
 XMPL load loadbias vdd vdd sg13_lv_pmos w=633.6u l=0.5u ng=120       ; gm/ID 16, L 0.5, 0.74 uA/um
 
-XCO out vss cap_cmim w=35u l=35u
-XCR regulation vss cap_cmim w=29.7u l=29.7u                           ; cascode loop at 110 to 180 MHz, under the drawn x pole
+XCO out vssin cap_cmim w=35u l=35u
+XCR regulation vssin cap_cmim w=29.7u l=29.7u                         ; cascode loop at 110 to 180 MHz, under the drawn x pole
 
 * FEEDBACK
 XCF1 out feedback cap_cmim w=12.9u l=12.9u

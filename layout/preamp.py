@@ -424,8 +424,9 @@ def rail(drawing, net, x0, y0, x1, y1):
 
 # THE CORE
 # The gates whose wiring noise reaches the input (M1, the split source, the load, the regulation amplifier's
-# input) get wide tracks. The input and M1's drain take the lowest tracks, to keep M1's risers short.
-TRACKS = [("in", 2.0), ("x", 2.0), ("out", 1.0), ("regulation", 1.0), ("replica", 0.6), ("feedback", 0.6),
+# input) get wide tracks. The input and M1's drain take the lowest tracks, to keep M1's risers short, with only
+# the input ground's track below them, which joins the output and regulation capacitors to M1's sources.
+TRACKS = [("vssin", 2.0), ("in", 2.0), ("x", 2.0), ("out", 1.0), ("regulation", 1.0), ("replica", 0.6), ("feedback", 0.6),
           ("tap", 0.6), ("cascode", 1.0), ("xr", 0.6), ("gr", 0.6), ("shift", 2.0), ("stack", 0.6), ("vmc", 0.6),
           ("liftbias", 0.6), ("splitgate", 2.0), ("load", 0.6), ("vcp", 1.0),
           ("loadbias", 2.0), ("splitbias", 0.6), ("ibias", 0.6), ("vss", 1.0)]
@@ -586,6 +587,7 @@ def build():
             drawing.via_cuts("via4", x - 0.8, middle - 0.8, x + 0.8, middle + 0.8)
     centre = ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     drawing.label("topmetal1", "vssin", centre[0] - 1.0, centre[1] - 1.0, centre[0] + 1.0, centre[1] + 1.0)
+    input_ground = [(snap(centre[0]), box[3] - 3.5)]  # Metal5 up to the vssin track, from the comb and the MIMs
 
     # the ring and the tie columns go straight down to the rail
     columns = sorted({(tie[0] + tie[2]) / 2 for tie in drawing.ties if tie[0] > box[0] + 1 and tie[2] < box[2] - 1
@@ -632,9 +634,7 @@ def build():
     cell, size, top, bottom = capacitors["XCR"]
     corner = (snap((box[0] + box[2] - size) / 2 - 0.6), snap(box[1] + 0.5))
     plates["XCR"] = cap(drawing, cell, *corner, size)
-    for net, x, wire in placed:
-        if net == "vss":
-            drawing.via("metal3", "metal5", x - wire / 2, corner[1] + 1.0, x + wire / 2, corner[1] + 2.0, "vss")
+    input_ground.append((snap((plates["XCR"][0][0] + plates["XCR"][0][2]) / 2), plates["XCR"][0][3] - 0.5))
     islands.append(("regulation", plates["XCR"][1]))
     left = max(box[2], plates["XCR"][0][2]) + GAP
 
@@ -711,14 +711,17 @@ def build():
         upper_top = max(upper_top, box[3])
         left = box[2] + GAP
 
-    # output capacitor at the end of the band, its lower plate down to the vss track
+    # output capacitor at the end of the band, its lower plate down to the vssin track
     cell, size, top, bottom = capacitors["XCO"]
     plates["XCO"] = cap(drawing, cell, left, upper, size)
     lower_plate = plates["XCO"][0]
-    low, high = tracks["vss"]
-    vss_drop = snap(lower_plate[2] - 1.5)
-    drawing.box("metal5", vss_drop - 1.0, low, vss_drop + 1.0, lower_plate[1] + 1.0, "vss")
-    drawing.cuts("via4", vss_drop - 1.0, low, vss_drop + 1.0, high, 0.19, 0.29, 0.05)
+    low, high = tracks["vssin"]
+    ground_drop = snap(lower_plate[2] - 1.5)
+    drawing.box("metal5", ground_drop - 1.0, low, ground_drop + 1.0, lower_plate[1] + 1.0, "vssin")
+    drawing.cuts("via4", ground_drop - 1.0, low, ground_drop + 1.0, high, 0.19, 0.29, 0.05)
+    for x, start in input_ground:
+        drawing.box("metal5", x - 1.0, start, x + 1.0, high, "vssin")
+        drawing.cuts("via4", x - 1.0, low, x + 1.0, high, 0.19, 0.29, 0.05)
     islands.append(("out", plates["XCO"][1]))
     upper_top = max(upper_top, lower_plate[3] + 1.0)
     right = max(lower_right, lower_plate[2] + 1.0) + 1.0
@@ -754,7 +757,7 @@ def build():
             spots = [snap(centre + step * 0.25) for step in range(-40, 41)]
             margin = 1.0 if plate[2] - plate[0] >= 4.0 else -0.5  # a small plate may be reached from beside it
             spots = [x for x in spots if plate[0] + margin <= x <= plate[2] - margin]
-            blocked = fallers + [("vss", vss_drop, 2.0, None)]
+            blocked = fallers + [("vssin", ground_drop, 2.0, None)]
             free = [x for x in spots if all(abs(x - other) >= 1.0 + wire / 2 + 0.4
                                             for name, other, wire, _ in blocked if name != net)]
             x = min(free, key=lambda spot: abs(spot - centre))
@@ -762,7 +765,7 @@ def build():
 
     # TRACKS, RAILS AND LABELS
     edge = (0.0, snap(right))
-    ends = {"vss": (vss_drop - 1.5, vss_drop + 1.5)}
+    ends = {"vssin": (min(x for x, _ in input_ground) - 1.5, ground_drop + 1.5)}
     for net, x, wire, _ in risers + fallers:
         if net in tracks:
             first, last = ends.get(net, (x, x))

@@ -143,3 +143,39 @@ def test_deck_signals_match_the_measurement():
     for name in ("packaged", "neighbour", "ideal"):
         assert re.search(rf"^Xchannel_{name} pad_{name} out_{name} ", deck, flags=re.M)
         assert re.search(rf"^wrdata package\.txt .*v\(out_{name}\)", deck, flags=re.M)
+
+
+def channel_ports():
+    text = (ROOT / "cells" / "channel.spice").read_text()
+    return re.search(r"^\.subckt channel (.*)$", text, flags=re.M).group(1).split()
+
+
+def test_deck_gives_every_supply_port_one_bond_and_each_pair_its_decoupling():
+    deck = (ROOT / "benches" / "package.sp").read_text()
+    supplies = [port for port in channel_ports() if port not in ("in", "out")]
+    assert supplies == ["vdd", "vss", "vssin", "vddo", "vsso"]
+    for port in supplies:
+        board = "board_vdd" if port.startswith("vdd") else "0"
+        bonds = re.findall(rf"^L\w+ (\S+) lead_{port} (\S+)$", deck, flags=re.M)
+        assert bonds == [(board, "1n")], port
+        resistors = re.findall(rf"^R\w+ lead_{port} (\S+) (\S+)$", deck, flags=re.M)
+        assert resistors == [(f"chip_{port}", "0.5")], port
+        # its bond, the two packaged channels and the decoupling of its pair, and nothing that would bond it twice
+        assert len(re.findall(rf"\bchip_{port}\b", deck)) == (3 if port == "vssin" else 4), port
+    decoupling = sorted(re.findall(r"^C\w+ (chip_\w+) (chip_\w+) (\S+)$", deck, flags=re.M))
+    assert decoupling == [("chip_vdd", "chip_vss", "100p"), ("chip_vddo", "chip_vsso", "100p")]
+
+
+@pytest.mark.parametrize("name", ["packaged", "neighbour"])
+def test_packaged_channels_share_the_chip_pins(name):
+    deck = (ROOT / "benches" / "package.sp").read_text()
+    nets = re.search(rf"^Xchannel_{name} (.*) channel$", deck, flags=re.M).group(1).split()
+    expected = [f"pad_{name}", f"out_{name}"] + [f"chip_{port}" for port in channel_ports()[2:]]
+    assert nets == expected
+
+
+def test_ideal_channel_sits_on_the_board_supply():
+    deck = (ROOT / "benches" / "package.sp").read_text()
+    nets = re.search(r"^Xchannel_ideal (.*) channel$", deck, flags=re.M).group(1).split()
+    board = {"vdd": "board_vdd", "vss": "0", "vssin": "0", "vddo": "board_vdd", "vsso": "0"}
+    assert nets == ["pad_ideal", "out_ideal"] + [board[port] for port in channel_ports()[2:]]

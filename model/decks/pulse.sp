@@ -9,7 +9,7 @@ galpeak model: the 10 fC pulse through the 47 pF sensor, 2 pF at the output
 vdd vdd 0 {vdd}
 Xsensor pad 0 sensor
 Xsignal pad 0 charge q=10f start=50n
-Xchannel pad out vdd 0 0 channel
+Xchannel pad out vdd 0 0 vdd 0 channel
 Cload out 0 2p
 
 .options method=gear reltol=1e-4 noopiter
