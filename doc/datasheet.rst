@@ -30,7 +30,7 @@ leaf of the core, the shaper, the OTA, the follower and the reference are schema
 Pins
 ----
 
-The channel is the subcircuit ``channel`` with five ports.
+The channel is the subcircuit ``channel`` with seven ports. Each supply port is a pad of its own.
 
 .. list-table::
    :header-rows: 1
@@ -54,19 +54,29 @@ The channel is the subcircuit ``channel`` with five ports.
        resistive load.
    * - vdd
      - supply
-     - 1.08 to 1.32 V, 3.4 mA at tt
-     - the analog supply of the channel
+     - 1.08 to 1.32 V, 3.43 mA at tt
+     - the supply of the bias, the preamplifier and the shaper
    * - vss
      - ground
      - 0 V
-     - ground and substrate of every block
+     - ground of the bias, the preamplifier and the shaper, and the substrate of every block
    * - vssin
      - ground
      - 0 V
-     - the sources of M1 and its replica, and the detector's return. It taps no substrate.
+     - the sources of M1 and its replica, the core's output and regulation capacitors, and the detector's
+       return. It taps no substrate.
+   * - vddo
+     - supply
+     - the same supply as vdd, 0.21 mA at tt
+     - the supply of the follower, the output stage
+   * - vsso
+     - ground
+     - 0 V
+     - the follower's drain, the return of the output stage. It taps no substrate.
 
 The levels are the baselines of the headroom bench before its signal, from the CI run named under Results
-(``python3 doc/plots.py levels`` on its headroom run folders).
+(``python3 doc/plots.py levels`` on its headroom run folders). The supply currents are from a copy of the power
+bench at tt with vddo on a source of its own, with the core extracted for capacitance, at commit 974f6cb.
 
 Operating conditions
 --------------------
@@ -552,6 +562,10 @@ Not met and not run
 - **Overload recovery, stretch row.** 500 ns after a 1 pC signal the output is still 10.3 % (fast_hot) to
   32.7 % (slow_cold) of full scale from its baseline, 20.4 % at tt, against 1 %. Noise was kept lower at the cost
   of this residual.
+- **Gain shift on a package.** With two channels on shared bonds of 1 nH and 0.5 ohm and the follower on its own
+  supply pair, the gain moves by 0.49 to 0.78 % over the corners against 0.5 %, and only slow_cold meets it
+  (package bench at commit 974f6cb, core extracted for capacitance). The crosstalk into a quiet channel, 0.51 to
+  0.85 %, meets its 1 %. The design notes give the cause, in section Input ground and package.
 - **Noise under mismatch.** Not run. ENC is simulated at the four corners with nominal devices only.
 - **Supply rejection.** Not run, and no bench measures it. The baseline is referred to vdd, so the output follows
   the supply closely. The only figures are from the schematic while the baseline filter was sized, where the

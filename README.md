@@ -13,6 +13,7 @@ signal starts.
                      ▲    Cf 0.5 pF ‖ Rf 114 kOhm             Rfb ‖ Cfb, DC copy network at plus
                      └── feedback
  bias: constant-gm reference with start-up ──► ipreamp, iota, ifollower, baseline
+ supply pads             vdd vss vssin                       vdd vss                            vddo vsso
 ```
 
 ## Results
@@ -23,11 +24,12 @@ mismatch, the main curves, the area and what the move to 1.2 V changed in the de
 The preamplifier core (`cells/preamp.spice`) is drawn by `layout/preamp.py` from a current table, and every channel
 bench simulates it extracted, with the other cells as schematics with estimated wire loads: capacitance only in
 `signoff/galpeak.toml`, with its mismatch rows, and with Magic's wiring resistance too in `signoff/galpeak_rc.toml`
-at the four corners. M1 and its replica return to their own pin, `vssin`, to which the detector returns, and a
-package bench runs two channels on shared supply pins. The core alone
+at the four corners. M1 and its replica return to their own pin, `vssin`, to which the detector returns, as do
+the core's output and regulation capacitors. The follower runs on a supply pair of its own, `vddo` and `vsso`, and
+a package bench runs two channels on shared supply pins. The core alone
 is judged in `signoff/preamp.toml`: zero DRC errors with the kit's deck, an LVS match, its extraction, and its input
 impedance with its bias, the detector and the shaper as load. A planted layout fault (a Cf half wired to the
-feedback track) must fail its LVS. The drawing is 26,640 um2 (197.0 um by 135.2 um).
+feedback track) must fail its LVS. The drawing is 27,152 um2 (197.0 um by 137.8 um).
 
 ![drawn preamplifier core](doc/layout.png)
 
