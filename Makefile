@@ -59,7 +59,7 @@ test:
 
 # The three configurations run side by side, each on its share of the cores, because the views with wiring
 # resistance keep a few long runs going after the rest have ended. Each writes its own log, printed in turn.
-JOBS ?= galpeak:4 galpeak_rc:3 preamp:1
+JOBS ?= galpeak:5 galpeak_rc:3 preamp:1
 
 check: test layout
 	@mkdir -p build/check
