@@ -236,12 +236,12 @@ def gain_margin(frequency, ratio):
     """Least gain margin in dB over every crossing of -180 degrees (or of -180 plus a whole number of turns), and the
     frequency of that crossing.
 
-    A loop whose phase never reaches those values in the sweep has no gain margin to read there, and fails."""
+    A loop whose phase never reaches those values in the sweep has an unbounded gain margin, returned as infinity
+    with no frequency. It prints as inf, which a row with a lower limit reads as met."""
     frequency, magnitude, phase = checked_loop(frequency, ratio)
     found = crossings(frequency, phase + 180, -20 * np.log10(magnitude), GAIN_STEP_LIMIT, period=360)
     if not found:
-        raise MeasureError(f"the phase stays between {np.min(phase):.0f} and {np.max(phase):.0f} degrees up to "
-                           f"{frequency[-1]:.3g} Hz, so the sweep shows no gain margin")
+        return math.inf, None
     crossing, margin = min(found, key=lambda pair: pair[1])
     return margin, crossing
 
@@ -259,7 +259,8 @@ def loop_figures(table, names):
         figures[f"unity_crossings_{name}"] = len(unity_crossings(frequency, ratio))
         margin, crossing = gain_margin(frequency, ratio)
         figures[f"gm_{name}_db"] = margin
-        figures[f"phase_crossover_{name}_mhz"] = crossing / 1e6
+        if crossing is not None:
+            figures[f"phase_crossover_{name}_mhz"] = crossing / 1e6
     return figures
 
 

@@ -55,9 +55,11 @@ def test_return_ratio_of_a_known_loop(tmp_path):
     assert crossing == pytest.approx(low, rel=0.01)
     assert margin == pytest.approx(expected, abs=0.5)
 
-    # two poles never reach -180 degrees, so the bench would fail rather than print a gain margin
-    with pytest.raises(measure.MeasureError, match="no gain margin"):
-        measure.loop_figures(table, ["ideal"])
+    # two poles never reach -180 degrees, so the gain margin is unbounded and has no phase crossover
+    figures = measure.loop_figures(table, ["ideal"])
+    assert figures["gm_ideal_db"] == math.inf
+    assert "phase_crossover_ideal_mhz" not in figures
+    assert figures["pm_ideal_deg"] == pytest.approx(expected, abs=0.5)
 
 
 LOADING = 1e6 / (1e6 + 1e3)

@@ -304,12 +304,25 @@ def test_gain_margin_is_the_worst_of_two_phase_crossings(gains):
     assert crossing == pytest.approx(1e9 if first > last else 10 ** 9.5, rel=2e-3)
 
 
-def test_loop_with_no_phase_crossing_has_no_gain_margin():
+def test_loop_that_never_reaches_180_degrees_has_an_unbounded_gain_margin():
+    # two poles lag by less than 180 degrees at every frequency
     frequency = np.logspace(3, 11, 801)
     ratio = two_pole(frequency, 1000, 1e6, 1.2e9)
     assert measure.phase_margin(frequency, ratio)[0] > 50
-    with pytest.raises(MeasureError, match="no gain margin"):
-        measure.gain_margin(frequency, ratio)
+    margin, crossing = measure.gain_margin(frequency, ratio)
+    assert margin == math.inf
+    assert crossing is None
+
+
+def test_phase_that_turns_back_just_short_of_180_degrees_has_an_unbounded_gain_margin():
+    frequency = np.logspace(4, 10.5, 2601)
+    phase = lambda x: -90 - 89 * np.sin(np.pi * np.clip((x - 7) / 3, 0, 1))
+    ratio = shaped_loop(frequency, lambda x: 1 - (x - 7) / 2, phase)
+    assert np.min(np.degrees(np.unwrap(np.angle(ratio)))) == pytest.approx(-179, abs=0.01)
+    assert measure.gain_margin(frequency, ratio) == (math.inf, None)
+    phase_deeper = lambda x: -90 - 91 * np.sin(np.pi * np.clip((x - 7) / 3, 0, 1))
+    margin, crossing = measure.gain_margin(frequency, shaped_loop(frequency, lambda x: 1 - (x - 7) / 2, phase_deeper))
+    assert math.isfinite(margin) and crossing is not None
 
 
 def test_loop_still_above_one_at_the_sweep_end_fails():
@@ -339,6 +352,16 @@ def test_garbled_loop_fails(spoil):
         measure.phase_margin(frequency, ratio)
     with pytest.raises(MeasureError):
         measure.gain_margin(frequency, ratio)
+
+
+def test_unbounded_gain_margin_still_fails_a_garbled_loop():
+    frequency = np.logspace(3, 11, 801)
+    ratio = two_pole(frequency, 1000, 1e6, 1.2e9)
+    ratio[300] = np.inf
+    with pytest.raises(MeasureError):
+        measure.gain_margin(frequency, ratio)
+    with pytest.raises(MeasureError):
+        measure.gain_margin(frequency[:-1], two_pole(frequency, 1000, 1e6, 1.2e9))
 
 
 def three_pole(frequency, gain, first, second, third):
