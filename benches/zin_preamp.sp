@@ -14,7 +14,7 @@ Vprobe pad pin dc 0
 
 Xbias ipreamp iota ifollower baseline vdd 0 bias
 Xprebias ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 preamp_bias
-Xpre pin pin preout regulation regulation replica ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 0 preamp
+Xpre pin pin preout regulation regulation replica replicagate replicagate ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 0 preamp
 
 * SHAPER AS LOAD
 Xshaper preout shaped shaped replica baseline iota vdd 0 shaper

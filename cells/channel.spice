@@ -3,7 +3,7 @@
 .subckt channel in out vdd vss vssin
 Xbias ipreamp iota ifollower baseline vdd vss bias
 Xprebias ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd vss preamp_bias
-Xpre in in preout regulation regulation replica ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd vss vssin preamp
+Xpre in in preout regulation regulation replica replicagate replicagate ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd vss vssin preamp
 Xshaper preout shaped shaped replica baseline iota vdd vss shaper
 Xfollower shaped out ifollower vdd vss follower
 .ends channel

@@ -1,4 +1,4 @@
-.subckt preamp in feedback out regulation cascode replica ibias splitgate splitbias loadbias liftbias vcp vmc vdd vss vssin
+.subckt preamp in feedback out regulation cascode replica replicagate replicafeedback ibias splitgate splitbias loadbias liftbias vcp vmc vdd vss vssin
 
 * INPUT BRANCH
 XM1 x in vssin vss sg13_lv_nmos w=2000u l=0.5u ng=400                  ; gm/ID 20, L 0.5, 1.1 uA/um
@@ -38,13 +38,13 @@ XMAC regulation vmc stack vss sg13_lv_nmos w=150u l=0.26u ng=15      ; gm/ID 19,
 XMPA regulation splitbias vdd vdd sg13_lv_pmos w=37.5u l=0.5u ng=10  ; gm/ID 6, L 0.5, 8.3 uA/um
 
 * REPLICA
-XM1R xr gr vssin vss sg13_lv_nmos w=40u l=0.5u ng=8                    ; gm/ID 20, L 0.5, 1.2 uA/um, M1's finger
+XM1R xr replicagate vssin vss sg13_lv_nmos w=40u l=0.5u ng=8         ; gm/ID 20, L 0.5, 1.2 uA/um, M1's finger
 XM2R replica cascode xr vss sg13_lv_nmos w=24u l=0.18u ng=8          ; gm/ID 20, L 0.18, M2's finger at M1R's 2.0 uA/um
 XMPR replica loadbias vdd vdd sg13_lv_pmos w=52.8u l=0.5u ng=10       ; gm/ID 16, L 0.5, 0.82 uA/um, M1R at M1's density
 XMPRS replica ibias vdd vdd sg13_lv_pmos w=3.7u l=0.5u ng=1          ; gm/ID 6, L 0.5, 8.3 uA/um
-XRF1R replica gr vss rppd w=1u l=28u
-XMNFR gr liftbias vss vss sg13_lv_nmos w=97.2u l=2u ng=18            ; gm/ID 22, L 2.0, 0.25 uA/um, equal to XMNF
-XCFR replica gr cap_cmim w=2.59u l=2.59u
+XRF1R replica replicafeedback vss rppd w=1u l=28u
+XMNFR replicafeedback liftbias vss vss sg13_lv_nmos w=97.2u l=2u ng=18  ; gm/ID 22, L 2.0, 0.25 uA/um, equal to XMNF
+XCFR replica replicafeedback cap_cmim w=2.59u l=2.59u
 XCOR replica vss cap_cmim w=6.29u l=6.29u
 
 .ends preamp

@@ -22,7 +22,7 @@ CUTS = ["via1", "via2", "via3", "via4", "topvia1"]
 # largest at fast_hot. Nets not listed carry gate or leakage current only.
 CURRENT = {
     "vdd": 4.6, "vssin": 3.7, "x": 3.6, "degeneration": 2.9, "vss": 0.9, "regulation": 0.46, "stack": 0.46,
-    "out": 0.75, "load": 0.75, "shift": 0.33, "replica": 0.10, "xr": 0.06, "tap": 0.04, "gr": 0.04,
+    "out": 0.75, "load": 0.75, "shift": 0.33, "replica": 0.10, "xr": 0.06, "tap": 0.04, "replicafeedback": 0.04,
 }
 WIRE_LIMIT = 2.0  # mA per um of Metal2 to Metal5 width at 105 C, SG13G2 process specification, section 2.15
 CUT_LIMIT = 0.4  # mA per via cut at 105 C
@@ -426,11 +426,11 @@ def rail(drawing, net, x0, y0, x1, y1):
 # The gates whose wiring noise reaches the input (M1, the split source, the load, the regulation amplifier's
 # input) get wide tracks. The input and M1's drain take the lowest tracks, to keep M1's risers short.
 TRACKS = [("in", 2.0), ("x", 2.0), ("out", 1.0), ("regulation", 1.0), ("replica", 0.6), ("feedback", 0.6),
-          ("tap", 0.6), ("cascode", 1.0), ("xr", 0.6), ("gr", 0.6), ("shift", 2.0), ("stack", 0.6), ("vmc", 0.6),
-          ("liftbias", 0.6), ("splitgate", 2.0), ("load", 0.6), ("vcp", 1.0),
+          ("tap", 0.6), ("cascode", 1.0), ("xr", 0.6), ("replicagate", 0.6), ("replicafeedback", 0.6), ("shift", 2.0),
+          ("stack", 0.6), ("vmc", 0.6), ("liftbias", 0.6), ("splitgate", 2.0), ("load", 0.6), ("vcp", 1.0),
           ("loadbias", 2.0), ("splitbias", 0.6), ("ibias", 0.6), ("vss", 1.0)]
 LEFT_PORTS = {"feedback"}
-RIGHT_PORTS = {"out", "regulation", "cascode", "replica"}
+RIGHT_PORTS = {"out", "regulation", "cascode", "replica", "replicagate", "replicafeedback"}
 # The bias pins sit on their devices' own trunk, because the bias filter capacitors connect at the pin and
 # wire between them and the gates adds its noise to the signal path.
 BIAS_PORTS = {"ibias", "splitgate", "splitbias", "loadbias", "liftbias", "vcp", "vmc"}
@@ -446,11 +446,11 @@ TRUNKS = {
     "XM1": [("vssin", 1.2, [1.0, 7.6, 14.2, 19.82, 26.42, 33.87, 38.64, 45.24, 51.84], 3.3),
             ("x", 1.0, [4.3, 10.9, 21.62, 29.72, 31.67, 41.94, 48.54], 3.3),
             ("in", 1.0, [5.9, 12.6, 43.54, 50.24], 0.0), ("in", 0.6, [22.77, 32.72], 0.0),
-            ("gr", 0.4, [24.02], 0.0), ("xr", 0.4, [24.82], 0.06)],
+            ("replicagate", 0.4, [24.02], 0.0), ("xr", 0.4, [24.82], 0.06)],
     "XM2": [("x", 0.6, [1.35, 7.85], 0.34), ("out", 0.6, [2.3, 6.95], 0.34), ("cascode", 0.4, [3.95], 0.0),
             ("replica", 0.4, [4.65], 0.06), ("xr", 0.4, [5.35], 0.06), ("vss", 0.6, [9.6], 0.0)],
-    "LIFT": [("tap", 0.6, [4.36, 9.12, 13.88], 0.04), ("gr", 0.6, [5.46, 10.22, 14.98], 0.04), ("liftbias", 0.6, [6.9], 0.0),
-             ("vss", 0.6, [2.2, 12.6], 0.08)],
+    "LIFT": [("tap", 0.6, [4.36, 9.12, 13.88], 0.04), ("replicafeedback", 0.6, [5.46, 10.22, 14.98], 0.04),
+             ("liftbias", 0.6, [6.9], 0.0), ("vss", 0.6, [2.2, 12.6], 0.08)],
     "XMA": [("vmc", 0.6, [3.3], 0.0), ("vss", 1.0, [4.35], 0.46), ("shift", 1.0, [5.6], 0.0),
             ("stack", 1.0, [6.85], 0.46), ("regulation", 1.0, [8.2], 0.46)],
     "XMPS": [("x", 1.0, [3.0, 13.0, 23.0, 33.0], 2.9), ("splitgate", 2.0, [18.0], 0.0), ("splitgate", 0.6, [6.75, 29.25], 0.0),
@@ -609,15 +609,15 @@ def build():
     # Pairs of fingers share a drain; the rows alternate ABA and BAB, so the two centroids coincide across
     # and lie a ninth of a row pitch apart upwards.
     (tap, lift, sink, _), width, length, count = mos("XMNF")
-    (gr, rlift, rsink, _), rwidth, rlength, rcount = mos("XMNFR")
+    (rtap, rlift, rsink, _), rwidth, rlength, rcount = mos("XMNFR")
     if (rwidth, rlength, rcount, rlift, rsink) != (width, length, count, lift, sink) or count != 18:
         raise ValueError("XMNFR must equal XMNF, 18 fingers")
     array = []
     for pattern in ("ABA", "BAB", "BAB", "ABA", "BAB", "ABA"):
         sequence = [sink]
         for unit in pattern:
-            sequence += [lift, tap if unit == "A" else gr, lift, sink]
-        array.append(([[sink, None] + sequence + [None, sink]], width, length, {tap, gr}))
+            sequence += [lift, tap if unit == "A" else rtap, lift, sink]
+        array.append(([[sink, None] + sequence + [None, sink]], width, length, {tap, rtap}))
     box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, array, TRUNKS["LIFT"], "vss", spread=2.0)
     risers += [(net, x, wire, box[3]) for net, x, wire in placed if net != "vss"]
     rail_taps += [trunk for trunk in placed if trunk[0] == "vss"]

@@ -12,7 +12,7 @@ Xsensor pad 0 sensor cdet={cdet}
 Iref pad 0 dc 0 ac 1
 Xbias ipreamp iota ifollower baseline vdd 0 bias
 Xprebias ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 preamp_bias
-Xpre pad pad preout regulation regulation replica ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 0 preamp
+Xpre pad pad preout regulation regulation replica replicagate replicagate ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 0 preamp
 Xshaper preout shaped shaped replica baseline iota vdd 0 shaper
 Xfollower shaped out ifollower vdd 0 follower
 Cload out 0 2p

@@ -8,7 +8,7 @@ galpeak model: open-loop preamplifier, input driven and feedback held at AC grou
 vdd vdd 0 {vdd}
 Xbias ipreamp iota ifollower baseline vdd 0 bias
 Xprebias ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 preamp_bias
-Xpre in feedback preout regulation regulation replica ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 0 preamp
+Xpre in feedback preout regulation regulation replica replicagate replicagate ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 0 preamp
 Xsensor in 0 sensor cdet=0
 
 * LOOP OPEN AT AC ONLY
