@@ -1,4 +1,4 @@
-galpeak loop bench: return ratios of the five loops, each broken at the port pair that the channel joins
+galpeak loop bench: return ratios of the six loops, each broken at the port pair that the channel joins
 
 .include benches/sensor.spice
 .include cells/shaper.spice
@@ -60,6 +60,17 @@ Iprobe_shaper 0 fb_shaper dc 0 ac 0
 Xfollower_shaper sh_shaper out_shaper ifol_shaper vdd 0 follower
 Cload_shaper out_shaper 0 2p
 
+* REPLICA LOOP, 47 PF DETECTOR
+Xsensor_replica in_replica 0 sensor cdet=47p
+Xbias_replica ipre_replica iota_replica ifol_replica base_replica vdd 0 bias
+Xprebias_replica ipre_replica sg_replica sb_replica lb_replica lf_replica vcp_replica vmc_replica vdd 0 preamp_bias
+Xpre_replica in_replica in_replica pre_replica reg_replica reg_replica rep_replica rg_replica rf_replica ipre_replica sg_replica sb_replica lb_replica lf_replica vcp_replica vmc_replica vdd 0 0 preamp
+Vprobe_replica rf_replica rg_replica dc 0 ac 1
+Iprobe_replica 0 rg_replica dc 0 ac 0
+Xshaper_replica pre_replica sh_replica sh_replica rep_replica base_replica iota_replica vdd 0 shaper
+Xfollower_replica sh_replica out_replica ifol_replica vdd 0 follower
+Cload_replica out_replica 0 2p
+
 * KLU solves the operating points, which take most of the run with the core's wiring resistance, about three
 * times faster than the default solver and gives the same return ratios. It must stay out of .noise decks.
 .options noopiter klu
@@ -74,22 +85,26 @@ let cdet47_v1 = v(in_cdet47)
 let cascode_cdet0_v1 = v(cas_cascode_cdet0)
 let cascode_cdet47_v1 = v(cas_cascode_cdet47)
 let shaper_v1 = v(fb_shaper)
+let replica_v1 = v(rg_replica)
 alter @Vprobe_cdet0[acmag] = 0
 alter @Vprobe_cdet47[acmag] = 0
 alter @Vprobe_cascode_cdet0[acmag] = 0
 alter @Vprobe_cascode_cdet47[acmag] = 0
 alter @Vprobe_shaper[acmag] = 0
+alter @Vprobe_replica[acmag] = 0
 alter @Iprobe_cdet0[acmag] = 1
 alter @Iprobe_cdet47[acmag] = 1
 alter @Iprobe_cascode_cdet0[acmag] = 1
 alter @Iprobe_cascode_cdet47[acmag] = 1
 alter @Iprobe_shaper[acmag] = 1
+alter @Iprobe_replica[acmag] = 1
 ac dec 20 10k 20g
 let cdet0_i2 = -i(Vprobe_cdet0)
 let cdet47_i2 = -i(Vprobe_cdet47)
 let cascode_cdet0_i2 = -i(Vprobe_cascode_cdet0)
 let cascode_cdet47_i2 = -i(Vprobe_cascode_cdet47)
 let shaper_i2 = -i(Vprobe_shaper)
+let replica_i2 = -i(Vprobe_replica)
 let cdet0_v1_re = real(ac1.cdet0_v1)
 let cdet0_v1_im = imag(ac1.cdet0_v1)
 let cdet47_v1_re = real(ac1.cdet47_v1)
@@ -100,6 +115,8 @@ let cascode_cdet47_v1_re = real(ac1.cascode_cdet47_v1)
 let cascode_cdet47_v1_im = imag(ac1.cascode_cdet47_v1)
 let shaper_v1_re = real(ac1.shaper_v1)
 let shaper_v1_im = imag(ac1.shaper_v1)
+let replica_v1_re = real(ac1.replica_v1)
+let replica_v1_im = imag(ac1.replica_v1)
 let cdet0_i2_re = real(cdet0_i2)
 let cdet0_i2_im = imag(cdet0_i2)
 let cdet47_i2_re = real(cdet47_i2)
@@ -110,6 +127,8 @@ let cascode_cdet47_i2_re = real(cascode_cdet47_i2)
 let cascode_cdet47_i2_im = imag(cascode_cdet47_i2)
 let shaper_i2_re = real(shaper_i2)
 let shaper_i2_im = imag(shaper_i2)
-wrdata loop.txt cdet0_v1_re cdet0_v1_im cdet0_i2_re cdet0_i2_im cdet47_v1_re cdet47_v1_im cdet47_i2_re cdet47_i2_im cascode_cdet0_v1_re cascode_cdet0_v1_im cascode_cdet0_i2_re cascode_cdet0_i2_im cascode_cdet47_v1_re cascode_cdet47_v1_im cascode_cdet47_i2_re cascode_cdet47_i2_im shaper_v1_re shaper_v1_im shaper_i2_re shaper_i2_im
+let replica_i2_re = real(replica_i2)
+let replica_i2_im = imag(replica_i2)
+wrdata loop.txt cdet0_v1_re cdet0_v1_im cdet0_i2_re cdet0_i2_im cdet47_v1_re cdet47_v1_im cdet47_i2_re cdet47_i2_im cascode_cdet0_v1_re cascode_cdet0_v1_im cascode_cdet0_i2_re cascode_cdet0_i2_im cascode_cdet47_v1_re cascode_cdet47_v1_im cascode_cdet47_i2_re cascode_cdet47_i2_im shaper_v1_re shaper_v1_im shaper_i2_re shaper_i2_im replica_v1_re replica_v1_im replica_i2_re replica_i2_im
 .endc
 .end

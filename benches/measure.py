@@ -336,7 +336,7 @@ def bench_zin(folder):
 
 def bench_loop(folder):
     figures = loop_figures(read_table(folder / "loop.txt"),
-                           ["cdet0", "cdet47", "cascode_cdet0", "cascode_cdet47", "shaper"])
+                           ["cdet0", "cdet47", "cascode_cdet0", "cascode_cdet47", "shaper", "replica"])
 
     # the cascode row takes the worse detector
     for kind, unit in (("pm", "deg"), ("gm", "db")):
@@ -457,8 +457,8 @@ PRINTED = {
     "linearity": ["nonlinearity_pct", "low_margin_v", "high_margin_v"],
     "noise": ["enc_e"],
     "zin": ["zin_ohm"],
-    "loop": ["pm_cdet0_deg", "pm_cdet47_deg", "pm_cascode_deg", "pm_shaper_deg", "gm_cdet0_db", "gm_cdet47_db",
-             "gm_cascode_db", "gm_shaper_db"],
+    "loop": ["pm_cdet0_deg", "pm_cdet47_deg", "pm_cascode_deg", "pm_shaper_deg", "pm_replica_deg", "gm_cdet0_db",
+             "gm_cdet47_db", "gm_cascode_db", "gm_shaper_db", "gm_replica_db"],
     "headroom": ["margin_mv", "regulation_margin_mv", "replica_offset_mv", "ota_tail_margin_mv",
                  "follower_source_margin_mv"],
     "power": ["power_mw"],

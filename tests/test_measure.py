@@ -372,7 +372,8 @@ def three_pole(frequency, gain, first, second, third):
 def bench_loops(frequency, worse_cascode):
     # the cascode loop at one detector has its upper poles lower, so both its margins are smaller
     loops = {"cdet0": (1000, 1e6, 1.2e9, 1e11), "cdet47": (1000, 1e5, 1e9, 1e11), "shaper": (300, 1e6, 2e9, 2e10),
-             "cascode_cdet0": (100, 1e7, 1e9, 2e10), "cascode_cdet47": (100, 1e7, 1e9, 2e10)}
+             "cascode_cdet0": (100, 1e7, 1e9, 2e10), "cascode_cdet47": (100, 1e7, 1e9, 2e10),
+             "replica": (30, 1e7, 5e8, 1e10)}
     loops[worse_cascode] = (100, 1e7, 3e8, 3e9)
     return {name: three_pole(frequency, *poles) for name, poles in loops.items()}
 
@@ -396,11 +397,51 @@ def test_cascode_figures_take_the_worse_detector_in_both_orders(tmp_path, monkey
     assert float(details[f"pm_{worse}_deg"]) == pytest.approx(margin, abs=1e-4)
     assert float(details[f"pm_{better}_deg"]) > margin + 5
     assert float(details[f"gm_{better}_db"]) > gain + 3
-    for name in ("cdet0", "cdet47", "shaper"):
+    for name in ("cdet0", "cdet47", "shaper", "replica"):
         assert float(printed[f"pm_{name}_deg"]) == pytest.approx(measure.phase_margin(frequency, ratios[name])[0],
                                                                  abs=1e-4)
         assert float(printed[f"gm_{name}_db"]) == pytest.approx(measure.gain_margin(frequency, ratios[name])[0],
                                                                 abs=1e-4)
+
+
+def test_replica_loop_figures_are_its_own(tmp_path, monkeypatch, capsys):
+    # two poles at 10 and 300 MHz with a gain of 30: |T| = 1 where (f / 300 MHz)^2 is close to (sqrt(5) - 1) / 2,
+    # at about 236 MHz, and the margin is 180 - 87.6 - 38.2 degrees
+    frequency = np.logspace(3, 12, 3601)
+    ratios = bench_loops(frequency, "cascode_cdet0")
+    ratios["replica"] = two_pole(frequency, 30, 1e7, 3e8)
+    write_table(tmp_path / "loop.txt", loop_table(frequency, ratios))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.main(["measure.py", "loop"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    low, high = 1e8, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(np.array([middle]), 30, 1e7, 3e8)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    expected = 180 - math.degrees(math.atan(low / 1e7) + math.atan(low / 3e8))
+    assert low == pytest.approx(236e6, rel=0.01)
+    assert expected == pytest.approx(54.2, abs=0.1)
+    assert float(printed["pm_replica_deg"]) == pytest.approx(expected, abs=0.05)
+    assert printed["gm_replica_db"] == "inf"
+    details = dict(line.split(" = ") for line in (tmp_path / "details.txt").read_text().splitlines())
+    assert float(details["crossover_replica_mhz"]) == pytest.approx(low / 1e6, rel=1e-3)
+    assert "phase_crossover_replica_mhz" not in details
+
+
+def test_loop_bench_without_the_replica_loop_fails(tmp_path, monkeypatch):
+    frequency = np.logspace(3, 12, 3601)
+    ratios = bench_loops(frequency, "cascode_cdet0")
+    del ratios["replica"]
+    write_table(tmp_path / "loop.txt", loop_table(frequency, ratios))
+    with pytest.raises(MeasureError, match="replica"):
+        measure.bench_loop(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["measure.py", "loop"])
+    assert stop.value.code not in (0, None)
 
 
 def test_loop_bench_without_a_cascode_loop_fails(tmp_path):
