@@ -44,7 +44,10 @@ XMPR replica loadbias vdd vdd sg13_lv_pmos w=52.8u l=0.5u ng=10       ; gm/ID 16
 XMPRS replica ibias vdd vdd sg13_lv_pmos w=3.7u l=0.5u ng=1          ; gm/ID 6, L 0.5, 8.3 uA/um
 XRF1R replica replicafeedback vss rppd w=1u l=28u
 XMNFR replicafeedback liftbias vss vss sg13_lv_nmos w=97.2u l=2u ng=18  ; gm/ID 22, L 2.0, 0.25 uA/um, equal to XMNF
-XCFR replica replicafeedback cap_cmim w=2.59u l=2.59u
+* The replica is a feedback amplifier of its own. M1R's gate (70 fF at gm/ID 20, fT 2.3 GHz) and the sink's drain
+* on XRF1R put a pole near its loop's 0.2 to 0.28 GHz crossover, so XCFR is not scaled from Cf but sized for a zero
+* with XRF1R at 0.27 GHz.
+XCFR replica replicafeedback cap_cmim w=7.3u l=7.3u                   ; 80 fF
 XCOR replica vss cap_cmim w=6.29u l=6.29u
 
 .ends preamp

@@ -747,17 +747,23 @@ def build():
         rated(net, share, cuts=cuts)
 
     # MIM top plates to their tracks, clear of the fallers
+    tabs = {}
     for net, *tops in islands:
         low, high = tracks[net]
         for plate in tops:
             centre = (plate[0] + plate[2]) / 2
             spots = [snap(centre + step * 0.25) for step in range(-40, 41)]
             margin = 1.0 if plate[2] - plate[0] >= 4.0 else -0.5  # a small plate may be reached from beside it
-            spots = [x for x in spots if plate[0] + margin <= x <= plate[2] - margin]
             blocked = fallers + [("vss", vss_drop, 2.0, None)]
-            free = [x for x in spots if all(abs(x - other) >= 1.0 + wire / 2 + 0.4
-                                            for name, other, wire, _ in blocked if name != net)]
-            x = min(free, key=lambda spot: abs(spot - centre))
+
+            def clear(x):
+                return plate[0] + margin <= x <= plate[2] - margin and all(
+                    abs(x - other) >= 1.0 + wire / 2 + 0.4 for name, other, wire, _ in blocked if name != net)
+
+            x = min([x for x in spots if clear(x)], key=lambda spot: abs(spot - centre))
+            # Two tabs of one net that would overlap share one spot, because their cut arrays would not line up.
+            x = next((other for other in tabs.get(net, []) if abs(other - x) < 2.5 and clear(other)), x)
+            tabs.setdefault(net, []).append(x)
             top_plate_tab(drawing, plate, net, x, (low + high) / 2)
 
     # TRACKS, RAILS AND LABELS
