@@ -449,12 +449,13 @@ def rail(drawing, net, x0, y0, x1, y1):
 # The gates whose wiring noise reaches the input (M1, the split source, the load, the regulation amplifier's
 # input) get wide tracks. The input and M1's drain take the lowest tracks, to keep M1's risers short, with only
 # the input ground's track below them, which joins the output and regulation capacitors to M1's sources.
-TRACKS = [("vssin", 2.0), ("in", 2.0), ("x", 2.0), ("out", 1.0), ("regulation", 1.0), ("replica", 0.6), ("feedback", 0.6),
-          ("tap", 0.6), ("cascode", 1.0), ("xr", 0.6), ("gr", 0.6), ("shift", 2.0), ("stack", 0.6), ("vmc", 0.6),
-          ("liftbias", 0.6), ("splitgate", 2.0), ("load", 1.0), ("vcp", 1.0),
+TRACKS = [("vssin", 2.0), ("in", 2.0), ("x", 2.0), ("out", 1.0), ("regulation", 1.0), ("replica", 0.6),
+          ("feedback", 0.6), ("tap", 0.6), ("cascode", 1.0), ("xr", 0.6), ("replicagate", 0.6),
+          ("replicafeedback", 0.6), ("shift", 2.0), ("stack", 0.6), ("vmc", 0.6), ("liftbias", 0.6),
+          ("splitgate", 2.0), ("load", 1.0), ("vcp", 1.0),
           ("loadbias", 2.0), ("splitbias", 0.6), ("ibias", 0.6), ("vss", 1.0)]
 LEFT_PORTS = {"feedback"}
-RIGHT_PORTS = {"out", "regulation", "cascode", "replica"}
+RIGHT_PORTS = {"out", "regulation", "cascode", "replica", "replicagate", "replicafeedback"}
 # The bias pins sit on their devices' own trunk, because the bias filter capacitors connect at the pin and
 # wire between them and the gates adds its noise to the signal path.
 BIAS_PORTS = {"ibias", "splitgate", "splitbias", "loadbias", "liftbias", "vcp", "vmc"}
@@ -471,11 +472,11 @@ TRUNKS = {
              CURRENT["XM1"] + CURRENT["XM1R"]),
             ("x", 1.0, [4.3, 10.9, 21.62, 29.72, 31.67, 41.94, 48.54], CURRENT["XM1"]),
             ("in", 1.0, [5.9, 12.6, 43.54, 50.24], 0.0), ("in", 0.6, [22.77, 32.72], 0.0),
-            ("gr", 0.4, [24.02], 0.0), ("xr", 0.4, [24.82], CURRENT["XM1R"])],
+            ("replicagate", 0.4, [24.02], 0.0), ("xr", 0.4, [24.82], CURRENT["XM1R"])],
     "XM2": [("x", 0.6, [1.35, 7.85], CURRENT["XM2"]), ("out", 0.6, [2.3, 6.95], CURRENT["XM2"]),
             ("cascode", 0.4, [3.95], 0.0), ("replica", 0.4, [4.65], CURRENT["XM2R"]),
             ("xr", 0.4, [5.35], CURRENT["XM2R"]), ("vss", 0.6, [9.6], 0.0)],
-    "LIFT": [("tap", 0.6, [4.36, 9.12, 13.88], CURRENT["XMNF"]), ("gr", 0.6, [5.46, 10.22, 14.98], CURRENT["XMNFR"]),
+    "LIFT": [("tap", 0.6, [4.36, 9.12, 13.88], CURRENT["XMNF"]), ("replicafeedback", 0.6, [5.46, 10.22, 14.98], CURRENT["XMNFR"]),
              ("liftbias", 0.6, [6.9], 0.0), ("vss", 0.6, [2.2, 12.6], CURRENT["XMNF"] + CURRENT["XMNFR"])],
     "XMA": [("vmc", 0.6, [3.3], 0.0), ("vss", 1.0, [4.35], CURRENT["XMA"]), ("shift", 1.0, [5.6], 0.0),
             ("stack", 1.0, [6.85], CURRENT["XMA"]), ("regulation", 1.0, [8.2], CURRENT["XMAC"])],
@@ -639,15 +640,15 @@ def build():
     # Pairs of fingers share a drain; the rows alternate ABA and BAB, so the two centroids coincide across
     # and lie a ninth of a row pitch apart upwards.
     (tap, lift, sink, _), width, length, count = mos("XMNF")
-    (gr, rlift, rsink, _), rwidth, rlength, rcount = mos("XMNFR")
+    (rtap, rlift, rsink, _), rwidth, rlength, rcount = mos("XMNFR")
     if (rwidth, rlength, rcount, rlift, rsink) != (width, length, count, lift, sink) or count != 18:
         raise ValueError("XMNFR must equal XMNF, 18 fingers")
     array = []
     for pattern in ("ABA", "BAB", "BAB", "ABA", "BAB", "ABA"):
         sequence = [sink]
         for unit in pattern:
-            sequence += [lift, tap if unit == "A" else gr, lift, sink]
-        array.append(([[sink, None] + sequence + [None, sink]], width, length, {tap, gr}))
+            sequence += [lift, tap if unit == "A" else rtap, lift, sink]
+        array.append(([[sink, None] + sequence + [None, sink]], width, length, {tap, rtap}))
     box, placed = mos_block(drawing, left + 1.2, base + 1.2, False, array, TRUNKS["LIFT"], "vss", spread=2.0)
     risers += [(net, x, wire, box[3]) for net, x, wire in placed if net != "vss"]
     rail_taps += [trunk for trunk in placed if trunk[0] == "vss"]
@@ -780,17 +781,23 @@ def build():
         rated(net, share, cuts=cuts)
 
     # MIM top plates to their tracks, clear of the fallers
+    tabs = {}
     for net, *tops in islands:
         low, high = tracks[net]
         for plate in tops:
             centre = (plate[0] + plate[2]) / 2
             spots = [snap(centre + step * 0.25) for step in range(-40, 41)]
             margin = 1.0 if plate[2] - plate[0] >= 4.0 else -0.5  # a small plate may be reached from beside it
-            spots = [x for x in spots if plate[0] + margin <= x <= plate[2] - margin]
             blocked = fallers + [("vssin", ground_drop, 2.0, None)]
-            free = [x for x in spots if all(abs(x - other) >= 1.0 + wire / 2 + 0.4
-                                            for name, other, wire, _ in blocked if name != net)]
-            x = min(free, key=lambda spot: abs(spot - centre))
+
+            def clear(x):
+                return plate[0] + margin <= x <= plate[2] - margin and all(
+                    abs(x - other) >= 1.0 + wire / 2 + 0.4 for name, other, wire, _ in blocked if name != net)
+
+            x = min([x for x in spots if clear(x)], key=lambda spot: abs(spot - centre))
+            # Two tabs of one net that would overlap share one spot, because their cut arrays would not line up.
+            x = next((other for other in tabs.get(net, []) if abs(other - x) < 2.5 and clear(other)), x)
+            tabs.setdefault(net, []).append(x)
             top_plate_tab(drawing, plate, net, x, (low + high) / 2)
 
     # TRACKS, RAILS AND LABELS
