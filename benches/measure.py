@@ -159,6 +159,7 @@ def enc_electrons(output_noise_v, gain_mv_per_fc):
 # Most that the phase (at a unity crossing) or the gain in dB (at a phase crossing) may move between two points. At
 # 8 degrees a step, the channel's loops read within 0.11 degree of a sweep four times as dense.
 PHASE_STEP_LIMIT, GAIN_STEP_LIMIT = 8.0, 6.0
+GAIN_BOUND_DB = 20.0  # a coarse phase crossing this far below unity gain is read as a bound
 
 
 def return_ratio(v1, i2):
@@ -194,12 +195,13 @@ def checked_loop(frequency, ratio):
     return frequency, magnitude, phase
 
 
-def crossings(frequency, level, other, step_limit, period=None):
+def crossings(frequency, level, other, step_limit, period=None, bound_above=None):
     """Frequency and interpolated value of `other` wherever `level` passes through 0 (or through any whole number of
     periods), linearly in log frequency between the two samples around it.
 
     A sample that lies exactly on the boundary counts once. A crossing where `other` moves by more than step_limit
-    between its two samples fails, because the sweep is too coarse there to read it."""
+    between its two samples fails, because the sweep is too coarse there to read it, unless both samples lie above
+    bound_above: the lower of the two is then returned as a bound."""
     if period is None:
         band = (level >= 0).astype(int)
     else:
@@ -209,6 +211,9 @@ def crossings(frequency, level, other, step_limit, period=None):
         boundary = 0.0 if period is None else max(band[k], band[k + 1]) * period
         share = (boundary - level[k]) / (level[k + 1] - level[k])
         if abs(other[k + 1] - other[k]) > step_limit:
+            if bound_above is not None and min(other[k], other[k + 1]) > bound_above:
+                found.append((frequency[k], min(other[k], other[k + 1])))
+                continue
             raise MeasureError(f"the sweep is too coarse at {frequency[k]:.4g} Hz to read a crossing "
                                f"(moves {abs(other[k + 1] - other[k]):.3g} between two points)")
         x0, x1 = math.log10(frequency[k]), math.log10(frequency[k + 1])
@@ -237,9 +242,12 @@ def gain_margin(frequency, ratio):
     frequency of that crossing.
 
     A loop whose phase never reaches those values in the sweep has an unbounded gain margin, returned as infinity
-    with no frequency. It prints as inf, which a row with a lower limit reads as met."""
+    with no frequency. It prints as inf, which a row with a lower limit reads as met. A phase crossing in a notch far
+    below unity gain, where the sweep is too coarse to interpolate, gives the lesser margin of its two samples, a
+    bound that errs low."""
     frequency, magnitude, phase = checked_loop(frequency, ratio)
-    found = crossings(frequency, phase + 180, -20 * np.log10(magnitude), GAIN_STEP_LIMIT, period=360)
+    found = crossings(frequency, phase + 180, -20 * np.log10(magnitude), GAIN_STEP_LIMIT, period=360,
+                      bound_above=GAIN_BOUND_DB)
     if not found:
         return math.inf, None
     crossing, margin = min(found, key=lambda pair: pair[1])

@@ -255,10 +255,10 @@ drawing, its ports and the benches. Entries S8 to S13 are still open, and each s
        detector.
      - serious
      - An input ground pin, vssin, for M1, its replica and the detector, and a package bench with a second
-       channel on the same pins. The rows are not met: the gain shift is 1.34 to 2.31 % and the crosstalk 1.45 to 2.47 % over the corners. The vss bounce still reaches M1
-       through its body, which must stay on the vss ties, and M1's own current change drops across the vssin
-       bond wire. The attempts are recorded in the design notes, and both rows stand in signoff/pending.
-     - package_gain_shift and package_crosstalk (pending)
+       channel on the same pins. With vssin alone the gain shift was 1.34 to 2.31 % and the crosstalk 1.45 to
+       2.47 % over the corners, because the vss bounce still reached M1 through its body and M1's own current
+       change dropped across the vssin bond. Entry W1 carries on from here.
+     - package_gain_shift and package_crosstalk
    * - S8
      - After a supply dropout of 1 to 3 us the bias filters' bypass is not re-armed, and 10 us after the
        return the gain is 2.48 mV/fC at slow_cold.
@@ -293,3 +293,77 @@ drawing, its ports and the benches. Entries S8 to S13 are still open, and each s
      - minor
      - Open: not repaired yet.
      - none yet
+
+Review of the redrawn core
+--------------------------
+
+After the core was redrawn from its current table, with the input ground and the view with wiring resistance in
+CI, the review ran the channel with the core's wiring resistance at eight skew and crossing corners and under 20
+mismatch seeds, reran CI in a clean clone, and ran the replica loop, the layout fault and the tie check in a
+copy. The view with resistance held every row there. The entries below were repaired except W1, whose gain shift
+row stays open, and W4, which asked for no change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Two channels on shared 1 nH, 0.5 ohm pins moved the gain 1.34 to 2.31 % and cross-talked 1.45 to
+       2.47 %. M1's charging current crossed the vssin bond, and the follower's and shaper's return currents
+       bounced vss, which M1's body sees.
+     - serious
+     - The follower moved to a supply pair of its own, vddo and vsso, and XCO and XCR return to vssin in the
+       schematic and the drawing. Every pad has one bond in the package bench and each supply pair its own
+       100 pF. The crosstalk row is met at every corner (0.51 to 0.85 %). The gain shift row is not: 0.49 to
+       0.78 %, from the charge that the output node sends out of the core through the vssin bond. The shaper on
+       vddo and vsso as well made it worse. The attempts are in the design notes, and the row stands in
+       signoff/pending.
+     - package_gain_shift (pending), package_crosstalk
+   * - W2
+     - CI took 34 min 43 s on 8 cores against the 30 minutes asked.
+     - minor
+     - make check runs the three configurations side by side on five, three and one cores, where it ran them
+       one after another. The benches, rows and corners are unchanged.
+     - CI time
+   * - W3
+     - The view with resistance copies the locked limits row by row, so a later change of the lock would not
+       reach it.
+     - minor
+     - A test compares every row that signoff/galpeak_rc.toml copies with signoff/galpeak.limits.toml, and
+       fails on a locked row of its benches that it leaves out.
+     - tests/test_limits.py
+   * - W4
+     - The stack margin (16.9 mV in 20 seeds at fs, 1.08 V, 85 C) and the replica offset (8.48 of 10 mV at
+       slow_hot) are the thinnest figures under mismatch with resistance.
+     - minor
+     - No change asked. The move of the output stage to its own pins changed neither.
+     - stack_saturation_mismatch, replica_tracking
+   * - W5
+     - The replica (M1R, M2R, XMPR, with XRF1R and XCFR back to its gate) is a feedback amplifier that no bench
+       broke, and it kept 46.1 to 48.1 degrees.
+     - serious
+     - The core has a port pair on the replica's gate (replicagate and replicafeedback), which the channel
+       joins and the loop bench breaks in a channel copy of its own. XCFR went from 10 to 80 fF, a lead zero
+       with XRF1R near the crossover: 62.8 degrees or more in both views at the four corners.
+     - replica_phase_margin (a row of the project's own), both views
+   * - W6
+     - The load's landings and M1's vssin stacks were rated over more fallers and stacks than carry their
+       current, and the trunk table held currents from before the load current was doubled, so neither check
+       could fail.
+     - serious
+     - The current table lists each device's current, the trunk and track currents are taken from it, and each
+       landing is rated at its own block's current over that block's trunks. The load track is 1 um wide, so
+       each faller lands on two cuts. rated() and tie_distance() have known-answer tests, and tie_distance()
+       now adds the 0.18 um that its sampling grid can miss.
+     - tests/test_layout.py; the checks in layout/preamp.py
+   * - W7
+     - The loop measurement raised when a loop's phase never reached -180 degrees, which would have dropped
+       every loop row at that corner over a figure with no row.
+     - minor
+     - Such a loop now has an unbounded gain margin, printed as inf. A missing or garbled table still fails.
+     - tests/test_measure.py

@@ -338,6 +338,27 @@ def test_sweep_too_coarse_at_a_crossing_fails():
         measure.phase_margin(frequency, ratio)
 
 
+def notch_loop(frequency, lift):
+    # unity gain at 100 MHz with 30.5 degrees of margin; the phase passes -180 degrees at 407 MHz, inside a narrow
+    # notch that the 20 points a decade straddle at 398 MHz (-56.7 dB) and 447 MHz (-21.45 dB), each lifted by lift
+    notch = lambda x: 2.5 * np.exp(-((x - 8.61) / 0.03) ** 2)
+    return shaped_loop(frequency, lambda x: 1 - (x - 7) - notch(x) + lift, lambda x: -180 - 50 * (x - 8.61))
+
+
+def test_coarse_phase_crossing_in_a_deep_notch_gives_a_bound():
+    frequency = np.logspace(4, 10.5, 131)
+    margin, crossing = measure.gain_margin(frequency, notch_loop(frequency, 0.0))
+    assert margin == pytest.approx(21.45, abs=0.01)
+    assert crossing == pytest.approx(10 ** 8.6, rel=1e-6)
+    assert measure.phase_margin(frequency, notch_loop(frequency, 0.0))[0] == pytest.approx(30.5, abs=0.05)
+
+
+def test_coarse_phase_crossing_near_unity_still_fails():
+    frequency = np.logspace(4, 10.5, 131)
+    with pytest.raises(MeasureError, match="too coarse"):
+        measure.gain_margin(frequency, notch_loop(frequency, 0.5))
+
+
 @pytest.mark.parametrize("spoil", ["nan", "short", "falling"])
 def test_garbled_loop_fails(spoil):
     frequency = np.logspace(3, 11, 801)
