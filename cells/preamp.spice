@@ -12,7 +12,7 @@ XMPC out vcp load vdd sg13_lv_pmos w=630u l=0.26u ng=90              ; gm/ID 19,
 XMPL load loadbias vdd vdd sg13_lv_pmos w=633.6u l=0.5u ng=120       ; gm/ID 16, L 0.5, 0.74 uA/um
 
 XCO out vssin cap_cmim w=35u l=35u
-XCR regulation vssin cap_cmim w=29.7u l=29.7u                         ; cascode loop at 110 to 180 MHz, under the drawn x pole
+XCR regulation vssin cap_cmim w=32.5u l=32.5u                         ; cascode loop crossover under the drawn x pole, 60 deg or more
 
 * FEEDBACK
 XCF1 out feedback cap_cmim w=12.9u l=12.9u

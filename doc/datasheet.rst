@@ -505,13 +505,13 @@ Layout and area
 
 .. image:: layout.png
 
-The preamplifier core is drawn and measures 197.40 um by 139.40 um, 27,518 um2, the bounding box of the top cell
+The preamplifier core is drawn and measures 198.80 um by 139.40 um, 27,713 um2, the bounding box of the top cell
 of the GDS that ``make layout`` writes (``python3 doc/area.py build/gds/preamp.gds``). It passes the kit's DRC and
 LVS in the CI run above.
 
-The rest of the channel is not drawn, and its area is an estimate. The schematics hold 39,581 um2 of device area
-(W times L of every MOS, resistor strip and MIM plate), of which 6,249 um2 are in the core. The core's drawn area
-is 4.40 times its device area, and the same factor on the other 33,332 um2 gives about 0.17 mm2 for the whole
+The rest of the channel is not drawn, and its area is an estimate. The schematics hold 39,755 um2 of device area
+(W times L of every MOS, resistor strip and MIM plate), of which 6,423 um2 are in the core. The core's drawn area
+is 4.31 times its device area, and the same factor on the other 33,332 um2 gives about 0.17 mm2 for the whole
 channel. Most of that rest is the 20,900 um2 of filter capacitors in the core's bias leaf, and plain MIM arrays
 pack closer than the core's mixed rows, so the estimate is likely high.
 

@@ -29,7 +29,7 @@ the core's output and regulation capacitors. The follower runs on a supply pair 
 a package bench runs two channels on shared supply pins. The core alone
 is judged in `signoff/preamp.toml`: zero DRC errors with the kit's deck, an LVS match, its extraction, and its input
 impedance with its bias, the detector and the shaper as load. A planted layout fault (a Cf half wired to the
-feedback track) must fail its LVS. The drawing is 27,518 um2 (197.4 um by 139.4 um).
+feedback track) must fail its LVS. The drawing is 27,713 um2 (198.8 um by 139.4 um).
 
 ![drawn preamplifier core](doc/layout.png)
 
