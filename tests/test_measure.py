@@ -200,18 +200,23 @@ def two_pole(frequency, gain, first, second):
     return gain / ((1 + s / first) * (1 + s / second))
 
 
+def two_pole_unity(gain, first, second, low, high):
+    """Unity-gain frequency of two_pole, found by bisection on the exact expression between low and high."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(np.array([middle]), gain, first, second)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
 def test_phase_margin_of_two_poles():
     frequency = np.logspace(3, 11, 4001)
     ratio = two_pole(frequency, 1000, 1e6, 1.2e9)
     margin, crossing = measure.phase_margin(frequency, ratio)
-    # |T| = 1 where 1000 / (w/w1 * sqrt(1 + (w/w2)^2)) = 1, found by bisection on the exact expression
-    low, high = 1e6, 1e10
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(two_pole(np.array([middle]), 1000, 1e6, 1.2e9)[0]) > 1:
-            low = middle
-        else:
-            high = middle
+    # |T| = 1 where 1000 / (w/w1 * sqrt(1 + (w/w2)^2)) = 1
+    low = two_pole_unity(1000, 1e6, 1.2e9, 1e6, 1e10)
     expected = 180 - math.degrees(math.atan(low / 1e6) + math.atan(low / 1.2e9))
     assert crossing == pytest.approx(low, rel=1e-3)
     assert margin == pytest.approx(expected, abs=0.05)
@@ -435,13 +440,7 @@ def test_replica_loop_figures_are_its_own(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     measure.main(["measure.py", "loop"])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    low, high = 1e8, 1e9
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(two_pole(np.array([middle]), 30, 1e7, 3e8)[0]) > 1:
-            low = middle
-        else:
-            high = middle
+    low = two_pole_unity(30, 1e7, 3e8, 1e8, 1e9)
     expected = 180 - math.degrees(math.atan(low / 1e7) + math.atan(low / 3e8))
     assert low == pytest.approx(236e6, rel=0.01)
     assert expected == pytest.approx(54.2, abs=0.1)
