@@ -122,7 +122,7 @@ model_nonlinearity).
 
 .. results start
 
-From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 mismatch seeds at the corners that each mismatch row names), signoff/galpeak_rc.toml (core extracted with its wiring resistance, nominal devices) and signoff/preamp.toml (the core alone, with wiring resistance) at commit 05b93a6, at tt, slow_cold, slow_hot and fast_hot. galpeak_rc and preamp ended SIGNOFF PASS; galpeak ended SIGNOFF FAIL on the two package rows only, which stand in signoff/pending. The worst value is the one nearest its limit.
+From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20 mismatch seeds at the corners that each mismatch row names), signoff/galpeak_rc.toml (core extracted with its wiring resistance, nominal devices) and signoff/preamp.toml (the core alone, with wiring resistance), the CI run of a clean clone at commit f6f13e7, at tt, slow_cold, slow_hot and fast_hot. galpeak_rc and preamp ended SIGNOFF PASS, and galpeak ended SIGNOFF OPEN with package_gain_shift as its one missed row, which stands in signoff/pending. The worst value is the one nearest its limit.
 
 .. list-table::
    :header-rows: 1
@@ -139,70 +139,70 @@ From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 m
    * - conversion_gain
      - >= 2.55 and <= 3.45
      - mV/fC
-     - 2.948 / 2.925
-     - 2.672 / 2.655
-     - 2.644 / 2.624
-     - 3.171 / 3.139
+     - 2.947 / 2.93
+     - 2.672 / 2.66
+     - 2.643 / 2.628
+     - 3.168 / 3.144
      -
      - met, schematic, preamp extracted; with resistance met
    * - peaking_time
      - >= 14 and <= 26
      - ns
-     - 19.9 / 20
-     - 24.06 / 24.14
-     - 23.81 / 23.9
-     - 16.76 / 16.86
+     - 19.97 / 20.05
+     - 24.12 / 24.2
+     - 23.88 / 23.96
+     - 16.81 / 16.91
      -
      - met, schematic, preamp extracted; with resistance met
    * - nonlinearity
      - <= 1
      - % FS
-     - 0.05363 / 0.05471
-     - 0.03496 / 0.03526
-     - 0.02377 / 0.02625
-     - 0.1273 / 0.1322
+     - 0.05502 / 0.05664
+     - 0.03645 / 0.03719
+     - 0.02486 / 0.02823
+     - 0.1291 / 0.1357
      -
      - met, schematic, preamp extracted; with resistance met
    * - output_low_margin
      - >= 0.1
      - V
-     - 0.8696 / 0.8717
-     - 0.7585 / 0.7599
-     - 0.7558 / 0.7577
-     - 0.9751 / 0.9781
+     - 0.8696 / 0.8716
+     - 0.7585 / 0.7597
+     - 0.7559 / 0.7577
+     - 0.9752 / 0.9781
      -
      - met, schematic, preamp extracted; with resistance met
    * - output_high_margin
      - >= 0.1
      - V
-     - 0.1822 / 0.1812
-     - 0.1869 / 0.1864
-     - 0.1916 / 0.1907
-     - 0.1848 / 0.1833
+     - 0.1822 / 0.181
+     - 0.1869 / 0.1862
+     - 0.1916 / 0.1906
+     - 0.1848 / 0.183
      -
      - met, schematic, preamp extracted; with resistance met
    * - stack_saturation
      - >= 0
      - mV
-     - 71.59 / 68.82
-     - 41.72 / 40.19
-     - 72.17 / 69.45
-     - 69.9 / 74.39
+     - 71.59 / 69.71
+     - 41.72 / 40.68
+     - 72.18 / 70.33
+     - 69.9 / 74.37
      -
      - met, schematic, preamp extracted; with resistance met
    * - enc
      - <= 2400
      - e- rms
-     - 1954 / 1990
-     - 1771 / 1797
-     - 2218 / 2252
-     - 2167 / 2218
+     - 1953 / 1990
+     - 1771 / 1796
+     - 2217 / 2251
+     - 2166 / 2217
      -
      - met, schematic, preamp extracted; with resistance met
    * - enc_typical_stretch
      - <= 1800
      - e- rms
-     - 1954 / 1990
+     - 1953 / 1990
      -
      -
      -
@@ -211,46 +211,46 @@ From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 m
    * - input_impedance
      - <= 250
      - ohm
-     - 139.4 / 141.8
-     - 173.5 / 175.6
-     - 167.7 / 169.8
-     - 120.6 / 123.2
+     - 141 / 143.4
+     - 175.8 / 178.2
+     - 169.7 / 172.2
+     - 121.8 / 124.3
      -
      - met, schematic, preamp extracted; with resistance met
    * - preamp_phase_margin_cdet0
      - >= 50
      - deg
-     - 71.42 / 73.16
-     - 67.92 / 70.04
-     - 72.31 / 74.34
-     - 75.18 / 76.44
+     - 70.44 / 71.73
+     - 66.87 / 68.85
+     - 71.19 / 72.86
+     - 74.23 / 74.87
      -
      - met, schematic, preamp extracted; with resistance met
    * - preamp_phase_margin_cdet47
      - >= 50
      - deg
-     - 97.05 / 97.04
-     - 95.94 / 95.99
-     - 97.71 / 97.8
-     - 97.98 / 97.88
+     - 96.72 / 96.54
+     - 95.61 / 95.51
+     - 97.39 / 97.34
+     - 97.65 / 97.4
      -
      - met, schematic, preamp extracted; with resistance met
    * - cascode_phase_margin
      - >= 50
      - deg
-     - 66.24 / 68.1
-     - 63.52 / 65.86
-     - 67.75 / 70.23
-     - 69.42 / 70.78
+     - 64 / 69.25
+     - 61.38 / 67
+     - 65.28 / 71.4
+     - 67.13 / 71.96
      -
      - met, schematic, preamp extracted; with resistance met
    * - shaper_phase_margin
      - >= 50
      - deg
-     - 84.34 / 84.28
-     - 85.07 / 85
-     - 84.41 / 84.36
-     - 85.38 / 85.4
+     - 84.34 / 84.31
+     - 85.07 / 85.03
+     - 84.41 / 84.39
+     - 85.39 / 85.44
      -
      - met, schematic, preamp extracted; with resistance met
    * - power
@@ -265,7 +265,7 @@ From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 m
    * - function_typical
      - >= 2.55 and <= 3.45
      - mV/fC
-     - 2.948
+     - 2.947
      -
      -
      -
@@ -274,37 +274,37 @@ From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 m
    * - function
      - >= 2.55 and <= 3.45
      - mV/fC
-     - 2.948
+     - 2.947
      - 2.673
-     - 2.645
-     - 3.169
+     - 2.644
+     - 3.167
      -
      - met, schematic, preamp extracted
    * - startup
      - <= 10
      - us
-     - 6.033
-     - 7.893
-     - 7.549
-     - 4.503
+     - 6.032
+     - 7.896
+     - 7.558
+     - 4.508
      -
      - met, schematic, preamp extracted
    * - model_agreement
      - <= 3
      - %
-     - 0.1008
-     - 0.1088
-     - 0.07602
-     - 0.4397
+     - 0.2202
+     - 0.2534
+     - 0.1828
+     - 0.5415
      -
      - met, model from schematic, preamp extracted
    * - overload_recovery_stretch
      - <= 1
      - % FS
-     - 6.095
-     - 19.49
-     - 2.359
-     - 1.393
+     - 6.195
+     - 19.76
+     - 2.163
+     - 1.396
      -
      - stretch, not met, schematic, preamp extracted
    * - output_high_margin_mismatch
@@ -314,7 +314,7 @@ From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 m
      -
      -
      -
-     - 0.1806 (slow_cold, sample 18 of 20)
+     - 0.1804 (slow_cold, sample 18 of 20)
      - met, schematic, preamp extracted
    * - output_low_margin_mismatch
      - >= 0.1
@@ -323,7 +323,7 @@ From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 m
      -
      -
      -
-     - 0.7526 (slow_cold, sample 13 of 20)
+     - 0.7525 (slow_cold, sample 13 of 20)
      - met, schematic, preamp extracted
    * - nonlinearity_mismatch
      - <= 1
@@ -332,7 +332,7 @@ From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 m
      -
      -
      -
-     - 0.03739 (slow_cold, sample 4 of 20)
+     - 0.0389 (slow_cold, sample 20 of 20)
      - met, schematic, preamp extracted
    * - conversion_gain_mismatch
      - >= 2.55 and <= 3.45
@@ -350,96 +350,105 @@ From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 m
      -
      -
      -
-     - 37.81 (slow_cold, sample 18 of 20)
+     - 37.8 (slow_cold, sample 18 of 20)
      - met, schematic, preamp extracted
    * - regulation_saturation
      - >= 0
      - mV
-     - 136.1 / 137.2
-     - 197.2 / 198.5
-     - 92.16 / 93.12
-     - 73.95 / 75.5
+     - 136 / 137.1
+     - 197.2 / 198.4
+     - 92.16 / 92.98
+     - 73.85 / 75.43
      -
      - met, schematic, preamp extracted; with resistance met
    * - replica_tracking
      - <= 10
      - mV
-     - 1.925 / 3.195
-     - 2.129 / 2.863
-     - 3.938 / 5.123
-     - 1.208 / 3.145
+     - 1.925 / 3.41
+     - 2.129 / 2.994
+     - 3.938 / 5.343
+     - 1.208 / 3.475
      -
      - met, schematic, preamp extracted; with resistance met
    * - ota_tail_saturation
      - >= 0
      - mV
-     - 189.2 / 189.6
-     - 116.2 / 116.4
-     - 81.67 / 82.05
-     - 260.3 / 261
+     - 189.2 / 189.5
+     - 116.1 / 116.3
+     - 81.68 / 81.95
+     - 260.4 / 260.9
      -
      - met, schematic, preamp extracted; with resistance met
    * - follower_source_saturation
      - >= 0
      - mV
-     - 63.6 / 62.63
-     - 93.18 / 92.63
-     - 53.35 / 52.45
-     - 40.26 / 38.77
+     - 63.59 / 62.45
+     - 93.17 / 92.52
+     - 53.34 / 52.27
+     - 40.25 / 38.51
+     -
+     - met, schematic, preamp extracted; with resistance met
+   * - replica_phase_margin
+     - >= 50
+     - deg
+     - 63.32 / 63.64
+     - 63.49 / 63.9
+     - 65.41 / 65.82
+     - 62.72 / 62.97
      -
      - met, schematic, preamp extracted; with resistance met
    * - pulse_tail
      - <= 1
      - %
-     - 0.2583 / 0.2558
-     - 0.5839 / 0.5754
-     - 0.1455 / 0.1705
-     - 0.1798 / 0.1807
+     - 0.2666 / 0.2605
+     - 0.5951 / 0.582
+     - 0.148 / 0.1609
+     - 0.1828 / 0.1825
      -
      - met, schematic, preamp extracted; with resistance met
    * - model_enc
      - <= 2400
      - e- rms
-     - 1914
-     - 1733
-     - 2168
-     - 2133
+     - 1915
+     - 1735
+     - 2169
+     - 2134
      -
      - met, model from schematic, preamp extracted
    * - model_nonlinearity
      - <= 1
      - % FS
-     - 0.06121
-     - 0.03393
-     - 0.04975
+     - 0.06119
+     - 0.03387
+     - 0.04983
      - 0.127
      -
      - met, model from schematic, preamp extracted
    * - package_gain_shift
      - <= 0.5
      - %
-     - 1.765
-     - 1.336
-     - 1.539
-     - 2.307
+     - 0.628
+     - 0.4952
+     - 0.6037
+     - 0.7782
      -
      - pending, schematic, preamp extracted
    * - package_crosstalk
      - <= 1
      - %
-     - 1.93
-     - 1.455
-     - 1.568
-     - 2.471
+     - 0.679
+     - 0.5127
+     - 0.5468
+     - 0.8602
      -
-     - pending, schematic, preamp extracted
+     - met, schematic, preamp extracted
    * - preamp_input_impedance
      - <= 250
      - ohm
-     - 141.7
-     - 175.5
-     - 169.8
-     - 123.2
+     - 143.4
+     - 178.2
+     - 172.1
+     - 124.3
      -
      - met, extracted layout with wiring resistance
 
@@ -529,43 +538,43 @@ pulse (headroom and linearity benches).
   nothing for the cascode M2. With no native or low-threshold NMOS there is no device with a small enough Vgs to
   do it, so the regulation NMOS is driven from x through a PMOS level shift in weak inversion. x is then the
   regulation NMOS's Vgs less the shift's Vsg, and because the N and P thresholds move together it stays at 0.18 to
-  0.22 V over the corners. The regulation NMOS, its cascode and its load keep at least 72.4 mV (fast_hot,
-  regulation_saturation), M1 at least 72.4 mV and M2 at least 107 mV.
+  0.22 V over the corners. The regulation NMOS, its cascode and its load keep at least 73.8 mV (fast_hot,
+  regulation_saturation).
 - **DC lift at the Rf tap.** At fast_hot M1's Vgs falls to 0.23 V, which leaves the output too low for x and M2.
   A low-threshold input device would have given that room. Here a small sink at a tap of Rf draws a DC current
   from the output through the short part of Rf, which lifts the output above the input by 0.13 V at slow_cold to
   0.25 V at fast_hot. The tap sits 28 um into the 439 um strip, and only about a sixteenth of the sink's noise
-  current reaches the input. The whole stack keeps at least 62.3 mV (slow_cold, stack_saturation) and 58.5 mV in
+  current reaches the input. The whole stack keeps at least 41.7 mV (slow_cold, stack_saturation) and 37.8 mV in
   20 mismatch seeds there. The replica that sets the shaper's DC copy carries a matched lift and tracks the
-  output within 3.7 mV (fast_hot, replica_tracking).
+  output within 3.9 mV (slow_hot, replica_tracking).
 - **PMOS follower and its output window.** The follower's source sits a Vsg above the shaper output, so at 1.08 V
   the shaper output has only about 0.25 to 0.45 V to move in. The follower runs at a high gm/ID (22) for a small
-  Vsg, at two thirds of its replica's current density, and its current source keeps at least 44.0 mV (fast_hot,
-  follower_source_saturation). The output keeps 0.185 V from vdd at tt, its least, and 0.752 V above vss
+  Vsg, at two thirds of its replica's current density, and its current source keeps at least 40.3 mV (fast_hot,
+  follower_source_saturation). The output keeps 0.182 V from vdd at tt, its least, and 0.756 V above vss
   (slow_hot) over the 0 to 50 fC sweep (output_high_margin and output_low_margin), against 0.1 V each.
 - **Baseline reference.** The window's top moves with vdd and the follower's Vsg, so the baseline is vdd less the
   Vsg of a replica of the follower device less a drop that stays flat over temperature. The output baseline then
-  stays 0.185 to 0.195 V below vdd at every corner, and 0.184 V in 20 mismatch seeds at slow_cold
-  (output_high_margin_mismatch), with the nonlinearity at most 0.12 % FS.
+  stays 0.182 to 0.192 V below vdd at every corner, and 0.180 V in 20 mismatch seeds at slow_cold
+  (output_high_margin_mismatch), with the nonlinearity at most 0.13 % FS.
 - **OTA inputs pulled down.** With the preamplifier output and the DC copy near 0.5 V, the OTA's inputs would sit
   where the PMOS pair leaves its tail in triode at slow_cold. The summing node is pulled down by 120 kOhm and its
   copy at the positive input by a matched 1.2 MOhm, and the pair sits in its own well tied to the tail. The tail
-  keeps at least 85.5 mV (slow_hot) and 118.6 mV at slow_cold (ota_tail_saturation).
+  keeps at least 81.7 mV (slow_hot) and 116.1 mV at slow_cold (ota_tail_saturation).
 
 The design notes keep the failures met on the way to these figures, each with its cause and fix.
 
 Not met and not run
 -------------------
 
-- **ENC at typical, stretch row.** 1928 e- rms at tt against 1800 e-. The stretch row gates nothing, and the
-  limit of 2400 e- is met at every corner (2195 e- at slow_hot).
-- **Overload recovery, stretch row.** 500 ns after a 1 pC signal the output is still 10.3 % (fast_hot) to
-  32.7 % (slow_cold) of full scale from its baseline, 20.4 % at tt, against 1 %. Noise was kept lower at the cost
+- **ENC at typical, stretch row.** 1953 e- rms at tt against 1800 e-. The stretch row gates nothing, and the
+  limit of 2400 e- is met at every corner (2217 e- at slow_hot).
+- **Overload recovery, stretch row.** 500 ns after a 1 pC signal the output is still 1.4 % (fast_hot) to
+  19.8 % (slow_cold) of full scale from its baseline, 6.2 % at tt, against 1 %. Noise was kept lower at the cost
   of this residual.
 - **Gain shift on a package.** With two channels on shared bonds of 1 nH and 0.5 ohm and the follower on its own
-  supply pair, the gain moves by 0.49 to 0.78 % over the corners against 0.5 %, and only slow_cold meets it
-  (package bench at commit 974f6cb, core extracted for capacitance). The crosstalk into a quiet channel, 0.51 to
-  0.85 %, meets its 1 %. The design notes give the cause, in section Input ground and package.
+  supply pair, the gain moves by 0.50 to 0.78 % over the corners against 0.5 %, and only slow_cold meets it
+  (package bench in the CI run named under Results, core extracted for capacitance). The crosstalk into a quiet
+  channel, 0.51 to 0.86 %, meets its 1 %. The design notes give the cause, in section Input ground and package.
 - **Noise under mismatch.** Not run. ENC is simulated at the four corners with nominal devices only.
 - **Supply rejection.** Not run, and no bench measures it. The baseline is referred to vdd, so the output follows
   the supply closely. The only figures are from the schematic while the baseline filter was sized, where the

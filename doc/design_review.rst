@@ -319,7 +319,7 @@ row stays open, and W4, which asked for no change.
      - serious
      - The follower moved to a supply pair of its own, vddo and vsso, and XCO and XCR return to vssin in the
        schematic and the drawing. Every pad has one bond in the package bench and each supply pair its own
-       100 pF. The crosstalk row is met at every corner (0.51 to 0.85 %). The gain shift row is not: 0.49 to
+       100 pF. The crosstalk row is met at every corner (0.51 to 0.86 %). The gain shift row is not: 0.50 to
        0.78 %, from the charge that the output node sends out of the core through the vssin bond. The shaper on
        vddo and vsso as well made it worse. The attempts are in the design notes, and the row stands in
        signoff/pending.
@@ -328,7 +328,8 @@ row stays open, and W4, which asked for no change.
      - CI took 34 min 43 s on 8 cores against the 30 minutes asked.
      - minor
      - make check runs the three configurations side by side on five, three and one cores, where it ran them
-       one after another. The benches, rows and corners are unchanged.
+       one after another. The benches, rows and corners are unchanged. CI of a clean clone at commit f6f13e7
+       took 19 min 37 s on 8 cores.
      - CI time
    * - W3
      - The view with resistance copies the locked limits row by row, so a later change of the lock would not

@@ -47,44 +47,45 @@ reason in `signoff/pending`, and the runs at the crossings of the specification'
 `doc/crossings.rst`.
 
 <!-- results start -->
-From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 mismatch seeds at the corners that each mismatch row names), signoff/galpeak_rc.toml (core extracted with its wiring resistance, nominal devices) and signoff/preamp.toml (the core alone, with wiring resistance) at commit 05b93a6, at tt, slow_cold, slow_hot and fast_hot. galpeak_rc and preamp ended SIGNOFF PASS; galpeak ended SIGNOFF FAIL on the two package rows only, which stand in signoff/pending. The worst value is the one nearest its limit.
+From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 mismatch seeds at the corners that each mismatch row names), signoff/galpeak_rc.toml (core extracted with its wiring resistance, nominal devices) and signoff/preamp.toml (the core alone, with wiring resistance), the CI run of a clean clone at commit f6f13e7, at tt, slow_cold, slow_hot and fast_hot. galpeak_rc and preamp ended SIGNOFF PASS, and galpeak ended SIGNOFF OPEN with package_gain_shift as its one missed row, which stands in signoff/pending. The worst value is the one nearest its limit.
 
 | row | limit | tt | worst (where) | tt, with resistance | worst, with resistance (where) | status |
 |---|---|---|---|---|---|---|
-| conversion_gain | >= 2.55 and <= 3.45 mV/fC | 2.948 | 2.644 (slow_hot) | 2.925 | 2.624 (slow_hot) | met, schematic, preamp extracted; with resistance met |
-| peaking_time | >= 14 and <= 26 ns | 19.9 | 24.06 (slow_cold) | 20 | 24.14 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| nonlinearity | <= 1 % FS | 0.05363 | 0.1273 (fast_hot) | 0.05471 | 0.1322 (fast_hot) | met, schematic, preamp extracted; with resistance met |
-| output_low_margin | >= 0.1 V | 0.8696 | 0.7558 (slow_hot) | 0.8717 | 0.7577 (slow_hot) | met, schematic, preamp extracted; with resistance met |
-| output_high_margin | >= 0.1 V | 0.1822 | 0.1822 (tt) | 0.1812 | 0.1812 (tt) | met, schematic, preamp extracted; with resistance met |
-| stack_saturation | >= 0 mV | 71.59 | 41.72 (slow_cold) | 68.82 | 40.19 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| enc | <= 2400 e- rms | 1954 | 2218 (slow_hot) | 1990 | 2252 (slow_hot) | met, schematic, preamp extracted; with resistance met |
-| enc_typical_stretch | <= 1800 e- rms | 1954 | 1954 (tt) | 1990 | 1990 (tt) | stretch, not met, schematic, preamp extracted; with resistance stretch, not met |
-| input_impedance | <= 250 ohm | 139.4 | 173.5 (slow_cold) | 141.8 | 175.6 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| preamp_phase_margin_cdet0 | >= 50 deg | 71.42 | 67.92 (slow_cold) | 73.16 | 70.04 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| preamp_phase_margin_cdet47 | >= 50 deg | 97.05 | 95.94 (slow_cold) | 97.04 | 95.99 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| cascode_phase_margin | >= 50 deg | 66.24 | 63.52 (slow_cold) | 68.1 | 65.86 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| shaper_phase_margin | >= 50 deg | 84.34 | 84.34 (tt) | 84.28 | 84.28 (tt) | met, schematic, preamp extracted; with resistance met |
+| conversion_gain | >= 2.55 and <= 3.45 mV/fC | 2.947 | 2.643 (slow_hot) | 2.93 | 2.628 (slow_hot) | met, schematic, preamp extracted; with resistance met |
+| peaking_time | >= 14 and <= 26 ns | 19.97 | 24.12 (slow_cold) | 20.05 | 24.2 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| nonlinearity | <= 1 % FS | 0.05502 | 0.1291 (fast_hot) | 0.05664 | 0.1357 (fast_hot) | met, schematic, preamp extracted; with resistance met |
+| output_low_margin | >= 0.1 V | 0.8696 | 0.7559 (slow_hot) | 0.8716 | 0.7577 (slow_hot) | met, schematic, preamp extracted; with resistance met |
+| output_high_margin | >= 0.1 V | 0.1822 | 0.1822 (tt) | 0.181 | 0.181 (tt) | met, schematic, preamp extracted; with resistance met |
+| stack_saturation | >= 0 mV | 71.59 | 41.72 (slow_cold) | 69.71 | 40.68 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| enc | <= 2400 e- rms | 1953 | 2217 (slow_hot) | 1990 | 2251 (slow_hot) | met, schematic, preamp extracted; with resistance met |
+| enc_typical_stretch | <= 1800 e- rms | 1953 | 1953 (tt) | 1990 | 1990 (tt) | stretch, not met, schematic, preamp extracted; with resistance stretch, not met |
+| input_impedance | <= 250 ohm | 141 | 175.8 (slow_cold) | 143.4 | 178.2 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| preamp_phase_margin_cdet0 | >= 50 deg | 70.44 | 66.87 (slow_cold) | 71.73 | 68.85 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| preamp_phase_margin_cdet47 | >= 50 deg | 96.72 | 95.61 (slow_cold) | 96.54 | 95.51 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| cascode_phase_margin | >= 50 deg | 64 | 61.38 (slow_cold) | 69.25 | 67 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| shaper_phase_margin | >= 50 deg | 84.34 | 84.34 (tt) | 84.31 | 84.31 (tt) | met, schematic, preamp extracted; with resistance met |
 | power | <= 5 mW | 4.367 | 4.367 (tt) | 4.315 | 4.315 (tt) | met, schematic, preamp extracted; with resistance met |
-| function_typical | >= 2.55 and <= 3.45 mV/fC | 2.948 | 2.948 (tt) | - | - | met, schematic, preamp extracted |
-| function | >= 2.55 and <= 3.45 mV/fC | 2.948 | 2.645 (slow_hot) | - | - | met, schematic, preamp extracted |
-| startup | <= 10 us | 6.033 | 7.893 (slow_cold) | - | - | met, schematic, preamp extracted |
-| model_agreement | <= 3 % | 0.1008 | 0.4397 (fast_hot) | - | - | met, model from schematic, preamp extracted |
-| overload_recovery_stretch | <= 1 % FS | 6.095 | 19.49 (slow_cold) | - | - | stretch, not met, schematic, preamp extracted |
-| output_high_margin_mismatch | >= 0.1 V | - | 0.1806 (slow_cold sample 18) | - | - | met, schematic, preamp extracted |
-| output_low_margin_mismatch | >= 0.1 V | - | 0.7526 (slow_cold sample 13) | - | - | met, schematic, preamp extracted |
-| nonlinearity_mismatch | <= 1 % FS | - | 0.03739 (slow_cold sample 4) | - | - | met, schematic, preamp extracted |
+| function_typical | >= 2.55 and <= 3.45 mV/fC | 2.947 | 2.947 (tt) | - | - | met, schematic, preamp extracted |
+| function | >= 2.55 and <= 3.45 mV/fC | 2.947 | 2.644 (slow_hot) | - | - | met, schematic, preamp extracted |
+| startup | <= 10 us | 6.032 | 7.896 (slow_cold) | - | - | met, schematic, preamp extracted |
+| model_agreement | <= 3 % | 0.2202 | 0.5415 (fast_hot) | - | - | met, model from schematic, preamp extracted |
+| overload_recovery_stretch | <= 1 % FS | 6.195 | 19.76 (slow_cold) | - | - | stretch, not met, schematic, preamp extracted |
+| output_high_margin_mismatch | >= 0.1 V | - | 0.1804 (slow_cold sample 18) | - | - | met, schematic, preamp extracted |
+| output_low_margin_mismatch | >= 0.1 V | - | 0.7525 (slow_cold sample 13) | - | - | met, schematic, preamp extracted |
+| nonlinearity_mismatch | <= 1 % FS | - | 0.0389 (slow_cold sample 20) | - | - | met, schematic, preamp extracted |
 | conversion_gain_mismatch | >= 2.55 and <= 3.45 mV/fC | - | 2.65 (slow_cold sample 7) | - | - | met, schematic, preamp extracted |
-| stack_saturation_mismatch | >= 0 mV | - | 37.81 (slow_cold sample 18) | - | - | met, schematic, preamp extracted |
-| regulation_saturation | >= 0 mV | 136.1 | 73.95 (fast_hot) | 137.2 | 75.5 (fast_hot) | met, schematic, preamp extracted; with resistance met |
-| replica_tracking | <= 10 mV | 1.925 | 3.938 (slow_hot) | 3.195 | 5.123 (slow_hot) | met, schematic, preamp extracted; with resistance met |
-| ota_tail_saturation | >= 0 mV | 189.2 | 81.67 (slow_hot) | 189.6 | 82.05 (slow_hot) | met, schematic, preamp extracted; with resistance met |
-| follower_source_saturation | >= 0 mV | 63.6 | 40.26 (fast_hot) | 62.63 | 38.77 (fast_hot) | met, schematic, preamp extracted; with resistance met |
-| pulse_tail | <= 1 % | 0.2583 | 0.5839 (slow_cold) | 0.2558 | 0.5754 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| model_enc | <= 2400 e- rms | 1914 | 2168 (slow_hot) | - | - | met, model from schematic, preamp extracted |
-| model_nonlinearity | <= 1 % FS | 0.06121 | 0.127 (fast_hot) | - | - | met, model from schematic, preamp extracted |
-| package_gain_shift | <= 0.5 % | 1.765 | 2.307 (fast_hot) | - | - | pending, schematic, preamp extracted |
-| package_crosstalk | <= 1 % | 1.93 | 2.471 (fast_hot) | - | - | pending, schematic, preamp extracted |
-| preamp_input_impedance | <= 250 ohm | 141.7 | 175.5 (slow_cold) | - | - | met, extracted layout with wiring resistance |
+| stack_saturation_mismatch | >= 0 mV | - | 37.8 (slow_cold sample 18) | - | - | met, schematic, preamp extracted |
+| regulation_saturation | >= 0 mV | 136 | 73.85 (fast_hot) | 137.1 | 75.43 (fast_hot) | met, schematic, preamp extracted; with resistance met |
+| replica_tracking | <= 10 mV | 1.925 | 3.938 (slow_hot) | 3.41 | 5.343 (slow_hot) | met, schematic, preamp extracted; with resistance met |
+| ota_tail_saturation | >= 0 mV | 189.2 | 81.68 (slow_hot) | 189.5 | 81.95 (slow_hot) | met, schematic, preamp extracted; with resistance met |
+| follower_source_saturation | >= 0 mV | 63.59 | 40.25 (fast_hot) | 62.45 | 38.51 (fast_hot) | met, schematic, preamp extracted; with resistance met |
+| replica_phase_margin | >= 50 deg | 63.32 | 62.72 (fast_hot) | 63.64 | 62.97 (fast_hot) | met, schematic, preamp extracted; with resistance met |
+| pulse_tail | <= 1 % | 0.2666 | 0.5951 (slow_cold) | 0.2605 | 0.582 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| model_enc | <= 2400 e- rms | 1915 | 2169 (slow_hot) | - | - | met, model from schematic, preamp extracted |
+| model_nonlinearity | <= 1 % FS | 0.06119 | 0.127 (fast_hot) | - | - | met, model from schematic, preamp extracted |
+| package_gain_shift | <= 0.5 % | 0.628 | 0.7782 (fast_hot) | - | - | pending, schematic, preamp extracted |
+| package_crosstalk | <= 1 % | 0.679 | 0.8602 (fast_hot) | - | - | met, schematic, preamp extracted |
+| preamp_input_impedance | <= 250 ohm | 143.4 | 178.2 (slow_cold) | - | - | met, extracted layout with wiring resistance |
 <!-- results end -->
 
 ## Using it
