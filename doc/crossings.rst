@@ -39,12 +39,265 @@ enc_typical_stretch), which stand here for information and judge nothing.
      - wcs
 
 
+Output stage on its own supply pair
+-----------------------------------
+
+These runs simulate the channel with the follower on vddo and vsso, XCO and XCR on vssin, the replica's gate
+on its own port pair with the larger XCFR, and XCR at 32.5 um a side, the core extracted for capacitance only as
+signoff/galpeak.toml does.
+
+Run
+~~~
+
+``make crossings`` at commit 2eebe6f, the same two commands as in the run below. Both took 12 minutes together
+on 4 cores.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 10 10 10 10 22
+
+   * - row
+     - limit
+     - ff_lowv_hot
+     - ff_cold
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - at the crossings
+   * - conversion_gain
+     - >= 2.55 and <= 3.45 mV/fC
+     - 2.966
+     - 3.264
+     - 2.887
+     - 2.911
+     - met
+   * - peaking_time
+     - >= 14 and <= 26 ns
+     - 17.55
+     - 16.56
+     - 18.43
+     - 21.91
+     - met
+   * - nonlinearity
+     - <= 1 % FS
+     - 0.1005
+     - 0.06428
+     - 0.02512
+     - 0.1208
+     - met
+   * - output_low_margin
+     - >= 0.1 V
+     - 0.7548
+     - 0.9843
+     - 0.7437
+     - 0.9962
+     - met
+   * - output_high_margin
+     - >= 0.1 V
+     - 0.1757
+     - 0.1712
+     - 0.1905
+     - 0.177
+     - met
+   * - stack_saturation
+     - >= 0 mV
+     - 56.02
+     - 66.79
+     - 50.01
+     - 63.18
+     - met
+   * - enc
+     - <= 2400 e- rms
+     - 2236
+     - 1704
+     - 1858
+     - 2062
+     - met
+   * - enc_typical_stretch
+     - <= 1800 e- rms
+     - 2236
+     - 1704
+     - 1858
+     - 2062
+     - given at tt only; over the tt limit at ff_lowv_hot, ss_cold_bcs, ff_hot_wcs (information)
+   * - input_impedance
+     - <= 250 ohm
+     - 136.2
+     - 117
+     - 158.8
+     - 131.5
+     - met
+   * - preamp_phase_margin_cdet0
+     - >= 50 deg
+     - 75.25
+     - 70.54
+     - 69.11
+     - 71.93
+     - met
+   * - preamp_phase_margin_cdet47
+     - >= 50 deg
+     - 97.94
+     - 96.66
+     - 94.51
+     - 97.25
+     - met
+   * - cascode_phase_margin
+     - >= 50 deg
+     - 68.76
+     - 64.18
+     - 62.01
+     - 66.21
+     - met
+   * - shaper_phase_margin
+     - >= 50 deg
+     - 87.82
+     - 84.04
+     - 86.69
+     - 82.05
+     - met
+   * - replica_phase_margin
+     - >= 50 deg
+     - 63.14
+     - 61.03
+     - 61.09
+     - 65.76
+     - met
+   * - power
+     - <= 5 mW
+     - 5.374
+     - 4.968
+     - 2.847
+     - 6.168
+     - given at tt only; over the tt limit at ff_lowv_hot, ff_hot_wcs (information)
+   * - function_typical
+     - >= 2.55 and <= 3.45 mV/fC
+     - 2.965
+     - 3.262
+     - 2.886
+     - 2.911
+     - given at tt only; inside the tt limit (information)
+   * - function
+     - >= 2.55 and <= 3.45 mV/fC
+     - 2.965
+     - 3.262
+     - 2.886
+     - 2.911
+     - met
+   * - startup
+     - <= 10 us
+     - 4.787
+     - 4.84
+     - 6.829
+     - 5.934
+     - met
+   * - model_agreement
+     - <= 3 %
+     - 0.4714
+     - 0.2618
+     - 0.2421
+     - 0.441
+     - met
+   * - overload_recovery_stretch
+     - <= 1 % FS
+     - 1.457
+     - 7.409
+     - 15.6
+     - 1.673
+     - stretch, not met
+   * - conversion_gain_mismatch
+     - >= 2.55 and <= 3.45 mV/fC
+     - not run
+     - 3.242 to 3.295
+     - not run
+     - not run
+     - met at ff_cold, 20 samples
+   * - regulation_saturation
+     - >= 0 mV
+     - 56.02
+     - 146.6
+     - 161.5
+     - 75.82
+     - met
+   * - replica_tracking
+     - <= 10 mV
+     - 3.221
+     - 0.7016
+     - 2.477
+     - 0.4418
+     - met
+   * - ota_tail_saturation
+     - >= 0 mV
+     - 135.7
+     - 298.3
+     - 103.9
+     - 279.4
+     - met
+   * - follower_source_saturation
+     - >= 0 mV
+     - 32.1
+     - 72.25
+     - 94.77
+     - 35.98
+     - met
+   * - pulse_tail
+     - <= 1 %
+     - 0.1899
+     - 0.3617
+     - 0.6894
+     - 0.3319
+     - met
+   * - model_enc
+     - <= 2400 e- rms
+     - 2198
+     - 1674
+     - 1824
+     - 2025
+     - met
+   * - model_nonlinearity
+     - <= 1 % FS
+     - 0.1197
+     - 0.06494
+     - 0.03692
+     - 0.1202
+     - met
+   * - package_gain_shift
+     - <= 0.5 %
+     - 0.8466
+     - 0.7414
+     - 0.6958
+     - 0.5443
+     - not met (pending in signoff/pending)
+   * - package_crosstalk
+     - <= 1 %
+     - 0.8094
+     - 0.8629
+     - 0.7023
+     - 0.6308
+     - met
+
+What the table says
+~~~~~~~~~~~~~~~~~~~
+
+- Every row that holds at the four sign-off corners holds at the four crossings, the new replica loop row
+  included (61.0 degrees or more). No block stopped working at a crossing.
+- The gain shift on a package misses at every crossing (0.54 to 0.85 %), as it misses at three of the four
+  corners, and stands in signoff/pending. The crosstalk into a quiet channel meets its 1 % at every crossing
+  (0.63 to 0.86 %).
+- **Power is 6.17 mW at ff_hot_wcs and 5.37 mW at ff_lowv_hot**, over the 5 mW that the specification gives at
+  typical (4.37 mW at tt). It is not a failure of the specification, but it is said here plainly.
+- The gain with mismatch at ff_cold runs from 3.242 to 3.295 mV/fC over 20 samples.
+- The thinnest margins are the stack at ss_cold_bcs (50 mV) and the follower's current source at ff_lowv_hot
+  (32 mV). The cascode loop keeps 62.0 degrees or more.
+- The mismatch rows other than the gain were not run at the crossings (nominal devices).
+
 Redrawn core
 ------------
 
 These runs simulate the core as redrawn from its current table, with the input ground vssin and the doubled load
-current through M2, extracted by Magic for capacitance only, with the other cells as schematics with estimated
-wire loads, as signoff/galpeak.toml does. They include the model bench and the package bench.
+current through M2, before the follower moved to its own supply pair. The core is extracted by Magic for
+capacitance only, with the other cells as schematics with estimated wire loads, as signoff/galpeak.toml does. They include the model bench and the package bench.
 
 Run
 ~~~
