@@ -297,7 +297,8 @@ Redrawn core
 
 These runs simulate the core as redrawn from its current table, with the input ground vssin and the doubled load
 current through M2, before the follower moved to its own supply pair. The core is extracted by Magic for
-capacitance only, with the other cells as schematics with estimated wire loads, as signoff/galpeak.toml does. They include the model bench and the package bench.
+capacitance only, with the other cells as schematics with estimated wire loads, as signoff/galpeak.toml does.
+They include the model bench and the package bench.
 
 Run
 ~~~
