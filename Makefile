@@ -57,8 +57,8 @@ bench:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The three configurations run side by side, each on its share of the cores, because the views with wiring
-# resistance keep a few long runs going after the rest have ended. Each writes its own log, printed in turn.
+# The three configurations run side by side, each on its share of the cores, so that the last long runs of one
+# overlap the others instead of adding to them. Each writes its own log, printed in turn.
 JOBS ?= galpeak:5 galpeak_rc:3 preamp:1
 
 check: test layout

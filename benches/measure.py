@@ -242,7 +242,7 @@ def gain_margin(frequency, ratio):
     frequency of that crossing.
 
     A loop whose phase never reaches those values in the sweep has an unbounded gain margin, returned as infinity
-    with no frequency. It prints as inf, which a row with a lower limit reads as met. A phase crossing in a notch far
+    with no frequency, which the bench writes to its details only. A phase crossing in a notch far
     below unity gain, where the sweep is too coarse to interpolate, gives the lesser margin of its two samples, a
     bound that errs low."""
     frequency, magnitude, phase = checked_loop(frequency, ratio)
@@ -486,9 +486,16 @@ def main(argv):
     missing = [name for name in PRINTED[argv[1]] if name not in figures]
     if missing:
         sys.exit(f"measure {argv[1]}: no figure {', '.join(missing)}")
+    # An unbounded gain margin goes to the details only, because no row reads a gain margin and the sign-off's
+    # reading of inf is not known. Any other figure that is not finite fails.
+    unbounded = [name for name in PRINTED[argv[1]] if not math.isfinite(figures[name])]
+    if any(not (name.startswith("gm_") and figures[name] == math.inf) for name in unbounded):
+        sys.exit(f"measure {argv[1]}: figures not finite: {', '.join(unbounded)}")
     for name in PRINTED[argv[1]]:
-        print(f"{name} = {figures[name]:.6g}")
-    details = "".join(f"{name} = {value:.6g}\n" for name, value in figures.items() if name not in PRINTED[argv[1]])
+        if name not in unbounded:
+            print(f"{name} = {figures[name]:.6g}")
+    details = "".join(f"{name} = {value:.6g}\n" for name, value in figures.items()
+                      if name not in PRINTED[argv[1]] or name in unbounded)
     (run_folder() / "details.txt").write_text(details)
 
 

@@ -366,5 +366,6 @@ row stays open, and W4, which asked for no change.
      - The loop measurement raised when a loop's phase never reached -180 degrees, which would have dropped
        every loop row at that corner over a figure with no row.
      - minor
-     - Such a loop now has an unbounded gain margin, printed as inf. A missing or garbled table still fails.
+     - Such a loop now has an unbounded gain margin, which the bench writes to its details and does not print
+       as a figure. A missing or garbled table, or any other figure that is not finite, still fails.
      - tests/test_measure.py

@@ -445,10 +445,23 @@ def test_replica_loop_figures_are_its_own(tmp_path, monkeypatch, capsys):
     assert low == pytest.approx(236e6, rel=0.01)
     assert expected == pytest.approx(54.2, abs=0.1)
     assert float(printed["pm_replica_deg"]) == pytest.approx(expected, abs=0.05)
-    assert printed["gm_replica_db"] == "inf"
+    assert "gm_replica_db" not in printed
     details = dict(line.split(" = ") for line in (tmp_path / "details.txt").read_text().splitlines())
+    assert details["gm_replica_db"] == "inf"
     assert float(details["crossover_replica_mhz"]) == pytest.approx(low / 1e6, rel=1e-3)
     assert "phase_crossover_replica_mhz" not in details
+
+
+@pytest.mark.parametrize("name, value", [("pm_replica_deg", math.inf), ("gm_replica_db", math.nan),
+                                         ("gm_replica_db", -math.inf)])
+def test_figure_that_is_not_finite_fails_unless_an_unbounded_gain_margin(name, value, tmp_path, monkeypatch):
+    figures = {printed: 60.0 for printed in measure.PRINTED["loop"]}
+    figures[name] = value
+    monkeypatch.setitem(measure.BENCHES, "loop", lambda folder: figures)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["measure.py", "loop"])
+    assert "not finite" in str(stop.value.code)
 
 
 def test_loop_bench_without_the_replica_loop_fails(tmp_path, monkeypatch):
