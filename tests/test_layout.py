@@ -23,26 +23,18 @@ def devices():
 
 
 # WIRES AND CUTS
-def test_wire_at_its_limit_passes():
-    preamp.rated("x", 2.0, width=1.0)
-    preamp.rated("x", 1.19, width=0.6)
+@pytest.mark.parametrize("current, size", [(2.0, {"width": 1.0}), (1.19, {"width": 0.6}), (0.79, {"cuts": 2}),
+                                           (0.375, {"cuts": 1})])
+def test_wire_or_cut_array_at_its_limit_passes(current, size):
+    preamp.rated("x", current, **size)
 
 
-@pytest.mark.parametrize("current, width", [(2.01, 1.0), (1.21, 0.6), (4.0, 1.0)])
-def test_wire_over_its_limit_fails(current, width):
-    with pytest.raises(ValueError, match="um wire"):
-        preamp.rated("x", current, width=width)
-
-
-def test_cut_array_at_its_limit_passes():
-    preamp.rated("load", 0.79, cuts=2)
-    preamp.rated("load", 0.375, cuts=1)
-
-
-@pytest.mark.parametrize("current, cuts", [(0.81, 2), (0.41, 1), (0.75, 1)])
-def test_cut_array_over_its_limit_fails(current, cuts):
-    with pytest.raises(ValueError, match="cuts"):
-        preamp.rated("load", current, cuts=cuts)
+@pytest.mark.parametrize("current, size, message", [
+    (2.01, {"width": 1.0}, "um wire"), (1.21, {"width": 0.6}, "um wire"), (4.0, {"width": 1.0}, "um wire"),
+    (0.81, {"cuts": 2}, "cuts"), (0.41, {"cuts": 1}, "cuts"), (0.75, {"cuts": 1}, "cuts")])
+def test_wire_or_cut_array_over_its_limit_fails(current, size, message):
+    with pytest.raises(ValueError, match=message):
+        preamp.rated("x", current, **size)
 
 
 def test_wire_and_cuts_are_both_checked():

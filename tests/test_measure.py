@@ -464,26 +464,18 @@ def test_figure_that_is_not_finite_fails_unless_an_unbounded_gain_margin(name, v
     assert "not finite" in str(stop.value.code)
 
 
-def test_loop_bench_without_the_replica_loop_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("worse, dropped", [("cascode_cdet0", "replica"), ("cascode_cdet47", "cascode_cdet0")])
+def test_loop_bench_without_one_of_its_loops_fails(worse, dropped, tmp_path, monkeypatch):
     frequency = np.logspace(3, 12, 3601)
-    ratios = bench_loops(frequency, "cascode_cdet0")
-    del ratios["replica"]
+    ratios = bench_loops(frequency, worse)
+    del ratios[dropped]
     write_table(tmp_path / "loop.txt", loop_table(frequency, ratios))
-    with pytest.raises(MeasureError, match="replica"):
+    with pytest.raises(MeasureError, match=dropped):
         measure.bench_loop(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
         measure.main(["measure.py", "loop"])
     assert stop.value.code not in (0, None)
-
-
-def test_loop_bench_without_a_cascode_loop_fails(tmp_path):
-    frequency = np.logspace(3, 12, 3601)
-    ratios = bench_loops(frequency, "cascode_cdet47")
-    del ratios["cascode_cdet0"]
-    write_table(tmp_path / "loop.txt", loop_table(frequency, ratios))
-    with pytest.raises(MeasureError, match="cascode_cdet0"):
-        measure.bench_loop(tmp_path)
 
 
 # HEADROOM
