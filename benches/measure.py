@@ -373,13 +373,31 @@ def bench_headroom(folder):
     return figures
 
 
+# the blocks of the power deck's probed copy of the channel
+POWER_BLOCKS = ("bias", "preamp_bias", "preamp", "shaper", "follower")
+
+# largest distance of the probed copy's total from the channel's own current
+POWER_COPY_TOLERANCE = 0.005
+
+
 def bench_power(folder):
     table = read_table(folder / "power.txt")
     time, current = column(table, "time"), column(table, "supply_current")
     mask = time >= 15e-6
     if np.count_nonzero(mask) < 2:
         raise MeasureError("no samples in the idle window")
-    return {"power_mw": float(np.mean(current[mask])) * supply_voltage() * 1e3}
+    total = float(np.mean(current[mask]))
+    figures = {"power_mw": total * supply_voltage() * 1e3}
+
+    # per-block split from the probed copy
+    blocks = {name: float(np.mean(column(table, f"{name}_current")[mask])) for name in POWER_BLOCKS}
+    copy_total = sum(blocks.values())
+    if not abs(copy_total / total - 1) <= POWER_COPY_TOLERANCE:
+        raise MeasureError(f"the probed copy draws {copy_total * 1e3:.4g} mA against the channel's "
+                           f"{total * 1e3:.4g} mA")
+    for name, value in blocks.items():
+        figures[f"{name}_ma"] = value * 1e3
+    return figures
 
 
 def bench_function(folder):

@@ -28,6 +28,8 @@ XRFD3 vss vss vss rppd w=1u l=41.1u
 * The lift sink hangs at the Rf tap, not at the input, so only about a sixteenth of its noise current reaches the input.
 * The tap sits low and the sink is wide because the lift drop follows the bias current, and a large drop
 * moved the output against the load cascode under mismatch. The replica's sink and resistor equal these.
+* Note that the sink's output conductance (about 18 uS at Vds 0.3 V) and its Cgd onto the filtered liftbias turn Rf
+* into a T network, so the feedback acts as 132 kOhm in the signal band at tt against the 114 kOhm strip.
 XMNF tap liftbias vss vss sg13_lv_nmos w=97.2u l=2u ng=18            ; gm/ID 22, L 2.0, 0.25 uA/um, area for matching
 
 * REGULATION AMPLIFIER

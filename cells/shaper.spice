@@ -1,12 +1,13 @@
 .subckt shaper in shaped feedback replica baseline ibias vdd vss
 
 * POLE-ZERO INPUT NETWORK
-* Rpz*Cc is matched to the preamplifier decay as simulated in the channel (fitted 80 to 250 ns after the signal
-* on preout). That decay is Rf*Cf lengthened by the finite loop gain, and Rpz and Cc move with the passives corner
-* as Rf and Cf do, so the match is a ratio: the decay is 1.14 (slow_cold) to 1.23 (slow_hot) times the first cut's
-* Rpz*Cc of the same corner, and 1.03 to 1.29 at the crossings. Rpz*Cc is 1.18 times the first cut's, 62 ns at tt,
-* against a decay of 63 ns there. Cc*(Rs||Rpz) = Rfb*Cfb = 7.5 ns sets a 20 ns peak for the whole chain once the
-* preamplifier's closed-loop rise (about 7 ns with 47 pF) is added.
+* Rpz*Cc is matched to the preamplifier decay as simulated in the channel (fitted 80 to 250 ns after the signal on
+* preout). That decay is Cf times the effective Rf of the T network with the lift sink (132 kOhm at tt), shortened
+* by about 5 % by the loop, because the open loop's dominant pole (85 ns) is slower than the decay itself. Rpz and
+* Cc move with the passives corner as Rf and Cf do, so the match is a ratio: the decay is 1.14 (slow_cold) to 1.23
+* (slow_hot) times the first cut's Rpz*Cc of the same corner, and 1.03 to 1.29 at the crossings. Rpz*Cc is 1.18
+* times the first cut's, 62 ns at tt, against a decay of 63 ns there. Cc*(Rs||Rpz) = Rfb*Cfb = 7.5 ns sets a 20 ns
+* peak for the whole chain once the preamplifier's closed-loop rise (about 7 ns with 47 pF) is added.
 XCC in pz cap_cmim w=25.74u l=25.74u                 ; 1.0 pF
 XRPZ in pz vss rppd w=0.5u l=122.7u                  ; 62 kOhm
 XRS pz sum vss rppd w=1u l=32.64u                    ; 8.5 kOhm

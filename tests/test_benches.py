@@ -164,3 +164,20 @@ def test_headroom_deck_is_up_to_date():
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "make_headroom.py"), "--check"],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_power_copy_follows_the_channel():
+    """The power deck's probed copy holds the channel's block lines, with the copy's pad, output and probed
+    supplies in place of the channel's ports."""
+    channel = (ROOT / "cells" / "channel.spice").read_text().lower()
+    lines = [line.split() for line in channel.splitlines() if line.startswith("x")]
+    ports = dict(zip(["in", "out", "vss", "vssin", "vsso"], ["pad_split", "out_split", "0", "0", "0"]))
+    expected = []
+    for words in lines:
+        supply = f"vdd_{words[0][1:]}"
+        nets = [supply if net in ("vdd", "vddo") else ports.get(net, net) for net in words[1:]]
+        expected.append(" ".join([words[0]] + nets))
+    deck = (ROOT / "benches" / "power.sp").read_text().lower()
+    copy = [" ".join(line.split()) for line in deck.splitlines()
+            if line.startswith("x") and not line.startswith(("xchannel", "xsensor"))]
+    assert copy == expected

@@ -604,14 +604,52 @@ def test_main_rejects_an_unknown_bench():
     assert stop.value.code not in (0, None)
 
 
-def test_power_needs_the_supply(tmp_path, monkeypatch):
+BLOCK_CURRENTS = {"bias": 0.2e-3, "preamp_bias": 0.1e-3, "preamp": 1.9e-3, "shaper": 0.1e-3, "follower": 0.2e-3}
+
+
+def power_table(scale=1.0, drop=None):
+    """An idle channel of 2.5 mA after a start-up at twice that, and its probed copy scaled by scale."""
     time = np.linspace(0, 20e-6, 2001)
-    write_table(tmp_path / "power.txt", {"time": time, "supply_current": np.full_like(time, 2.5e-3)})
+    start = np.where(time < 10e-6, 2.0, 1.0)
+    table = {"time": time, "supply_current": 2.5e-3 * start}
+    for name, value in BLOCK_CURRENTS.items():
+        table[f"{name}_current"] = value * scale * start
+    if drop:
+        del table[drop]
+    return table
+
+
+def test_power_needs_the_supply(tmp_path, monkeypatch):
+    write_table(tmp_path / "power.txt", power_table())
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(MeasureError):
         measure.bench_power(tmp_path)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert measure.bench_power(tmp_path)["power_mw"] == pytest.approx(3.0, rel=1e-9)
+
+
+def test_power_splits_the_blocks(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_table(tmp_path / "power.txt", power_table())
+    figures = measure.bench_power(tmp_path)
+    assert figures["preamp_ma"] == pytest.approx(1.9, rel=1e-9)
+    assert figures["follower_ma"] == pytest.approx(0.2, rel=1e-9)
+    assert figures["shaper_ma"] == pytest.approx(0.1, rel=1e-9)
+
+
+@pytest.mark.parametrize("scale", [0.99, 1.01])
+def test_power_fails_when_the_copy_leaves_the_channel(tmp_path, monkeypatch, scale):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_table(tmp_path / "power.txt", power_table(scale))
+    with pytest.raises(MeasureError, match="probed copy"):
+        measure.bench_power(tmp_path)
+
+
+def test_power_needs_every_block(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_table(tmp_path / "power.txt", power_table(drop="shaper_current"))
+    with pytest.raises(MeasureError, match="shaper_current"):
+        measure.bench_power(tmp_path)
 
 
 def test_main_prints_only_row_figures(tmp_path, monkeypatch, capsys):
