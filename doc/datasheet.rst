@@ -78,6 +78,33 @@ The levels are the baselines of the headroom bench before its signal, from the C
 (``python3 doc/plots.py levels`` on its headroom run folders). The supply currents are from a copy of the power
 bench at tt with vddo on a source of its own, with the core extracted for capacitance, at commit 974f6cb.
 
+Instantiating the channel
+-------------------------
+
+The channel is plain SPICE for ngspice with the kit's models. A netlist holds, in this order:
+
+1. The kit's model sections for the corner, for example at typical::
+
+      .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+      .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+      .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+
+   The slow corners use ``mos_ss`` with ``res_wcs`` and ``cap_wcs``, the fast corner ``mos_ff`` with ``res_bcs``
+   and ``cap_bcs``. rppd and the MOS devices are OSDI models, which the kit's ``libs.tech/ngspice/.spiceinit``
+   loads, so that file goes beside the deck and ngspice runs with ``PDK=ihp-sg13g2``.
+2. The leaf cells ``cells/bias.spice``, ``cells/preamp_bias.spice``, ``cells/ota.spice`` and
+   ``cells/follower.spice``, and the core, either as ``cells/preamp.spice`` (schematic) or as its extraction.
+3. The parents ``cells/shaper.spice`` and then ``cells/channel.spice``.
+4. One instance, ``Xchannel pad out vdd vss vssin vddo vsso channel``, with the detector between ``pad`` and
+   vssin's pad, and the 2 pF load.
+
+The extracted core is the ``preamp`` subcircuit that the sign-off writes into every run folder of a channel bench,
+for example ``build/sim/NAME/spec/pulse/tt/cells.spice`` after ``make layout`` and ``signoff sim
+signoff/galpeak.toml pulse --corner tt --out build/sim/NAME``. signoff/galpeak.toml extracts it with capacitance
+only and signoff/galpeak_rc.toml with Magic's wiring resistance too. Its ports are those of ``cells/preamp.spice``,
+so either view drops into the same channel. The sign-off signs the channel off in both views, and they agree in
+gain within 1 % and in ENC within 2.5 % (Results).
+
 Operating conditions
 --------------------
 
