@@ -382,16 +382,45 @@ def bench_power(folder):
     return {"power_mw": float(np.mean(current[mask])) * supply_voltage() * 1e3}
 
 
-def bench_function(folder):
-    table = read_table(folder / "function.txt")
-    time, out, current = column(table, "time"), column(table, "v(out)"), column(table, "supply_current")
-    figures = pulse_figures(time, out, 14.4e-6, 10.0, 14.8e-6)
-    full_scale = falling_peak(time, out, 14.8e-6, 15.2e-6)[0]
-    final_from, final_to = 13.5e-6, 13.99e-6
-    final_current = float(np.mean(current[(time >= final_from) & (time <= final_to)]))
+# start of each supply ramp from 0 V in the function deck: the cold start, then the returns after dropouts of 1, 3
+# and 20 us; each case's signals start 14 us after its ramp
+FUNCTION_CASES = {"cold": 0.0, "dropout_1us": 33e-6, "dropout_3us": 68e-6, "dropout_20us": 120e-6}
+FUNCTION_SIGNAL = 14e-6
+FUNCTION_GAIN_CENTRE = 3.0
+
+
+def startup_figures(time, out, current, ramp):
+    """Gain of the 10 fC pulse and start-up time, from the start of the supply ramp, of one case."""
+    signal = ramp + FUNCTION_SIGNAL
+    figures = pulse_figures(time, out, signal + 0.4e-6, 10.0, signal + 0.8e-6)
+    full_scale = falling_peak(time, out, signal + 0.8e-6, signal + 1.2e-6)[0]
+
+    # earlier cases' pulses and dropouts must not count as unsettled
+    mask = time >= ramp
+    time, out, current = time[mask] - ramp, out[mask], current[mask]
+    final_from, final_to = FUNCTION_SIGNAL - 0.5e-6, FUNCTION_SIGNAL - 0.01e-6
+    final = (time >= final_from) & (time <= final_to)
+    if np.count_nonzero(final) < 2:
+        raise MeasureError(f"no supply current samples before the signals at {signal * 1e6:.2f} us")
+    final_current = float(np.mean(current[final]))
     settled_out = settling_time(time, out, 0.01 * full_scale, final_from, final_to)
     settled_current = settling_time(time, current, 0.01 * abs(final_current), final_from, final_to)
     figures["startup_us"] = max(settled_out, settled_current) * 1e6
+    return figures
+
+
+def bench_function(folder):
+    table = read_table(folder / "function.txt")
+    time, out, current = column(table, "time"), column(table, "v(out)"), column(table, "supply_current")
+    figures = {}
+    for case, ramp in FUNCTION_CASES.items():
+        for name, value in startup_figures(time, out, current, ramp).items():
+            figures[f"{case}_{name}"] = value
+
+    # the rows judge the slowest start-up and the gain farthest from the centre of their range
+    figures["startup_us"] = max(figures[f"{case}_startup_us"] for case in FUNCTION_CASES)
+    figures["gain_mv_per_fc"] = max((figures[f"{case}_gain_mv_per_fc"] for case in FUNCTION_CASES),
+                                    key=lambda gain: abs(gain - FUNCTION_GAIN_CENTRE))
     return figures
 
 

@@ -553,22 +553,109 @@ def test_headroom_without_its_saturation_column_fails(tmp_path):
 
 # FUNCTION
 
+def function_columns(gains, out_taus, current_taus, stop=135.2e-6):
+    """Start-up of every case of the function deck: from the start of its supply ramp the output settles from
+    30 mV below its baseline and the supply current from zero, each with its own time constant, and its 1, 10
+    and 50 fC pulses follow with its own gain. Before the ramp the supply is off and both read zero."""
+    signals = [ramp + measure.FUNCTION_SIGNAL + offset
+               for ramp in measure.FUNCTION_CASES.values() for offset in (0, 0.4e-6, 0.8e-6)]
+    coarse = np.arange(0, stop, 10e-9)
+    fine = []
+    for signal in signals:
+        coarse = coarse[(coarse < signal - 30e-9) | (coarse >= signal + 80e-9)]
+        fine.append(np.arange(signal - 30e-9, signal + 80e-9, 0.1e-9))
+    time = np.sort(np.concatenate([coarse] + fine))
+    time = time[time <= stop]
+    out, current = np.zeros_like(time), np.zeros_like(time)
+    for case, ramp in measure.FUNCTION_CASES.items():
+        since = time - ramp
+        on = since >= 0
+        signal = ramp + measure.FUNCTION_SIGNAL
+        value = 1.0 - 0.03 * np.exp(-since[on] / out_taus[case])
+        for offset, charge in ((0, 1), (0.4e-6, 10), (0.8e-6, 50)):
+            value += crrc(time[on], signal + offset, gains[case] * charge * 1e-3, 20e-9, base=0)
+        out[on] = value
+        current[on] = 2.5e-3 * (1 - np.exp(-since[on] / current_taus[case]))
+    return {"time": time, "v(out)": out, "supply_current": current}
+
+
+def expected_startup_us(gain, out_tau, current_tau):
+    # the output is settled within 1 % of the 50 fC amplitude, the current within 1 % of its final value
+    return max(out_tau * math.log(0.03 / (0.01 * 50 * gain * 1e-3)), current_tau * math.log(100)) * 1e6
+
+
+FUNCTION_GAINS = {"cold": 2.9, "dropout_1us": 2.7, "dropout_3us": 3.2, "dropout_20us": 3.1}
+FUNCTION_OUT_TAUS = {"cold": 1.2e-6, "dropout_1us": 0.6e-6, "dropout_3us": 0.9e-6, "dropout_20us": 1.5e-6}
+FUNCTION_CURRENT_TAUS = {"cold": 1.0e-6, "dropout_1us": 1.6e-6, "dropout_3us": 0.5e-6, "dropout_20us": 0.7e-6}
+
+
+def test_function_cases_known_answer(tmp_path):
+    write_table(tmp_path / "function.txt", function_columns(FUNCTION_GAINS, FUNCTION_OUT_TAUS, FUNCTION_CURRENT_TAUS))
+    figures = measure.bench_function(tmp_path)
+    for case in measure.FUNCTION_CASES:
+        expected = expected_startup_us(FUNCTION_GAINS[case], FUNCTION_OUT_TAUS[case], FUNCTION_CURRENT_TAUS[case])
+        assert figures[f"{case}_startup_us"] == pytest.approx(expected, rel=0.01)
+        assert figures[f"{case}_gain_mv_per_fc"] == pytest.approx(FUNCTION_GAINS[case], rel=0.01)
+
+    # the slowest is the 1 us dropout's current, the farthest gain that same case's 2.7
+    assert figures["startup_us"] == pytest.approx(1.6 * math.log(100), rel=0.01)
+    assert figures["gain_mv_per_fc"] == pytest.approx(2.7, rel=0.01)
+
+
 @pytest.mark.parametrize("late", ["out", "current"])
-def test_startup_takes_the_later_of_output_and_current(tmp_path, monkeypatch, late):
-    time = np.linspace(0, 15.2e-6, 152001)
-    out = 1.0 + crrc(time, 14.4e-6, 30e-3, 20e-9, base=0) + crrc(time, 14.8e-6, 150e-3, 20e-9, base=0)
-    current = np.full_like(time, 2.5e-3)
-    out_tau, current_tau = (1.5e-6, 1e-6) if late == "out" else (0.5e-6, 1.5e-6)
-    out = out - 0.1 * np.exp(-time / out_tau)
-    current = current * (1 - np.exp(-time / current_tau))
-    write_table(tmp_path / "function.txt", {"time": time, "v(out)": out, "supply_current": current})
+def test_startup_takes_the_later_of_output_and_current(tmp_path, late):
+    out_taus = {case: 0.5e-6 for case in measure.FUNCTION_CASES}
+    current_taus = {case: 0.5e-6 for case in measure.FUNCTION_CASES}
+    out_taus["dropout_20us"], current_taus["dropout_20us"] = (1.8e-6, 0.7e-6) if late == "out" else (0.7e-6, 1.5e-6)
+    write_table(tmp_path / "function.txt", function_columns(FUNCTION_GAINS, out_taus, current_taus))
     figures = measure.bench_function(tmp_path)
     if late == "out":
-        expected = 1.5e-6 * math.log(0.1 / (0.01 * 0.150))
+        expected = 1.8 * math.log(0.03 / (0.01 * 50 * 3.1e-3))
     else:
-        expected = 1.5e-6 * math.log(100)
-    assert figures["startup_us"] == pytest.approx(expected * 1e6, rel=0.01)
-    assert figures["gain_mv_per_fc"] == pytest.approx(3.0, rel=0.01)
+        expected = 1.5 * math.log(100)
+    assert figures["dropout_20us_startup_us"] == pytest.approx(expected, rel=0.01)
+    assert figures["startup_us"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("slow", ["cold", "dropout_3us"])
+@pytest.mark.parametrize("other", ["dropout_1us", "dropout_20us"])
+def test_startup_is_the_slowest_case_in_both_orders(tmp_path, slow, other):
+    current_taus = {case: 0.5e-6 for case in measure.FUNCTION_CASES}
+    current_taus[slow], current_taus[other] = 1.5e-6, 1.2e-6
+    write_table(tmp_path / "function.txt", function_columns(FUNCTION_GAINS, FUNCTION_OUT_TAUS, current_taus))
+    assert measure.bench_function(tmp_path)["startup_us"] == pytest.approx(1.5 * math.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("first, second, expected", [(2.6, 3.35, 2.6), (3.35, 2.6, 2.6), (2.7, 3.4, 3.4),
+                                                     (3.4, 2.7, 3.4)])
+def test_gain_is_the_case_farthest_from_the_centre_in_both_orders(tmp_path, first, second, expected):
+    gains = dict(FUNCTION_GAINS, cold=3.0, dropout_1us=first, dropout_3us=3.05, dropout_20us=second)
+    write_table(tmp_path / "function.txt", function_columns(gains, FUNCTION_OUT_TAUS, FUNCTION_CURRENT_TAUS))
+    assert measure.bench_function(tmp_path)["gain_mv_per_fc"] == pytest.approx(expected, rel=0.01)
+
+
+def test_function_run_ending_before_the_last_case_fails(tmp_path):
+    columns = function_columns(FUNCTION_GAINS, FUNCTION_OUT_TAUS, FUNCTION_CURRENT_TAUS, stop=130e-6)
+    write_table(tmp_path / "function.txt", columns)
+    with pytest.raises(MeasureError):
+        measure.bench_function(tmp_path)
+
+
+def test_function_without_the_supply_current_fails(tmp_path):
+    columns = function_columns(FUNCTION_GAINS, FUNCTION_OUT_TAUS, FUNCTION_CURRENT_TAUS)
+    del columns["supply_current"]
+    write_table(tmp_path / "function.txt", columns)
+    with pytest.raises(MeasureError):
+        measure.bench_function(tmp_path)
+
+
+def test_channel_dead_after_a_dropout_fails(tmp_path):
+    columns = function_columns(FUNCTION_GAINS, FUNCTION_OUT_TAUS, FUNCTION_CURRENT_TAUS)
+    dead = columns["time"] >= measure.FUNCTION_CASES["dropout_3us"]
+    columns["v(out)"][dead], columns["supply_current"][dead] = 0.0, 0.0
+    write_table(tmp_path / "function.txt", columns)
+    with pytest.raises(MeasureError):
+        measure.bench_function(tmp_path)
 
 
 # TABLES
