@@ -189,7 +189,7 @@ Review of the signed-off channel
 After the drawn core, the model and the datasheet were signed off, the channel was reviewed once more with runs
 that the sign-off did not make: the core extracted with its wiring resistance, the cascode loop with no
 detector, a package model, supply dropouts and ac on vdd. Entries S1 to S7 below were repaired in the core's
-drawing, its ports and the benches. Entries S8 to S13 are still open, and each says so.
+drawing, its ports and the benches. Entries S9 to S13 are still open, and each says so.
 
 .. list-table::
    :header-rows: 1
@@ -263,8 +263,10 @@ drawing, its ports and the benches. Entries S8 to S13 are still open, and each s
      - After a supply dropout of 1 to 3 us the bias filters' bypass is not re-armed, and 10 us after the
        return the gain is 2.48 mV/fC at slow_cold.
      - serious
-     - Open: not repaired yet.
-     - none yet
+     - XMDR, a PMOS from the release delay to vdd, discharges the delay into a falling supply, so the bypass
+       closes again on every return. After dropouts of 1, 3 and 20 us the channel starts within 3.4 to 7.3 us
+       with the cold start's gain at the four corners.
+     - startup and function rows over the dropout cases
    * - S9
      - The output follows vdd at -1.4 dB at 12.6 MHz, and 1 mV rms of supply noise from 1 to 100 MHz gives
        about 1,100 e-. No bench measures it.
