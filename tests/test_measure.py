@@ -634,6 +634,22 @@ def test_gain_is_the_case_farthest_from_the_centre_in_both_orders(tmp_path, firs
     assert measure.bench_function(tmp_path)["gain_mv_per_fc"] == pytest.approx(expected, rel=0.01)
 
 
+def spice_time(text):
+    return float(text.replace("u", "e-6"))
+
+
+def test_function_cases_match_the_deck():
+    deck = (ROOT / "benches" / "function.sp").read_text().replace("\n+", " ")
+    points = deck[deck.index("vdd vdd 0 pwl(") + len("vdd vdd 0 pwl("):].split(")")[0].split()
+    times, values = points[0::2], points[1::2]
+    ramps = [spice_time(times[index]) for index in range(len(values) - 1)
+             if values[index] == "0" and values[index + 1] == "{vdd}"]
+    assert ramps == pytest.approx(list(measure.FUNCTION_CASES.values()), abs=1e-12)
+    starts = [spice_time(line.split("start=")[1]) for line in deck.splitlines()
+              if line.startswith("X") and " signals start=" in line]
+    assert starts == pytest.approx([ramp + measure.FUNCTION_SIGNAL for ramp in ramps], abs=1e-12)
+
+
 def test_function_run_ending_before_the_last_case_fails(tmp_path):
     columns = function_columns(FUNCTION_GAINS, FUNCTION_OUT_TAUS, FUNCTION_CURRENT_TAUS, stop=130e-6)
     write_table(tmp_path / "function.txt", columns)
