@@ -278,6 +278,44 @@ def value_at(frequency, values, target):
     return float(np.interp(math.log10(target), np.log10(frequency), values))
 
 
+# SUPPLY
+
+SUPPLY_BAND = (1e6, 100e6)
+SUPPLY_NOISE_RMS = 1e-3  # white, spread evenly over SUPPLY_BAND
+
+
+def supply_band(frequency, transfer):
+    """Frequencies from the lower to the upper end of the band, exactly, with the squared magnitude of the transfer
+    there, linear in frequency between the sweep's points."""
+    frequency, transfer = np.asarray(frequency, dtype=float), np.asarray(transfer, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != transfer.shape or frequency.size < 3:
+        raise MeasureError("the sweep needs at least three frequencies, each with its transfer")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(transfer))):
+        raise MeasureError("the transfer or its frequencies hold values that are not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequencies of the sweep do not rise from above 0 Hz")
+    low, high = SUPPLY_BAND
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise MeasureError(f"the sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not cover "
+                           f"{low:.4g} to {high:.4g} Hz")
+    inside = frequency[(frequency > low) & (frequency < high)]
+    band = np.concatenate([[low], inside, [high]])
+    power = np.interp(band, frequency, np.abs(transfer) ** 2)
+    return band, power
+
+
+def supply_figures(frequency, transfer, gain_mv_per_fc):
+    """Least rejection of the supply over the band, -20 log10 |out/vdd| in dB, and the charge in electrons that
+    1 mV rms of white supply noise over the band gives at the output."""
+    band, power = supply_band(frequency, transfer)
+    worst = int(np.argmax(power))
+    density = SUPPLY_NOISE_RMS ** 2 / (band[-1] - band[0])
+    output_rms = math.sqrt(density * float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(band))))
+    figures = {"rejection_db": float(-10 * math.log10(power[worst])), "worst_mhz": band[worst] / 1e6,
+               "output_noise_uv": output_rms * 1e6, "supply_noise_e": enc_electrons(output_rms, gain_mv_per_fc)}
+    return figures
+
+
 # HEADROOM
 
 def headroom_figures(table):
@@ -445,6 +483,21 @@ def bench_package(folder):
     return figures
 
 
+def bench_supply(folder):
+    table = read_table(folder / "supply.txt")
+    frequency = column(table, "frequency")
+    transfer = column(table, "out_re") + 1j * column(table, "out_im")
+    pulse = read_table(folder / "supply_pulse.txt")
+    gain = pulse_figures(column(pulse, "time"), column(pulse, "v(out)"), PULSE_START, 10.0,
+                         PULSE_STOP)["gain_mv_per_fc"]
+    figures = supply_figures(frequency, transfer, gain)
+    figures["gain_mv_per_fc"] = gain
+    for point in (100e3, 1e6, 10e6, 20e6, 100e6):
+        magnitude = math.sqrt(value_at(frequency, np.abs(transfer) ** 2, point))
+        figures[f"rejection_{point / 1e6:g}mhz_db"] = -20 * math.log10(magnitude)
+    return figures
+
+
 BENCHES = {
     "pulse": bench_pulse,
     "linearity": bench_linearity,
@@ -456,6 +509,7 @@ BENCHES = {
     "function": bench_function,
     "overload": bench_overload,
     "package": bench_package,
+    "supply": bench_supply,
 }
 
 # figures that the sign-off rows read, and the two margins that the headroom bench must show; the rest of what a
@@ -473,6 +527,7 @@ PRINTED = {
     "function": ["gain_mv_per_fc", "startup_us"],
     "overload": ["residual_pct"],
     "package": ["gain_shift_pct", "crosstalk_pct"],
+    "supply": ["rejection_db", "supply_noise_e"],
 }
 
 
