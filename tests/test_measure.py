@@ -573,13 +573,13 @@ def test_startup_takes_the_later_of_output_and_current(tmp_path, monkeypatch, la
 
 # SUPPLY
 
-def sweep(low=100e3, high=100e6, per_decade=20):
+def supply_sweep(low=100e3, high=100e6, per_decade=20):
     return np.logspace(math.log10(low), math.log10(high), int(round(per_decade * math.log10(high / low))) + 1)
 
 
 def test_supply_flat_transfer_known_answer():
     # 0.1 everywhere: 20 dB, and 1 mV rms of supply noise gives 100 uV rms at the output
-    frequency = sweep()
+    frequency = supply_sweep()
     figures = measure.supply_figures(frequency, np.full(frequency.shape, 0.1 + 0j), 3.0)
     assert figures["rejection_db"] == pytest.approx(20.0, abs=1e-9)
     assert figures["output_noise_uv"] == pytest.approx(100.0, rel=1e-9)
@@ -589,7 +589,7 @@ def test_supply_flat_transfer_known_answer():
 def test_supply_noise_integral_known_answer():
     # |out/vdd|^2 = f / 100 MHz integrates exactly with the trapezoid: the rms is
     # 1 mV sqrt((100 MHz^2 - 1 MHz^2) / (2 * 100 MHz * 99 MHz)), and the least rejection is 0 dB at 100 MHz
-    frequency = sweep()
+    frequency = supply_sweep()
     transfer = np.sqrt(frequency / 100e6) * np.exp(-1j * frequency / 30e6)
     figures = measure.supply_figures(frequency, transfer, 3.0)
     expected = 1e-3 * math.sqrt((100e6 ** 2 - 1e6 ** 2) / (2 * 100e6 * 99e6))
@@ -606,7 +606,7 @@ def resonance(frequency, peak, centre, quality):
 
 @pytest.mark.parametrize("peak", [0.5, 0.05])
 def test_supply_rejection_is_the_peak_not_its_inverse(peak):
-    frequency = sweep()
+    frequency = supply_sweep()
     figures = measure.supply_figures(frequency, resonance(frequency, peak, 12.589254e6, 2.0), 3.0)
     assert figures["rejection_db"] == pytest.approx(-20 * math.log10(peak), abs=0.01)
     assert figures["worst_mhz"] == pytest.approx(12.589254, rel=1e-6)
@@ -614,7 +614,7 @@ def test_supply_rejection_is_the_peak_not_its_inverse(peak):
 
 def test_supply_peak_below_the_band_does_not_count():
     # a peak of 0.9 at 200 kHz and 0.3 at 1 MHz, where the band starts
-    frequency = sweep()
+    frequency = supply_sweep()
     transfer = resonance(frequency, 0.9, 200e3, 1.0)
     expected = abs(resonance(np.array([1e6]), 0.9, 200e3, 1.0)[0])
     figures = measure.supply_figures(frequency, transfer, 3.0)
@@ -624,7 +624,7 @@ def test_supply_peak_below_the_band_does_not_count():
 
 @pytest.mark.parametrize("order", [(0.4, 0.2), (0.2, 0.4)])
 def test_supply_rejection_takes_the_worse_of_two_peaks_in_both_orders(order):
-    frequency = sweep()
+    frequency = supply_sweep()
     transfer = resonance(frequency, order[0], 2e6, 8.0) + resonance(frequency, order[1], 40e6, 8.0)
     figures = measure.supply_figures(frequency, transfer, 3.0)
     assert figures["rejection_db"] == pytest.approx(-20 * math.log10(max(order)), abs=0.2)
@@ -632,7 +632,7 @@ def test_supply_rejection_takes_the_worse_of_two_peaks_in_both_orders(order):
 
 
 def test_supply_noise_scales_with_the_gain():
-    frequency = sweep()
+    frequency = supply_sweep()
     transfer = np.full(frequency.shape, 0.1 + 0j)
     assert (measure.supply_figures(frequency, transfer, 1.5)["supply_noise_e"]
             == pytest.approx(2 * measure.supply_figures(frequency, transfer, 3.0)["supply_noise_e"], rel=1e-9))
@@ -640,26 +640,26 @@ def test_supply_noise_scales_with_the_gain():
 
 @pytest.mark.parametrize("low, high", [(2e6, 100e6), (100e3, 50e6)])
 def test_supply_sweep_short_of_the_band_fails(low, high):
-    frequency = sweep(low, high)
+    frequency = supply_sweep(low, high)
     with pytest.raises(MeasureError):
         measure.supply_figures(frequency, np.full(frequency.shape, 0.1 + 0j), 3.0)
 
 
 def supply_tables(folder, transfer=0.1):
-    frequency = sweep()
+    frequency = supply_sweep()
     write_table(folder / "supply.txt", {"frequency": frequency, "out_re": np.full(frequency.shape, transfer),
                                         "out_im": np.zeros(frequency.shape)})
     time = np.linspace(0, 450e-9, 4501)
-    write_table(folder / "supply_pulse.txt", {"time": time, "v(out)": crrc(time, 50e-9, 30e-3, 20e-9)})
+    write_table(folder / "supply_pulse.txt", {"time": time, "v(out)": crrc(time, 50e-9, 15e-3, 20e-9)})
 
 
 def test_supply_bench_takes_its_gain_from_its_own_pulse(tmp_path):
     supply_tables(tmp_path)
     figures = measure.bench_supply(tmp_path)
-    assert figures["gain_mv_per_fc"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["gain_mv_per_fc"] == pytest.approx(1.5, rel=1e-3)
     assert figures["rejection_db"] == pytest.approx(20.0, abs=1e-6)
     assert figures["rejection_1mhz_db"] == pytest.approx(20.0, abs=1e-6)
-    assert figures["supply_noise_e"] == pytest.approx(100e-6 / (3e-3 * 1.602176634e-4), rel=1e-3)
+    assert figures["supply_noise_e"] == pytest.approx(100e-6 / (1.5e-3 * 1.602176634e-4), rel=1e-3)
 
 
 @pytest.mark.parametrize("spoil", ["missing", "pulse missing", "nan", "no imaginary part", "falling frequency"])
