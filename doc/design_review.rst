@@ -269,8 +269,13 @@ drawing, its ports and the benches. Entries S8 to S13 are still open, and each s
      - The output follows vdd at -1.4 dB at 12.6 MHz, and 1 mV rms of supply noise from 1 to 100 MHz gives
        about 1,100 e-. No bench measures it.
      - serious
-     - Open: not repaired yet.
-     - none yet
+     - Open: a supply bench now measures it (-2.08 to 0.58 dB, 1295 to 1589 e- as built). The filter strips of
+       the preamplifier bias's PMOS gate lines lie over an n-well on vdd, and the load cascode's gate line has
+       8 pF, which brought the rejection to 2.69 to 6.27 dB and the charge to 874 to 1025 e-. The rest comes from
+       the preamplifier's PMOS current sources, chiefly the split source's output conductance, and from the
+       baseline at 1 MHz, which need a redesign (design notes, Supply rejection). The row stands in
+       signoff/pending.
+     - supply_rejection (supply bench, at least 20 dB from 1 to 100 MHz) in both views
    * - S10
      - The model fits the shaper, the follower and every noise density from runs of the whole channel, the
        same runs it is then compared with.
