@@ -17,15 +17,26 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
-from model.channel import Channel, Curves, ModelError, angular, linearity  # noqa: E402
-from model.fit import (column, follower_from_ac, noise_from_spectra, preamp_from_openloop, read_table,  # noqa: E402
-                       shaper_from_ac, signal_weight)
+from model.channel import Channel, Curves, ModelError, Noise, angular, linearity  # noqa: E402
+from model.fit import (column, follower_from_ac, follower_noise_from_spectrum, preamp_from_openloop,  # noqa: E402
+                       preamp_noise_from_spectra, read_table, shaper_from_ac, shaper_noise_from_spectrum,
+                       signal_weight, source_from_impedance)
 
-DECKS = ("openloop", "channel", "transfer", "pulse")
+# The shaper deck takes the preamplifier's operating point and output impedance, and the follower deck the
+# shaper's output level, so the block decks run in this order. The channel and pulse decks are only compared with.
+DECKS = ("openloop", "preamp", "shaper", "follower", "channel", "pulse")
 CDET = 47e-12
 CHARGE = 10e-15
 SWEEP_CHARGES = np.arange(1, 51) * 1e-15
 TIMEOUT = 1800
+
+# DC sweeps from the operating point, past the 50 fC pulse at shaped and at out
+SHAPER_SWEEP = 0.28
+FOLLOWER_SWEEP = 0.25
+
+# The fitted network stands for the preamplifier's output impedance in the shaper's noise only, where it moves the
+# shaper's share by about a tenth of its own miss, so 10 % is tolerated and a larger miss means a broken run.
+SOURCE_LIMIT = 0.30
 
 # largest signal-weighted distance of the rebuilt closed-loop preamplifier from the simulated one (2 to 3.2 % at the
 # sign-off corners)
@@ -34,6 +45,10 @@ CLOSED_LOOP_LIMIT = 0.10
 # lines of an ngspice log that void a run
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|no such vector|"
                      r"singular matrix|gmin stepping failed", re.IGNORECASE | re.MULTILINE)
+
+
+# a value that bench.py writes into a deck; device parameters such as @Iref[acmag] are not placeholders
+PLACEHOLDER = re.compile(r"@[A-Z_]+@")
 
 
 class BenchError(RuntimeError):
@@ -55,12 +70,12 @@ def environment():
     return header, netlist, folder
 
 
-def write_deck(name, folder, header, netlist):
+def write_deck(name, folder, header, netlist, values=None):
     text = (ROOT / "model" / "decks" / f"{name}.sp").read_text()
-    for key, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@ROOT@", ROOT)):
-        text = text.replace(key, str(value))
-    if "@" in text:
-        raise BenchError(f"deck {name} keeps a placeholder")
+    for key, value in (("HEADER", header), ("NETLIST", netlist), ("ROOT", ROOT), *(values or {}).items()):
+        text = text.replace(f"@{key}@", str(value))
+    if PLACEHOLDER.search(text):
+        raise BenchError(f"deck {name} keeps the placeholder {PLACEHOLDER.search(text).group()}")
     path = folder / f"{name}.sp"
     path.write_text(text)
     return path
@@ -75,8 +90,8 @@ def check_log(name, text, returncode):
         raise BenchError(f"deck {name}: {line.strip()}")
 
 
-def simulate(name, folder, header, netlist):
-    deck = write_deck(name, folder, header, netlist)
+def simulate(name, folder, header, netlist, values=None):
+    deck = write_deck(name, folder, header, netlist, values)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                                 timeout=TIMEOUT)
@@ -87,6 +102,38 @@ def simulate(name, folder, header, netlist):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     check_log(name, log, result.returncode)
+
+
+# DECK VALUES
+
+def deck_values(name, folder):
+    """Operating points and the source network that a deck takes from the decks before it."""
+    if name == "shaper":
+        operating = read_table(folder / "operating.txt")
+        preout = float(column(operating, "preout")[0])
+        replica = float(column(operating, "replica")[0])
+        source, _ = preamp_source(folder)
+        return {"PREOUT": f"{preout:.6f}", "PREOUT_HIGH": f"{preout + SHAPER_SWEEP:.6f}",
+                "REPLICA": f"{replica:.6f}", "RSERIES": f"{source['series_ohm']:.6g}",
+                "LSERIES": f"{source['series_h']:.6g}", "CSHUNT": f"{source['shunt_f']:.6g}",
+                "RSHUNT": f"{source['shunt_ohm']:.6g}"}
+    if name == "follower":
+        shaped = float(column(read_table(folder / "shaper_transfer.txt"), "v(shaped)")[0])
+        return {"SHAPED": f"{shaped:.6f}", "SHAPED_LOW": f"{shaped - FOLLOWER_SWEEP:.6f}"}
+    return {}
+
+
+def preamp_source(folder):
+    """The source network for the shaper deck, weighted by the closed-loop preamplifier's own signal band, because
+    the shaper has not run yet."""
+    table = read_table(folder / "preamp_zout.txt")
+    frequency = column(table, "frequency")
+    weight = signal_weight(frequency, closed_loop_gain(folder, "cdet47", frequency))
+    source, error = source_from_impedance(frequency, complex_column(table, "zout"), weight)
+    if error > SOURCE_LIMIT:
+        raise ModelError(f"the source network misses the preamplifier's output impedance by {error * 100:.1f} %, "
+                         f"over {SOURCE_LIMIT * 100:.0f} %")
+    return source, error
 
 
 # MODEL
@@ -100,50 +147,92 @@ def same_grid(frequency, table, name):
         raise ModelError(f"{name} is not on the open loop's frequency grid")
 
 
+def block_table(folder, name, frequency):
+    table = read_table(folder / name)
+    same_grid(frequency, table, name)
+    return table
+
+
+def closed_loop_gain(folder, name, frequency=None):
+    """|preout| per unit input current of the closed-loop preamplifier, from its output and input-referred noise."""
+    table = read_table(folder / f"preamp_noise_{name}.txt")
+    if frequency is None:
+        frequency = column(table, "frequency")
+    same_grid(frequency, table, f"preamp_noise_{name}.txt")
+    return np.sqrt(column(table, "psd_out") / column(table, "psd_in"))
+
+
+def block_weight(folder, frequency):
+    """Signal weight of the chain that the block decks measured: the closed-loop preamplifier with 47 pF, the
+    shaper and the follower."""
+    shaper = block_table(folder, "shaper_ac.txt", frequency)
+    follower = block_table(folder, "follower_ac.txt", frequency)
+    chain = (closed_loop_gain(folder, "cdet47", frequency)
+             * np.abs(complex_column(shaper, "shaped") / complex_column(shaper, "preout"))
+             * np.abs(complex_column(follower, "out") / complex_column(follower, "in")))
+    return signal_weight(frequency, chain)
+
+
 def build_channel(folder):
-    """The model from the block tables: preamp from the open loop, shaper and follower from node ratios in the
-    closed-loop channel, noise densities from the output noise at two detector capacitances."""
+    """The model from the block tables: the preamplifier from its open loop and closed-loop noise, the shaper and the
+    follower from their own decks, each with its noise referred to its input."""
     openloop = read_table(folder / "openloop.txt")
     frequency = column(openloop, "frequency")
-    loaded = read_table(folder / "ac_cdet47.txt")
-    same_grid(frequency, loaded, "ac_cdet47.txt")
-    preout, shaped, out = (complex_column(loaded, name) for name in ("preout", "shaped", "out"))
-    weight = signal_weight(frequency, out)
+    shaper_table = block_table(folder, "shaper_ac.txt", frequency)
+    follower_table = block_table(folder, "follower_ac.txt", frequency)
+    shaper_h = complex_column(shaper_table, "shaped") / complex_column(shaper_table, "preout")
+    follower_h = complex_column(follower_table, "out") / complex_column(follower_table, "in")
+    weight = block_weight(folder, frequency)
 
     preamp, preamp_record = preamp_from_openloop(frequency, *(complex_column(openloop, name)
                                                               for name in ("vin", "vout", "iin", "ifb")), weight)
-    shaper, shaper_error = shaper_from_ac(frequency, shaped / preout, weight)
-    follower, follower_error = follower_from_ac(frequency, out / shaped, weight)
+    shaper, shaper_error = shaper_from_ac(frequency, shaper_h, weight)
+    follower, follower_error = follower_from_ac(frequency, follower_h, weight)
     channel = Channel(preamp, shaper, follower)
 
-    # The fitted open loop must rebuild the closed loop that the channel runs gave at both detectors. A miss of
-    # several times the fits' few percent means a run went wrong, for example a detector value that was not applied.
+    # The fitted open loop must rebuild the closed-loop gain that the preamplifier deck gave at both detectors. A
+    # miss of several times the fits' few percent means a run went wrong, for example a detector value that was not
+    # applied.
     closed_loop_error = 0.0
+    gains = {}
     for name, cdet in (("cdet47", CDET), ("cdet0", 0.0)):
-        table = loaded if name == "cdet47" else read_table(folder / f"ac_{name}.txt")
-        same_grid(frequency, table, f"ac_{name}.txt")
-        rebuilt = -preamp.transimpedance(angular(frequency), cdet)
-        miss = float(np.max(weight * np.abs(rebuilt / complex_column(table, "preout") - 1)))
-        closed_loop_error = max(closed_loop_error, miss)
+        gains[name] = closed_loop_gain(folder, name, frequency)
+        rebuilt = np.abs(preamp.transimpedance(angular(frequency), cdet))
+        closed_loop_error = max(closed_loop_error, float(np.max(weight * np.abs(rebuilt / gains[name] - 1))))
     if closed_loop_error > CLOSED_LOOP_LIMIT:
         raise ModelError(f"the open loop rebuilds the closed-loop preamplifier only within "
                          f"{closed_loop_error * 100:.1f} %, over {CLOSED_LOOP_LIMIT * 100:.0f} %")
 
+    # NOISE DENSITIES
+    after_shaper = np.abs(shaper_h * follower_h) ** 2
     records = []
     for name, cdet in (("cdet47", CDET), ("cdet0", 0.0)):
-        table = read_table(folder / f"noise_{name}.txt")
-        same_grid(frequency, table, f"noise_{name}.txt")
-        records.append({"frequency": frequency, "psd": column(table, "psd"), "channel": channel, "cdet": cdet})
-    channel.noise, noise_error = noise_from_spectra(records)
+        table = block_table(folder, f"preamp_noise_{name}.txt", frequency)
+        records.append({"frequency": frequency, "psd": column(table, "psd_in"), "cdet": cdet,
+                        "transfer": gains[name] ** 2 * after_shaper})
+    preamp_noise, preamp_noise_error = preamp_noise_from_spectra(preamp, records)
+    shaped_noise = column(block_table(folder, "shaper_noise.txt", frequency), "psd") / np.abs(shaper_h) ** 2
+    shaper_noise, shaper_noise_error = shaper_noise_from_spectrum(frequency, shaped_noise, after_shaper)
+    output_noise = column(block_table(folder, "follower_noise.txt", frequency), "psd") / np.abs(follower_h) ** 2
+    follower_noise, follower_noise_error = follower_noise_from_spectrum(frequency, output_noise,
+                                                                        np.abs(follower_h) ** 2)
+    channel.noise = Noise(**preamp_noise, **shaper_noise, **follower_noise)
 
-    transfer = read_table(folder / "transfer.txt")
-    channel.curves = Curves(column(transfer, "v(preout)"), column(transfer, "v(shaped)"),
-                            column(transfer, "v(shaped)"), column(transfer, "v(out)"))
+    # DC TRANSFER CURVES
+    shaper_curve = read_table(folder / "shaper_transfer.txt")
+    follower_curve = read_table(folder / "follower_transfer.txt")
+    channel.curves = Curves(column(shaper_curve, "v(preout)"), column(shaper_curve, "v(shaped)"),
+                            column(follower_curve, "v(in)"), column(follower_curve, "v(out)"))
+
+    _, source_error = preamp_source(folder)
     fit = {"preamp_fit_error_pct": preamp_record["gain_error"] * 100,
            "closed_loop_error_pct": closed_loop_error * 100,
            "cin_spread_pct": preamp_record["cin_spread"] * 100,
            "shaper_fit_error_pct": shaper_error * 100, "follower_fit_error_pct": follower_error * 100,
-           "noise_fit_error_pct": noise_error * 100}
+           "source_fit_error_pct": source_error * 100,
+           "preamp_noise_fit_error_pct": preamp_noise_error * 100,
+           "shaper_noise_fit_error_pct": shaper_noise_error * 100,
+           "follower_noise_fit_error_pct": follower_noise_error * 100}
     return channel, fit
 
 
@@ -190,6 +279,7 @@ def figures(folder):
         "series_white_nv": float(np.sqrt(channel.noise.series_white) * 1e9),
         "parallel_white_pa": float(np.sqrt(channel.noise.parallel_white) * 1e12),
         "shaper_white_nv": float(np.sqrt(channel.noise.shaper_white) * 1e9),
+        "follower_white_nv": float(np.sqrt(channel.noise.follower_white) * 1e9),
     }
     result.update(fit)
     return result
@@ -199,7 +289,7 @@ def main():
     try:
         header, netlist, folder = environment()
         for name in DECKS:
-            simulate(name, folder, header, netlist)
+            simulate(name, folder, header, netlist, deck_values(name, folder))
         result = figures(folder)
     except (BenchError, ModelError, measure.MeasureError) as error:
         sys.exit(f"model bench: {error}")

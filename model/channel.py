@@ -129,6 +129,8 @@ class Noise:
     shaper_white: float            # V^2/Hz at the shaper input
     shaper_flicker: float = 0.0    # V^2 at the shaper input, divided by f
     follower_white: float = 0.0    # V^2/Hz at the follower input
+    parallel_flicker: float = 0.0  # A^2 at the input, divided by f
+    follower_flicker: float = 0.0  # V^2 at the follower input, divided by f
 
     def series_density(self, frequency):
         return self.series_white + self.series_flicker / np.asarray(frequency, dtype=float)
@@ -317,7 +319,8 @@ class Channel:
         after = np.abs(self.shaper.response(s)) ** 2 * follower
         series = np.abs(self.preamp.series_gain(s, cdet)) ** 2 * after
         parallel = np.abs(self.preamp.transimpedance(s, cdet)) ** 2 * after
-        return np.column_stack([series, series / frequency, parallel, after, after / frequency, follower])
+        return np.column_stack([series, series / frequency, parallel, after, after / frequency, follower,
+                                parallel / frequency, follower / frequency])
 
     def enc(self, cdet, frequency=None):
         if frequency is None:

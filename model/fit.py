@@ -2,17 +2,15 @@ import itertools
 import math
 import pathlib
 import sys
-from dataclasses import fields
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
 import measure  # noqa: E402
-from model.channel import Follower, ModelError, Noise, Preamp, Shaper, Stage, angular  # noqa: E402
+from model.channel import Follower, ModelError, Preamp, Shaper, Stage, angular  # noqa: E402
 
 NOISE_BAND = (1e3, 1e10)
-SOURCES = len(fields(Noise))
 
 # a weight above this share of its peak marks the signal band
 SIGNIFICANT = 0.1
@@ -227,56 +225,86 @@ def follower_from_ac(frequency, h, weight, poles=2):
     return Follower(stage.gain, stage.tau_zero, stage.tau_poles), error
 
 
+# SOURCE IMPEDANCE
+
+def source_from_impedance(frequency, impedance, weight):
+    """(Rseries + s Lseries) || Cshunt || Rshunt fitted to a closed-loop output impedance, and its largest weighted
+    relative error.
+
+    The series branch is the impedance over the sweep's first decade, where the loop gain holds it low and
+    inductive. The shunt conductance and capacitance then take the rest of the admittance by least squares of the
+    relative error, weighted by the signal weight."""
+    frequency = _frequency(frequency)
+    impedance = _response(impedance, frequency, "the output impedance")
+    weight = _weight(weight, frequency)
+    if np.any(impedance == 0):
+        raise ModelError("the output impedance is zero at some frequency")
+    omega = 2 * math.pi * frequency
+
+    # the series branch is refined once the shunt is known, since the shunt takes a little even at the low end
+    first = frequency <= 10 * frequency[0]
+    admittance = 1 / impedance
+    conductance, capacitance = 0.0, 0.0
+    for _ in range(4):
+        series = 1 / (admittance[first] - conductance - 1j * omega[first] * capacitance)
+        resistance = float(np.mean(series.real))
+        inductance = float(np.mean(series.imag / omega[first]))
+        if not resistance > 0 or not inductance > 0:
+            raise ModelError(f"the output impedance's first decade gives {resistance:.4g} ohm and {inductance:.4g} H")
+
+        rest = admittance - 1 / (resistance + 1j * omega * inductance)
+        scale = weight / np.abs(admittance)
+        matrix = np.column_stack([np.ones_like(omega), 1j * omega]) * scale[:, None]
+        target = rest * scale
+        (conductance, capacitance), *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                                         np.concatenate([target.real, target.imag]), rcond=None)
+        if not conductance > 0 or not capacitance > 0:
+            raise ModelError(f"the output impedance's shunt fit gives {conductance:.4g} S and {capacitance:.4g} F")
+
+    fitted = 1 / (1 / (resistance + 1j * omega * inductance) + conductance + 1j * omega * capacitance)
+    error = float(np.max(weight * np.abs(fitted / impedance - 1)))
+    return {"series_ohm": resistance, "series_h": inductance, "shunt_f": float(capacitance),
+            "shunt_ohm": float(1 / conductance)}, error
+
+
 # NOISE
 
-def _field(record, name):
-    if isinstance(record, dict):
-        return record.get(name)
-    return getattr(record, name, None)
-
-
-def _noise_rows(record, band):
-    frequency = _frequency(_field(record, "frequency"))
-    psd = _field(record, "psd")
-    if psd is None:
-        raise ModelError("a noise record has no psd")
-    psd = np.asarray(psd, dtype=float)
-    if psd.shape != frequency.shape or not np.all(np.isfinite(psd)) or np.any(psd <= 0):
-        raise ModelError("a noise record's psd must be positive and finite at every frequency")
-
-    basis = _field(record, "basis")
-    if basis is None:
-        channel, cdet = _field(record, "channel"), _field(record, "cdet")
-        if channel is None or cdet is None:
-            raise ModelError("a noise record needs either its basis or its channel and cdet")
-        basis = channel.noise_basis(frequency, cdet)
+def _densities(frequency, psd, basis, transfer, band, name):
+    """Rows of the relative error of an input-referred density, each weighted by its share of the integrated
+    output noise on the log grid, which is psd * transfer * f."""
+    frequency = _frequency(frequency)
+    psd = np.asarray(psd, dtype=float) if psd is not None else None
+    if psd is None or psd.shape != frequency.shape or not np.all(np.isfinite(psd)) or np.any(psd <= 0):
+        raise ModelError(f"the {name} density must be positive and finite at every frequency")
+    transfer = np.ones_like(frequency) if transfer is None else np.asarray(transfer, dtype=float)
+    if transfer.shape != frequency.shape or not np.all(np.isfinite(transfer)) or np.any(transfer < 0):
+        raise ModelError(f"the {name} transfer must be finite and not negative at every frequency")
     basis = np.asarray(basis, dtype=float)
-    if basis.shape != (len(frequency), SOURCES) or not np.all(np.isfinite(basis)) or np.any(basis < 0):
-        raise ModelError(f"a noise record's basis must be finite, not negative, with {SOURCES} columns per frequency")
+    if basis.ndim != 2 or basis.shape[0] != len(frequency) or not np.all(np.isfinite(basis)) or np.any(basis < 0):
+        raise ModelError(f"the {name} basis must be finite and not negative at every frequency")
 
-    # relative error, weighted by each point's share of the integrated noise on the log grid
-    mask = _in_band(frequency, band, SOURCES, "noise")
-    share = np.sqrt(psd[mask] * frequency[mask] / np.max(psd[mask] * frequency[mask]))
+    mask = _in_band(frequency, band, basis.shape[1], name)
+    output = psd[mask] * transfer[mask] * frequency[mask]
+    if not np.max(output) > 0:
+        raise ModelError(f"the {name} transfer is zero over the band")
+    share = np.sqrt(output / np.max(output))
     return basis[mask] * (share / psd[mask])[:, None], share
 
 
-def noise_from_spectra(records, band=NOISE_BAND):
-    """Noise densities by non-negative least squares of the relative error, and its rms."""
-    records = list(records) if records is not None else []
-    if not records:
-        raise ModelError("the noise fit has no spectra")
-    rows = [_noise_rows(record, band) for record in records]
+def _nonnegative_fit(rows):
+    """Coefficients by non-negative least squares of stacked rows, and the relative rms error."""
     matrix = np.vstack([basis for basis, _ in rows])
     target = np.concatenate([share for _, share in rows])
+    sources = matrix.shape[1]
     scale = np.linalg.norm(matrix, axis=0)
     scale[scale == 0] = 1
     scaled = matrix / scale
 
     # every set of free coefficients, the others held at zero; the best one with none negative is the NNLS answer
     best, best_residual = None, math.inf
-    for count in range(1, SOURCES + 1):
-        for free in itertools.combinations(range(SOURCES), count):
-            solution = np.zeros(SOURCES)
+    for count in range(1, sources + 1):
+        for free in itertools.combinations(range(sources), count):
+            solution = np.zeros(sources)
             solution[list(free)] = np.linalg.lstsq(scaled[:, free], target, rcond=None)[0]
             if np.any(solution < 0):
                 continue
@@ -285,7 +313,48 @@ def noise_from_spectra(records, band=NOISE_BAND):
                 best, best_residual = solution, residual
     if best is None:
         raise ModelError("the noise fit found no solution with every density positive")
+    return best / scale, math.sqrt(best_residual / np.sum(target ** 2))
 
-    coefficients = best / scale
-    error = math.sqrt(best_residual / np.sum(target ** 2))
-    return Noise(*[float(value) for value in coefficients]), error
+
+def preamp_noise_from_spectra(preamp, records, band=NOISE_BAND):
+    """Series white and 1/f densities at the gate and parallel white and 1/f densities at the input, from the
+    closed-loop preamplifier's input-referred current noise at two or more detectors.
+
+    Referred to the input current, a gate voltage source en gives en * |1/Zf + s (Cdet + Cin)|, which is the
+    fitted feedback and input capacitance, and does not depend on the open-loop gain."""
+    records = list(records) if records is not None else []
+    if len({_field(record, "cdet") for record in records}) < 2:
+        raise ModelError("the preamplifier noise fit needs spectra at two detector capacitances")
+    rows = []
+    for record in records:
+        frequency = _frequency(_field(record, "frequency"))
+        s = angular(frequency)
+        admittance = np.abs(1 / preamp.feedback(s) + s * preamp.total_capacitance(_field(record, "cdet"))) ** 2
+        basis = np.column_stack([admittance, admittance / frequency, np.ones_like(frequency), 1 / frequency])
+        rows.append(_densities(frequency, _field(record, "psd"), basis, _field(record, "transfer"), band,
+                               "preamplifier noise"))
+    (white, flicker, parallel, parallel_flicker), error = _nonnegative_fit(rows)
+    return {"series_white": white, "series_flicker": flicker, "parallel_white": parallel,
+            "parallel_flicker": parallel_flicker}, error
+
+
+def shaper_noise_from_spectrum(frequency, psd, transfer=None, band=NOISE_BAND):
+    """White and 1/f densities at the shaper input, from its output noise referred to its input node."""
+    frequency = _frequency(frequency)
+    basis = np.column_stack([np.ones_like(frequency), 1 / frequency])
+    (white, flicker), error = _nonnegative_fit([_densities(frequency, psd, basis, transfer, band, "shaper noise")])
+    return {"shaper_white": white, "shaper_flicker": flicker}, error
+
+
+def follower_noise_from_spectrum(frequency, psd, transfer=None, band=NOISE_BAND):
+    """White and 1/f densities at the follower input, from its output noise referred to its input."""
+    frequency = _frequency(frequency)
+    basis = np.column_stack([np.ones_like(frequency), 1 / frequency])
+    (white, flicker), error = _nonnegative_fit([_densities(frequency, psd, basis, transfer, band, "follower noise")])
+    return {"follower_white": white, "follower_flicker": flicker}, error
+
+
+def _field(record, name):
+    if isinstance(record, dict):
+        return record.get(name)
+    return getattr(record, name, None)

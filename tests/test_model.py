@@ -10,11 +10,13 @@ sys.path.insert(0, str(ROOT))
 
 from model.channel import (ELECTRON, Channel, Curves, Follower, ModelError, Noise, Preamp, Shaper,  # noqa: E402
                            angular, enc_from_psd, linearity, signal_spectrum)
-from model.fit import (column, follower_from_ac, noise_from_spectra, preamp_from_openloop, read_table,  # noqa: E402
-                       shaper_from_ac, signal_weight)
+from model.fit import (column, follower_from_ac, follower_noise_from_spectrum, preamp_from_openloop,  # noqa: E402
+                       preamp_noise_from_spectra, read_table, shaper_from_ac, shaper_noise_from_spectrum,
+                       signal_weight, source_from_impedance)
 
 CF = 0.5e-12
 RF_LARGE = 1e9
+BOLTZMANN = 1.380649e-23
 CHARGE = 10e-15
 FINE = np.logspace(0, 12, 12 * 400 + 1)
 
@@ -57,11 +59,11 @@ def test_enc_white_series_and_parallel_follow_tau(tau):
 
     series = en2 * np.abs(s * ct * charge_response) ** 2
     expected = math.e ** 2 * en2 * ct ** 2 / (8 * tau * ELECTRON ** 2)
-    assert enc_from_psd(FINE, series, peak) ** 2 == pytest.approx(expected, rel=0.01)
+    assert enc_from_psd(FINE, series, peak) ** 2 == pytest.approx(expected, rel=0.01, abs=0)
 
     parallel = in2 * np.abs(charge_response) ** 2
     expected = math.e ** 2 * in2 * tau / (8 * ELECTRON ** 2)
-    assert enc_from_psd(FINE, parallel, peak) ** 2 == pytest.approx(expected, rel=0.01)
+    assert enc_from_psd(FINE, parallel, peak) ** 2 == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_enc_tau_order_matters():
@@ -69,7 +71,7 @@ def test_enc_tau_order_matters():
     en2, ct = 1e-18, 50e-12
     short = enc_from_psd(FINE, en2 * np.abs(s * ct * 10e-9 / (1 + s * 10e-9) ** 2) ** 2, 1 / math.e)
     long = enc_from_psd(FINE, en2 * np.abs(s * ct * 30e-9 / (1 + s * 30e-9) ** 2) ** 2, 1 / math.e)
-    assert short / long == pytest.approx(math.sqrt(3), rel=0.01)
+    assert short / long == pytest.approx(math.sqrt(3), rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("tau1, tau2", [(20e-9, 5e-9), (5e-9, 20e-9), (30e-9, 12e-9)])
@@ -81,16 +83,16 @@ def test_enc_unequal_crrc(tau1, tau2):
 
     series = en2 * np.abs(s * ct * response) ** 2
     expected = (en2 / 2) * ct ** 2 * shape["h_prime2"] / (shape["peak"] * ELECTRON) ** 2
-    assert enc_from_psd(FINE, series, shape["peak"]) ** 2 == pytest.approx(expected, rel=0.01)
+    assert enc_from_psd(FINE, series, shape["peak"]) ** 2 == pytest.approx(expected, rel=0.01, abs=0)
 
     parallel = in2 * np.abs(response) ** 2
     expected = (in2 / 2) * shape["h2"] / (shape["peak"] * ELECTRON) ** 2
-    assert enc_from_psd(FINE, parallel, shape["peak"]) ** 2 == pytest.approx(expected, rel=0.01)
+    assert enc_from_psd(FINE, parallel, shape["peak"]) ** 2 == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_enc_scales_with_peak_and_not_its_sign():
     psd = np.full_like(FINE, 1e-12)
-    assert enc_from_psd(FINE, psd, -2.0) == pytest.approx(enc_from_psd(FINE, psd, 1.0) / 2, rel=1e-12)
+    assert enc_from_psd(FINE, psd, -2.0) == pytest.approx(enc_from_psd(FINE, psd, 1.0) / 2, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("tau", [10e-9, 30e-9])
@@ -103,11 +105,68 @@ def test_channel_enc_matches_closed_form(tau):
     total = cdet + cin + CF
     channel.noise = Noise(en2, 0.0, 0.0, 0.0)
     expected = math.e ** 2 * en2 * total ** 2 / (8 * tau * ELECTRON ** 2)
-    assert channel.enc(cdet, FINE) ** 2 == pytest.approx(expected, rel=0.01)
+    assert channel.enc(cdet, FINE) ** 2 == pytest.approx(expected, rel=0.01, abs=0)
 
     channel.noise = Noise(0.0, 0.0, in2, 0.0)
     expected = math.e ** 2 * in2 * tau / (8 * ELECTRON ** 2)
-    assert channel.enc(cdet, FINE) ** 2 == pytest.approx(expected, rel=0.01)
+    assert channel.enc(cdet, FINE) ** 2 == pytest.approx(expected, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("tau", [10e-9, 30e-9])
+def test_channel_enc_of_series_flicker_is_the_crrc_closed_form(tau):
+    # Af/f through s Ct tau/(1 + s tau)^2 integrates to Af Ct^2/2 whatever tau, so ENC^2 = e^2 Af Ct^2/(2 q^2)
+    cdet, cin, flicker = 47e-12, 3e-12, 3e-13
+    channel = crrc_channel(tau, cin=cin)
+    channel.noise = Noise(0.0, flicker, 0.0, 0.0)
+    total = cdet + cin + CF
+    expected = math.e ** 2 * flicker * total ** 2 / (2 * ELECTRON ** 2)
+    assert channel.enc(cdet, FINE) ** 2 == pytest.approx(expected, rel=0.01, abs=0)
+
+
+def test_channel_enc_of_parallel_flicker_is_the_crrc_closed_form():
+    # K/f through tau/(Cf (1 + s tau)^2) from x0 = 2 pi f0 tau up: the integral of 1/(x (1 + x^2)^2) is
+    # ln x - ln(1 + x^2)/2 + 1/(2 (1 + x^2))
+    tau, flicker = 10e-9, 2e-19
+    channel = crrc_channel(tau)
+    channel.noise = Noise(0.0, 0.0, 0.0, 0.0, parallel_flicker=flicker)
+    x0 = 2 * math.pi * FINE[0] * tau
+    integral = -math.log(x0) + 0.5 * math.log(1 + x0 ** 2) - 1 / (2 * (1 + x0 ** 2))
+    expected = flicker * tau ** 2 * math.e ** 2 * integral / ELECTRON ** 2
+    assert channel.enc(47e-12, FINE) ** 2 == pytest.approx(expected, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("tau", [10e-9, 30e-9])
+def test_channel_enc_of_shaper_flicker_is_the_crrc_closed_form(tau):
+    # the shaper and follower are -tau s/(1 + s tau)^2 above a few kHz, and Sf/f through it integrates to Sf/2
+    flicker = 2e-9
+    channel = crrc_channel(tau)
+    channel.noise = Noise(0.0, 0.0, 0.0, 0.0, shaper_flicker=flicker)
+    expected = math.sqrt(flicker / 2) * CF * math.e / ELECTRON
+    assert channel.enc(47e-12, FINE) == pytest.approx(expected, rel=0.01, abs=0)
+
+
+def test_channel_enc_of_follower_noise_is_output_referred():
+    # a flat follower passes its own white noise over the whole band and its 1/f noise as K ln(f1/f0), and neither
+    # goes through the shaper
+    channel = crrc_channel(10e-9)
+    peak_per_coulomb = 1 / (CF * math.e)
+    channel.noise = Noise(0.0, 0.0, 0.0, 0.0, follower_white=1e-17)
+    expected = math.sqrt(1e-17 * (FINE[-1] - FINE[0])) / (peak_per_coulomb * ELECTRON)
+    assert channel.enc(47e-12, FINE) == pytest.approx(expected, rel=0.01, abs=0)
+    channel.noise = Noise(0.0, 0.0, 0.0, 0.0, follower_flicker=1e-11)
+    expected = math.sqrt(1e-11 * math.log(FINE[-1] / FINE[0])) / (peak_per_coulomb * ELECTRON)
+    assert channel.enc(47e-12, FINE) == pytest.approx(expected, rel=0.01, abs=0)
+
+
+def test_channel_enc_of_follower_noise_through_its_pole():
+    # white noise through 1/(1 + s tau_f) integrates to S/(4 tau_f)
+    tau_follower = 0.5e-9
+    channel = crrc_channel(10e-9)
+    channel.follower = Follower(1.0, 0.0, (tau_follower,))
+    channel.noise = Noise(0.0, 0.0, 0.0, 0.0, follower_white=1e-17)
+    peak_per_coulomb = abs(channel.peak(CHARGE, 47e-12)[0]) / CHARGE
+    expected = math.sqrt(1e-17 / (4 * tau_follower)) / (peak_per_coulomb * ELECTRON)
+    assert channel.enc(47e-12, FINE) == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_channel_enc_of_shaper_noise():
@@ -119,7 +178,7 @@ def test_channel_enc_of_shaper_noise():
     variance = 1e-16 / 2 * tau ** 2 / (4 * tau ** 3)
     peak_per_coulomb = 1 / (CF * math.e)
     expected = math.sqrt(variance) / (peak_per_coulomb * ELECTRON)
-    assert channel.enc(47e-12, FINE) == pytest.approx(expected, rel=0.01)
+    assert channel.enc(47e-12, FINE) == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_enc_rises_with_cdet():
@@ -137,7 +196,7 @@ def test_enc_rises_with_cdet():
 ])
 def test_gain_error_of_flat_gain(a0, expected):
     channel = crrc_channel(10e-9, a0=a0, gbw=1e18, rf=1e8)
-    assert channel.gain_error(47e-12) == pytest.approx(expected, rel=0.02)
+    assert channel.gain_error(47e-12) == pytest.approx(expected, rel=0.02, abs=0)
 
 
 def test_gain_error_rises_with_cdet_and_falls_with_a0():
@@ -167,11 +226,11 @@ def test_signal_spectrum_is_the_benches_trapezoid():
     current = np.fft.irfft(signal_spectrum(frequency, CHARGE), n=points) / step
     time = np.arange(points) * step
     top = CHARGE / 1.5e-9
-    assert np.interp(0.25e-9, time, current) == pytest.approx(top / 2, rel=0.02)
-    assert np.interp(1.0e-9, time, current) == pytest.approx(top, rel=0.02)
-    assert np.interp(1.75e-9, time, current) == pytest.approx(top / 2, rel=0.02)
+    assert np.interp(0.25e-9, time, current) == pytest.approx(top / 2, rel=0.02, abs=0)
+    assert np.interp(1.0e-9, time, current) == pytest.approx(top, rel=0.02, abs=0)
+    assert np.interp(1.75e-9, time, current) == pytest.approx(top / 2, rel=0.02, abs=0)
     assert abs(np.interp(3e-9, time, current)) < 0.01 * top
-    assert np.sum(current) * step == pytest.approx(CHARGE, rel=1e-6)
+    assert np.sum(current) * step == pytest.approx(CHARGE, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("tau", [10e-9, 30e-9])
@@ -180,7 +239,7 @@ def test_pulse_peak_and_time_of_crrc(tau):
     peak, when = channel.peak(CHARGE, 47e-12)
 
     # the shaper gain is negative and the preamp inverts, so the pulse rises; the 2 ns signal adds 1 ns
-    assert peak == pytest.approx(CHARGE / (CF * math.e), rel=0.005)
+    assert peak == pytest.approx(CHARGE / (CF * math.e), rel=0.005, abs=0)
     assert when == pytest.approx(tau + 1e-9, abs=0.1e-9)
 
 
@@ -190,7 +249,7 @@ def test_pulse_peak_time_of_unequal_crrc(tau1, tau2):
     shape = two_pole(tau1, tau2)
     peak, when = channel.peak(CHARGE, 0.0)
     assert when == pytest.approx(shape["peak_time"] + 1e-9, abs=0.1e-9)
-    assert peak == pytest.approx(CHARGE / CF * tau1 * shape["peak"], rel=0.005)
+    assert peak == pytest.approx(CHARGE / CF * tau1 * shape["peak"], rel=0.005, abs=0)
 
 
 def test_pulse_polarity_and_causality():
@@ -199,8 +258,8 @@ def test_pulse_polarity_and_causality():
     time, volts = channel.pulse(CHARGE, 47e-12)
     peak, _ = channel.peak(CHARGE, 47e-12)
     assert peak < 0
-    assert channel.peak(-CHARGE, 47e-12)[0] == pytest.approx(-peak, rel=1e-9)
-    assert channel.peak_magnitude(CHARGE, 47e-12) == pytest.approx(-peak, rel=1e-12)
+    assert channel.peak(-CHARGE, 47e-12)[0] == pytest.approx(-peak, rel=1e-9, abs=0)
+    assert channel.peak_magnitude(CHARGE, 47e-12) == pytest.approx(-peak, rel=1e-12, abs=0)
 
     # nothing before the signal, nothing folded back from the end of the grid
     assert np.max(np.abs(volts[time < 0.3e-9])) < 1e-3 * abs(peak)
@@ -237,12 +296,12 @@ def test_preamp_fit_returns_its_parameters(a0, gbw, doublet):
     frequency = np.logspace(3, 10, 141)
     table = openloop_table(frequency, a0, gbw, 3e-12, 114e3, CF, doublet)
     preamp, record = preamp_from_openloop(frequency, **table, weight=pulse_weight(frequency))
-    assert preamp.a0 == pytest.approx(a0, rel=0.01)
-    assert preamp.gbw_hz == pytest.approx(gbw, rel=0.01)
-    assert (preamp.doublet_zero, preamp.doublet_pole) == pytest.approx(doublet, rel=0.01)
-    assert preamp.cin == pytest.approx(3e-12, rel=0.01)
-    assert preamp.rf == pytest.approx(114e3, rel=0.01)
-    assert preamp.cf == pytest.approx(CF, rel=0.01)
+    assert preamp.a0 == pytest.approx(a0, rel=0.01, abs=0)
+    assert preamp.gbw_hz == pytest.approx(gbw, rel=0.01, abs=0)
+    assert (preamp.doublet_zero, preamp.doublet_pole) == pytest.approx(doublet, rel=0.01, abs=0)
+    assert preamp.cin == pytest.approx(3e-12, rel=0.01, abs=0)
+    assert preamp.rf == pytest.approx(114e3, rel=0.01, abs=0)
+    assert preamp.cf == pytest.approx(CF, rel=0.01, abs=0)
     assert record["gain_error"] < 1e-6
 
 
@@ -253,9 +312,9 @@ def test_shaper_fit_returns_its_parameters(poles):
     shaper = Shaper(-0.83, 60e-9, poles)
     fitted, error = shaper_from_ac(frequency, shaper.response(angular(frequency)), pulse_weight(frequency))
     expected = sorted((complex(tau) for tau in poles), key=lambda tau: (-abs(tau), tau.imag))
-    assert fitted.gain == pytest.approx(-0.83, rel=0.01)
-    assert fitted.tau_zero == pytest.approx(60e-9, rel=0.01)
-    assert np.array(fitted.tau_poles, dtype=complex) == pytest.approx(np.array(expected), rel=0.01)
+    assert fitted.gain == pytest.approx(-0.83, rel=0.01, abs=0)
+    assert fitted.tau_zero == pytest.approx(60e-9, rel=0.01, abs=0)
+    assert np.array(fitted.tau_poles, dtype=complex) == pytest.approx(np.array(expected), rel=0.01, abs=0)
     assert error < 1e-3
 
 
@@ -264,9 +323,9 @@ def test_follower_fit_returns_its_parameters(gain, tau_zero, poles):
     frequency = np.logspace(3, 10, 141)
     fitted, error = follower_from_ac(frequency, Follower(gain, tau_zero, poles).response(angular(frequency)),
                                      pulse_weight(frequency))
-    assert fitted.gain == pytest.approx(gain, rel=0.01)
-    assert fitted.tau_zero == pytest.approx(tau_zero, rel=0.01)
-    assert fitted.tau_poles == pytest.approx(sorted(poles, reverse=True), rel=0.01)
+    assert fitted.gain == pytest.approx(gain, rel=0.01, abs=0)
+    assert fitted.tau_zero == pytest.approx(tau_zero, rel=0.01, abs=0)
+    assert fitted.tau_poles == pytest.approx(sorted(poles, reverse=True), rel=0.01, abs=0)
     assert error < 1e-3
 
 
@@ -274,32 +333,96 @@ def test_signal_weight_peaks_at_the_pulse_band():
     frequency = np.logspace(3, 10, 141)
     for tau in (5e-9, 20e-9):
         weight = pulse_weight(frequency, tau)
-        assert np.max(weight) == pytest.approx(1.0)
-        assert frequency[np.argmax(weight)] == pytest.approx(1 / (2 * math.pi * tau), rel=0.15)
+        assert np.max(weight) == pytest.approx(1.0, abs=0)
+        assert frequency[np.argmax(weight)] == pytest.approx(1 / (2 * math.pi * tau), rel=0.15, abs=0)
 
 
-def test_noise_fit_returns_its_densities():
-    channel = Channel(Preamp(3000, 1.5e9, 3e-12, 114e3, CF), Shaper(-0.83, 57e-9, (7.5e-9, 7.5e-9)),
-                      Follower(0.85, 0.0, (0.2e-9,)), Noise(1.2e-18, 3e-14, 1.5e-25, 4e-16))
-    frequency = np.logspace(3, 10, 281)
-    records = [{"frequency": frequency, "psd": channel.output_noise(frequency, cdet), "cdet": cdet,
-                "channel": channel} for cdet in (0.0, 47e-12)]
-    fitted, error = noise_from_spectra(records)
-    for name in ("series_white", "series_flicker", "parallel_white", "shaper_white"):
-        assert getattr(fitted, name) == pytest.approx(getattr(channel.noise, name), rel=0.02), name
+def test_source_fit_returns_its_network():
+    frequency = np.logspace(3, 10, 141)
+    s = angular(frequency)
+    impedance = 1 / (1 / (25.0 + s * 150e-6) + 1 / 2000.0 + s * 3.2e-12)
+    source, error = source_from_impedance(frequency, impedance, pulse_weight(frequency))
+    assert source["series_ohm"] == pytest.approx(25.0, rel=0.01, abs=0)
+    assert source["series_h"] == pytest.approx(150e-6, rel=0.01, abs=0)
+    assert source["shunt_ohm"] == pytest.approx(2000.0, rel=0.02, abs=0)
+    assert source["shunt_f"] == pytest.approx(3.2e-12, rel=0.02, abs=0)
+    assert error < 0.02
+
+
+def test_source_fit_refuses_a_capacitive_start():
+    frequency = np.logspace(3, 10, 141)
+    impedance = 1 / (1 / 2000.0 + angular(frequency) * 3.2e-12)
+    with pytest.raises(ModelError):
+        source_from_impedance(frequency, impedance, pulse_weight(frequency))
+
+
+# The spectra below are written from the noise of parts with known values: a gate of gm with gamma = 2/3 and a
+# flicker density Kf/f, Rf's 4kT/Rf and the leakage's 2qI, each referred to the input current through the
+# feedback admittance and the input capacitances by hand, not through the fit's basis.
+TEMPERATURE = 300.15
+GM, KF, LEAKAGE, RF = 60e-3, 2e-13, 1e-9, 114e3
+THERMAL = 4 * BOLTZMANN * TEMPERATURE
+
+
+def input_current_noise(frequency, cdet, cin=7e-12, cf=CF, lorentzian=0.0):
+    omega = 2 * math.pi * frequency
+    gate = THERMAL * (2 / 3) / GM + KF / frequency
+    admittance = (1 / RF) ** 2 + (omega * (cf + cdet + cin)) ** 2
+    parallel = THERMAL / RF + 2 * ELECTRON * LEAKAGE + lorentzian / frequency
+    return gate * admittance + parallel
+
+
+@pytest.mark.parametrize("flicker", [0.0, 3e-20])
+def test_preamp_noise_fit_returns_known_sources(flicker):
+    frequency = np.logspace(3, 10, 141)
+    preamp = Preamp(900, 1.6e9, 7e-12, RF, CF)
+    records = [{"frequency": frequency, "psd": input_current_noise(frequency, cdet, lorentzian=flicker), "cdet": cdet}
+               for cdet in (47e-12, 0.0)]
+    densities, error = preamp_noise_from_spectra(preamp, records)
+    assert densities["series_white"] == pytest.approx(THERMAL * (2 / 3) / GM, rel=0.01, abs=0)
+    assert densities["series_flicker"] == pytest.approx(KF, rel=0.01, abs=0)
+    assert densities["parallel_white"] == pytest.approx(THERMAL / RF + 2 * ELECTRON * LEAKAGE, rel=0.01, abs=0)
+    assert densities["parallel_flicker"] == pytest.approx(flicker, rel=0.01, abs=1e-24)
     assert error < 1e-6
 
 
-def test_noise_fit_keeps_densities_positive():
-    channel = Channel(Preamp(3000, 1.5e9, 3e-12, 114e3, CF), Shaper(-0.83, 57e-9, (7.5e-9, 7.5e-9)),
-                      Follower(0.85, 0.0, (0.2e-9,)), Noise(1.2e-18, 0.0, 1.5e-25, 0.0))
+def test_preamp_noise_fit_needs_two_detectors():
+    frequency = np.logspace(3, 10, 141)
+    preamp = Preamp(900, 1.6e9, 7e-12, RF, CF)
+    record = {"frequency": frequency, "psd": input_current_noise(frequency, 47e-12), "cdet": 47e-12}
+    with pytest.raises(ModelError):
+        preamp_noise_from_spectra(preamp, [record, dict(record)])
+
+
+def test_shaper_noise_fit_of_a_resistor_and_a_gate():
+    # Rs's 4kT Rs and an OTA input pair of gm = 1 mS (gamma 2/3) and Kf = 5e-11 V^2, at the shaper input
+    frequency = np.logspace(3, 10, 141)
+    white = THERMAL * 8.5e3 + THERMAL * (2 / 3) / 1e-3 * 2
+    psd = white + 5e-11 / frequency
+    s = angular(frequency)
+    transfer = np.abs(7.5e-9 * s / (1 + 7.5e-9 * s) ** 2) ** 2
+    densities, error = shaper_noise_from_spectrum(frequency, psd, transfer)
+    assert densities["shaper_white"] == pytest.approx(white, rel=0.01, abs=0)
+    assert densities["shaper_flicker"] == pytest.approx(5e-11, rel=0.01, abs=0)
+    assert error < 1e-6
+
+
+def test_follower_noise_fit_is_referred_to_its_own_input():
+    # a source follower of gm = 20 mS with a current source of gm = 8 mS: (gamma 4kT (gm + gms)) / gm^2 at its input
+    frequency = np.logspace(3, 10, 141)
+    white = THERMAL * (2 / 3) * (20e-3 + 8e-3) / 20e-3 ** 2
+    follower = Follower(0.97, 11.7e-9, (13.2e-9, 0.45e-9)).response(angular(frequency))
+    densities, _ = follower_noise_from_spectrum(frequency, white + 1e-12 / frequency, np.abs(follower) ** 2)
+    assert densities["follower_white"] == pytest.approx(white, rel=0.01, abs=0)
+    assert densities["follower_flicker"] == pytest.approx(1e-12, rel=0.01, abs=0)
+
+
+def test_noise_fits_keep_densities_positive():
     frequency = np.logspace(3, 10, 281)
     wobble = 1 + 0.02 * np.sin(np.arange(len(frequency)))
-    records = [{"frequency": frequency, "psd": channel.output_noise(frequency, cdet) * wobble,
-                "basis": channel.noise_basis(frequency, cdet)} for cdet in (0.0, 47e-12)]
-    fitted, _ = noise_from_spectra(records)
-    assert min(fitted.series_white, fitted.series_flicker, fitted.parallel_white, fitted.shaper_white) >= 0
-    assert fitted.series_white == pytest.approx(1.2e-18, rel=0.05)
+    densities, _ = shaper_noise_from_spectrum(frequency, np.full_like(frequency, 4e-16) * wobble)
+    assert densities["shaper_flicker"] >= 0
+    assert densities["shaper_white"] == pytest.approx(4e-16, rel=0.02, abs=0)
 
 
 # NONLINEARITY
@@ -308,9 +431,9 @@ def test_linearity_figure_known_answer_in_any_order():
     charges = np.array([10.0, 20.0, 30.0, 40.0, 50.0])
     amplitudes = charges + np.array([0.0, 0.0, 1.0, 0.0, 0.0])
     expected = (1 - 2 / 21 - 30 / 350) / 50 * 100
-    assert linearity(charges, amplitudes) == pytest.approx(expected, rel=1e-9)
-    assert linearity(charges[::-1], amplitudes[::-1]) == pytest.approx(expected, rel=1e-9)
-    assert linearity(charges, -amplitudes) == pytest.approx(expected, rel=1e-9)
+    assert linearity(charges, amplitudes) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert linearity(charges[::-1], amplitudes[::-1]) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert linearity(charges, -amplitudes) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def compressing_curves(slope, curvature, follower_gain, points=2001, span=0.1):
@@ -337,8 +460,8 @@ def test_nonlinearity_through_static_curves(slope):
     excursion = linear / -abs(slope)
     expected = 0.85 * (linear + 3.0 * excursion ** 2)
     amplitudes = channel.amplitudes(charges, 47e-12)
-    assert amplitudes == pytest.approx(expected, rel=1e-3)
-    assert channel.nonlinearity(charges) == pytest.approx(linearity(charges, expected), rel=0.01)
+    assert amplitudes == pytest.approx(expected, rel=1e-3, abs=0)
+    assert channel.nonlinearity(charges) == pytest.approx(linearity(charges, expected), rel=0.01, abs=0)
     assert channel.nonlinearity(charges) > 1
 
 
@@ -412,14 +535,22 @@ def test_stage_fits_refuse_a_missing_or_empty_weight():
             follower_from_ac(frequency, h, weight)
 
 
-def test_noise_fit_refuses_empty_or_bad_spectra():
+def test_noise_fits_refuse_empty_or_bad_spectra():
     frequency = np.logspace(3, 10, 141)
+    preamp = Preamp(900, 1.6e9, 7e-12, RF, CF)
     with pytest.raises(ModelError):
-        noise_from_spectra([])
+        preamp_noise_from_spectra(preamp, [])
     with pytest.raises(ModelError):
-        noise_from_spectra([{"frequency": frequency, "psd": np.zeros_like(frequency), "basis": np.ones((141, 4))}])
+        preamp_noise_from_spectra(preamp, [{"frequency": frequency, "psd": np.zeros_like(frequency), "cdet": cdet}
+                                           for cdet in (0.0, 47e-12)])
     with pytest.raises(ModelError):
-        noise_from_spectra([{"frequency": frequency, "psd": np.ones_like(frequency)}])
+        shaper_noise_from_spectrum(frequency, None)
+    with pytest.raises(ModelError):
+        shaper_noise_from_spectrum(frequency, np.full_like(frequency, np.nan))
+    with pytest.raises(ModelError):
+        follower_noise_from_spectrum(frequency, np.ones(len(frequency) - 1))
+    with pytest.raises(ModelError):
+        follower_noise_from_spectrum(frequency, np.ones_like(frequency), -np.ones_like(frequency))
 
 
 def test_enc_refuses_bad_input():

@@ -1,14 +1,12 @@
-galpeak model: closed-loop channel transfers and output noise at two detector capacitances
+galpeak model: output noise of the closed-loop channel with 47 pF, compared with the model and feeding none of it
 
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/sensor.spice
 .include @ROOT@/cells/shaper.spice
 
-.param cdet=47p
-
 vdd vdd 0 {vdd}
-Xsensor pad 0 sensor cdet={cdet}
+Xsensor pad 0 sensor cdet=47p
 Iref pad 0 dc 0 ac 1
 Xbias ipreamp iota ifollower baseline vdd 0 bias
 Xprebias ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 preamp_bias
@@ -23,36 +21,9 @@ Cload out 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* 47 PF DETECTOR
-alterparam cdet = 47p
-reset
-ac dec 20 1k 10g
-let preout_re = real(v(preout))
-let preout_im = imag(v(preout))
-let shaped_re = real(v(shaped))
-let shaped_im = imag(v(shaped))
-let out_re = real(v(out))
-let out_im = imag(v(out))
-wrdata ac_cdet47.txt preout_re preout_im shaped_re shaped_im out_re out_im
 noise v(out) Iref dec 20 1k 10g
 setplot noise1
 let psd = onoise_spectrum^2
 wrdata noise_cdet47.txt psd
-
-* NO DETECTOR
-alterparam cdet = 0
-reset
-ac dec 20 1k 10g
-let preout_re = real(v(preout))
-let preout_im = imag(v(preout))
-let shaped_re = real(v(shaped))
-let shaped_im = imag(v(shaped))
-let out_re = real(v(out))
-let out_im = imag(v(out))
-wrdata ac_cdet0.txt preout_re preout_im shaped_re shaped_im out_re out_im
-noise v(out) Iref dec 20 1k 10g
-setplot noise3
-let psd = onoise_spectrum^2
-wrdata noise_cdet0.txt psd
 .endc
 .end

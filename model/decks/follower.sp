@@ -1,0 +1,31 @@
+galpeak model: the follower alone into 2 pF, driven from a source at the shaper's output level
+
+.include @HEADER@
+.include @NETLIST@
+
+vdd vdd 0 {vdd}
+Xbias ipreamp iota ifollower baseline vdd 0 bias
+Vin in 0 dc @SHAPED@ ac 1
+Xfollower in out ifollower vdd 0 follower
+Cload out 0 2p
+
+.options noopiter
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc Vin @SHAPED@ @SHAPED_LOW@ -2.5m
+wrdata follower_transfer.txt v(in) v(out)
+ac dec 20 1k 10g
+let in_re = real(v(in))
+let in_im = imag(v(in))
+let out_re = real(v(out))
+let out_im = imag(v(out))
+wrdata follower_ac.txt in_re in_im out_re out_im
+noise v(out) Vin dec 20 1k 10g
+setplot noise1
+let psd = onoise_spectrum^2
+wrdata follower_noise.txt psd
+.endc
+.end
