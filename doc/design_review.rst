@@ -275,13 +275,21 @@ drawing, its ports and the benches. Entries S8 to S13 are still open, and each s
      - The model fits the shaper, the follower and every noise density from runs of the whole channel, the
        same runs it is then compared with.
      - serious
-     - Open: not repaired yet.
-     - none yet
+     - Each block has its own deck: the open loop, the closed-loop preamplifier with the shaper as load (input
+       noise at 0 and 47 pF, operating point, output impedance), the shaper alone driven through a network
+       fitted to that impedance, and the follower alone into 2 pF. The channel's noise and 10 fC pulse are only
+       compared with. Peak error 0.17 to 0.52 %, model ENC 2.1 to 3.2 % above the transistors' (design notes,
+       channel model).
+     - model_agreement, model_enc and model_nonlinearity at the four corners; a bench test that the channel
+       runs move no model parameter
    * - S11
      - Six of twelve one-line slips planted in the model passed its tests.
      - serious
-     - Open: not repaired yet.
-     - none yet
+     - pytest.approx's default absolute tolerance of 1e-12 had made every noise density comparison pass; the
+       model tests now use none. Known answers from closed forms for every white and 1/f ENC term through
+       CR-RC, the noise fits on spectra written from device noise, the sweeps' gain error and deviation, and the
+       transistors' peaking time. Each of the six slips, planted alone in a copy, fails the tests.
+     - tests/test_model.py, tests/test_model_bench.py
    * - S12
      - The crossings record lists the model rows as not run, and the datasheet lacks per-block power,
        instantiation, the detector range and the noise densities.

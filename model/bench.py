@@ -34,12 +34,13 @@ TIMEOUT = 1800
 SHAPER_SWEEP = 0.28
 FOLLOWER_SWEEP = 0.25
 
-# The fitted network stands for the preamplifier's output impedance in the shaper's noise only, where it moves the
-# shaper's share by about a tenth of its own miss, so 10 % is tolerated and a larger miss means a broken run.
+# The fitted network stands for the preamplifier's output impedance, which sets only how much of the shaper's own
+# noise current returns to its input. It misses by 5.5 to 6 % at the sign-off corners, and a miss over 30 % means a
+# broken run.
 SOURCE_LIMIT = 0.30
 
-# largest signal-weighted distance of the rebuilt closed-loop preamplifier from the simulated one (2 to 3.2 % at the
-# sign-off corners)
+# largest signal-weighted distance of the rebuilt closed-loop preamplifier's gain from the simulated one (1.4 to
+# 1.8 % at the sign-off corners)
 CLOSED_LOOP_LIMIT = 0.10
 
 # lines of an ngspice log that void a run
@@ -153,12 +154,9 @@ def block_table(folder, name, frequency):
     return table
 
 
-def closed_loop_gain(folder, name, frequency=None):
+def closed_loop_gain(folder, name, frequency):
     """|preout| per unit input current of the closed-loop preamplifier, from its output and input-referred noise."""
-    table = read_table(folder / f"preamp_noise_{name}.txt")
-    if frequency is None:
-        frequency = column(table, "frequency")
-    same_grid(frequency, table, f"preamp_noise_{name}.txt")
+    table = block_table(folder, f"preamp_noise_{name}.txt", frequency)
     return np.sqrt(column(table, "psd_out") / column(table, "psd_in"))
 
 
@@ -211,10 +209,10 @@ def build_channel(folder):
         records.append({"frequency": frequency, "psd": column(table, "psd_in"), "cdet": cdet,
                         "transfer": gains[name] ** 2 * after_shaper})
     preamp_noise, preamp_noise_error = preamp_noise_from_spectra(preamp, records)
-    shaped_noise = column(block_table(folder, "shaper_noise.txt", frequency), "psd") / np.abs(shaper_h) ** 2
-    shaper_noise, shaper_noise_error = shaper_noise_from_spectrum(frequency, shaped_noise, after_shaper)
-    output_noise = column(block_table(folder, "follower_noise.txt", frequency), "psd") / np.abs(follower_h) ** 2
-    follower_noise, follower_noise_error = follower_noise_from_spectrum(frequency, output_noise,
+    shaper_input = column(block_table(folder, "shaper_noise.txt", frequency), "psd") / np.abs(shaper_h) ** 2
+    shaper_noise, shaper_noise_error = shaper_noise_from_spectrum(frequency, shaper_input, after_shaper)
+    follower_input = column(block_table(folder, "follower_noise.txt", frequency), "psd") / np.abs(follower_h) ** 2
+    follower_noise, follower_noise_error = follower_noise_from_spectrum(frequency, follower_input,
                                                                         np.abs(follower_h) ** 2)
     channel.noise = Noise(**preamp_noise, **shaper_noise, **follower_noise)
 

@@ -71,8 +71,9 @@ def block_tables(folder, channel, pulse_scale=1.0, peak_time=None):
     columns.update(complex_columns("preout", drive))
     columns.update(complex_columns("shaped", shaped))
     write_table(folder / "shaper_ac.txt", columns)
-    write_table(folder / "shaper_noise.txt", {"frequency": FREQUENCY, "psd": (noise.shaper_white + noise.shaper_flicker
-                                                                              / FREQUENCY) * np.abs(shaper.response(s)) ** 2})
+    shaper_input = noise.shaper_white + noise.shaper_flicker / FREQUENCY
+    write_table(folder / "shaper_noise.txt",
+                {"frequency": FREQUENCY, "psd": shaper_input * np.abs(shaper.response(s)) ** 2})
     columns = {"frequency": FREQUENCY}
     columns.update(complex_columns("in", np.ones_like(s)))
     columns.update(complex_columns("out", follower.response(s)))
@@ -173,9 +174,10 @@ def test_transistor_enc_of_white_noise(tmp_path):
     assert figures["enc_e"] == pytest.approx(expected / ELECTRON, rel=1e-3, abs=0)
 
 
-@pytest.mark.parametrize("table", ["openloop.txt", "preamp_noise_cdet47.txt", "preamp_noise_cdet0.txt", "preamp_zout.txt",
-                                   "shaper_ac.txt", "shaper_noise.txt", "shaper_transfer.txt", "follower_ac.txt",
-                                   "follower_noise.txt", "follower_transfer.txt", "noise_cdet47.txt", "pulse.txt"])
+@pytest.mark.parametrize("table", ["openloop.txt", "preamp_noise_cdet47.txt", "preamp_noise_cdet0.txt",
+                                   "preamp_zout.txt", "shaper_ac.txt", "shaper_noise.txt", "shaper_transfer.txt",
+                                   "follower_ac.txt", "follower_noise.txt", "follower_transfer.txt", "noise_cdet47.txt",
+                                   "pulse.txt"])
 def test_a_missing_table_fails(tmp_path, table):
     block_tables(tmp_path, reference_channel())
     (tmp_path / table).unlink()
@@ -253,7 +255,8 @@ def test_decks_get_every_placeholder(tmp_path):
 def test_block_decks_take_the_operating_points_and_source(tmp_path):
     block_tables(tmp_path, reference_channel())
     shaper = bench.deck_values("shaper", tmp_path)
-    assert float(shaper["PREOUT"]) == pytest.approx(0.4845, abs=0) and float(shaper["REPLICA"]) == pytest.approx(0.4864, abs=0)
+    assert float(shaper["PREOUT"]) == pytest.approx(0.4845, abs=0)
+    assert float(shaper["REPLICA"]) == pytest.approx(0.4864, abs=0)
     assert float(shaper["PREOUT_HIGH"]) == pytest.approx(0.4845 + bench.SHAPER_SWEEP, abs=0)
     assert float(shaper["RSERIES"]) == pytest.approx(SOURCE["series_ohm"], rel=0.01, abs=0)
     assert float(shaper["LSERIES"]) == pytest.approx(SOURCE["series_h"], rel=0.01, abs=0)
@@ -291,7 +294,8 @@ def test_sweep_gain_error_of_a_flat_gain(monkeypatch, a0):
     for row, cdet in zip(rows, (0.0, 47e-12)):
         expected = (cdet + cf) / (a0 * cf + cdet + cf) * 100
         assert row["gain_error_pct"] == pytest.approx(expected, rel=0.02, abs=0)
-        assert row["gain_mv_per_fc"] == pytest.approx(1e-15 / (cf * math.e) * 1e3 * (1 - expected / 100), rel=0.01, abs=0)
+        ideal = 1e-15 / (cf * math.e) * 1e3
+        assert row["gain_mv_per_fc"] == pytest.approx(ideal * (1 - expected / 100), rel=0.01, abs=0)
 
 
 class BumpedChannel:

@@ -34,8 +34,8 @@ feedback track) must fail its LVS. The drawing is 27,713 um2 (198.8 um by 139.4 
 ![drawn preamplifier core](doc/layout.png)
 
 A Python model of the channel (`model/`) is built at each corner from block simulations of the same netlist, with
-the core extracted: the preamplifier's open loop, input capacitance and feedback admittance, the shaper's and
-follower's transfers, the output noise at 0 and 47 pF and the stages' DC transfer curves. The model bench prints
+the core extracted: the preamplifier's open loop, input capacitance and feedback admittance, its input noise at 0
+and 47 pF, and the shaper and follower each alone with its transfer, noise and DC curve. The model bench prints
 its 10 fC peak against the transistors' (row model_agreement), and its gain error, nonlinearity and ENC beside the
 transistors' figures. `make model-sweeps` runs it over detector capacitance and charge and records the result in
 `doc/model_sweeps.rst`. Two planted circuit faults must fail their rows in the sign-off run: a pole-zero resistor
