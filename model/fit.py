@@ -270,8 +270,11 @@ def source_from_impedance(frequency, impedance, weight):
 # NOISE
 
 def _densities(frequency, psd, basis, transfer, band, name):
-    """Rows of the relative error of an input-referred density, each weighted by its share of the integrated
-    output noise on the log grid, which is psd * transfer * f."""
+    """Rows of the output noise on the log grid (density * transfer * f), scaled to the largest point.
+
+    Fitted as absolute output noise, the white and 1/f forms keep the integrated output noise where the block
+    spectra bend away from them. A fit of the relative error weighted by each point's share put the model's ENC 2
+    to 3 % above the transistors'."""
     frequency = _frequency(frequency)
     psd = np.asarray(psd, dtype=float) if psd is not None else None
     if psd is None or psd.shape != frequency.shape or not np.all(np.isfinite(psd)) or np.any(psd <= 0):
@@ -287,12 +290,12 @@ def _densities(frequency, psd, basis, transfer, band, name):
     output = psd[mask] * transfer[mask] * frequency[mask]
     if not np.max(output) > 0:
         raise ModelError(f"the {name} transfer is zero over the band")
-    share = np.sqrt(output / np.max(output))
-    return basis[mask] * (share / psd[mask])[:, None], share
+    scale = transfer[mask] * frequency[mask] / np.max(output)
+    return basis[mask] * scale[:, None], psd[mask] * scale
 
 
 def _nonnegative_fit(rows):
-    """Coefficients by non-negative least squares of stacked rows, and the relative rms error."""
+    """Coefficients by non-negative least squares of stacked rows, and the rms error over the rms target."""
     matrix = np.vstack([basis for basis, _ in rows])
     target = np.concatenate([share for _, share in rows])
     sources = matrix.shape[1]
