@@ -278,8 +278,8 @@ drawing, its ports and the benches. Entries S8 to S13 are still open, and each s
      - Each block has its own deck: the open loop, the closed-loop preamplifier with the shaper as load (input
        noise at 0 and 47 pF, operating point, output impedance), the shaper alone driven through a network
        fitted to that impedance, and the follower alone into 2 pF. The channel's noise and 10 fC pulse are only
-       compared with. Peak error 0.17 to 0.52 %, model ENC 2.1 to 3.2 % above the transistors' (design notes,
-       channel model).
+       compared with. Peak error 0.17 to 0.52 %, model ENC within -0.1 to +0.8 % of the transistors' (design
+       notes, channel model).
      - model_agreement, model_enc and model_nonlinearity at the four corners; a bench test that the channel
        runs move no model parameter
    * - S11
