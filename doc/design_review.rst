@@ -188,8 +188,9 @@ Review of the signed-off channel
 
 After the drawn core, the model and the datasheet were signed off, the channel was reviewed once more with runs
 that the sign-off did not make: the core extracted with its wiring resistance, the cascode loop with no
-detector, a package model, supply dropouts and ac on vdd. Entries S1 to S7 below were repaired in the core's
-drawing, its ports and the benches. Entries S9 to S13 are still open, and each says so.
+detector, a package model, supply dropouts and ac on vdd. Entries S1 to S8 and S10 to S13 below were repaired in
+the core's drawing, its ports, the bias, the benches, the model and the documents. Entry S9 is open: its bench
+and row stand, and the row is not met.
 
 .. list-table::
    :header-rows: 1
@@ -301,13 +302,20 @@ drawing, its ports and the benches. Entries S9 to S13 are still open, and each s
      - The crossings record lists the model rows as not run, and the datasheet lacks per-block power,
        instantiation, the detector range and the noise densities.
      - minor
-     - Open: not repaired yet.
-     - none yet
+     - The model bench runs at the four crossings with the others (doc/crossings.rst). The datasheet gives the
+       supply current of each block at the corners and crossings from the power bench's probed copy of the
+       channel, how to instantiate the channel and its extracted core, the detector range with its phase
+       margins and ENC, the input-referred noise densities from the model's block decks, and the supply, dropout
+       and package figures.
+     - power bench (block split, checked against the channel's own current), make crossings
    * - S13
      - The fitted Rf (133 kOhm) exceeds the drawn 114 kOhm, and the model's decay is shorter than its Rf·Cf.
      - minor
-     - Open: not repaired yet.
-     - none yet
+     - Measured: the lift sink's output conductance (17.8 uS at tt) and its Cgd onto the filtered liftbias make
+       Rf a T network of 127.5 kOhm at 1 kHz and 132.5 kOhm in band at tt, against 113.6 kOhm without the sink.
+       The decay is about 5 % shorter than Reff·Cf because the open loop's dominant pole (85 ns) is slower than
+       the decay. Cell comments, design notes and datasheet corrected; no circuit change.
+     - the open-loop deck's feedback admittance, which the model reads as Rf at every corner
 
 Review of the redrawn core
 --------------------------

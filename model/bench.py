@@ -278,6 +278,10 @@ def figures(folder):
         "parallel_white_pa": float(np.sqrt(channel.noise.parallel_white) * 1e12),
         "shaper_white_nv": float(np.sqrt(channel.noise.shaper_white) * 1e9),
         "follower_white_nv": float(np.sqrt(channel.noise.follower_white) * 1e9),
+        "series_flicker_nv_1mhz": float(np.sqrt(channel.noise.series_flicker / 1e6) * 1e9),
+        "parallel_flicker_pa_1mhz": float(np.sqrt(channel.noise.parallel_flicker / 1e6) * 1e12),
+        "shaper_flicker_nv_1mhz": float(np.sqrt(channel.noise.shaper_flicker / 1e6) * 1e9),
+        "follower_flicker_nv_1mhz": float(np.sqrt(channel.noise.follower_flicker / 1e6) * 1e9),
     }
     result.update(fit)
     return result
