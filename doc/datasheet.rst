@@ -9,8 +9,9 @@ vdd - 0.19 V. The channel is continuous-time and needs no clock, reset or trim.
 The chain has four blocks:
 
 - A regulated-cascode charge preamplifier with an NMOS input transistor M1 (2000 um by 0.5 um at about 2 mA).
-  Its feedback is Cf = 0.5 pF in two halves in parallel with Rf of about 114 kOhm in rppd, and its output decays
-  over about 63 ns at tt.
+  Its feedback is Cf = 0.5 pF in two halves in parallel with Rf, a 114 kOhm rppd strip with the DC lift's sink at
+  a tap. The sink's output conductance makes Rf act as 132 kOhm in the signal band at tt (124 to 148 kOhm over the
+  corners), and the output decays over about 63 ns at tt.
 - A pole-zero cancelled CR-RC shaper on a folded-cascode OTA, with a time constant of 7.5 ns and a DC gain k of
   0.83. Its positive input is held by a filtered copy of its input network.
 - A PMOS source follower that drives the 2 pF load.
@@ -75,8 +76,8 @@ The channel is the subcircuit ``channel`` with seven ports. Each supply port is 
      - the follower's drain, the return of the output stage. It taps no substrate.
 
 The levels are the baselines of the headroom bench before its signal, from the CI run named under Results
-(``python3 doc/plots.py levels`` on its headroom run folders). The supply currents are from a copy of the power
-bench at tt with vddo on a source of its own, with the core extracted for capacitance, at commit 974f6cb.
+(``python3 doc/plots.py levels`` on its headroom run folders). The supply currents are the power bench's block
+currents at tt (Supply current).
 
 Instantiating the channel
 -------------------------
@@ -136,6 +137,96 @@ Operating conditions
 
 The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -30 C, wcs passives), slow_hot (ss, 1.08 V, 85 C,
 wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). The runs at the crossings of these ranges are given in Crossing runs.
+
+Supply current
+--------------
+
+The channel draws 3.64 mA at tt, 4.37 mW, against the specification's 5 mW at typical. The preamplifier core
+takes four fifths of it, most of that in M1 and the split source. The follower alone runs on vddo. Power rises to
+7.5 mW at fast_hot, where the reference's currents rise with the faster devices and the higher supply. The
+specification gives power at typical only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - bias (mA)
+     - preamp_bias (mA)
+     - preamp (mA)
+     - shaper (mA)
+     - follower, vddo (mA)
+     - Power (mW)
+   * - tt
+     - 1.2 V
+     - 0.074
+     - 0.194
+     - 2.886
+     - 0.277
+     - 0.209
+     - 4.37
+   * - slow_cold
+     - 1.08 V
+     - 0.060
+     - 0.117
+     - 1.679
+     - 0.154
+     - 0.129
+     - 2.31
+   * - slow_hot
+     - 1.08 V
+     - 0.073
+     - 0.192
+     - 2.719
+     - 0.282
+     - 0.219
+     - 3.76
+   * - fast_hot
+     - 1.32 V
+     - 0.094
+     - 0.300
+     - 4.525
+     - 0.451
+     - 0.319
+     - 7.51
+   * - ff_lowv_hot
+     - 1.08 V
+     - 0.088
+     - 0.271
+     - 3.907
+     - 0.410
+     - 0.300
+     - 5.37
+   * - ff_cold
+     - 1.32 V
+     - 0.074
+     - 0.195
+     - 3.031
+     - 0.269
+     - 0.194
+     - 4.97
+   * - ss_cold_bcs
+     - 1.08 V
+     - 0.075
+     - 0.144
+     - 2.062
+     - 0.194
+     - 0.162
+     - 2.85
+   * - ff_hot_wcs
+     - 1.32 V
+     - 0.074
+     - 0.244
+     - 3.734
+     - 0.365
+     - 0.255
+     - 6.17
+
+The block currents are the means over 15 to 20 us of the power bench's second channel, which is written out from
+its blocks with a 0 V probe in each block's supply (``benches/power.sp``); the bench fails when their sum leaves
+the first channel's current by more than 0.5 %. The corners are from ``signoff sim signoff/galpeak.toml power
+--corner tt,slow_cold,slow_hot,fast_hot`` and the crossings from ``make crossings``, both at commit 29d8a0d with the
+core extracted for capacitance.
 
 Results
 -------
@@ -616,25 +707,34 @@ Channel model
 nonlinearity. The model bench builds it at each corner from block simulations of the same netlist that the
 channel benches run (core extracted), and prints its figures beside the transistors' of the same corner.
 
-- **Preamplifier.** A charge amplifier with input capacitance Cin and Rf in parallel with Cf, around an open loop
-  A(s) = a0 (1 + s tz) / ((1 + s t1)(1 + s t2)). The dominant pole t1 gives the gain-bandwidth a0/(2 pi t1), and
-  the doublet (tz, t2) near 10 to 20 MHz raises the gain-bandwidth by about 30 % where the closed loop rises. It
-  gives the closed-loop rise, the lengthened decay and the gain error against detector capacitance.
+- **Preamplifier.** A charge amplifier with input capacitance Cin and the effective Rf in parallel with Cf, around
+  an open loop A(s) = a0 (1 + s tz) / ((1 + s t1)(1 + s t2)). The dominant pole t1 gives the gain-bandwidth a0/(2
+  pi t1), and the doublet (tz, t2) near 10 to 20 MHz raises the gain-bandwidth by about 30 % where the closed loop
+  rises. It gives the closed-loop rise, the decay and the gain error against detector capacitance.
 - **Shaper.** k (1 + s tz) over three poles. tz is the pole-zero network's zero. The OTA's loop gives a complex
   pair near 7.7 ns, and a third, real pole lies near 1.2 ns.
 - **Follower.** Its gain of 0.97 steps down to about 0.86 above a few MHz, which a zero and two poles describe.
-- **Noise.** Series white and 1/f noise at M1's gate, white parallel noise at the input, white and 1/f noise at
-  the shaper's input and white noise at the follower's input. ENC is the output noise integrated over 1 kHz to
-  10 GHz through the model's own transfer (the CR-RC with the preamplifier's rise), over the model's 10 fC peak.
+- **Noise.** White and 1/f noise in series at M1's gate, in parallel at the input, at the shaper's input and at
+  the follower's input. ENC is the output noise integrated over 1 kHz to 10 GHz through the model's own transfer
+  (the CR-RC with the preamplifier's rise), over the model's 10 fC peak.
 - **Nonlinearity.** The linear peak at the shaper output goes through the shaper's DC transfer curve and then the
   follower's, both simulated with a DC current drawn from the input.
 
-The blocks are simulated as follows (``model/decks``). The open loop drives ``in`` through 1 F with the feedback
-port held on 1 F, and a 1 GH inductor closes the loop at DC, so the operating point is the channel's. A, Cin and
-the feedback admittance come from that run. The closed-loop channel at 0 and 47 pF gives the shaper's and
-follower's transfers as node ratios and the output noise. Every fit is weighted by the output pulse's spectrum,
-so that it is closest where the 10 fC pulse has its energy. The parameters come from these runs only, and a run
-or a fit that fails stops the bench.
+Each block is simulated alone at the corner of the bench (``model/decks``), and no run of the whole channel
+feeds a parameter:
+
+- The open loop drives ``in`` through 1 F with the feedback port held on 1 F, and a 1 GH inductor closes the loop
+  at DC, so the operating point is the channel's. A, Cin and the feedback admittance come from it.
+- The closed-loop preamplifier with the shaper as load gives the input-referred series and parallel noise at 0
+  and 47 pF, its operating point and its output impedance.
+- The shaper alone is driven through a network fitted to that output impedance and loaded by the follower and
+  2 pF. It gives the shaper's transfer, its input-referred noise and its DC transfer curve.
+- The follower alone drives 2 pF from a source at the shaper's output level. It gives its transfer, its noise
+  and its DC transfer curve.
+
+Every fit is weighted by the spectrum of the chain that these decks measure, so that it is closest where the
+10 fC pulse has its energy. The whole channel at 47 pF is run only for the transistors' 10 fC peak and ENC, which
+the model is compared with. A run or a fit that fails stops the bench.
 
 .. list-table:: Model parameters (model bench, CI run named under Results)
    :header-rows: 1
