@@ -39,6 +39,271 @@ enc_typical_stretch), which stand here for information and judge nothing.
      - wcs
 
 
+Supply bench, dropouts and block model
+--------------------------------------
+
+These runs simulate the channel with the bias filters' bypass re-armed on every dropout (XMDR), the filter strips
+of the PMOS gate lines over an n-well on vdd and XCCP at 8 pF, with the function bench's dropout cases, the supply
+bench and the model built from block decks alone. The core is extracted for capacitance only, as
+signoff/galpeak.toml does.
+
+Run
+~~~
+
+``make crossings`` at commit 29d8a0d, the same two commands as in the runs below with the supply bench added.
+Both took 25 minutes together on 4 cores, beside other runs. At ff_hot_wcs the model bench stopped, because its
+shaper deck met a singular matrix at the first operating-point solve, and the bench counts any singular matrix as
+a failed run. The deck now starts from a guess near the OTA's input common mode, and its model row figures at
+ff_hot_wcs are from ``signoff sim crossings/galpeak.toml model --corner ff_hot_wcs`` at commit 9401d41, which
+changed nothing else.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 10 10 10 10 22
+
+   * - row
+     - limit
+     - ff_lowv_hot
+     - ff_cold
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - at the crossings
+   * - conversion_gain
+     - >= 2.55 and <= 3.45 mV/fC
+     - 3.038
+     - 3.343
+     - 2.959
+     - 2.958
+     - met
+   * - peaking_time
+     - >= 14 and <= 26 ns
+     - 17.51
+     - 16.5
+     - 18.4
+     - 21.82
+     - met
+   * - nonlinearity
+     - <= 1 % FS
+     - 0.1057
+     - 0.07123
+     - 0.03147
+     - 0.1243
+     - met
+   * - output_low_margin
+     - >= 0.1 V
+     - 0.7511
+     - 0.9803
+     - 0.74
+     - 0.9938
+     - met
+   * - output_high_margin
+     - >= 0.1 V
+     - 0.1757
+     - 0.1714
+     - 0.1911
+     - 0.177
+     - met
+   * - stack_saturation
+     - >= 0 mV
+     - 56.02
+     - 68.95
+     - 51.99
+     - 63.18
+     - met
+   * - enc
+     - <= 2400 e- rms
+     - 2207
+     - 1677
+     - 1834
+     - 2039
+     - met
+   * - enc_typical_stretch
+     - <= 1800 e- rms
+     - 2207
+     - 1677
+     - 1834
+     - 2039
+     - given at tt only; over the tt limit at ff_lowv_hot, ss_cold_bcs, ff_hot_wcs (information)
+   * - input_impedance
+     - <= 250 ohm
+     - 135.1
+     - 115.8
+     - 157.7
+     - 130.9
+     - met
+   * - preamp_phase_margin_cdet0
+     - >= 50 deg
+     - 74.54
+     - 69.81
+     - 68.36
+     - 71.46
+     - met
+   * - preamp_phase_margin_cdet47
+     - >= 50 deg
+     - 96.49
+     - 94.79
+     - 93.25
+     - 95.63
+     - met
+   * - cascode_phase_margin
+     - >= 50 deg
+     - 68.64
+     - 64
+     - 61.81
+     - 66.11
+     - met
+   * - shaper_phase_margin
+     - >= 50 deg
+     - 87.82
+     - 84.04
+     - 86.69
+     - 82.05
+     - met
+   * - power
+     - <= 5 mW
+     - 5.374
+     - 4.968
+     - 2.847
+     - 6.168
+     - given at tt only; over the tt limit at ff_lowv_hot, ff_hot_wcs (information)
+   * - function_typical
+     - >= 2.55 and <= 3.45 mV/fC
+     - 3.037
+     - 3.341
+     - 2.958
+     - 2.958
+     - given at tt only; inside the tt limit (information)
+   * - function
+     - >= 2.55 and <= 3.45 mV/fC
+     - 3.037
+     - 3.341
+     - 2.958
+     - 2.958
+     - met
+   * - startup
+     - <= 10 us
+     - 4.797
+     - 4.837
+     - 6.878
+     - 5.903
+     - met
+   * - model_agreement
+     - <= 3 %
+     - 0.5317
+     - 0.3399
+     - 0.4326
+     - 0.4446
+     - met
+   * - overload_recovery_stretch
+     - <= 1 % FS
+     - 1.561
+     - 7.246
+     - 15.35
+     - 1.796
+     - stretch, not met
+   * - conversion_gain_mismatch
+     - >= 2.55 and <= 3.45 mV/fC
+     - not run
+     - 3.307 to 3.384
+     - not run
+     - not run
+     - met at ff_cold, 20 samples
+   * - regulation_saturation
+     - >= 0 mV
+     - 56.02
+     - 146.6
+     - 161.5
+     - 75.82
+     - met
+   * - replica_tracking
+     - <= 10 mV
+     - 3.222
+     - 0.7017
+     - 2.477
+     - 0.4418
+     - met
+   * - ota_tail_saturation
+     - >= 0 mV
+     - 135.6
+     - 298.2
+     - 103.8
+     - 279.3
+     - met
+   * - follower_source_saturation
+     - >= 0 mV
+     - 32.08
+     - 72.45
+     - 95.33
+     - 36
+     - met
+   * - replica_phase_margin
+     - >= 50 deg
+     - 63.14
+     - 61.03
+     - 61.09
+     - 65.76
+     - met
+   * - pulse_tail
+     - <= 1 %
+     - 0.1965
+     - 0.278
+     - 0.4692
+     - 0.5023
+     - met
+   * - supply_rejection
+     - >= 20 dB
+     - 2.328
+     - 4.076
+     - 4.039
+     - 4.993
+     - not met (pending in signoff/pending)
+   * - package_gain_shift
+     - <= 0.5 %
+     - 0.7965
+     - 0.6806
+     - 0.653
+     - 0.5094
+     - not met (pending in signoff/pending)
+   * - package_crosstalk
+     - <= 1 %
+     - 0.7715
+     - 0.8171
+     - 0.6689
+     - 0.6038
+     - met
+   * - model_enc
+     - <= 2400 e- rms
+     - 2229
+     - 1703
+     - 1849
+     - 2065
+     - met
+   * - model_nonlinearity
+     - <= 1 % FS
+     - 0.1104
+     - 0.05977
+     - 0.03139
+     - 0.1111
+     - met
+
+
+What the table says
+~~~~~~~~~~~~~~~~~~~
+
+- Every row that holds at the four sign-off corners holds at the four crossings. Every start-up case settles within
+  6.88 us (the cold start at ss_cold_bcs), the dropout cases within 6.13 us, all with the cold start's gain.
+- The gain is highest at ff_cold, 3.343 mV/fC and 3.384 mV/fC in 20 mismatch samples, against 3.45. XCCP at 8 pF
+  raised the gain by about 2 % at every corner and crossing (3.264 before).
+- The model rows hold at every crossing, with the model's peak within 0.54 % of the transistors'.
+- The supply rejection misses at every crossing (2.33 to 4.99 dB against 20 dB), as it misses at the corners, and
+  stands in signoff/pending. So does the gain shift on a package (0.51 to 0.80 %). The crosstalk meets its 1 %.
+- Power is 6.17 mW at ff_hot_wcs and 5.37 mW at ff_lowv_hot, over the 5 mW that the specification gives at
+  typical. The block currents are in the datasheet (Supply current).
+- The mismatch rows other than the gain were not run at the crossings (nominal devices).
+
 Output stage on its own supply pair
 -----------------------------------
 
