@@ -170,17 +170,24 @@ def return_ratio(v1, i2):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
+def checked_sweep(frequency, values, name):
+    """Frequency and complex values of an AC sweep as arrays, after checking that they pair up, are finite and
+    that the frequencies rise from above 0 Hz."""
+    frequency, values = np.asarray(frequency, dtype=float), np.asarray(values, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != values.shape or frequency.size < 3:
+        raise MeasureError(f"the sweep needs at least three frequencies, each with its {name}")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"the {name} or its frequencies hold values that are not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequencies of the sweep do not rise from above 0 Hz")
+    return frequency, values
+
+
 def checked_loop(frequency, ratio):
     """Frequency, magnitude and unwrapped phase in degrees of a return ratio, after the checks that every margin
     needs: a rising sweep of finite values, gain above 1 and negative feedback at its start, and gain below 1 at its
     end, so that no crossing lies beyond it."""
-    frequency, ratio = np.asarray(frequency, dtype=float), np.asarray(ratio, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != ratio.shape or frequency.size < 3:
-        raise MeasureError("the sweep needs at least three frequencies, each with its return ratio")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(ratio))):
-        raise MeasureError("the return ratio or its frequencies hold values that are not finite")
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("the frequencies of the sweep do not rise from above 0 Hz")
+    frequency, ratio = checked_sweep(frequency, ratio, "return ratio")
     magnitude = np.abs(ratio)
     phase = np.degrees(np.unwrap(np.angle(ratio)))
     if magnitude[0] <= 1:
@@ -287,13 +294,7 @@ SUPPLY_NOISE_RMS = 1e-3  # white, spread evenly over SUPPLY_BAND
 def supply_band(frequency, transfer):
     """Frequencies from the lower to the upper end of the band, exactly, with the squared magnitude of the transfer
     there, linear in frequency between the sweep's points."""
-    frequency, transfer = np.asarray(frequency, dtype=float), np.asarray(transfer, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != transfer.shape or frequency.size < 3:
-        raise MeasureError("the sweep needs at least three frequencies, each with its transfer")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(transfer))):
-        raise MeasureError("the transfer or its frequencies hold values that are not finite")
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("the frequencies of the sweep do not rise from above 0 Hz")
+    frequency, transfer = checked_sweep(frequency, transfer, "transfer")
     low, high = SUPPLY_BAND
     if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
         raise MeasureError(f"the sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not cover "
