@@ -43,13 +43,13 @@ The channel is the subcircuit ``channel`` with seven ports. Each supply port is 
      - Connection
    * - in
      - input
-     - DC at the input transistor's Vgs, set through Rf: 0.30 V at tt, 0.23 V at fast_hot and 0.36 V at
+     - DC at the input transistor's Vgs, set through Rf: 0.30 V at tt, 0.24 V at fast_hot and 0.37 V at
        slow_cold
      - the pad, DC coupled. The signal current leaves the pin (electrons). The leakage flows through Rf, where
        1 nA moves the input by about 0.1 mV.
    * - out
      - output
-     - baseline 1.014 V at tt, 0.885 to 1.131 V over the corners, about 0.19 V below vdd at every corner, falling
+     - baseline 1.017 V at tt, 0.888 to 1.135 V over the corners, about 0.19 V below vdd at every corner, falling
        by 3 mV/fC
      - a load of 2 pF. The follower's source current is about 0.2 mA, so the output is not meant for a
        resistive load.
@@ -228,6 +228,163 @@ the first channel's current by more than 0.5 %. The corners are from ``signoff s
 --corner tt,slow_cold,slow_hot,fast_hot`` and the crossings from ``make crossings``, both at commit 29d8a0d with the
 core extracted for capacitance.
 
+Supply rejection
+----------------
+
+The output baseline is referred to vdd, so at low frequency the output follows the supply by design (0.84 dB of
+rejection at 100 kHz, tt). In the shaper's band the channel is meant to reject the supply by 20 dB, and it does not.
+The supply bench puts 1 V of ac on vdd and vddo together, with the detector connected, and reads out/vdd. It also
+gives the charge at the output that 1 mV rms of white supply noise spread over 1 to 100 MHz is worth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - least rejection, 1 to 100 MHz (dB)
+     - at (MHz)
+     - at 1 / 10 / 100 MHz (dB)
+     - 1 mV rms, 1 to 100 MHz (e- rms)
+     - least rejection with resistance (dB)
+   * - tt
+     - 4.41
+     - 15.8
+     - 7.86 / 4.91 / 8.84
+     - 923
+     - 4.63
+   * - slow_cold
+     - 5.86
+     - 14.1
+     - 8.83 / 6.08 / 8.83
+     - 911
+     - 6.13
+   * - slow_hot
+     - 6.27
+     - 12.6
+     - 8.90 / 6.43 / 9.28
+     - 874
+     - 6.70
+   * - fast_hot
+     - 2.68
+     - 17.8
+     - 6.76 / 3.61 / 8.13
+     - 1025
+     - 2.85
+
+The figures are from the supply bench of the CI run at commit 081fdfa, with the core extracted for capacitance,
+and with its wiring resistance in the last column. The row supply_rejection (20 dB) stands in signoff/pending.
+The preamplifier's PMOS current sources (the split source, the load and the regulation amplifier's loads) and
+their gate lines put tens of uA of current into x and the preamplifier output for each volt of supply, and the
+closed loop turns that into about 2.1 kOhm at the preamplifier output. The design notes (Supply rejection) give
+the paths and the three attempts. A system that uses the channel must keep supply noise in the shaper's band low:
+1 mV rms from 1 to 100 MHz adds 870 to 1030 e- rms, in quadrature with the ENC of about 1900 to 2200 e-.
+
+Start-up and supply dropouts
+----------------------------
+
+The bias filters (0.4 to 0.8 MOhm) are bypassed for a few microseconds after every supply ramp, so the channel
+settles fast from a cold start and after a dropout alike. The function bench ramps vdd up from 0 V in 1 us, then
+cuts it to 0 V for 1, 3 and 20 us with 1 us ramps, each after 30 us of operation, and sends 1, 10 and 50 fC 14 us
+after each return. The start-up time runs from the start of the return ramp until the output baseline and the
+supply current are both within 1 % of the 50 fC amplitude (and of the current) of their settled values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cold start (us)
+     - after 1 us off (us)
+     - after 3 us off (us)
+     - after 20 us off (us)
+     - gain, every case (mV/fC)
+   * - tt
+     - 6.05
+     - 3.94
+     - 4.65
+     - 5.77
+     - 3.005
+   * - slow_cold
+     - 7.90
+     - 5.15
+     - 5.87
+     - 7.30
+     - 2.721
+   * - slow_hot
+     - 7.57
+     - 4.75
+     - 5.61
+     - 7.18
+     - 2.688
+   * - fast_hot
+     - 4.51
+     - 3.38
+     - 3.74
+     - 4.46
+     - 3.240
+
+Function bench of the CI run at commit 081fdfa, core extracted for capacitance. The gain of the four cases agrees
+within 0.01 % at each corner, and the row startup (10 us) is met by the slowest case at each corner. At the
+crossings the slowest case takes 6.88 us (doc/crossings.rst). Only dropouts that take vdd below about 0.3 V re-arm
+the bypass. A shallower dip leaves the release delay charged and was not simulated.
+
+Package
+-------
+
+The package bench runs two channels on shared pins, each pin one bond of 1 nH and 0.5 ohm, with 100 pF across
+each supply pair and the detectors returned at the board. The 10 and 50 fC peaks of a packaged channel move by
+0.47 to 0.72 % against an ideal-supply channel over the corners (0.59 % at tt), against 0.5 %, so the row
+package_gain_shift is met at slow_cold only and stands in signoff/pending. A quiet channel moves by 0.49 to 0.82 %
+of its neighbour's 50 fC peak (package_crosstalk, 1 %). The figures are from the CI run at commit 081fdfa, core
+extracted for capacitance.
+
+Noise densities
+---------------
+
+The model bench refers the noise of each block to its input, from ``.noise`` runs of the blocks alone (the
+closed-loop preamplifier at 0 and 47 pF, the shaper and the follower), and fits a white and a 1/f term to each.
+The 1/f terms are given as their density at 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - series, white (nV/rtHz)
+     - parallel, white (pA/rtHz)
+     - parallel, 1/f at 1 MHz (pA/rtHz)
+     - shaper input, white / 1/f at 1 MHz (nV/rtHz)
+     - follower input, white / 1/f at 1 MHz (nV/rtHz)
+   * - tt
+     - 0.74
+     - 0.56
+     - 0.30
+     - 17.4 / 37.5
+     - 1.66 / 19.4
+   * - slow_cold
+     - 0.74
+     - 0.47
+     - 0.23
+     - 16.2 / 33.5
+     - 1.53 / 17.8
+   * - slow_hot
+     - 0.92
+     - 0.54
+     - 0.32
+     - 19.8 / 40.4
+     - 1.89 / 21.7
+   * - fast_hot
+     - 0.75
+     - 0.67
+     - 0.36
+     - 18.3 / 41.6
+     - 1.77 / 20.5
+
+Model bench of the CI run at commit 081fdfa, core extracted for capacitance. The series term is the preamplifier's voltage
+noise referred to M1's gate. The fit finds no series 1/f term at any corner:
+M1's flicker noise (2000 um by 0.5 um) stays below the white terms in the block spectra. The parallel noise holds
+the thermal noise of the effective Rf (0.35 pA/rtHz at 132 kOhm), the lift sink's current at the tap and the
+detector's shot noise (0.018 pA/rtHz at 1 nA). The shaper's and follower's terms reach the output after the
+preamplifier's gain of Ct/Cf, so they add little at 47 pF. With 47 pF the model's ENC from these densities is
+within 1.3 % of the transistors' at every corner (Channel model).
+
 Results
 -------
 
@@ -240,7 +397,7 @@ model_nonlinearity).
 
 .. results start
 
-From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20 mismatch seeds at the corners that each mismatch row names), signoff/galpeak_rc.toml (core extracted with its wiring resistance, nominal devices) and signoff/preamp.toml (the core alone, with wiring resistance), the CI run of a clean clone at commit f6f13e7, at tt, slow_cold, slow_hot and fast_hot. galpeak_rc and preamp ended SIGNOFF PASS, and galpeak ended SIGNOFF OPEN with package_gain_shift as its one missed row, which stands in signoff/pending. The worst value is the one nearest its limit.
+From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20 mismatch seeds at the corners that each mismatch row names), signoff/galpeak_rc.toml (core extracted with its wiring resistance, nominal devices) and signoff/preamp.toml (the core alone, with wiring resistance), the CI run of a clean clone at commit 081fdfa, at tt, slow_cold, slow_hot and fast_hot. preamp ended SIGNOFF PASS. galpeak ended SIGNOFF OPEN with package_gain_shift and supply_rejection missed, and galpeak_rc ended SIGNOFF OPEN with supply_rejection missed. Each missed row stands in signoff/pending. The worst value is the one nearest its limit.
 
 .. list-table::
    :header-rows: 1
@@ -257,44 +414,44 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
    * - conversion_gain
      - >= 2.55 and <= 3.45
      - mV/fC
-     - 2.947 / 2.93
-     - 2.672 / 2.66
-     - 2.643 / 2.628
-     - 3.168 / 3.144
+     - 3.006 / 2.988
+     - 2.721 / 2.708
+     - 2.688 / 2.672
+     - 3.241 / 3.215
      -
      - met, schematic, preamp extracted; with resistance met
    * - peaking_time
      - >= 14 and <= 26
      - ns
-     - 19.97 / 20.05
-     - 24.12 / 24.2
-     - 23.88 / 23.96
-     - 16.81 / 16.91
+     - 19.9 / 20
+     - 24.06 / 24.15
+     - 23.81 / 23.91
+     - 16.76 / 16.87
      -
      - met, schematic, preamp extracted; with resistance met
    * - nonlinearity
      - <= 1
      - % FS
-     - 0.05502 / 0.05664
-     - 0.03645 / 0.03719
-     - 0.02486 / 0.02823
-     - 0.1291 / 0.1357
+     - 0.05964 / 0.06149
+     - 0.04136 / 0.04223
+     - 0.02675 / 0.03048
+     - 0.1345 / 0.141
      -
      - met, schematic, preamp extracted; with resistance met
    * - output_low_margin
      - >= 0.1
      - V
-     - 0.8696 / 0.8716
-     - 0.7585 / 0.7597
-     - 0.7559 / 0.7577
-     - 0.9752 / 0.9781
+     - 0.8667 / 0.8686
+     - 0.756 / 0.7573
+     - 0.7536 / 0.7555
+     - 0.9714 / 0.9744
      -
      - met, schematic, preamp extracted; with resistance met
    * - output_high_margin
      - >= 0.1
      - V
-     - 0.1822 / 0.181
-     - 0.1869 / 0.1862
+     - 0.1823 / 0.1811
+     - 0.1872 / 0.1866
      - 0.1916 / 0.1906
      - 0.1848 / 0.183
      -
@@ -302,25 +459,25 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
    * - stack_saturation
      - >= 0
      - mV
-     - 71.59 / 69.71
-     - 41.72 / 40.68
-     - 72.18 / 70.33
+     - 73.42 / 71.52
+     - 43.32 / 42.28
+     - 73.68 / 71.82
      - 69.9 / 74.37
      -
      - met, schematic, preamp extracted; with resistance met
    * - enc
      - <= 2400
      - e- rms
-     - 1953 / 1990
-     - 1771 / 1796
-     - 2217 / 2251
-     - 2166 / 2217
+     - 1929 / 1967
+     - 1750 / 1775
+     - 2195 / 2230
+     - 2139 / 2190
      -
      - met, schematic, preamp extracted; with resistance met
    * - enc_typical_stretch
      - <= 1800
      - e- rms
-     - 1953 / 1990
+     - 1929 / 1967
      -
      -
      -
@@ -329,46 +486,46 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
    * - input_impedance
      - <= 250
      - ohm
-     - 141 / 143.4
-     - 175.8 / 178.2
-     - 169.7 / 172.2
-     - 121.8 / 124.3
+     - 140.1 / 142.9
+     - 175.2 / 178
+     - 169.1 / 171.9
+     - 120.6 / 123.4
      -
      - met, schematic, preamp extracted; with resistance met
    * - preamp_phase_margin_cdet0
      - >= 50
      - deg
-     - 70.44 / 71.73
-     - 66.87 / 68.85
-     - 71.19 / 72.86
-     - 74.23 / 74.87
+     - 69.86 / 71.16
+     - 66.35 / 68.34
+     - 70.71 / 72.39
+     - 73.55 / 74.2
      -
      - met, schematic, preamp extracted; with resistance met
    * - preamp_phase_margin_cdet47
      - >= 50
      - deg
-     - 96.72 / 96.54
-     - 95.61 / 95.51
-     - 97.39 / 97.34
-     - 97.65 / 97.4
+     - 95.15 / 94.95
+     - 94.19 / 94.06
+     - 96.05 / 95.99
+     - 96 / 95.74
      -
      - met, schematic, preamp extracted; with resistance met
    * - cascode_phase_margin
      - >= 50
      - deg
-     - 64 / 69.25
-     - 61.38 / 67
-     - 65.28 / 71.4
-     - 67.13 / 71.96
+     - 63.87 / 69.1
+     - 61.23 / 66.84
+     - 65.17 / 71.28
+     - 67.01 / 71.83
      -
      - met, schematic, preamp extracted; with resistance met
    * - shaper_phase_margin
      - >= 50
      - deg
-     - 84.34 / 84.31
-     - 85.07 / 85.03
-     - 84.41 / 84.39
-     - 85.39 / 85.44
+     - 84.35 / 84.32
+     - 85.07 / 85.04
+     - 84.42 / 84.39
+     - 85.39 / 85.45
      -
      - met, schematic, preamp extracted; with resistance met
    * - power
@@ -383,7 +540,7 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
    * - function_typical
      - >= 2.55 and <= 3.45
      - mV/fC
-     - 2.947
+     - 3.005
      -
      -
      -
@@ -392,37 +549,37 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
    * - function
      - >= 2.55 and <= 3.45
      - mV/fC
-     - 2.947
-     - 2.673
-     - 2.644
-     - 3.167
+     - 3.005
+     - 2.721
+     - 2.688
+     - 3.24
      -
      - met, schematic, preamp extracted
    * - startup
      - <= 10
      - us
-     - 6.032
-     - 7.896
-     - 7.558
-     - 4.508
+     - 6.047
+     - 7.901
+     - 7.567
+     - 4.509
      -
      - met, schematic, preamp extracted
    * - model_agreement
      - <= 3
      - %
-     - 0.2202
-     - 0.2534
-     - 0.1828
-     - 0.5415
+     - 0.2719
+     - 0.3412
+     - 0.2226
+     - 0.5795
      -
      - met, model from schematic, preamp extracted
    * - overload_recovery_stretch
      - <= 1
      - % FS
-     - 6.195
-     - 19.76
-     - 2.163
-     - 1.396
+     - 6.209
+     - 19.74
+     - 2.62
+     - 1.41
      -
      - stretch, not met, schematic, preamp extracted
    * - output_high_margin_mismatch
@@ -432,7 +589,7 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
      -
      -
      -
-     - 0.1804 (slow_cold, sample 18 of 20)
+     - 0.1832 (slow_cold, sample 15 of 20)
      - met, schematic, preamp extracted
    * - output_low_margin_mismatch
      - >= 0.1
@@ -441,7 +598,7 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
      -
      -
      -
-     - 0.7525 (slow_cold, sample 13 of 20)
+     - 0.7467 (slow_cold, sample 20 of 20)
      - met, schematic, preamp extracted
    * - nonlinearity_mismatch
      - <= 1
@@ -450,7 +607,7 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
      -
      -
      -
-     - 0.0389 (slow_cold, sample 20 of 20)
+     - 0.04394 (slow_cold, sample 6 of 20)
      - met, schematic, preamp extracted
    * - conversion_gain_mismatch
      - >= 2.55 and <= 3.45
@@ -459,7 +616,7 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
      -
      -
      -
-     - 2.65 (slow_cold, sample 7 of 20)
+     - 2.688 (slow_cold, sample 8 of 20)
      - met, schematic, preamp extracted
    * - stack_saturation_mismatch
      - >= 0
@@ -468,7 +625,7 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
      -
      -
      -
-     - 37.8 (slow_cold, sample 18 of 20)
+     - 39.21 (slow_cold, sample 18 of 20)
      - met, schematic, preamp extracted
    * - regulation_saturation
      - >= 0
@@ -492,81 +649,90 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
      - >= 0
      - mV
      - 189.2 / 189.5
-     - 116.1 / 116.3
-     - 81.68 / 81.95
-     - 260.4 / 260.9
+     - 116.1 / 116.2
+     - 81.63 / 81.9
+     - 260.3 / 260.8
      -
      - met, schematic, preamp extracted; with resistance met
    * - follower_source_saturation
      - >= 0
      - mV
-     - 63.59 / 62.45
-     - 93.17 / 92.52
-     - 53.34 / 52.27
-     - 40.25 / 38.51
+     - 63.66 / 62.52
+     - 93.49 / 92.83
+     - 53.42 / 52.36
+     - 40.23 / 38.49
      -
      - met, schematic, preamp extracted; with resistance met
    * - replica_phase_margin
      - >= 50
      - deg
-     - 63.32 / 63.64
-     - 63.49 / 63.9
-     - 65.41 / 65.82
-     - 62.72 / 62.97
+     - 63.33 / 63.63
+     - 63.5 / 63.89
+     - 65.41 / 65.81
+     - 62.72 / 62.96
      -
      - met, schematic, preamp extracted; with resistance met
    * - pulse_tail
      - <= 1
      - %
-     - 0.2666 / 0.2605
-     - 0.5951 / 0.582
-     - 0.148 / 0.1609
-     - 0.1828 / 0.1825
+     - 0.2122 / 0.213
+     - 0.3429 / 0.337
+     - 0.3654 / 0.4011
+     - 0.1925 / 0.1929
      -
      - met, schematic, preamp extracted; with resistance met
+   * - supply_rejection
+     - >= 20
+     - dB
+     - 4.413 / 4.631
+     - 5.86 / 6.132
+     - 6.267 / 6.695
+     - 2.685 / 2.848
+     -
+     - pending, schematic, preamp extracted; with resistance pending
    * - model_enc
      - <= 2400
      - e- rms
-     - 1915
-     - 1735
-     - 2169
-     - 2134
+     - 1951
+     - 1765
+     - 2205
+     - 2171
      -
      - met, model from schematic, preamp extracted
    * - model_nonlinearity
      - <= 1
      - % FS
-     - 0.06119
-     - 0.03387
-     - 0.04983
-     - 0.127
+     - 0.05406
+     - 0.02867
+     - 0.04116
+     - 0.118
      -
      - met, model from schematic, preamp extracted
    * - package_gain_shift
      - <= 0.5
      - %
-     - 0.628
-     - 0.4952
-     - 0.6037
-     - 0.7782
+     - 0.5872
+     - 0.467
+     - 0.5772
+     - 0.7239
      -
      - pending, schematic, preamp extracted
    * - package_crosstalk
      - <= 1
      - %
-     - 0.679
-     - 0.5127
-     - 0.5468
-     - 0.8602
+     - 0.6483
+     - 0.4908
+     - 0.5255
+     - 0.8189
      -
      - met, schematic, preamp extracted
    * - preamp_input_impedance
      - <= 250
      - ohm
-     - 143.4
-     - 178.2
-     - 172.1
-     - 124.3
+     - 142.9
+     - 178
+     - 171.9
+     - 123.4
      -
      - met, extracted layout with wiring resistance
 
@@ -576,12 +742,12 @@ Main curves
 -----------
 
 The plots are generated files. ``make plots`` runs the benches through ``signoff sim`` on the channel with the
-core extracted and the other cells as schematics, and redraws them. Those here were made from the cells of commit
-7300812, and the figures printed in them equal those of the CI run above to the digits shown.
+core extracted and the other cells as schematics, and redraws them. Those here were made at commit 966ebe8, whose
+cells are those of the CI run above, and the figures printed in them equal that run's to the digits shown.
 
 .. image:: pulse_corners.png
 
-The 10 fC pulse at the four corners (pulse bench). The peak moves from 16.9 ns at fast_hot to 24.4 ns at
+The 10 fC pulse at the four corners (pulse bench). The peak moves from 16.8 ns at fast_hot to 24.1 ns at
 slow_cold, mostly with the preamplifier's closed-loop rise, and the pulse is back within 0.5 % of its baseline
 150 ns after its peak.
 
@@ -593,19 +759,45 @@ the origin point and the six pulses. The deviation stays within 0.06 % of the 50
 .. image:: zin.png
 
 Input impedance at the preamplifier pin with the detector connected, at the four corners (zin bench, current
-through a 0 V probe). It is flat up to about 100 MHz and is highest at slow_cold, 184 ohm at 50 MHz.
+through a 0 V probe). It is flat up to about 100 MHz and is highest at slow_cold, 175 ohm at 50 MHz.
 
 .. image:: loop_gain.png
 
 Return ratios of the four loops at tt (loop bench), each broken at the port pair that the channel joins. The
-preamplifier loop without the detector and the regulated cascode's local loop cross over near 130 and 216 MHz,
-and set the least margins.
+preamplifier loop without the detector and the regulated cascode's local loop cross over near 121 and 126 MHz,
+and set the least margins (69.9 and 63.9 degrees).
 
-ENC against detector capacitance
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Detector capacitance
+~~~~~~~~~~~~~~~~~~~~
+
+The channel is signed off for detectors from 0 to 47 pF. The preamplifier loop is broken with no detector and
+with 47 pF, and the regulated cascode's loop with both, at every corner (loop bench). The detector slows the preamplifier's
+loop, so its margin is least with no detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - preamplifier loop, 0 / 47 pF (deg)
+     - regulated cascode loop, worse of 0 and 47 pF (deg)
+   * - tt
+     - 69.9 / 95.1
+     - 63.9
+   * - slow_cold
+     - 66.3 / 94.2
+     - 61.2
+   * - slow_hot
+     - 70.7 / 96.1
+     - 65.2
+   * - fast_hot
+     - 73.6 / 96.0
+     - 67.0
+
+Loop bench of the CI run named under Results, core extracted for capacitance. With its wiring resistance the
+margins are 1 to 6 degrees higher (Results).
 
 ENC is taken from ``.noise`` at the output with the leakage shot noise, over the 10 fC peak of the same run (noise
-bench at tt, detector set by ``--at cdet=...``, from ``make plots``).
+bench at tt, detector set by ``--at cdet=...``, from ``make plots`` at commit 966ebe8).
 
 .. list-table::
    :header-rows: 1
@@ -614,16 +806,16 @@ bench at tt, detector set by ``--at cdet=...``, from ``make plots``).
    * - Detector capacitance
      - ENC at tt
    * - 0 pF
-     - 824 e- rms
+     - 821 e- rms
    * - 22 pF
-     - 1305 e- rms
+     - 1303 e- rms
    * - 47 pF
-     - 1928 e- rms
+     - 1929 e- rms
    * - 100 pF
-     - 3199 e- rms
+     - 3212 e- rms
 
 ENC grows by about 24 e- for each pF. Interpolated between these points, the channel meets the 2400 e- limit up
-to about 67 pF at tt.
+to about 66 pF at tt. Above 47 pF the phase margins were not run.
 
 The model's ENC against detector capacitance, with these points over it, is plotted under Channel model below.
 
@@ -636,11 +828,22 @@ The preamplifier core is drawn and measures 198.80 um by 139.40 um, 27,713 um2, 
 of the GDS that ``make layout`` writes (``python3 doc/area.py build/gds/preamp.gds``). It passes the kit's DRC and
 LVS in the CI run above.
 
-The rest of the channel is not drawn, and its area is an estimate. The schematics hold 39,755 um2 of device area
+The rest of the channel is not drawn, and its area is an estimate. The schematics hold 43,757 um2 of device area
 (W times L of every MOS, resistor strip and MIM plate), of which 6,423 um2 are in the core. The core's drawn area
-is 4.31 times its device area, and the same factor on the other 33,332 um2 gives about 0.17 mm2 for the whole
-channel. Most of that rest is the 20,900 um2 of filter capacitors in the core's bias leaf, and plain MIM arrays
+is 4.31 times its device area, and the same factor on the other 37,334 um2 gives about 0.19 mm2 for the whole
+channel. Most of that rest is the 24,900 um2 of filter capacitors in the core's bias leaf, and plain MIM arrays
 pack closer than the core's mixed rows, so the estimate is likely high.
+
+Views of the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The core is signed off in two extracted views. signoff/galpeak.toml extracts it with capacitance only and runs
+every channel bench on it, the mismatch rows and the planted faults included. signoff/galpeak_rc.toml adds Magic's
+wiring resistance (several thousand resistors) and runs the channel benches at the four corners with nominal
+devices. The Results table gives both views side by side. With resistance the gain is 0.5 to 0.8 % lower and
+ENC 1.5 to 2.4 % higher, the phase margins 1 to 6 degrees higher, and every row met in the capacitance view is met
+there too. signoff/preamp.toml judges the core alone with its resistance: DRC, LVS and its input impedance with
+its bias, the detector and the shaper's input network as load.
 
 Changes for 1.2 V and one threshold
 -----------------------------------
@@ -658,46 +861,47 @@ pulse (headroom and linearity benches).
   regulation NMOS's Vgs less the shift's Vsg, and because the N and P thresholds move together it stays at 0.18 to
   0.22 V over the corners. The regulation NMOS, its cascode and its load keep at least 73.8 mV (fast_hot,
   regulation_saturation).
-- **DC lift at the Rf tap.** At fast_hot M1's Vgs falls to 0.23 V, which leaves the output too low for x and M2.
+- **DC lift at the Rf tap.** At fast_hot M1's Vgs falls to 0.24 V, which leaves the output too low for x and M2.
   A low-threshold input device would have given that room. Here a small sink at a tap of Rf draws a DC current
   from the output through the short part of Rf, which lifts the output above the input by 0.13 V at slow_cold to
   0.25 V at fast_hot. The tap sits 28 um into the 439 um strip, and only about a sixteenth of the sink's noise
-  current reaches the input. The whole stack keeps at least 41.7 mV (slow_cold, stack_saturation) and 37.8 mV in
+  current reaches the input. The whole stack keeps at least 43.3 mV (slow_cold, stack_saturation) and 39.2 mV in
   20 mismatch seeds there. The replica that sets the shaper's DC copy carries a matched lift and tracks the
   output within 3.9 mV (slow_hot, replica_tracking).
 - **PMOS follower and its output window.** The follower's source sits a Vsg above the shaper output, so at 1.08 V
   the shaper output has only about 0.25 to 0.45 V to move in. The follower runs at a high gm/ID (22) for a small
   Vsg, at two thirds of its replica's current density, and its current source keeps at least 40.3 mV (fast_hot,
-  follower_source_saturation). The output keeps 0.182 V from vdd at tt, its least, and 0.756 V above vss
+  follower_source_saturation). The output keeps 0.182 V from vdd at tt, its least, and 0.754 V above vss
   (slow_hot) over the 0 to 50 fC sweep (output_high_margin and output_low_margin), against 0.1 V each.
 - **Baseline reference.** The window's top moves with vdd and the follower's Vsg, so the baseline is vdd less the
   Vsg of a replica of the follower device less a drop that stays flat over temperature. The output baseline then
-  stays 0.182 to 0.192 V below vdd at every corner, and 0.180 V in 20 mismatch seeds at slow_cold
+  stays 0.182 to 0.192 V below vdd at every corner, and 0.183 V in 20 mismatch seeds at slow_cold
   (output_high_margin_mismatch), with the nonlinearity at most 0.13 % FS.
 - **OTA inputs pulled down.** With the preamplifier output and the DC copy near 0.5 V, the OTA's inputs would sit
   where the PMOS pair leaves its tail in triode at slow_cold. The summing node is pulled down by 120 kOhm and its
   copy at the positive input by a matched 1.2 MOhm, and the pair sits in its own well tied to the tail. The tail
-  keeps at least 81.7 mV (slow_hot) and 116.1 mV at slow_cold (ota_tail_saturation).
+  keeps at least 81.6 mV (slow_hot) and 116.1 mV at slow_cold (ota_tail_saturation).
 
 The design notes keep the failures met on the way to these figures, each with its cause and fix.
 
 Not met and not run
 -------------------
 
-- **ENC at typical, stretch row.** 1953 e- rms at tt against 1800 e-. The stretch row gates nothing, and the
-  limit of 2400 e- is met at every corner (2217 e- at slow_hot).
+- **ENC at typical, stretch row.** 1929 e- rms at tt against 1800 e-. The stretch row gates nothing, and the
+  limit of 2400 e- is met at every corner (2195 e- at slow_hot).
 - **Overload recovery, stretch row.** 500 ns after a 1 pC signal the output is still 1.4 % (fast_hot) to
-  19.8 % (slow_cold) of full scale from its baseline, 6.2 % at tt, against 1 %. Noise was kept lower at the cost
+  19.7 % (slow_cold) of full scale from its baseline, 6.2 % at tt, against 1 %. Noise was kept lower at the cost
   of this residual.
 - **Gain shift on a package.** With two channels on shared bonds of 1 nH and 0.5 ohm and the follower on its own
-  supply pair, the gain moves by 0.50 to 0.78 % over the corners against 0.5 %, and only slow_cold meets it
+  supply pair, the gain moves by 0.47 to 0.72 % over the corners against 0.5 %, and only slow_cold meets it
   (package bench in the CI run named under Results, core extracted for capacitance). The crosstalk into a quiet
-  channel, 0.51 to 0.86 %, meets its 1 %. The design notes give the cause, in section Input ground and package.
+  channel, 0.49 to 0.82 %, meets its 1 %. The design notes give the cause, in section Input ground and package.
 - **Noise under mismatch.** Not run. ENC is simulated at the four corners with nominal devices only.
-- **Supply rejection.** Not run, and no bench measures it. The baseline is referred to vdd, so the output follows
-  the supply closely. The only figures are from the schematic while the baseline filter was sized, where the
-  output followed vdd with a gain of 0.96 at 10 kHz and 0.61 at 10 MHz at tt (design notes, section Bias and
-  follower).
+- **Supply rejection.** 2.68 dB (fast_hot) to 6.27 dB (slow_hot) from 1 to 100 MHz against the project's own
+  20 dB, with the core extracted for capacitance, and 2.85 to 6.70 dB with its wiring resistance. The row stands
+  in signoff/pending, and the cause is given under Supply rejection.
+- **Shallow supply dips.** The bias filters' bypass re-arms when vdd falls below about 0.3 V. Dips that stay
+  above that were not simulated.
 - Leakage compensation and a time-of-arrival discriminator are not part of this channel.
 
 Channel model
@@ -749,40 +953,40 @@ the model is compared with. A run or a fit that fails stops the bench.
      - shaper zero (ns)
      - follower gain
    * - tt
-     - 885
-     - 1.65
-     - 7.39
-     - 133.2
-     - 0.490
-     - -0.791
-     - 62.8
-     - 0.975
+     - 839
+     - 1.71
+     - 7.46
+     - 132.6
+     - 0.492
+     - -0.795
+     - 62.3
+     - 0.974
    * - slow_cold
-     - 831
-     - 1.20
-     - 6.74
-     - 140.9
-     - 0.540
-     - -0.789
-     - 75.2
+     - 792
+     - 1.27
+     - 6.81
+     - 140.3
+     - 0.541
+     - -0.793
+     - 74.7
      - 0.978
    * - slow_hot
-     - 733
-     - 1.21
-     - 7.12
-     - 148.2
-     - 0.541
-     - -0.788
-     - 76.6
+     - 687
+     - 1.26
+     - 7.20
+     - 147.6
+     - 0.542
+     - -0.792
+     - 76.1
      - 0.973
    * - fast_hot
-     - 890
-     - 2.13
-     - 8.11
-     - 124.3
-     - 0.441
-     - -0.790
-     - 51.5
+     - 837
+     - 2.16
+     - 8.18
+     - 123.7
+     - 0.442
+     - -0.795
+     - 51.1
      - 0.969
 
 The model against the transistors at 47 pF (model bench, CI run named under Results; the nonlinearity of the
@@ -798,41 +1002,41 @@ transistors is the linearity bench's, the model's is over 1 to 50 fC in 1 fC ste
      - nonlinearity, model / transistors (% FS)
      - ENC, model / transistors (e- rms)
    * - tt
-     - 29.68 / 29.72
-     - 0.14
-     - 29.4 / 29.3
-     - 0.060 / 0.058
-     - 1886 / 1932
+     - 29.97 / 30.06
+     - 0.27
+     - 28.5 / 28.3
+     - 0.054 / 0.060
+     - 1951 / 1933
    * - slow_cold
-     - 26.74 / 26.79
-     - 0.19
-     - 29.6 / 29.4
-     - 0.034 / 0.043
-     - 1713 / 1756
+     - 27.11 / 27.21
+     - 0.34
+     - 28.4 / 28.2
+     - 0.029 / 0.041
+     - 1765 / 1753
    * - slow_hot
-     - 26.54 / 26.57
-     - 0.10
-     - 30.1 / 30.0
-     - 0.046 / 0.026
-     - 2143 / 2200
+     - 26.82 / 26.88
+     - 0.22
+     - 29.1 / 29.0
+     - 0.041 / 0.027
+     - 2205 / 2200
    * - fast_hot
-     - 32.04 / 32.18
-     - 0.43
-     - 31.2 / 30.9
-     - 0.120 / 0.123
-     - 2096 / 2139
+     - 32.22 / 32.41
+     - 0.58
+     - 30.5 / 30.1
+     - 0.118 / 0.135
+     - 2171 / 2143
 
-The row model_agreement (at most 3 %) is met at every corner with 0.43 % at most. The gain error is taken against
-the same chain with an ideal charge amplifier (a 10 fC step of Q/Cf decaying with Rf Cf), so it holds both the
-finite loop gain and the ballistic deficit of the closed-loop rise. With 47 pF the rise, about 7 ns, is close to
-the shaper's time constants and makes most of the 29 to 31 %. The shaper's gain was set on the simulated chain,
-so the conversion gain row holds it. The low-frequency part alone, (Ct + Cf)/(a0 Cf), is 12.6 % at tt.
+The row model_agreement (at most 3 %) is met at every corner with 0.58 % at most (fast_hot), where the
+preamplifier rebuilt from its open loop differs most from the simulated closed loop. The gain error is taken
+against the same chain with an ideal charge amplifier (a 10 fC step of Q/Cf decaying with Rf Cf), so it holds
+both the finite loop gain and the ballistic deficit of the closed-loop rise. With 47 pF the rise, about 7 ns, is
+close to the shaper's time constants and makes most of the 28 to 31 %. The shaper's gain was set on the simulated
+chain, so the conversion gain row holds it. The low-frequency part alone, (Ct + Cf)/(a0 Cf), is 13.4 % at tt.
 
-The transistor ENC in this table is the integrated ``.noise`` of the model bench's own run over its 10 fC peak, so
-it differs from the noise bench's by under 0.5 %. The model reads 2 to 3 % low, because its six sources fit the
-simulated output spectra to about 22 % rms, and the rest of the noise lies below 300 kHz where the CR-RC weights
-it little. The rows model_enc and model_nonlinearity hold the model's own figures to the specification's limits,
-because the sweeps below rest on them.
+The transistor ENC in this table is the integrated ``.noise`` of the model bench's own whole-channel run over its
+10 fC peak, so it differs from the noise bench's by under 0.5 %. The model's ENC, from the block densities under
+Noise densities, is 0.3 to 1.3 % above it. The rows model_enc and model_nonlinearity hold the model's own figures
+to the specification's limits, because the sweeps below rest on them.
 
 .. image:: enc_cdet.png
 
@@ -845,7 +1049,11 @@ Limits of the model:
 - It is linear apart from the static curves at the peak, so it does not show slewing, overload or the recovery
   from it.
 - Cin falls from about 11 pF at 1 kHz to 7 pF above 10 MHz (Miller effect at x), and the model keeps one value,
-  weighted to the pulse band. Its spread over that band is 32 to 38 %.
-- The open-loop fit leaves at most 3.2 % weighted error, the shaper's 1.5 % and the follower's 0.2 %. The
-  preamplifier rebuilt from the open loop meets the simulated closed loop within 2 to 3.2 % at 0 and 47 pF, and
-  the bench stops if it misses by more than 10 %.
+  weighted to the pulse band. Its spread over that band is 8 to 16 %.
+- The open-loop fit leaves at most 3.0 % weighted error, the shaper's 1.5 % and the follower's 0.2 %. The
+  preamplifier rebuilt from the open loop meets the simulated closed-loop preamplifier within 1.3 to 1.8 %, and
+  the bench stops if it misses by more than 10 %. The network that stands for the preamplifier's output
+  impedance in the shaper's deck fits it within 4.6 %.
+- The white and 1/f forms follow the block noise spectra only roughly, within 18 to 22 % rms for the
+  preamplifier and the shaper and 62 to 65 % for the follower, whose input noise falls over the whole band. The
+  integrated output noise, which sets the ENC, agrees far better (Noise densities).

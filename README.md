@@ -41,51 +41,57 @@ transistors' figures. `make model-sweeps` runs it over detector capacitance and 
 `doc/model_sweeps.rst`. Two planted circuit faults must fail their rows in the sign-off run: a pole-zero resistor
 at the wrong width (pulse_tail) and a bias filter capacitor on the wrong side of its resistor (model_enc).
 
+The channel is also run on a real supply. The function bench starts it from 0 V and again after supply dropouts
+of 1, 3 and 20 us, and the start-up row takes the slowest case. The supply bench puts ac on vdd and vddo and holds
+the rejection from 1 to 100 MHz to 20 dB, a row of the project's own, which is not met and stands in
+`signoff/pending`. The power bench also gives the supply current of each block.
+
 The rows below are those of `signoff/galpeak.limits.toml` and `signoff/preamp.limits.toml`, plus the project's
 own rows in `signoff/galpeak.toml`. Each names the netlist it was met on. A row still open is listed with its
 reason in `signoff/pending`, and the runs at the crossings of the specification's ranges are in
 `doc/crossings.rst`.
 
 <!-- results start -->
-From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 mismatch seeds at the corners that each mismatch row names), signoff/galpeak_rc.toml (core extracted with its wiring resistance, nominal devices) and signoff/preamp.toml (the core alone, with wiring resistance), the CI run of a clean clone at commit f6f13e7, at tt, slow_cold, slow_hot and fast_hot. galpeak_rc and preamp ended SIGNOFF PASS, and galpeak ended SIGNOFF OPEN with package_gain_shift as its one missed row, which stands in signoff/pending. The worst value is the one nearest its limit.
+From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 mismatch seeds at the corners that each mismatch row names), signoff/galpeak_rc.toml (core extracted with its wiring resistance, nominal devices) and signoff/preamp.toml (the core alone, with wiring resistance), the CI run of a clean clone at commit 081fdfa, at tt, slow_cold, slow_hot and fast_hot. preamp ended SIGNOFF PASS. galpeak ended SIGNOFF OPEN with package_gain_shift and supply_rejection missed, and galpeak_rc ended SIGNOFF OPEN with supply_rejection missed. Each missed row stands in signoff/pending. The worst value is the one nearest its limit.
 
 | row | limit | tt | worst (where) | tt, with resistance | worst, with resistance (where) | status |
 |---|---|---|---|---|---|---|
-| conversion_gain | >= 2.55 and <= 3.45 mV/fC | 2.947 | 2.643 (slow_hot) | 2.93 | 2.628 (slow_hot) | met, schematic, preamp extracted; with resistance met |
-| peaking_time | >= 14 and <= 26 ns | 19.97 | 24.12 (slow_cold) | 20.05 | 24.2 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| nonlinearity | <= 1 % FS | 0.05502 | 0.1291 (fast_hot) | 0.05664 | 0.1357 (fast_hot) | met, schematic, preamp extracted; with resistance met |
-| output_low_margin | >= 0.1 V | 0.8696 | 0.7559 (slow_hot) | 0.8716 | 0.7577 (slow_hot) | met, schematic, preamp extracted; with resistance met |
-| output_high_margin | >= 0.1 V | 0.1822 | 0.1822 (tt) | 0.181 | 0.181 (tt) | met, schematic, preamp extracted; with resistance met |
-| stack_saturation | >= 0 mV | 71.59 | 41.72 (slow_cold) | 69.71 | 40.68 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| enc | <= 2400 e- rms | 1953 | 2217 (slow_hot) | 1990 | 2251 (slow_hot) | met, schematic, preamp extracted; with resistance met |
-| enc_typical_stretch | <= 1800 e- rms | 1953 | 1953 (tt) | 1990 | 1990 (tt) | stretch, not met, schematic, preamp extracted; with resistance stretch, not met |
-| input_impedance | <= 250 ohm | 141 | 175.8 (slow_cold) | 143.4 | 178.2 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| preamp_phase_margin_cdet0 | >= 50 deg | 70.44 | 66.87 (slow_cold) | 71.73 | 68.85 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| preamp_phase_margin_cdet47 | >= 50 deg | 96.72 | 95.61 (slow_cold) | 96.54 | 95.51 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| cascode_phase_margin | >= 50 deg | 64 | 61.38 (slow_cold) | 69.25 | 67 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| shaper_phase_margin | >= 50 deg | 84.34 | 84.34 (tt) | 84.31 | 84.31 (tt) | met, schematic, preamp extracted; with resistance met |
+| conversion_gain | >= 2.55 and <= 3.45 mV/fC | 3.006 | 2.688 (slow_hot) | 2.988 | 2.672 (slow_hot) | met, schematic, preamp extracted; with resistance met |
+| peaking_time | >= 14 and <= 26 ns | 19.9 | 24.06 (slow_cold) | 20 | 24.15 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| nonlinearity | <= 1 % FS | 0.05964 | 0.1345 (fast_hot) | 0.06149 | 0.141 (fast_hot) | met, schematic, preamp extracted; with resistance met |
+| output_low_margin | >= 0.1 V | 0.8667 | 0.7536 (slow_hot) | 0.8686 | 0.7555 (slow_hot) | met, schematic, preamp extracted; with resistance met |
+| output_high_margin | >= 0.1 V | 0.1823 | 0.1823 (tt) | 0.1811 | 0.1811 (tt) | met, schematic, preamp extracted; with resistance met |
+| stack_saturation | >= 0 mV | 73.42 | 43.32 (slow_cold) | 71.52 | 42.28 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| enc | <= 2400 e- rms | 1929 | 2195 (slow_hot) | 1967 | 2230 (slow_hot) | met, schematic, preamp extracted; with resistance met |
+| enc_typical_stretch | <= 1800 e- rms | 1929 | 1929 (tt) | 1967 | 1967 (tt) | stretch, not met, schematic, preamp extracted; with resistance stretch, not met |
+| input_impedance | <= 250 ohm | 140.1 | 175.2 (slow_cold) | 142.9 | 178 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| preamp_phase_margin_cdet0 | >= 50 deg | 69.86 | 66.35 (slow_cold) | 71.16 | 68.34 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| preamp_phase_margin_cdet47 | >= 50 deg | 95.15 | 94.19 (slow_cold) | 94.95 | 94.06 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| cascode_phase_margin | >= 50 deg | 63.87 | 61.23 (slow_cold) | 69.1 | 66.84 (slow_cold) | met, schematic, preamp extracted; with resistance met |
+| shaper_phase_margin | >= 50 deg | 84.35 | 84.35 (tt) | 84.32 | 84.32 (tt) | met, schematic, preamp extracted; with resistance met |
 | power | <= 5 mW | 4.367 | 4.367 (tt) | 4.315 | 4.315 (tt) | met, schematic, preamp extracted; with resistance met |
-| function_typical | >= 2.55 and <= 3.45 mV/fC | 2.947 | 2.947 (tt) | - | - | met, schematic, preamp extracted |
-| function | >= 2.55 and <= 3.45 mV/fC | 2.947 | 2.644 (slow_hot) | - | - | met, schematic, preamp extracted |
-| startup | <= 10 us | 6.032 | 7.896 (slow_cold) | - | - | met, schematic, preamp extracted |
-| model_agreement | <= 3 % | 0.2202 | 0.5415 (fast_hot) | - | - | met, model from schematic, preamp extracted |
-| overload_recovery_stretch | <= 1 % FS | 6.195 | 19.76 (slow_cold) | - | - | stretch, not met, schematic, preamp extracted |
-| output_high_margin_mismatch | >= 0.1 V | - | 0.1804 (slow_cold sample 18) | - | - | met, schematic, preamp extracted |
-| output_low_margin_mismatch | >= 0.1 V | - | 0.7525 (slow_cold sample 13) | - | - | met, schematic, preamp extracted |
-| nonlinearity_mismatch | <= 1 % FS | - | 0.0389 (slow_cold sample 20) | - | - | met, schematic, preamp extracted |
-| conversion_gain_mismatch | >= 2.55 and <= 3.45 mV/fC | - | 2.65 (slow_cold sample 7) | - | - | met, schematic, preamp extracted |
-| stack_saturation_mismatch | >= 0 mV | - | 37.8 (slow_cold sample 18) | - | - | met, schematic, preamp extracted |
+| function_typical | >= 2.55 and <= 3.45 mV/fC | 3.005 | 3.005 (tt) | - | - | met, schematic, preamp extracted |
+| function | >= 2.55 and <= 3.45 mV/fC | 3.005 | 2.688 (slow_hot) | - | - | met, schematic, preamp extracted |
+| startup | <= 10 us | 6.047 | 7.901 (slow_cold) | - | - | met, schematic, preamp extracted |
+| model_agreement | <= 3 % | 0.2719 | 0.5795 (fast_hot) | - | - | met, model from schematic, preamp extracted |
+| overload_recovery_stretch | <= 1 % FS | 6.209 | 19.74 (slow_cold) | - | - | stretch, not met, schematic, preamp extracted |
+| output_high_margin_mismatch | >= 0.1 V | - | 0.1832 (slow_cold sample 15) | - | - | met, schematic, preamp extracted |
+| output_low_margin_mismatch | >= 0.1 V | - | 0.7467 (slow_cold sample 20) | - | - | met, schematic, preamp extracted |
+| nonlinearity_mismatch | <= 1 % FS | - | 0.04394 (slow_cold sample 6) | - | - | met, schematic, preamp extracted |
+| conversion_gain_mismatch | >= 2.55 and <= 3.45 mV/fC | - | 2.688 (slow_cold sample 8) | - | - | met, schematic, preamp extracted |
+| stack_saturation_mismatch | >= 0 mV | - | 39.21 (slow_cold sample 18) | - | - | met, schematic, preamp extracted |
 | regulation_saturation | >= 0 mV | 136 | 73.85 (fast_hot) | 137.1 | 75.43 (fast_hot) | met, schematic, preamp extracted; with resistance met |
 | replica_tracking | <= 10 mV | 1.925 | 3.938 (slow_hot) | 3.41 | 5.343 (slow_hot) | met, schematic, preamp extracted; with resistance met |
-| ota_tail_saturation | >= 0 mV | 189.2 | 81.68 (slow_hot) | 189.5 | 81.95 (slow_hot) | met, schematic, preamp extracted; with resistance met |
-| follower_source_saturation | >= 0 mV | 63.59 | 40.25 (fast_hot) | 62.45 | 38.51 (fast_hot) | met, schematic, preamp extracted; with resistance met |
-| replica_phase_margin | >= 50 deg | 63.32 | 62.72 (fast_hot) | 63.64 | 62.97 (fast_hot) | met, schematic, preamp extracted; with resistance met |
-| pulse_tail | <= 1 % | 0.2666 | 0.5951 (slow_cold) | 0.2605 | 0.582 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| model_enc | <= 2400 e- rms | 1915 | 2169 (slow_hot) | - | - | met, model from schematic, preamp extracted |
-| model_nonlinearity | <= 1 % FS | 0.06119 | 0.127 (fast_hot) | - | - | met, model from schematic, preamp extracted |
-| package_gain_shift | <= 0.5 % | 0.628 | 0.7782 (fast_hot) | - | - | pending, schematic, preamp extracted |
-| package_crosstalk | <= 1 % | 0.679 | 0.8602 (fast_hot) | - | - | met, schematic, preamp extracted |
-| preamp_input_impedance | <= 250 ohm | 143.4 | 178.2 (slow_cold) | - | - | met, extracted layout with wiring resistance |
+| ota_tail_saturation | >= 0 mV | 189.2 | 81.63 (slow_hot) | 189.5 | 81.9 (slow_hot) | met, schematic, preamp extracted; with resistance met |
+| follower_source_saturation | >= 0 mV | 63.66 | 40.23 (fast_hot) | 62.52 | 38.49 (fast_hot) | met, schematic, preamp extracted; with resistance met |
+| replica_phase_margin | >= 50 deg | 63.33 | 62.72 (fast_hot) | 63.63 | 62.96 (fast_hot) | met, schematic, preamp extracted; with resistance met |
+| pulse_tail | <= 1 % | 0.2122 | 0.3654 (slow_hot) | 0.213 | 0.4011 (slow_hot) | met, schematic, preamp extracted; with resistance met |
+| supply_rejection | >= 20 dB | 4.413 | 2.685 (fast_hot) | 4.631 | 2.848 (fast_hot) | pending, schematic, preamp extracted; with resistance pending |
+| model_enc | <= 2400 e- rms | 1951 | 2205 (slow_hot) | - | - | met, model from schematic, preamp extracted |
+| model_nonlinearity | <= 1 % FS | 0.05406 | 0.118 (fast_hot) | - | - | met, model from schematic, preamp extracted |
+| package_gain_shift | <= 0.5 % | 0.5872 | 0.7239 (fast_hot) | - | - | pending, schematic, preamp extracted |
+| package_crosstalk | <= 1 % | 0.6483 | 0.8189 (fast_hot) | - | - | met, schematic, preamp extracted |
+| preamp_input_impedance | <= 250 ohm | 142.9 | 178 (slow_cold) | - | - | met, extracted layout with wiring resistance |
 <!-- results end -->
 
 ## Using it
