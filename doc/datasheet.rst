@@ -742,7 +742,7 @@ Main curves
 -----------
 
 The plots are generated files. ``make plots`` runs the benches through ``signoff sim`` on the channel with the
-core extracted and the other cells as schematics, and redraws them. Those here were made at commit 966ebe8, whose
+core extracted and the other cells as schematics, and redraws them. Those here were made at commit 081fdfa, whose
 cells are those of the CI run above, and the figures printed in them equal that run's to the digits shown.
 
 .. image:: pulse_corners.png
@@ -797,7 +797,7 @@ Loop bench of the CI run named under Results, core extracted for capacitance. Wi
 margins are 1 to 6 degrees higher (Results).
 
 ENC is taken from ``.noise`` at the output with the leakage shot noise, over the 10 fC peak of the same run (noise
-bench at tt, detector set by ``--at cdet=...``, from ``make plots`` at commit 966ebe8).
+bench at tt, detector set by ``--at cdet=...``, from ``make plots`` at commit 081fdfa).
 
 .. list-table::
    :header-rows: 1
