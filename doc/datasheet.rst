@@ -143,7 +143,8 @@ Supply current
 
 The channel draws 3.64 mA at tt, 4.37 mW, against the specification's 5 mW at typical. The preamplifier core
 takes four fifths of it, most of that in M1 and the split source. The follower alone runs on vddo. Power rises to
-7.5 mW at fast_hot, where the reference's currents rise with the faster devices and the higher supply. The
+7.5 mW at fast_hot, where the constant-gm reference's current, set by its resistor and the devices' mobility, rises
+with the bcs resistors and the heat, and the supply is 1.32 V. The
 specification gives power at typical only.
 
 .. list-table::
