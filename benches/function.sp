@@ -1,4 +1,4 @@
-galpeak function bench: supply ramp from 0 V in 1 us, and after dropouts of 1, 3 and 20 us, then 1, 10 and 50 fC
+galpeak function bench: supply ramp from 0 V, dropouts of 1, 3 and 20 us, sags to 0.6 and 0.8 V, a slow ramp-down, then 1, 10 and 50 fC
 
 .include benches/sensor.spice
 .include cells/shaper.spice
@@ -19,16 +19,21 @@ Rguide50 guide50 vss 1meg
 .ends signals
 
 * SUPPLY
-* A cold start, then dropouts to 0 V for 1, 3 and 20 us with 1 us ramps, each after 30 us at vdd. The supply
-* ramps up from 0 V at 0, 33, 68 and 120 us.
-vdd vdd 0 pwl(0 0 1u {vdd} 31u {vdd} 32u 0 33u 0 34u {vdd} 64u {vdd} 65u 0 68u 0 69u {vdd}
-+ 99u {vdd} 100u 0 120u 0 121u {vdd})
+* A cold start, then dropouts to 0 V for 1, 3 and 20 us and sags to 0.6 and 0.8 V held 2 us, all with 1 us ramps,
+* and a ramp down to 0 V over 20 us held 1 us. Each disturbance starts 16 us after the previous return, once that
+* case's signals have passed. The supply ramps up at 0, 18, 38, 75, 94, 113 and 150 us.
+vdd vdd 0 pwl(0 0 1u {vdd} 16u {vdd} 17u 0 18u 0 19u {vdd} 34u {vdd} 35u 0 38u 0 39u {vdd}
++ 54u {vdd} 55u 0 75u 0 76u {vdd} 91u {vdd} 92u 0.6 94u 0.6 95u {vdd} 110u {vdd} 111u 0.8 113u 0.8 114u {vdd}
++ 129u {vdd} 149u 0 150u 0 151u {vdd})
 
 Xsensor pad 0 sensor
 Xcold pad 0 signals start=14u
-Xdropout1 pad 0 signals start=47u
-Xdropout3 pad 0 signals start=82u
-Xdropout20 pad 0 signals start=134u
+Xdropout1 pad 0 signals start=32u
+Xdropout3 pad 0 signals start=52u
+Xdropout20 pad 0 signals start=89u
+Xsag06 pad 0 signals start=108u
+Xsag08 pad 0 signals start=127u
+Xrampdown pad 0 signals start=164u
 Xchannel pad out vdd 0 0 vdd 0 channel
 Cload out 0 2p
 
@@ -39,7 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vdd)
-tran 0.1n 135.2u 0 20n uic
+tran 0.1n 165.4u 0 20n uic
 let supply_current = -i(vdd)
 wrdata function.txt v(out) supply_current
 .endc

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 
 * PREAMPLIFIER LOOP, NO DETECTOR
 Xsensor_cdet0 in_cdet0 0 sensor cdet=0
-Xbias_cdet0 ipre_cdet0 iota_cdet0 ifol_cdet0 base_cdet0 vdd 0 bias
+Xbias_cdet0 ipre_cdet0 iota_cdet0 ifol_cdet0 base_cdet0 vdd vdd 0 bias
 Xprebias_cdet0 ipre_cdet0 sg_cdet0 sb_cdet0 lb_cdet0 lf_cdet0 vcp_cdet0 vmc_cdet0 vdd 0 preamp_bias
 Xpre_cdet0 in_cdet0 fb_cdet0 pre_cdet0 reg_cdet0 reg_cdet0 rep_cdet0 rg_cdet0 rg_cdet0 ipre_cdet0 sg_cdet0 sb_cdet0 lb_cdet0 lf_cdet0 vcp_cdet0 vmc_cdet0 vdd 0 0 preamp
 Vprobe_cdet0 fb_cdet0 in_cdet0 dc 0 ac 1
@@ -18,7 +18,7 @@ Cload_cdet0 out_cdet0 0 2p
 
 * PREAMPLIFIER LOOP, 47 PF DETECTOR
 Xsensor_cdet47 in_cdet47 0 sensor cdet=47p
-Xbias_cdet47 ipre_cdet47 iota_cdet47 ifol_cdet47 base_cdet47 vdd 0 bias
+Xbias_cdet47 ipre_cdet47 iota_cdet47 ifol_cdet47 base_cdet47 vdd vdd 0 bias
 Xprebias_cdet47 ipre_cdet47 sg_cdet47 sb_cdet47 lb_cdet47 lf_cdet47 vcp_cdet47 vmc_cdet47 vdd 0 preamp_bias
 Xpre_cdet47 in_cdet47 fb_cdet47 pre_cdet47 reg_cdet47 reg_cdet47 rep_cdet47 rg_cdet47 rg_cdet47 ipre_cdet47 sg_cdet47 sb_cdet47 lb_cdet47 lf_cdet47 vcp_cdet47 vmc_cdet47 vdd 0 0 preamp
 Vprobe_cdet47 fb_cdet47 in_cdet47 dc 0 ac 1
@@ -29,7 +29,7 @@ Cload_cdet47 out_cdet47 0 2p
 
 * REGULATED CASCODE LOOP, NO DETECTOR
 Xsensor_cascode_cdet0 in_cascode_cdet0 0 sensor cdet=0
-Xbias_cascode_cdet0 ipre_cascode_cdet0 iota_cascode_cdet0 ifol_cascode_cdet0 base_cascode_cdet0 vdd 0 bias
+Xbias_cascode_cdet0 ipre_cascode_cdet0 iota_cascode_cdet0 ifol_cascode_cdet0 base_cascode_cdet0 vdd vdd 0 bias
 Xprebias_cascode_cdet0 ipre_cascode_cdet0 sg_cascode_cdet0 sb_cascode_cdet0 lb_cascode_cdet0 lf_cascode_cdet0 vcp_cascode_cdet0 vmc_cascode_cdet0 vdd 0 preamp_bias
 Xpre_cascode_cdet0 in_cascode_cdet0 in_cascode_cdet0 pre_cascode_cdet0 reg_cascode_cdet0 cas_cascode_cdet0 rep_cascode_cdet0 rg_cascode_cdet0 rg_cascode_cdet0 ipre_cascode_cdet0 sg_cascode_cdet0 sb_cascode_cdet0 lb_cascode_cdet0 lf_cascode_cdet0 vcp_cascode_cdet0 vmc_cascode_cdet0 vdd 0 0 preamp
 Vprobe_cascode_cdet0 reg_cascode_cdet0 cas_cascode_cdet0 dc 0 ac 1
@@ -40,7 +40,7 @@ Cload_cascode_cdet0 out_cascode_cdet0 0 2p
 
 * REGULATED CASCODE LOOP, 47 PF DETECTOR
 Xsensor_cascode_cdet47 in_cascode_cdet47 0 sensor cdet=47p
-Xbias_cascode_cdet47 ipre_cascode_cdet47 iota_cascode_cdet47 ifol_cascode_cdet47 base_cascode_cdet47 vdd 0 bias
+Xbias_cascode_cdet47 ipre_cascode_cdet47 iota_cascode_cdet47 ifol_cascode_cdet47 base_cascode_cdet47 vdd vdd 0 bias
 Xprebias_cascode_cdet47 ipre_cascode_cdet47 sg_cascode_cdet47 sb_cascode_cdet47 lb_cascode_cdet47 lf_cascode_cdet47 vcp_cascode_cdet47 vmc_cascode_cdet47 vdd 0 preamp_bias
 Xpre_cascode_cdet47 in_cascode_cdet47 in_cascode_cdet47 pre_cascode_cdet47 reg_cascode_cdet47 cas_cascode_cdet47 rep_cascode_cdet47 rg_cascode_cdet47 rg_cascode_cdet47 ipre_cascode_cdet47 sg_cascode_cdet47 sb_cascode_cdet47 lb_cascode_cdet47 lf_cascode_cdet47 vcp_cascode_cdet47 vmc_cascode_cdet47 vdd 0 0 preamp
 Vprobe_cascode_cdet47 reg_cascode_cdet47 cas_cascode_cdet47 dc 0 ac 1
@@ -51,7 +51,7 @@ Cload_cascode_cdet47 out_cascode_cdet47 0 2p
 
 * SHAPER LOOP
 Xsensor_shaper in_shaper 0 sensor cdet=47p
-Xbias_shaper ipre_shaper iota_shaper ifol_shaper base_shaper vdd 0 bias
+Xbias_shaper ipre_shaper iota_shaper ifol_shaper base_shaper vdd vdd 0 bias
 Xprebias_shaper ipre_shaper sg_shaper sb_shaper lb_shaper lf_shaper vcp_shaper vmc_shaper vdd 0 preamp_bias
 Xpre_shaper in_shaper in_shaper pre_shaper reg_shaper reg_shaper rep_shaper rg_shaper rg_shaper ipre_shaper sg_shaper sb_shaper lb_shaper lf_shaper vcp_shaper vmc_shaper vdd 0 0 preamp
 Xshaper_shaper pre_shaper sh_shaper fb_shaper rep_shaper base_shaper iota_shaper vdd 0 shaper
@@ -62,7 +62,7 @@ Cload_shaper out_shaper 0 2p
 
 * REPLICA LOOP, 47 PF DETECTOR
 Xsensor_replica in_replica 0 sensor cdet=47p
-Xbias_replica ipre_replica iota_replica ifol_replica base_replica vdd 0 bias
+Xbias_replica ipre_replica iota_replica ifol_replica base_replica vdd vdd 0 bias
 Xprebias_replica ipre_replica sg_replica sb_replica lb_replica lf_replica vcp_replica vmc_replica vdd 0 preamp_bias
 Xpre_replica in_replica in_replica pre_replica reg_replica reg_replica rep_replica rg_replica rf_replica ipre_replica sg_replica sb_replica lb_replica lf_replica vcp_replica vmc_replica vdd 0 0 preamp
 Vprobe_replica rf_replica rg_replica dc 0 ac 1

@@ -38,6 +38,7 @@ PATHS = {
     "preamp": ["xchannel", "xpre"],
     "preamp_bias": ["xchannel", "xprebias"],
     "shaper": ["xchannel", "xshaper"],
+    "shaper_network": ["xchannel", "xshaper", "xnetwork"],
     "ota": ["xchannel", "xshaper", "xota"],
     "follower": ["xchannel", "xfollower"],
     "bias": ["xchannel", "xbias"],

@@ -439,9 +439,10 @@ def bench_power(folder):
     return figures
 
 
-# start of each supply ramp from 0 V in the function deck: the cold start, then the returns after dropouts of 1, 3
-# and 20 us; each case's signals start 14 us after its ramp
-FUNCTION_CASES = {"cold": 0.0, "dropout_1us": 33e-6, "dropout_3us": 68e-6, "dropout_20us": 120e-6}
+# start of each supply ramp up in the function deck: the cold start, the returns after dropouts of 1, 3 and 20 us,
+# after sags to 0.6 and 0.8 V and after a slow ramp down; each case's signals start 14 us after its ramp
+FUNCTION_CASES = {"cold": 0.0, "dropout_1us": 18e-6, "dropout_3us": 38e-6, "dropout_20us": 75e-6, "sag_0v6": 94e-6,
+                  "sag_0v8": 113e-6, "ramp_down": 150e-6}
 FUNCTION_SIGNAL = 14e-6
 FUNCTION_GAIN_CENTRE = 3.0
 

@@ -19,7 +19,7 @@ Vpre split vdd_pre 0
 Vshaper split vdd_shaper 0
 Vfollower split vdd_follower 0
 Xsensor_split pad_split 0 sensor
-Xbias ipreamp iota ifollower baseline vdd_bias 0 bias
+Xbias ipreamp iota ifollower baseline vdd_bias vdd_bias 0 bias
 Xprebias ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd_prebias 0 preamp_bias
 Xpre pad_split pad_split preout regulation regulation replica replicagate replicagate ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd_pre 0 0 preamp
 Xshaper preout shaped shaped replica baseline iota vdd_shaper 0 shaper

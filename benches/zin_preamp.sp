@@ -4,6 +4,7 @@ galpeak preamplifier input impedance: the core with its bias, the 47 pF detector
 .include cells/bias.spice
 .include cells/preamp_bias.spice
 .include cells/ota.spice
+.include cells/shaper_network.spice
 .include cells/follower.spice
 .include cells/shaper.spice
 
@@ -12,7 +13,7 @@ Xsensor pad 0 sensor
 Idrive 0 pad dc 0 ac 1
 Vprobe pad pin dc 0
 
-Xbias ipreamp iota ifollower baseline vdd 0 bias
+Xbias ipreamp iota ifollower baseline vdd vdd 0 bias
 Xprebias ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 preamp_bias
 Xpre pin pin preout regulation regulation replica replicagate replicagate ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 0 preamp
 

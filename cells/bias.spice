@@ -1,4 +1,4 @@
-.subckt bias ipreamp iota ifollower baseline vdd vss
+.subckt bias ipreamp iota ifollower baseline vdd vddo vss
 
 * REFERENCE CORE
 * The gain of the channel follows the input transistor's current (about 0.27 % for 1 %), which comes from this
@@ -41,7 +41,9 @@ XMfolc ifollower vcas vfol vss sg13_lv_nmos w=28u l=2u ng=8  ; gm/ID 20, L 2.0, 
 * BASELINE DROP
 * D is the drop on XRdrop. The replica current through it rises with temperature and the
 * Vgs/R current of XMctat falls, and their ratio is set so that D stays flat.
-XRdrop vdd x vss rppd w=1u l=19u
+* XRdrop hangs from vddo, the follower's own supply, so the output baseline keeps its distance from the rail that
+* the follower's current source sits on when vdd and vddo differ.
+XRdrop vddo x vss rppd w=1u l=19u
 XMps v2 vp vdd vdd sg13_lv_pmos w=22u l=2u ng=8        ; gm/ID 12, L 2.0, 0.46 uA/um
 XMst2 v2 v2 v1 vss sg13_lv_nmos w=28u l=1u ng=8        ; gm/ID 23.5, L 1.0, 0.36 uA/um
 XMst1 v1 v1 vss vss sg13_lv_nmos w=28u l=1u ng=8       ; gm/ID 23.5, L 1.0, 0.36 uA/um

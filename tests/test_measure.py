@@ -553,7 +553,7 @@ def test_headroom_without_its_saturation_column_fails(tmp_path):
 
 # FUNCTION
 
-def function_columns(gains, out_taus, current_taus, stop=135.2e-6):
+def function_columns(gains, out_taus, current_taus, stop=165.4e-6):
     """Start-up of every case of the function deck: from the start of its supply ramp the output settles from
     30 mV below its baseline and the supply current from zero, each with its own time constant, and its 1, 10
     and 50 fC pulses follow with its own gain. Before the ramp the supply is off and both read zero."""
@@ -584,9 +584,12 @@ def expected_startup_us(gain, out_tau, current_tau):
     return max(out_tau * math.log(0.03 / (0.01 * 50 * gain * 1e-3)), current_tau * math.log(100)) * 1e6
 
 
-FUNCTION_GAINS = {"cold": 2.9, "dropout_1us": 2.7, "dropout_3us": 3.2, "dropout_20us": 3.1}
-FUNCTION_OUT_TAUS = {"cold": 1.2e-6, "dropout_1us": 0.6e-6, "dropout_3us": 0.9e-6, "dropout_20us": 1.5e-6}
-FUNCTION_CURRENT_TAUS = {"cold": 1.0e-6, "dropout_1us": 1.6e-6, "dropout_3us": 0.5e-6, "dropout_20us": 0.7e-6}
+FUNCTION_GAINS = {"cold": 2.9, "dropout_1us": 2.7, "dropout_3us": 3.2, "dropout_20us": 3.1, "sag_0v6": 3.0,
+                  "sag_0v8": 2.95, "ramp_down": 3.05}
+FUNCTION_OUT_TAUS = {"cold": 1.2e-6, "dropout_1us": 0.6e-6, "dropout_3us": 0.9e-6, "dropout_20us": 1.5e-6,
+                     "sag_0v6": 1.1e-6, "sag_0v8": 0.8e-6, "ramp_down": 1.3e-6}
+FUNCTION_CURRENT_TAUS = {"cold": 1.0e-6, "dropout_1us": 1.6e-6, "dropout_3us": 0.5e-6, "dropout_20us": 0.7e-6,
+                         "sag_0v6": 1.2e-6, "sag_0v8": 0.9e-6, "ramp_down": 1.1e-6}
 
 
 def test_function_cases_known_answer(tmp_path):
@@ -643,7 +646,7 @@ def test_function_cases_match_the_deck():
     points = deck[deck.index("vdd vdd 0 pwl(") + len("vdd vdd 0 pwl("):].split(")")[0].split()
     times, values = points[0::2], points[1::2]
     ramps = [spice_time(times[index]) for index in range(len(values) - 1)
-             if values[index] == "0" and values[index + 1] == "{vdd}"]
+             if values[index] != "{vdd}" and values[index + 1] == "{vdd}"]
     assert ramps == pytest.approx(list(measure.FUNCTION_CASES.values()), abs=1e-12)
     starts = [spice_time(line.split("start=")[1]) for line in deck.splitlines()
               if line.startswith("X") and " signals start=" in line]
@@ -651,7 +654,7 @@ def test_function_cases_match_the_deck():
 
 
 def test_function_run_ending_before_the_last_case_fails(tmp_path):
-    columns = function_columns(FUNCTION_GAINS, FUNCTION_OUT_TAUS, FUNCTION_CURRENT_TAUS, stop=130e-6)
+    columns = function_columns(FUNCTION_GAINS, FUNCTION_OUT_TAUS, FUNCTION_CURRENT_TAUS, stop=160e-6)
     write_table(tmp_path / "function.txt", columns)
     with pytest.raises(MeasureError):
         measure.bench_function(tmp_path)

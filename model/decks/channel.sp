@@ -8,7 +8,7 @@ galpeak model: output noise of the closed-loop channel with 47 pF, compared with
 vdd vdd 0 {vdd}
 Xsensor pad 0 sensor cdet=47p
 Iref pad 0 dc 0 ac 1
-Xbias ipreamp iota ifollower baseline vdd 0 bias
+Xbias ipreamp iota ifollower baseline vdd vdd 0 bias
 Xprebias ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 preamp_bias
 Xpre pad pad preout regulation regulation replica replicagate replicagate ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 0 preamp
 Xshaper preout shaped shaped replica baseline iota vdd 0 shaper

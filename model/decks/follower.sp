@@ -4,7 +4,7 @@ galpeak model: the follower alone into 2 pF, driven from a source at the shaper'
 .include @NETLIST@
 
 vdd vdd 0 {vdd}
-Xbias ipreamp iota ifollower baseline vdd 0 bias
+Xbias ipreamp iota ifollower baseline vdd vdd 0 bias
 * The OTA's feedback holds shaped at a low impedance, so the follower is driven from a source: its transfer here
 * matched its node ratio in the channel within 0.002 % at fast_hot.
 Vin in 0 dc @SHAPED@ ac 1

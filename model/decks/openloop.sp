@@ -6,7 +6,7 @@ galpeak model: open-loop preamplifier, input driven and feedback held at AC grou
 .include @ROOT@/cells/shaper.spice
 
 vdd vdd 0 {vdd}
-Xbias ipreamp iota ifollower baseline vdd 0 bias
+Xbias ipreamp iota ifollower baseline vdd vdd 0 bias
 Xprebias ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 preamp_bias
 Xpre in feedback preout regulation regulation replica replicagate replicagate ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 0 preamp
 Xsensor in 0 sensor cdet=0

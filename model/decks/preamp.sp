@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 Xsensor pad 0 sensor cdet={cdet}
 Iref pad 0 dc 0 ac 1
 Iout 0 preout dc 0 ac 0
-Xbias ipreamp iota ifollower baseline vdd 0 bias
+Xbias ipreamp iota ifollower baseline vdd vdd 0 bias
 Xprebias ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 preamp_bias
 Xpre pad pad preout regulation regulation replica replicagate replicagate ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 0 preamp
 

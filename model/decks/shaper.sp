@@ -5,7 +5,7 @@ galpeak model: the shaper alone, driven through the preamplifier's output impeda
 .include @ROOT@/cells/shaper.spice
 
 vdd vdd 0 {vdd}
-Xbias ipreamp iota ifollower baseline vdd 0 bias
+Xbias ipreamp iota ifollower baseline vdd vdd 0 bias
 Vreplica replica 0 dc @REPLICA@
 
 * PREAMPLIFIER OUTPUT
@@ -24,7 +24,7 @@ Cload out 0 2p
 * At ff, 1.32 V, 85 C with wcs passives the first operating-point solve met a singular matrix at pz, which the
 * bench counts as a failed run. A starting guess near the OTA's input common mode avoids it.
 .options noopiter
-.nodeset v(xshaper.pz)=0.45 v(xshaper.sum)=0.4 v(xshaper.plus)=0.4
+.nodeset v(xshaper.xnetwork.pz)=0.45 v(xshaper.sum)=0.4 v(xshaper.plus)=0.4
 
 * The shaper's DC gain is about 0.83, so 0.28 V up at its input moves shaped about 230 mV down, past the 50 fC
 * pulse.
