@@ -19,9 +19,11 @@ all:
 gmid:
 	$(PYTHON) gmid/sweep.py
 
-# the preamplifier core; KLayout draws the kit's resistors and MIMs into build/gds/pcells first
+# the drawn leaves, each by its own script; KLayout draws the kit's resistors and MIMs into build/gds/pcells first
+DRAWN := preamp
+
 layout:
-	$(PYTHON) layout/preamp.py
+	@for cell in $(DRAWN); do echo "$(PYTHON) layout/$$cell.py"; $(PYTHON) layout/$$cell.py || exit 1; done
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/preamp.gds doc/layout.png
