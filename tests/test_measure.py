@@ -620,8 +620,8 @@ def test_startup_takes_the_later_of_output_and_current(tmp_path, late):
     assert figures["startup_us"] == pytest.approx(expected, rel=0.01)
 
 
-@pytest.mark.parametrize("slow", ["cold", "dropout_3us"])
-@pytest.mark.parametrize("other", ["dropout_1us", "dropout_20us"])
+@pytest.mark.parametrize("slow", ["cold", "dropout_3us", "sag_0v8"])
+@pytest.mark.parametrize("other", ["dropout_1us", "dropout_20us", "sag_0v6", "ramp_down"])
 def test_startup_is_the_slowest_case_in_both_orders(tmp_path, slow, other):
     current_taus = {case: 0.5e-6 for case in measure.FUNCTION_CASES}
     current_taus[slow], current_taus[other] = 1.5e-6, 1.2e-6
