@@ -8,9 +8,9 @@ BENCHES = $(shell $(PYTHON) -c 'import tomllib; top = tomllib.load(open("$(CONFI
   parts = [top] + [tomllib.load(open(path, "rb")) for path in top["include"] if "limits" not in path]; \
   print(" ".join(bench["name"] for part in parts for bench in part.get("bench", [])))')
 
-.PHONY: all gmid layout layout-plot plots model-sweeps test check bench crossings clean
+.PHONY: all gmid layout merged layout-plot plots model-sweeps test check bench crossings clean
 
-all:
+all: merged
 	signoff sim $(CONFIG) pulse --corner $(CORNER)
 	signoff sim $(CONFIG) power --corner $(CORNER)
 	signoff sim $(CONFIG) noise --corner $(CORNER)
@@ -25,6 +25,13 @@ DRAWN := preamp
 layout:
 	@for cell in $(DRAWN); do echo "$(PYTHON) layout/$$cell.py"; $(PYTHON) layout/$$cell.py || exit 1; done
 
+# Magic's extraction of the drawn leaves with capacitance only, each leaf's parallel fingers merged into multiplied
+# devices for signoff/galpeak.toml; emptying the netlist entries of [vars] makes signoff extract run Magic itself
+merged: layout
+	signoff extract signoff/galpeak.toml $(DRAWN) $(foreach cell,$(DRAWN),-D $(cell)_netlist=) \
+	  --to build/extracted --out build/signoff/extract
+	@for cell in $(DRAWN); do $(PYTHON) layout/merge.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/preamp.gds doc/layout.png
 
@@ -35,7 +42,7 @@ PLOT_DETECTORS := 0,22p,47p,100p
 
 # The detector sweep's verdict is ignored, because ENC at 100 pF is meant to exceed the 47 pF row. doc/plots.py
 # fails on any table that a run did not write.
-plots: layout
+plots: merged
 	signoff sim $(CONFIG) pulse zin --corner $(PLOT_CORNERS) --samples 0 -j 2 --out build/plots/corners
 	signoff sim $(CONFIG) linearity loop --corner tt --samples 0 -j 2 --out build/plots/typical
 	-signoff sim $(CONFIG) noise --corner tt --at cdet=$(PLOT_DETECTORS) -j 2 --out build/plots/enc
@@ -46,14 +53,14 @@ plots: layout
 # CI; the curves stay in build/model-sweeps and the record, failures too, is doc/model_sweeps.rst
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(shell git diff --quiet HEAD 2>/dev/null || echo ' with local changes')
 
-model-sweeps: layout
+model-sweeps: merged
 	@mkdir -p build/model-sweeps
 	@status=0; signoff sim $(CONFIG) model --corner $(PLOT_CORNERS) --samples 0 -j 4 --out build/model-sweeps/signoff \
 	  > build/model-sweeps/signoff.log 2>&1 || status=$$?; cat build/model-sweeps/signoff.log; \
 	$(PYTHON) model/sweeps.py build/model-sweeps/signoff/spec/model build/model-sweeps doc/model_sweeps.rst \
 	  "make model-sweeps at commit $(COMMIT)" || status=$$?; exit $$status
 
-bench:
+bench: merged
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
@@ -63,7 +70,7 @@ test:
 # overlap the others instead of adding to them. Each writes its own log, printed in turn.
 JOBS ?= galpeak:5 galpeak_rc:3 preamp:1
 
-check: test layout
+check: test merged
 	@mkdir -p build/check
 	@status=0; for entry in $(JOBS); do name=$${entry%%:*}; \
 	  signoff run signoff/$$name.toml -j $${entry##*:} > build/check/$$name.log 2>&1 & \
@@ -74,7 +81,7 @@ check: test layout
 
 # every bench once at each crossing with nominal devices, then the 20 gain seeds at the crossing nearest the gain's
 # maximum; the logs and the values stay in build/signoff/crossings and build/signoff/crossings_mismatch
-crossings:
+crossings: merged
 	@mkdir -p build
 	signoff validate $(CROSSINGS_CONFIG)
 	@status=0; signoff sim $(CROSSINGS_CONFIG) $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
