@@ -547,6 +547,32 @@ def bench_supply(folder):
     return figures
 
 
+# SUPPLY SKEW
+# In the skew deck one channel's vddo and the other's vdd are moved away from the corner's voltage; each output's
+# margins are taken against its own follower supply, vddo.
+SKEW_CHARGES = [10, 25, 50]
+SKEW_SPACING = 400e-9
+SKEW_CHANNELS = {"vddo_moved": ("v(out_vddo)", "v(other)"), "vdd_moved": ("v(out_vdd)", "v(corner)")}
+
+
+def bench_skew(folder):
+    table = read_table(folder / "skew.txt")
+    time = column(table, "time")
+    starts = [200e-9 + SKEW_SPACING * index for index in range(len(SKEW_CHARGES))]
+    figures = {}
+    for name, (out, rail) in SKEW_CHANNELS.items():
+        vddo = float(np.mean(column(table, rail)))
+        value = column(table, out)
+        found = linearity_figures(time, value, starts, SKEW_CHARGES, SKEW_SPACING, vddo, 150e-9)
+        found["gain_mv_per_fc"] = falling_peak(time, value, starts[0], starts[1] - 2e-9)[0] / SKEW_CHARGES[0] * 1e3
+        for key, figure in found.items():
+            figures[f"{name}_{key}"] = figure
+    figures["skew_v"] = abs(float(np.mean(column(table, "v(other)"))) - float(np.mean(column(table, "v(corner)"))))
+    figures["margin_v"] = min(figures[f"{name}_{side}_margin_v"] for name in SKEW_CHANNELS for side in ("low", "high"))
+    figures["nonlinearity_pct"] = max(figures[f"{name}_nonlinearity_pct"] for name in SKEW_CHANNELS)
+    return figures
+
+
 BENCHES = {
     "pulse": bench_pulse,
     "linearity": bench_linearity,
@@ -559,6 +585,7 @@ BENCHES = {
     "overload": bench_overload,
     "package": bench_package,
     "supply": bench_supply,
+    "skew": bench_skew,
 }
 
 # figures that the sign-off rows read, and the two margins that the headroom bench must show; the rest of what a
@@ -577,6 +604,7 @@ PRINTED = {
     "overload": ["residual_pct"],
     "package": ["gain_shift_pct", "crosstalk_pct"],
     "supply": ["rejection_db", "supply_noise_e"],
+    "skew": ["margin_v", "nonlinearity_pct"],
 }
 
 

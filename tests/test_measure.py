@@ -884,3 +884,80 @@ def test_main_prints_only_row_figures(tmp_path, monkeypatch, capsys):
     printed = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert printed == measure.PRINTED["headroom"]
     assert "m1_margin_mv = 100" in (tmp_path / "details.txt").read_text()
+
+
+# SUPPLY SKEW
+
+def skew_columns(base_vddo, base_vdd, gain_vddo, gain_vdd, corner=1.08, other=1.18, bend=0.0):
+    """Both channels of the skew deck: a baseline each, pulses of 10, 25 and 50 fC 400 ns apart with its own gain,
+    the vdd-moved channel's 25 fC pulse off the line by bend (in volts), and the two supplies."""
+    time = np.linspace(0, 1400e-9, 14001)
+    starts = [200e-9, 600e-9, 1000e-9]
+    columns = {"time": time}
+    for name, base, gain in (("vddo", base_vddo, gain_vddo), ("vdd", base_vdd, gain_vdd)):
+        value = np.full_like(time, base)
+        for start, charge in zip(starts, measure.SKEW_CHARGES):
+            extra = bend if (name == "vdd" and charge == 25) else 0.0
+            value += crrc(time, start, gain * 1e-3 * charge + extra, 20e-9, base=0)
+        columns[f"v(out_{name})"] = value
+    columns["v(corner)"] = np.full_like(time, corner)
+    columns["v(other)"] = np.full_like(time, other)
+    return columns
+
+
+def test_skew_margins_against_each_channels_own_vddo(tmp_path):
+    # vddo moved: rail 1.18 V; vdd moved: its vddo stays at the corner's 1.08 V
+    write_table(tmp_path / "skew.txt", skew_columns(1.0, 0.93, 3.0, 2.8))
+    figures = measure.bench_skew(tmp_path)
+    assert figures["vddo_moved_high_margin_v"] == pytest.approx(0.18, abs=1e-6)
+    assert figures["vdd_moved_high_margin_v"] == pytest.approx(0.15, abs=1e-6)
+    assert figures["vddo_moved_low_margin_v"] == pytest.approx(1.0 - 0.150, abs=1e-4)
+    assert figures["vdd_moved_low_margin_v"] == pytest.approx(0.93 - 0.140, abs=1e-4)
+    assert figures["vddo_moved_gain_mv_per_fc"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["vdd_moved_gain_mv_per_fc"] == pytest.approx(2.8, rel=1e-3)
+    assert figures["skew_v"] == pytest.approx(0.1)
+    assert figures["margin_v"] == pytest.approx(0.15, abs=1e-6)
+    assert figures["nonlinearity_pct"] < 0.01
+
+
+@pytest.mark.parametrize("bases, expected", [((1.0, 0.95), 0.13), ((1.05, 0.93), 0.13), ((0.90, 0.93), 0.15)])
+def test_skew_margin_is_the_worst_of_both_channels_in_both_orders(tmp_path, bases, expected):
+    # (1.0, 0.95): the vdd-moved channel's high margin, 0.13 V, is the least; (1.05, 0.93): the vddo-moved
+    # channel's, 0.13 V; (0.90, 0.93): the vdd-moved channel's high margin, 0.15 V, against lows of 0.75 and 0.79 V
+    write_table(tmp_path / "skew.txt", skew_columns(*bases, 3.0, 2.8))
+    assert measure.bench_skew(tmp_path)["margin_v"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_skew_nonlinearity_of_the_bent_channel(tmp_path):
+    # 0.7 mV off the line at 25 fC, judged against the same least-squares line through zero and three points
+    write_table(tmp_path / "skew.txt", skew_columns(1.0, 0.93, 3.0, 2.8, bend=0.7e-3))
+    figures = measure.bench_skew(tmp_path)
+    charges = np.array([0.0] + measure.SKEW_CHARGES)
+    amplitudes = np.array([0.0, 28e-3, 70e-3 + 0.7e-3, 140e-3])
+    slope, intercept = np.polyfit(charges, amplitudes, 1)
+    expected = np.max(np.abs(amplitudes - (slope * charges + intercept))) / 140e-3 * 100
+    assert figures["vdd_moved_nonlinearity_pct"] == pytest.approx(expected, rel=0.02)
+    assert figures["nonlinearity_pct"] == pytest.approx(expected, rel=0.02)
+    assert figures["vddo_moved_nonlinearity_pct"] < 0.01
+
+
+@pytest.mark.parametrize("missing", ["v(out_vdd)", "v(other)", "v(corner)"])
+def test_skew_without_a_column_fails(tmp_path, missing):
+    columns = skew_columns(1.0, 0.93, 3.0, 2.8)
+    del columns[missing]
+    write_table(tmp_path / "skew.txt", columns)
+    with pytest.raises(MeasureError):
+        measure.bench_skew(tmp_path)
+
+
+def test_skew_without_its_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.bench_skew(tmp_path)
+
+
+def test_skew_deck_matches_the_measurement():
+    deck = (ROOT / "benches" / "skew.sp").read_text()
+    charges = [int(line.split("q=")[1].split("f")[0]) for line in deck.splitlines() if line.startswith("Xsignal")]
+    starts = [float(line.split("start=")[1].rstrip("n")) * 1e-9 for line in deck.splitlines() if line.startswith("Xsignal")]
+    assert charges == measure.SKEW_CHARGES
+    assert starts == pytest.approx([200e-9 + measure.SKEW_SPACING * index for index in range(len(charges))])
