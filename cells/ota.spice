@@ -25,16 +25,11 @@ XMNC1 mirror vbc fold1 vss sg13_lv_nmos w=24u l=0.26u ng=8   ; gm/ID 21, L 0.26,
 XMNC2 out vbc fold2 vss sg13_lv_nmos w=24u l=0.26u ng=8      ; gm/ID 21, L 0.26, 1.67 uA/um
 
 * PMOS CASCODE MIRROR
-XMPL1 load1 mirror vdd vdd sg13_lv_pmos w=9u l=0.5u ng=3     ; gm/ID 8, L 0.5, 4.5 uA/um
-XMPL2 load2 mirror vdd vdd sg13_lv_pmos w=9u l=0.5u ng=3     ; gm/ID 8, L 0.5, 4.5 uA/um
+XMPL1 load1 mirror vdd vdd sg13_lv_pmos w=9u l=0.5u ng=4     ; gm/ID 8, L 0.5, 4.5 uA/um
+XMPL2 load2 mirror vdd vdd sg13_lv_pmos w=9u l=0.5u ng=4     ; gm/ID 8, L 0.5, 4.5 uA/um
 XMPC1 mirror vbpc load1 vdd sg13_lv_pmos w=60u l=0.26u ng=12 ; gm/ID 20, L 0.26, 0.66 uA/um
 XMPC2 out vbpc load2 vdd sg13_lv_pmos w=60u l=0.26u ng=12    ; gm/ID 20, L 0.26, 0.66 uA/um
 
 * COMPENSATION
 XCCOMP out vss cap_cmim w=8.2u l=8.2u
-
-* WIRE LOADS
-Cfold1 fold1 vss 5f    ; estimated wire load
-Cfold2 fold2 vss 5f    ; estimated wire load
-Cout out vss 10f       ; estimated wire load
 .ends ota
