@@ -15,8 +15,8 @@ XMPCB vbpc vbpc vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1        ; gm/ID 5, L 1.0, 6
 * INPUT PAIR
 * The pair sits in its own n-well tied to the tail, so the tail keeps its headroom at slow_cold.
 XMPT tail ibias vdd vdd sg13_lv_pmos w=168u l=0.5u ng=48     ; gm/ID 15, L 0.5, 0.95 uA/um
-XMP1 fold1 plus tail tail sg13_lv_pmos w=90u l=0.18u ng=18   ; gm/ID 20, L 0.18, 0.88 uA/um
-XMP2 fold2 minus tail tail sg13_lv_pmos w=90u l=0.18u ng=18  ; gm/ID 20, L 0.18, 0.88 uA/um
+XMP1 fold1 plus tail tail sg13_lv_pmos w=90u l=0.18u ng=20   ; gm/ID 20, L 0.18, 0.88 uA/um
+XMP2 fold2 minus tail tail sg13_lv_pmos w=90u l=0.18u ng=20  ; gm/ID 20, L 0.18, 0.88 uA/um
 
 * FOLD SINKS AND CASCODES
 XMN1 fold1 vbn vss vss sg13_lv_nmos w=67.2u l=1u ng=12       ; gm/ID 15, L 1.0, 1.76 uA/um
