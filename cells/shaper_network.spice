@@ -12,7 +12,7 @@ XCC in pz cap_cmim w=25.74u l=25.74u                 ; 1.0 pF
 XRPZ in pz vss rppd w=0.5u l=122.7u                  ; 62 kOhm
 
 * Rs, Rfb and the DC copy at plus are units of one 0.5 um by 66.33 um rppd strip (33.8 kOhm), interleaved in one
-* array around Rs and Rfb. Rs is four units in parallel, 4.9 times the area of the 1 um strip it replaces.
+* array around Rs and Rfb. Rs is four units in parallel, four times the area of the 1 um strip it replaces.
 XRS1 pz sum vss rppd w=0.5u l=66.33u                 ; Rs, four units in parallel, 8.46 kOhm
 XRS2 pz sum vss rppd w=0.5u l=66.33u
 XRS3 pz sum vss rppd w=0.5u l=66.33u
