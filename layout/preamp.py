@@ -35,11 +35,11 @@ TRACKS = [("vssin", 2.0), ("in", 2.0), ("x", 2.0), ("out", 1.0), ("regulation", 
           ("replicafeedback", 0.6), ("shift", 2.0), ("stack", 0.6), ("vmc", 0.6), ("liftbias", 0.6),
           ("splitgate", 2.0), ("load", 1.0), ("vcp", 1.0),
           ("loadbias", 2.0), ("splitbias", 0.6), ("ibias", 0.6), ("vss", 1.0)]
-LEFT_PORTS = {"feedback"}
 RIGHT_PORTS = {"out", "regulation", "cascode", "replica", "replicagate", "replicafeedback"}
-# The bias pins sit on their devices' own trunk, because the bias filter capacitors connect at the pin and
-# wire between them and the gates adds its noise to the signal path.
+# The bias pins sit on their devices' own trunk, and their tracks run on to the left edge, where the channel's
+# straps from preamp_bias land. The input's track does too, so that the channel joins it to feedback there.
 BIAS_PORTS = {"ibias", "splitgate", "splitbias", "loadbias", "liftbias", "vcp", "vmc"}
+LEFT_PORTS = {"feedback", "in"} | BIAS_PORTS
 GAP = 1.5
 RAIL = 3.0
 SEGMENT = 50.0  # longest resistor segment
@@ -394,14 +394,14 @@ def build():
             ends[net] = (min(first, plate[0]), max(last, plate[2]))
     for net, (low, high) in tracks.items():
         first, last = ends[net]
+        at = edge[0] if net in LEFT_PORTS else edge[1] - 2.0 if net in RIGHT_PORTS else first + 0.5
+        if net == "in" or net in BIAS_PORTS:  # the detector's pin in the middle of M1's gate risers
+            at = snap((first + last) / 2 - 1.0)
         if net in LEFT_PORTS or net == "vss":
             first = edge[0]
         if net in RIGHT_PORTS:
             last = edge[1]
         drawing.box("metal4", first, low, last, high, net)
-        at = edge[0] if net in LEFT_PORTS else edge[1] - 2.0 if net in RIGHT_PORTS else first + 0.5
-        if net == "in" or net in BIAS_PORTS:  # the detector's pin in the middle of M1's gate risers
-            at = snap((first + last) / 2 - 1.0)
         pin = net in LEFT_PORTS | RIGHT_PORTS | BIAS_PORTS | {"in"}
         drawing.label("metal4", net, at, low, at + 2.0 if pin else at + 1.0, high)
 
