@@ -7,6 +7,4 @@ XMsource out ibias vddo vddo sg13_lv_pmos w=819u l=0.5u ng=126 ; gm/ID 22, L 0.5
 * FOLLOWER
 XMfollow vsso in out out sg13_lv_pmos w=450u l=0.26u ng=90    ; gm/ID 22, L 0.26, 0.44 uA/um, two thirds of the replica's density
 
-Cwout out vsso 20f ; estimated wire load
-
 .ends follower
