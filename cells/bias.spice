@@ -17,6 +17,9 @@ XMn2f vp vn src vss sg13_lv_nmos w=56u l=4u ng=16      ; gm/ID 20, L 4.0, 0.18 u
 XMn2g vp vn src vss sg13_lv_nmos w=56u l=4u ng=16      ; gm/ID 20, L 4.0, 0.18 uA/um (the L 2.0 point at twice W and L)
 XMn2h vp vn src vss sg13_lv_nmos w=56u l=4u ng=16      ; gm/ID 20, L 4.0, 0.18 uA/um (the L 2.0 point at twice W and L)
 XRref src vss vss rppd w=1u l=32u                   ; 10 uA a side at tt
+* Dummy strips at the ends of XRref's two segments, shorted to vss
+XRDref1 vss vss vss rppd w=1u l=16u
+XRDref2 vss vss vss rppd w=1u l=16u
 
 * START-UP
 * The pull-up is a long weak PMOS, so st sits a few mV above vss once the core runs
@@ -59,11 +62,5 @@ XMrnc rep vcas vrep vss sg13_lv_nmos w=28u l=2u ng=8   ; gm/ID 20, L 2.0, 0.36 u
 * coupling of the output between 0.3 and 3 MHz, below the shaper's band.
 XRfilt rep baseline vss rppd w=1u l=4u
 XCfilt baseline vss cap_cmim w=20u l=20u            ; 0.6 pF
-
-* WIRE LOADS
-Cwvn vn vss 20f      ; estimated wire load
-Cwvp vp vss 20f      ; estimated wire load
-Cwvcas vcas vss 20f  ; estimated wire load
-Cwx x vss 20f        ; estimated wire load
 
 .ends bias
