@@ -1,14 +1,13 @@
 from drawing import (
     ROOT, TIE_GAP, Drawing, cap, chain_with_risers, check_latch_up, finger_pitch, fingers, make_pcells,
     mos_block, net_currents, place, rail, rated, read_devices, resistor_chain, resistor_heads, row_width, snap,
-    tap_ring,
-    top_plate_tab, trunk, write_gds,
+    tap_ring, top_plate_tab, trunk, write_gds,
 )
 
 # CURRENT TABLE
 # Largest DC current of each device, mA, rounded up, from operating points of the idle channel at tt, slow_hot and
-# fast_hot (schematic cells); every one is largest at fast_hot but XMctat's, which is largest at tt. XMsu3 carries
-# leakage only. A resistor's current flows from its first node to its second.
+# fast_hot (schematic cells), largest at fast_hot but for XMctat and XRctat, whose currents are largest at tt.
+# XMsu3 carries leakage only. A resistor's current flows from its first node to its second.
 CURRENT = {
     "XMp1": 0.015, "XMp2": 0.015, "XMn1": 0.015, "XRref": 0.015,
     "XMn2a": 0.002, "XMn2b": 0.002, "XMn2c": 0.002, "XMn2d": 0.002,
@@ -55,7 +54,7 @@ TRUNKS = {
              ("vota", 0.6, [(1, diffusion(4, 4, -SPLIT)), (1, diffusion(10, 4, SPLIT))], 0.015),
              ("vrep", 0.6, [(1, diffusion(4, 4, SPLIT)), (1, diffusion(10, 4, -SPLIT))], 0.015),
              ("vfol", 0.6, [(1, diffusion(6, 4, SPLIT)), (1, diffusion(8, 4, -SPLIT))], 0.015)],
-    "startup": [("vss", 0.6, [(0, 4.53), (0, 22.05)], 0.001), ("vn", 0.4, [(0, 12.4)], 0.001),
+    "startup": [("vss", 0.6, [(0, diffusion(1, 4)), (0, diffusion(5, 4))], 0.001), ("vn", 0.4, [(0, 12.4)], 0.001),
                 ("st", 0.4, [(0, 13.29)], 0.001), ("vp", 0.4, [(0, 14.2)], 0.001)],
     "cascode": [("vpre", 0.6, [(0, 1.0), (1, 1.0)], 0.03), ("vota", 0.6, [(0, 2.4)], 0.015),
                 ("vfol", 0.6, [(1, 2.4)], 0.015), ("ipreamp", 0.6, [(0, 5.5), (1, 5.5)], 0.03),
@@ -65,14 +64,14 @@ TRUNKS = {
     "stack": [("vss", 0.6, [(0, 1.0), (0, 13.0)], 0.015), ("s7", 0.6, [(0, 3.5)], 0.023),
               ("v2", 0.6, [(0, 5.9)], 0.015), ("x", 0.6, [(0, 7.6)], 0.023), ("v1", 0.6, [(0, 10.8)], 0.015)],
     "mirror": [("vdd", 0.6, [(0, 1.0), (0, 16.0), (0, 23.1)], 0.06),
-               ("vn", 0.6, [(0, 4.41), (0, 10.5), (0, 19.69)], 0.015),
-               ("vp", 0.6, [(0, 5.41), (0, 13.6), (0, 18.69)], 0.015),
+               ("vn", 0.6, [(0, diffusion(2, 2, -SPLIT)), (0, 10.5), (0, diffusion(8, 2, SPLIT))], 0.015),
+               ("vp", 0.6, [(0, diffusion(2, 2, SPLIT)), (0, 13.6), (0, diffusion(8, 2, -SPLIT))], 0.015),
                ("v2", 0.6, [(0, 7.3)], 0.015), ("vcas", 0.6, [(0, 12.0)], 0.015)],
     "replica": [("x", 0.4, [(0, 0.6)], 0.016), ("rep", 0.4, [(0, 2.0)], 0.016)],
 }
 
 # CHANNEL TRACKS, bottom up, with their widths
-TRACKS = [("vss", 0.6), ("src", 2.0), ("vn", 0.6), ("vp", 0.6), ("st", 0.6), ("vpre", 0.6), ("vota", 0.6),
+TRACKS = [("vss", 2.0), ("src", 2.0), ("vn", 0.6), ("vp", 0.6), ("st", 0.6), ("vpre", 0.6), ("vota", 0.6),
           ("vfol", 0.6), ("vrep", 0.6), ("vcas", 0.6), ("ncas", 0.6), ("ipreamp", 1.0), ("rep", 0.6),
           ("x", 0.6), ("v2", 0.6), ("s7", 0.6)]
 TOP_PORTS = ["iota", "ifollower", "vddo", "baseline"]
@@ -199,7 +198,8 @@ def build():
     x = dummy_strip(drawing, cell, width, length, x, base + 0.6)
 
     # reference core: four blocks, trunks continued from one to the next
-    rows = [(segments, *size("XMn1")[:2], {"vp", "vn", "vpre", "vota", "vfol", "vrep"}) for segments in core_rows(devices)]
+    drains = {"vp", "vn", "vpre", "vota", "vfol", "vrep"}
+    rows = [(segments, *size("XMn1")[:2], drains) for segments in core_rows(devices)]
     trunks = block_trunks("core", rows)
     x0, y0 = x + GAP + 1.2, base + 1.2
     for index in range(CORE_BLOCKS):
@@ -208,14 +208,16 @@ def build():
             rail_taps += [(net, x, wire) for net, x, wire in placed if net == "vss"]
             bottom = box[1]
         y0 += box[3] - box[1]
-    risers += [(net, x, wire, box[3]) for net, x, wire in placed if net != "vss"]
+    # The vss trunks cross the whole array, so they also tie the vss track to the rail.
+    risers += [(net, x, wire, box[3]) for net, x, wire in placed]
     core_box = (box[0], bottom, box[2], box[3])
 
     # start-up: XMsu2 as the sinks on vn are drawn, XMsu3 above it
     rows = device_rows("XMsu2", 4) + device_rows("XMsu3", 1)
-    box, placed = mos_block(drawing, core_box[2] + GAP + 1.2, base + 1.2, False, rows, block_trunks("startup", rows), "vss")
+    box, placed = mos_block(drawing, core_box[2] + GAP + 1.2, base + 1.2, False, rows, block_trunks("startup", rows),
+                            "vss")
     rail_taps += [(net, x, wire) for net, x, wire in placed if net == "vss"]
-    risers += [(net, x, wire, box[3]) for net, x, wire in placed if net != "vss"]
+    risers += [(net, x, wire, box[3]) for net, x, wire in placed]
     x = box[2] + GAP
 
     # cascode and CTAT resistors, both ends at the top
@@ -243,13 +245,16 @@ def build():
     # UPPER BAND
     # cascodes of the sinks, with XMnc, in two columns
     cascode_rows = [("XMprec", "XMprec"), ("XMotac", "XMfolc"), ("XMrnc", "XMnc")]
-    rows = []
+    rows, drawn = [], {}
     for pair in cascode_rows:
         segments = []
         for name in pair:
             drain, gate, source, _ = devices[name][1]
             segments.append(fingers(gate, source, drain, 8))
+            drawn[name] = drawn.get(name, 0) + 8
         rows.append((segments, *size("XMnc")[:2], {"ipreamp", "iota", "ifollower", "rep", "vcas"}))
+    if any(size(name)[2] != count for name, count in drawn.items()):
+        raise ValueError("the cascode rows do not give every cascode its fingers")
     box, placed = mos_block(drawing, 1.0 + 1.2, upper + 1.2, False, rows, block_trunks("cascode", rows), "vss")
     for net, x, wire in placed:
         (ups if net in TOP_PORTS else fallers).append((net, x, wire, box[3] if net in TOP_PORTS else box[1]))
