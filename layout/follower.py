@@ -1,6 +1,6 @@
 from drawing import (
     ROOT, Drawing, check_latch_up, finger_pitch, mos_block, net_currents, rail, rated, read_devices, snap,
-    tie_strip, write_gds,
+    write_gds,
 )
 
 # CURRENT TABLE
@@ -10,7 +10,6 @@ CURRENT = {"XMsource": 0.31, "XMfollow": 0.31, "XMdiode": 0.015}
 
 RAIL = 3.0
 GAP = 3.0  # between the two wells, which sit on different nets (NW.b1)
-TIE = (1.2, 1.8)  # substrate tie strip under the vsso rail
 
 # CURRENT SOURCE AND ITS DIODE
 # Two rows of 33 finger pairs that share the vddo diffusions, with a shorted dummy at each end. Each row is
@@ -120,8 +119,7 @@ def build():
     for net, x, wire in placed:
         if net == "vsso":
             drawing.box("metal3", x - wire / 2, 0, x + wire / 2, box[1] + 1.0, net)
-            # above the tie strip, whose own via stack lies under the rail too
-            cuts = drawing.cuts("via3", x - wire / 2, TIE[1] + 0.2, x + wire / 2, RAIL, 0.19, 0.29, 0.05)
+            cuts = drawing.cuts("via3", x - wire / 2, 0, x + wire / 2, RAIL, 0.19, 0.29, 0.05)
             rated(net, drawing.currents[(net, x)], cuts=cuts)
         else:
             risers.append((net, x, wire, box[3]))
@@ -179,11 +177,8 @@ def build():
     drawing.label("metal3", "ibias", pin - 0.5, height - 1.0, pin + 0.5, height)
 
     # RAILS
-    # The substrate under the cell is tied to vsso by a strip under the rail.
-    strip = (1.0, TIE[0], right - 1.0, TIE[1])
-    tie_strip(drawing, strip, "vsso")
-    cuts = drawing.via("metal1", "metal4", *strip, "vsso")
-    rated("vsso", net_current["vsso"], cuts=cuts)
+    # The substrate under the cell takes no tie. vsso is a ground apart from vss, two grounds that both tap the
+    # substrate are one net, and the cell has no n+ active in the substrate for the latch-up rule to guard.
     rail(drawing, "vsso", 0, 0, right, RAIL)
     drawing.label("topmetal1", "vsso", 1.0, 0, 3.0, RAIL)
     rail(drawing, "vddo", 0, rail_bottom, right, height)
