@@ -19,11 +19,13 @@ all: merged
 gmid:
 	$(PYTHON) gmid/sweep.py
 
-# the drawn leaves, each by its own script; KLayout draws the kit's resistors and MIMs into build/gds/pcells first
+# the drawn leaves, each by its own script, then the channel assembled from them; KLayout draws the kit's
+# resistors and MIMs into build/gds/pcells first
 DRAWN := preamp ota shaper_network follower bias
 
 layout:
 	@for cell in $(DRAWN); do echo "$(PYTHON) layout/$$cell.py"; $(PYTHON) layout/$$cell.py || exit 1; done
+	$(PYTHON) layout/channel.py
 
 # Magic's extraction of the drawn leaves with capacitance only, each leaf's parallel fingers merged into multiplied
 # devices for signoff/galpeak.toml; emptying the netlist entries of [vars] makes signoff extract run Magic itself
