@@ -73,7 +73,9 @@ Cload_replica out_replica 0 2p
 
 * KLU solves the operating points, which take most of the run with the core's wiring resistance, about three
 * times faster than the default solver and gives the same return ratios. It must stay out of .noise decks.
-.options noopiter klu
+* The operating point goes straight to source stepping (gminsteps=0), which converged in about 100 iterations
+* where dynamic gmin stepping took some 2,000 on the extracted cells, and gave the same small-signal figures.
+.options noopiter gminsteps=0 klu
 
 .control
 set num_threads=1

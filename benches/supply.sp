@@ -10,7 +10,9 @@ Xsignal pad 0 charge q=10f start=50n
 Xchannel pad out vdd 0 0 vdd 0 channel
 Cload out 0 2p
 
-.options method=gear reltol=1e-4 noopiter klu
+* The operating point goes straight to source stepping (gminsteps=0), which converged in about 100 iterations
+* where dynamic gmin stepping took some 2,000 on the extracted cells, and gave the same small-signal figures.
+.options method=gear reltol=1e-4 noopiter gminsteps=0 klu
 
 .control
 set num_threads=1

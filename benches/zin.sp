@@ -11,7 +11,9 @@ Vprobe pad pin dc 0
 Xchannel pin out vdd 0 0 vdd 0 channel
 Cload out 0 2p
 
-.options noopiter klu
+* The operating point goes straight to source stepping (gminsteps=0), which converged in about 100 iterations
+* where dynamic gmin stepping took some 2,000 on the extracted cells, and gave the same small-signal figures.
+.options noopiter gminsteps=0 klu
 
 .control
 set num_threads=1

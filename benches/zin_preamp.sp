@@ -22,7 +22,9 @@ Xshaper preout shaped shaped replica baseline iota vdd 0 shaper
 Xfollower shaped out ifollower vdd 0 follower
 Cload out 0 2p
 
-.options noopiter klu
+* The operating point goes straight to source stepping (gminsteps=0), which converged in about 100 iterations
+* where dynamic gmin stepping took some 2,000 on the extracted cells, and gave the same small-signal figures.
+.options noopiter gminsteps=0 klu
 
 .control
 set num_threads=1
