@@ -20,7 +20,7 @@ gmid:
 	$(PYTHON) gmid/sweep.py
 
 # the drawn leaves, each by its own script; KLayout draws the kit's resistors and MIMs into build/gds/pcells first
-DRAWN := preamp
+DRAWN := preamp preamp_bias
 
 layout:
 	@for cell in $(DRAWN); do echo "$(PYTHON) layout/$$cell.py"; $(PYTHON) layout/$$cell.py || exit 1; done

@@ -451,3 +451,75 @@ def check_latch_up(drawing):
     if reach > TIE_REACH:
         raise ValueError(f"n+ active {reach:.1f} um from a substrate tie")
     return reach
+
+
+# NARROW ROWS
+NARROW_LEVELS = ((0.30, 0.80), (1.05, 1.55))  # Metal2 pad levels below the active, as depths from its lower edge
+
+
+def narrow_row(drawing, x0, y0, width, length, sequence, bottom, pmos):
+    """A row too narrow for mos_row's buses, drawn with the same fingers and gate bars.
+
+    Every diffusion strip runs down past the active to a Metal2 pad, nets in bottom at the upper level, the
+    others at the lower level, so that a trunk can land on either. Same-net pads of one level join as buses do."""
+    pitch = finger_pitch(length)
+    diffusions, gates = sequence[0::2], sequence[1::2]
+    if None in gates or pitch < 0.81:
+        raise ValueError("a narrow row has no dummies and a finger pitch of 0.81 um at least")
+    x1 = x0 + len(gates) * pitch + 0.30
+    drawing.box("activ", x0, y0, x1, y0 + width)
+    if not pmos:
+        drawing.actives.append((x0, y0, x1, y0 + width))
+    count = int((width - 0.14 - CONTACT) / CONTACT_PITCH + 1e-6) + 1
+    first = y0 + (width - (count - 1) * CONTACT_PITCH - CONTACT) / 2
+
+    # diffusion strips, each down to its pad level
+    pads = []
+    for index, net in enumerate(diffusions):
+        centre = x0 + 0.15 + index * pitch
+        for row in range(count):
+            y = first + row * CONTACT_PITCH
+            drawing.box("cont", centre - 0.08, y, centre + 0.08, y + CONTACT)
+        top, deep = NARROW_LEVELS[0 if net in bottom else 1]
+        low, high = y0 - deep, y0 - top
+        drawing.box("metal1", centre - 0.08, low, centre + 0.08, y0 + width, net)
+        drawing.box("metal1", centre - 0.11, low, centre + 0.11, high, net)
+        drawing.cuts("via1", centre - 0.095, low, centre + 0.095, high, 0.19, 0.22, 0.05)
+        pads.append((net, low, high, centre))
+
+    # gates and bars as in mos_row
+    heads = []
+    for index, net in enumerate(gates):
+        left = x0 + 0.34 + index * pitch
+        centre = left + length / 2
+        drawing.box("poly", left, y0 - 0.18, left + length, y0 + width + 0.60)
+        drawing.box("poly", centre - 0.15, y0 + width + 0.30, centre + 0.15, y0 + width + 0.60)
+        drawing.box("cont", centre - 0.08, y0 + width + 0.37, centre + 0.08, y0 + width + 0.53)
+        heads.append((net, centre))
+    runs = []
+    for net, centre in heads:
+        if runs and runs[-1][0] == net and centre - runs[-1][2] < pitch + 0.01:
+            runs[-1][2] = centre
+        else:
+            runs.append([net, centre, centre])
+    for net, left, right in runs:
+        grow = 0.30 if right == left and pitch >= 0.70 else 0.15
+        box = (left - grow, y0 + width + BAR_LOW, right + grow, y0 + width + BAR_HIGH)
+        drawing.box("metal1", *box)
+        drawing.box("metal2", *box, net=net)
+        drawing.cuts("via1", *box, 0.19, 0.22, 0.05)
+
+    # Metal2 pads, one for each run of one net on each level
+    for level in (True, False):
+        runs = []
+        for net, low, high, centre in pads:
+            if (net in bottom) != level:
+                continue
+            if runs and runs[-1][0] == net:
+                runs[-1][4] = centre
+            else:
+                runs.append([net, low, high, centre, centre])
+        for net, low, high, left, right in runs:
+            grow = max(0.11, 0.3 - (right - left) / 2)
+            drawing.box("metal2", left - grow, low, right + grow, high, net)
+    return x1

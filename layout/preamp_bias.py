@@ -1,0 +1,357 @@
+from drawing import (
+    BAR_HIGH, BAR_LOW, ROOT, Drawing, check_latch_up, fingers, make_pcells, mos_block, mos_row, narrow_row,
+    net_currents, place, rail, rated, read_devices, resistor_chain, resistor_heads, row_width, snap, tap_ring,
+    trunk, write_gds,
+)
+
+# CURRENT TABLE
+# Largest DC current of each device, mA, rounded up, from operating points of the channel at tt, slow_hot and
+# fast_hot after a 20 us idle run; every one is largest at fast_hot. A MOS current flows from drain to source
+# (NMOS) or source to drain (PMOS), a resistor's from its first node to its second. Devices not listed carry
+# leakage only.
+CURRENT = {
+    "XMPB": 0.030, "XMPN": 0.065, "XMPN2": 0.065, "XMNB": 0.065, "XMNL": 0.020, "XMPLD": 0.020, "XMNC": 0.037,
+    "XMPCD": 0.037, "XMNSD": 0.065, "XMNS": 0.033, "XMPSD": 0.033, "XRSD": 0.033, "XMPM": 0.053, "XMNM": 0.053,
+    "XRM": 0.053, "XMND": 0.053, "XMWC": 0.0041, "XMWF": 0.0021, "XMWS": 0.0021, "XMWM": 0.0021, "XMWT": 0.0021,
+}
+
+# FLOORPLAN
+WIDTH, HEIGHT = 213.4, 140.0
+RAIL = 3.0
+GAP = 4.6  # between the MIMs of a row, where their top plate tabs drop to Metal4
+ISLAND = 1.85  # from a MIM's edge to the centre of its tab's island, 1.64 um of TopMetal1 clear of the next
+MIM_MARGIN = 1.7  # MIM to a rail, for the TopMetal1 space of the top plate
+SEGMENT = 50.0  # longest resistor segment
+STRIP_PITCH = 0.86  # 0.5 um strips side by side, their implant and block layers abutting
+
+# MIM rows, right to left. The upper row's bottom plates join the vdd rail and the lower row's the vss rail;
+# XCCP's plate (vdd) is bridged up to the upper row. Every MIM of a row has the row's height.
+UPPER_ROW = ["XCFS1", "XCFS2", "XCFL", "XCFA"]
+LOWER_ROW = ["XCFN", "XCM", "XCCP", "XCD"]
+
+# CHANNEL
+# Metal4 tracks, bottom to top, with their widths. The nets of the lower row's MIMs take the lowest tracks and
+# those of the upper row the highest, so that each tab lands beside its own MIM. splitref runs under the
+# upper row as well, so that a top plate drawn on it lands there too.
+CHANNEL = 60.0
+TRACKS = [("liftbias", 0.6), ("vcp", 1.0), ("vmc", 0.6), ("delay", 0.6), ("trip", 0.6), ("tripb", 0.6),
+          ("kickb", 0.6), ("kick", 0.6), ("watch", 0.6), ("watchmirror", 0.6), ("vbn", 0.6), ("splitsink", 0.6),
+          ("ibias", 0.6), ("vbp", 0.6), ("splitref", 0.6), ("splitbias", 0.6), ("loadbias", 2.0),
+          ("splitgate", 2.0)]
+PORTS = ["ibias", "splitgate", "splitbias", "loadbias", "liftbias", "vcp", "vmc"]
+PROBED = ["splitref", "vbp", "delay", "splitsink", "kick"]
+
+# local Metal4 straps: net, centre, width
+STRAPS = [("vmd", 24.3, 0.6), ("vme", 25.5, 0.6), ("splitsource", 96.5, 0.6), ("watchtail", 96.5, 0.6)]
+
+# MOS BLOCKS
+# Origin of each block's first row and its trunks: net, wire width, offsets from the origin. The references of
+# the core's mirrors (SINK, CASCODE, IBIAS, SPLITDIODE, VBP, VCP) sit at the right edge, facing the core.
+LOWER, UPPER = 5.0, 87.0
+BLOCKS = {
+    "SINK": (168.1, 38.0, [("splitsink", 0.6, [10.0, 32.0]), ("splitref", 0.6, [21.0]), ("vss", 0.6, [2.0, 14.0])]),
+    "CASCODE": (197.1, LOWER, [("vme", 0.6, [4.0]), ("vmd", 0.6, [8.6]), ("vmc", 0.6, [7.05]),
+                               ("vss", 0.6, [1.0, 13.0])]),
+    "VBN": (68.2, 51.35, [("vbn", 0.6, [12.0, 26.3]), ("vcp", 0.6, [4.91, 33.47]), ("vbp", 0.6, [19.19]),
+                          ("vss", 0.6, [1.0, 37.5])]),
+    "WATCHSINK": (47.0, 36.7, [("watchmirror", 0.6, [8.91]), ("watch", 0.6, [13.3]), ("vss", 0.6, [4.5])]),
+    "IBIAS": (199.7, UPPER, [("vbn", 0.6, [1.91, 8.95]), ("splitsink", 0.6, [3.67, 7.19]), ("ibias", 0.6, [5.43]),
+                             ("vdd", 0.6, [2.79])]),
+    "SPLITDIODE": (191.65, UPPER, [("splitref", 0.6, [1.47, 2.45]), ("splitsource", 0.6, [0.59]),
+                                   ("vdd", 0.6, [3.8])]),
+    "VBP": (180.4, UPPER, [("vbp", 0.6, [2.6]), ("vdd", 0.6, [0.6])]),
+    "VCP": (171.5, UPPER, [("vcp", 0.6, [1.91]), ("vdd", 0.6, [0.6])]),
+    "CASCODESOURCE": (89.0, UPPER, [("loadbias", 0.6, [2.5]), ("vmc", 0.6, [4.5]), ("vdd", 0.6, [6.5])]),
+    "WATCHPAIR": (69.4, UPPER, [("watch", 0.6, [1.34, 13.24]), ("splitgate", 0.6, [3.72, 10.86]),
+                                ("vdd", 0.6, [5.2]), ("splitref", 0.6, [6.3]), ("watchmirror", 0.6, [7.29]),
+                                ("watchtail", 0.6, [8.6])]),
+    "WATCHTAIL": (61.2, UPPER, [("vbp", 0.6, [1.47]), ("watchtail", 0.6, [2.45]), ("vdd", 0.6, [0.59])]),
+}
+
+# LOGIC: the start-up and watch logic and the bypass switches, one row of segments in one tie ring, each
+# segment a device or two sharing a source. Left edge and first active's lower edge.
+LOGIC = {
+    "LOGICSINK": (111.0, 54.25, [("XMDN", "XMEN"), ("XMWR",), ("XMWN",), ("XMWD",), ("XMKS",), ("XMKA",), ("XMKN",)]),
+    "LOGICSOURCE": (30.0, UPPER, [("XMDP", "XMEP"), ("XMWQ",), ("XMWP",), ("XMDR",), ("XMKL",)]),
+}
+NARROW = 0.8  # widest finger drawn as a narrow row
+LIFT = 1.8  # narrow rows' actives above the others', for their pads below
+
+# STRIPS: origin of each resistor's chain
+STRIPS = {"XRFN": (137.5, 5.0), "XRD": (1.0, 4.5), "XRM": (185.1, LOWER), "XRSD": (187.9, 86.0),
+          "XRFS": (106.5, 86.5), "XRFA": (106.5 + 16 * STRIP_PITCH, 86.5), "XRFL": (106.5 + 32 * STRIP_PITCH, 86.5)}
+FILTER_WELL = (104.0, 85.9, 162.6, 136.9)  # n-well under XRFS, XRFA and XRFL, tied to vdd on its left side
+
+
+def pcell(kind, width, length):
+    name = f"{kind}_{width:g}x{length:g}".replace(".", "p")
+    return name, [kind, {"w": f"{width:g}u", "l": f"{length:g}u"} | ({"b": "0"} if kind == "rppd" else {})]
+
+
+def build():
+    devices = read_devices(ROOT / "cells" / "preamp_bias.spice")
+    net_current = net_currents(devices, CURRENT)
+    drawing = Drawing("preamp_bias")
+    verticals = []  # (net, x, width, start, end) on Metal3, each ending on its track, strap or rail
+
+    tracks, y = {}, CHANNEL
+    for net, wire in TRACKS:
+        rated(net, net_current.get(net, 0.0), width=wire)
+        tracks[net] = (snap(y), snap(y + wire))
+        y += wire + 0.6
+    levels = dict(tracks)
+    levels.update({net: (snap(y - wire / 2), snap(y + wire / 2)) for net, y, wire in STRAPS})
+    levels["vss"], levels["vdd"] = (0.0, RAIL), (HEIGHT - RAIL, HEIGHT)
+
+    def reach(net, x, wire, start):
+        low, high = levels[net]
+        verticals.append((net, snap(x), wire, start, high if (low + high) / 2 > start else low))
+
+    def mos(name):
+        model, nets, parameters = devices[name]
+        count = int(parameters.get("ng", 1))
+        return nets[:3], snap(parameters["w"] / count), parameters["l"], count
+
+    # KIT CELLS
+    requests, strips, mims = {}, {}, {}
+    for name, (model, nets, parameters) in devices.items():
+        if model == "cap_cmim":
+            cell, request = pcell("cmim", parameters["w"], parameters["l"])
+            mims[name] = (cell, parameters["w"], parameters["l"], nets[0], nets[1])
+        elif model == "rppd":
+            width, length = parameters["w"], parameters["l"]
+            # two segments at least where both ends must come out at the top
+            count = max(2 if name != "XRSD" else 1, -(-length // SEGMENT))
+            while abs(snap(length / count) * count - length) > 1e-6:  # equal segments on the grid
+                count += 1
+            cell, request = pcell("rppd", width, snap(length / count))
+            strips[name] = (cell, width, snap(length / count), int(count), nets[0], nets[1])
+        else:
+            continue
+        requests[cell] = request
+    make_pcells(requests)
+
+    def block(name, pmos, rows, members, spread=0.6):
+        x, y, trunks = BLOCKS[name]
+        own = net_currents({member: devices[member] for member in members},
+                           {member: CURRENT.get(member, 0.0) for member in members})
+        table = [(net, wire, offsets, own.get(net, 0.0)) for net, wire, offsets in trunks]
+        box, placed = mos_block(drawing, x, y, pmos, rows, table, "vdd" if pmos else "vss", spread)
+        for net, x, wire in placed:
+            low, high = levels[net]
+            reach(net, x, wire, box[1] if (low + high) / 2 < box[1] else box[3])
+        return box
+
+    def rows(name, per_row=None):
+        (drain, gate, source), width, length, count = mos(name)
+        return [([fingers(gate, source, drain, count)], width, length, {drain})]
+
+    # LOWER BAND
+    # XMNS between the two halves of its diode, so that their centroids coincide
+    (drain, gate, source), width, length, count = mos("XMNSD")
+    half = [fingers(gate, source, drain, count // 2)]
+    (sink_drain, _, _), sink_width, sink_length, sink_count = mos("XMNS")
+    block("SINK", False, [(half, width, length, {drain}),
+                          ([fingers(gate, source, sink_drain, sink_count)], sink_width, sink_length, {sink_drain}),
+                          (half, width, length, {drain})], ["XMNSD", "XMNS"])
+    block("CASCODE", False, rows("XMND") + rows("XMNM"), ["XMND", "XMNM"])
+
+    # XMNC, XMNB, XMNL, XMNB, XMNC in pairs of fingers about a shared drain, so that the mirror is common centroid
+    sequence = ["vss"]
+    units = {"XMNC": 0, "XMNB": 0, "XMNL": 0}
+    for unit in ("XMNC", "XMNB", "XMNB", "XMNL", "XMNB", "XMNB", "XMNC"):
+        drain = devices[unit][1][0]
+        sequence += ["vbn", drain, "vbn", "vss"]
+        units[unit] += 2
+    for unit, fingers_drawn in units.items():
+        if fingers_drawn != mos(unit)[3] or mos(unit)[1:3] != mos("XMNB")[1:3]:
+            raise ValueError(f"{unit}: the vbn mirror's units no longer fit the schematic")
+    block("VBN", False, [([["vss", None] + sequence + [None, "vss"]], mos("XMNB")[1], mos("XMNB")[2],
+                          {"vcp", "vbn", "vbp"})], list(units))
+
+    # XMWT's two fingers above and below XMWM's pair, so that the watch mirror is common centroid
+    (tail_drain, tail_gate, tail_source), tail_width, tail_length, _ = mos("XMWT")
+    (_, _, _), mirror_width, mirror_length, mirror_count = mos("XMWM")
+    outer = ([fingers(tail_gate, tail_source, tail_drain, 1)], tail_width, tail_length, {tail_drain})
+    block("WATCHSINK", False, [outer, ([fingers(tail_gate, "vss", tail_gate, mirror_count)], mirror_width,
+                                       mirror_length, {tail_gate}), outer], ["XMWT", "XMWM"])
+
+    # UPPER BAND
+    # XMPN, XMPN2, XMPB, XMPN2, XMPN in pairs of fingers about a shared drain, common centroid
+    sequence = ["vdd"]
+    for unit in ("XMPN", "XMPN2", "XMPB", "XMPN2", "XMPN"):
+        sequence += ["ibias", devices[unit][1][0], "ibias", "vdd"]
+    block("IBIAS", True, [([["vdd", None] + sequence + [None, "vdd"]], mos("XMPN")[1], mos("XMPN")[2],
+                           {"vbn", "splitsink", "ibias"})], ["XMPN", "XMPN2", "XMPB"])
+    block("SPLITDIODE", True, rows("XMPSD"), ["XMPSD"])
+    block("VBP", True, rows("XMPLD"), ["XMPLD"])
+    block("VCP", True, rows("XMPCD"), ["XMPCD"])
+    block("CASCODESOURCE", True, rows("XMPM"), ["XMPM"])
+    # XMWF, XMWS, XMWS, XMWF about their shared tail, common centroid
+    (filtered, filtered_gate, tail), pair_width, pair_length, _ = mos("XMWF")
+    (reference, reference_gate, _), *_ = mos("XMWS")
+    half = pair_width / 2
+    abba = [filtered, None, filtered, filtered_gate, tail, reference_gate, reference, reference_gate, tail,
+            filtered_gate, filtered, None, filtered]
+    block("WATCHPAIR", True, [([abba], half, pair_length, {filtered, reference})], ["XMWF", "XMWS"])
+    block("WATCHTAIL", True, rows("XMWC"), ["XMWC"])
+
+    # LOGIC
+    def logic(name, pmos):
+        x, base, segments = LOGIC[name]
+        supply = "vdd" if pmos else "vss"
+        placed, rows_drawn = [], []
+        for members in segments:
+            (drain, gate, source), width, length, count = mos(members[0])
+            if len(members) == 2:
+                (other, other_gate, other_source), *_ = mos(members[1])
+                if other_source != source or mos(members[1])[1:] != (width, length, count):
+                    raise ValueError(f"{members}: a segment of two shares a source and a size")
+                sequence = [drain, gate, source, other_gate, other]
+            else:
+                sequence = fingers(gate, source, drain, count, dummies=False)
+            narrow = width < NARROW
+            pitch = snap(length + 0.38)
+            left = snap(x + 1.1)
+            y = base + LIFT if narrow else base
+            row = narrow_row if narrow else mos_row
+            bottom = {drain, sequence[-1]} - {source}
+            end = row(drawing, left, y, width, length, sequence, bottom, pmos)
+            if pmos:
+                drawing.box("psd", left - 0.18, y - 0.30, end + 0.18, y + width + 0.30)
+            bar = (y + width + BAR_LOW, y + width + BAR_HIGH)
+            # A diffusion whose bus runs on to another of its net takes its trunk 0.15 um inwards, where the bus
+            # is wide enough for a via.
+            diffusions = sequence[0::2]
+            for index, net in enumerate(diffusions):
+                shift = 0.15 * (1 if index < len(diffusions) / 2 else -1) if diffusions.count(net) > 1 else 0.0
+                placed.append((net, left + 0.15 + index * pitch + shift, 0.3))
+            # gate bars reach out of the segment, the first to the left and a second to the right
+            gates = sequence[1::2]
+            centres = [left + 0.34 + index * pitch + length / 2 for index in range(len(gates))]
+            sides = [(gates[0], centres[0], -1)] + ([(gates[-1], centres[-1], 1)] if len(gates) > 1 and gates[-1] != gates[0] else [])
+            for net, centre, side in sides:
+                outside = left - 1.1 if side < 0 else end + 1.1
+                drawing.box("metal2", min(outside, centre), bar[0], max(outside, centre), bar[1], net)
+                placed.append((net, outside + 0.3 * -side, 0.3))
+            rows_drawn.append((left, end, y, width))
+            x = (end + 1.1 if len(sides) > 1 else end) + 0.8
+        gap, ring = (0.8, 1.0) if pmos else (0.6, 0.6)
+        inner = (rows_drawn[0][0] - 1.1 - gap, base - gap, x - 0.8 + gap,
+                 max(y + width + BAR_HIGH for _, _, y, width in rows_drawn) + gap)
+        tap_ring(drawing, *inner, supply, well=pmos)
+        outer = (inner[0] - ring, inner[1] - ring, inner[2] + ring, inner[3] + ring)
+        for net, x, wire in placed:
+            rated(net, 0.0, width=wire)
+            trunk(drawing, net, x, outer[1], outer[3], wire)
+            if net == supply:
+                for low in (outer[1], inner[3]):
+                    drawing.via("metal1", "metal3", x - wire / 2, low, x + wire / 2, low + ring, net)
+            low, high = levels[net]
+            reach(net, x, wire, outer[1] if (low + high) / 2 < outer[1] else outer[3])
+        return outer
+
+    logic("LOGICSINK", False)
+    logic("LOGICSOURCE", True)
+
+    # STRIPS
+    # The filter strips of the PMOS gates lie over an n-well on vdd; XRFN, XRD and the degeneration strips
+    # lie over the substrate, as their bodies on vss ask.
+    for name, (x, y) in STRIPS.items():
+        cell, width, length, count, first, last = strips[name]
+        ends, _ = resistor_chain(drawing, x, y, [(cell, width, length, count, first, last)],
+                                 snap(width + (STRIP_PITCH - 0.5 if width == 0.5 else 1.0)))
+        for net, head in ends:
+            top = head[3] > y + 1.0
+            drawing.via("metal1", "metal3", head[0], head[1], head[0] + 0.6, head[3], net)
+            reach(net, head[0] + 0.3, 0.6, head[3] if top else head[1])
+
+    drawing.box("nwell", *FILTER_WELL)
+    left, bottom, right, top = FILTER_WELL
+    tie = (left + 0.5, bottom + 0.5, left + 1.5, top - 0.5)
+    drawing.box("activ", *tie)
+    drawing.box("metal1", *tie, net="vdd")
+    drawing.cuts("cont", *tie, 0.16, 0.20, 0.07)
+    drawing.via("metal1", "metal3", tie[0], tie[3] - 1.0, tie[2], tie[3], "vdd")
+    reach("vdd", (tie[0] + tie[2]) / 2, 1.0, tie[3])
+
+    # MIM ROWS
+    # Each top plate takes a TopMetal1 tab to a Metal5 island in the gap on its right, and down to the track of
+    # its own net, as the schematic gives it.
+    islands, bridges, plates = [], [], {}
+    for row, upper in ((UPPER_ROW, True), (LOWER_ROW, False)):
+        x = WIDTH - GAP
+        for name in row:
+            cell, width, length, top, bottom = mims[name]
+            y = HEIGHT - RAIL - MIM_MARGIN - length if upper else RAIL + MIM_MARGIN
+            x -= width
+            place(drawing, cell, x - 0.6, y - 0.6)
+            plate = (x - 0.6, y - 0.6, x + width + 0.6, y + length + 0.6)
+            island = (snap(x + width + ISLAND), snap(sum(levels[top]) / 2))
+            if not plate[1] + 1.6 <= island[1] <= plate[3] - 1.6:
+                raise ValueError(f"{name}: the {top} track does not pass beside its MIM")
+            drawing.box("topmetal1", x + width - 2.5, island[1] - 1.0, island[0] + 1.0, island[1] + 1.0)
+            drawing.box("metal5", island[0] - 1.0, island[1] - 1.0, island[0] + 1.0, island[1] + 1.0, top)
+            drawing.cuts("topvia1", island[0] - 1.0, island[1] - 1.0, island[0] + 1.0, island[1] + 1.0,
+                         0.42, 0.42, 0.42)
+            drawing.via("metal4", "metal5", island[0] - 0.5, island[1] - 0.5, island[0] + 0.5, island[1] + 0.5, top)
+            islands.append((top, island[0]))
+
+            # bottom plates on the rail of their row, or bridged from the lower row to the upper
+            if upper and bottom == "vdd":
+                drawing.box("metal5", plate[0], plate[3], plate[2], HEIGHT - RAIL, bottom)
+            elif not upper and bottom == "vss":
+                drawing.box("metal5", plate[0], RAIL, plate[2], plate[1], bottom)
+            elif bottom == "vdd":
+                bridges.append((plate, bottom))
+            else:
+                raise ValueError(f"{name}: no way to its {bottom} plate")
+            plates[name] = plate
+            x -= GAP
+
+    for plate, net in bridges:
+        above = max((plates[other] for other in UPPER_ROW),
+                    key=lambda other: min(other[2], plate[2]) - max(other[0], plate[0]))
+        drawing.box("metal5", max(above[0], plate[0]) + 1.0, plate[3], min(above[2], plate[2]) - 1.0, above[1], net)
+
+    rail(drawing, "vss", 0, 0, WIDTH, RAIL)
+    rail(drawing, "vdd", 0, HEIGHT - RAIL, WIDTH, HEIGHT)
+
+    # VERTICALS AND TRACKS
+    ends = {}
+    for net, x, wire, start, end in verticals:
+        low, high = levels[net]
+        drawing.box("metal3", x - wire / 2, min(start, end), x + wire / 2, max(start, end), net)
+        drawing.cuts("via3", x - wire / 2, low, x + wire / 2, high, 0.19, 0.29, 0.05)
+        first, last = ends.get(net, (x, x))
+        ends[net] = (min(first, x - wire / 2 - 0.3), max(last, x + wire / 2 + 0.3))
+    for net, x in islands:
+        first, last = ends.get(net, (x, x))
+        ends[net] = (min(first, x - 0.8), max(last, x + 0.8))
+    for net, (low, high) in list(tracks.items()) + [(net, levels[net]) for net, *_ in STRAPS]:
+        if net not in ends:
+            continue
+        first, last = ends[net]
+        if net in PORTS:
+            last = WIDTH
+        if net == "ibias":
+            first = 0.0
+        drawing.box("metal4", first, low, last, high, net)
+        # pins of 1 um at least, on the edge, for the straps of the assembly
+        pad = (min(low, (low + high) / 2 - 0.5), max(high, (low + high) / 2 + 0.5))
+        if net in PORTS:
+            drawing.label("metal4", net, WIDTH - 2.0, pad[0], WIDTH, pad[1])
+        if net == "ibias":
+            drawing.label("metal4", net, 0.0, pad[0], 2.0, pad[1])
+        if net in PROBED:
+            drawing.label("metal4", net, first, low, first + 1.0, high)
+    drawing.label("metal4", "vss", 0.0, 0.0, 2.0, RAIL)
+    drawing.label("metal4", "vdd", 0.0, HEIGHT - RAIL, 2.0, HEIGHT)
+
+    # LATCH-UP
+    check_latch_up(drawing)
+    return drawing
+
+
+if __name__ == "__main__":
+    write_gds(build().cell, "preamp_bias")
