@@ -1,19 +1,20 @@
 from drawing import (
     BAR_HIGH, BAR_LOW, ROOT, Drawing, check_latch_up, fingers, make_pcells, mos_block, mos_row, narrow_row,
-    net_currents, place, rail, rated, read_devices, resistor_chain, resistor_heads, row_width, snap, tap_ring,
-    trunk, write_gds,
+    net_currents, place, rail, rated, read_devices, resistor_chain, snap, tap_ring, trunk, write_gds,
 )
 
 # CURRENT TABLE
 # Largest DC current of each device, mA, rounded up, from operating points of the channel at tt, slow_hot and
 # fast_hot after a 20 us idle run; every one is largest at fast_hot. A MOS current flows from drain to source
-# (NMOS) or source to drain (PMOS), a resistor's from its first node to its second. Devices not listed carry
-# leakage only.
+# (NMOS) or source to drain (PMOS), a resistor's from its first node to its second. The logic and the switches
+# carry leakage only (23 nA at most), listed as 0.1 uA; the filter strips carry none.
+LEAKAGE = 0.0001
 CURRENT = {
     "XMPB": 0.030, "XMPN": 0.065, "XMPN2": 0.065, "XMNB": 0.065, "XMNL": 0.020, "XMPLD": 0.020, "XMNC": 0.037,
     "XMPCD": 0.037, "XMNSD": 0.065, "XMNS": 0.033, "XMPSD": 0.033, "XRSD": 0.033, "XMPM": 0.053, "XMNM": 0.053,
-    "XRM": 0.053, "XMND": 0.053, "XMWC": 0.0041, "XMWF": 0.0021, "XMWS": 0.0021, "XMWM": 0.0021, "XMWT": 0.0021,
-}
+    "XRM": 0.053, "XMND": 0.053, "XMWC": 0.0042, "XMWF": 0.0021, "XMWS": 0.0021, "XMWM": 0.0021, "XMWT": 0.0021,
+} | {name: LEAKAGE for name in ("XMDR", "XMDP", "XMDN", "XMEP", "XMEN", "XMKS", "XMKA", "XMKN", "XMKL", "XMWN",
+                                "XMWP", "XMWQ", "XMWR", "XMWD")}
 
 # FLOORPLAN
 WIDTH, HEIGHT = 213.4, 140.0
@@ -35,7 +36,7 @@ LOWER_ROW = ["XCFN", "XCM", "XCCP", "XCD"]
 # upper row as well, so that a top plate drawn on it lands there too.
 CHANNEL = 60.0
 TRACKS = [("liftbias", 0.6), ("vcp", 1.0), ("vmc", 0.6), ("delay", 0.6), ("trip", 0.6), ("tripb", 0.6),
-          ("kickb", 0.6), ("kick", 0.6), ("watch", 0.6), ("watchmirror", 0.6), ("vbn", 0.6), ("splitsink", 0.6),
+          ("kickb", 0.6), ("kick", 0.6), ("watchmirror", 0.6), ("vbn", 0.6), ("watch", 0.6), ("splitsink", 0.6),
           ("ibias", 0.6), ("vbp", 0.6), ("splitref", 0.6), ("splitbias", 0.6), ("loadbias", 2.0),
           ("splitgate", 2.0)]
 PORTS = ["ibias", "splitgate", "splitbias", "loadbias", "liftbias", "vcp", "vmc"]
@@ -45,34 +46,45 @@ PROBED = ["splitref", "vbp", "delay", "splitsink", "kick"]
 STRAPS = [("vmd", 24.3, 0.6), ("vme", 25.5, 0.6), ("splitsource", 96.5, 0.6), ("watchtail", 96.5, 0.6)]
 
 # MOS BLOCKS
-# Origin of each block's first row and its trunks: net, wire width, offsets from the origin. The references of
-# the core's mirrors (SINK, CASCODE, IBIAS, SPLITDIODE, VBP, VCP) sit at the right edge, facing the core.
+# Origin of each block's first row, its devices, and its trunks: net, wire width, offsets from the origin. The
+# references of the core's mirrors (SINK, CASCODE, IBIAS, SPLITDIODE, VBP, VCP) sit at the right edge, facing
+# the core.
 LOWER, UPPER = 5.0, 87.0
 BLOCKS = {
-    "SINK": (168.1, 38.0, [("splitsink", 0.6, [10.0, 32.0]), ("splitref", 0.6, [21.0]), ("vss", 0.6, [2.0, 14.0])]),
-    "CASCODE": (197.1, LOWER, [("vme", 0.6, [4.0]), ("vmd", 0.6, [8.6]), ("vmc", 0.6, [7.05]),
-                               ("vss", 0.6, [1.0, 13.0])]),
-    "VBN": (68.2, 51.35, [("vbn", 0.6, [12.0, 26.3]), ("vcp", 0.6, [4.91, 33.47]), ("vbp", 0.6, [19.19]),
-                          ("vss", 0.6, [1.0, 37.5])]),
-    "WATCHSINK": (47.0, 36.7, [("watchmirror", 0.6, [8.91]), ("watch", 0.6, [13.3]), ("vss", 0.6, [4.5])]),
-    "IBIAS": (199.7, UPPER, [("vbn", 0.6, [1.91, 8.95]), ("splitsink", 0.6, [3.67, 7.19]), ("ibias", 0.6, [5.43]),
-                             ("vdd", 0.6, [2.79])]),
-    "SPLITDIODE": (191.65, UPPER, [("splitref", 0.6, [1.47, 2.45]), ("splitsource", 0.6, [0.59]),
-                                   ("vdd", 0.6, [3.8])]),
-    "VBP": (180.4, UPPER, [("vbp", 0.6, [2.6]), ("vdd", 0.6, [0.6])]),
-    "VCP": (171.5, UPPER, [("vcp", 0.6, [1.91]), ("vdd", 0.6, [0.6])]),
-    "CASCODESOURCE": (89.0, UPPER, [("loadbias", 0.6, [2.5]), ("vmc", 0.6, [4.5]), ("vdd", 0.6, [6.5])]),
-    "WATCHPAIR": (69.4, UPPER, [("watch", 0.6, [1.34, 13.24]), ("splitgate", 0.6, [3.72, 10.86]),
-                                ("vdd", 0.6, [5.2]), ("splitref", 0.6, [6.3]), ("watchmirror", 0.6, [7.29]),
-                                ("watchtail", 0.6, [8.6])]),
-    "WATCHTAIL": (61.2, UPPER, [("vbp", 0.6, [1.47]), ("watchtail", 0.6, [2.45]), ("vdd", 0.6, [0.59])]),
+    "SINK": (168.1, 38.0, ["XMNSD", "XMNS"],
+             [("splitsink", 0.6, [10.0, 32.0]), ("splitref", 0.6, [21.0]), ("vss", 0.6, [2.0, 14.0])]),
+    "CASCODE": (197.1, LOWER, ["XMND", "XMNM"],
+                [("vme", 0.6, [4.0]), ("vmd", 0.6, [8.6]), ("vmc", 0.6, [7.05]), ("vss", 0.6, [1.0, 13.0])]),
+    "VBN": (85.7, 51.35, ["XMNB", "XMNL", "XMNC"],
+            [("vbn", 0.6, [12.0, 26.3]), ("vcp", 0.6, [4.91, 33.47]), ("vbp", 0.6, [19.19]),
+             ("vss", 0.6, [1.0, 37.5])]),
+    "WATCHSINK": (64.2, 36.7, ["XMWT", "XMWM"],
+                  [("watchmirror", 0.6, [8.91]), ("watch", 0.6, [13.3]), ("vss", 0.6, [4.5])]),
+    "IBIAS": (199.7, UPPER, ["XMPN", "XMPN2", "XMPB"],
+              [("vbn", 0.6, [1.91, 8.95]), ("splitsink", 0.6, [3.67, 7.19]), ("ibias", 0.6, [5.43]),
+               ("vdd", 0.6, [2.79])]),
+    "SPLITDIODE": (191.65, UPPER, ["XMPSD"],
+                   [("splitref", 0.6, [1.47, 2.45]), ("splitsource", 0.6, [0.59]), ("vdd", 0.6, [3.8])]),
+    "VBP": (180.4, UPPER, ["XMPLD"], [("vbp", 0.6, [2.6]), ("vdd", 0.6, [0.6])]),
+    "VCP": (171.5, UPPER, ["XMPCD"], [("vcp", 0.6, [1.91]), ("vdd", 0.6, [0.6])]),
+    "CASCODESOURCE": (14.0, UPPER, ["XMPM"], [("loadbias", 0.6, [2.5]), ("vmc", 0.6, [4.5]), ("vdd", 0.6, [6.5])]),
+    "WATCHPAIR": (80.4, UPPER, ["XMWF", "XMWS"],
+                  [("watch", 0.6, [0.15, 9.67]), ("splitgate", 0.6, [1.34, 8.48]), ("vdd", 0.6, [2.6]),
+                   ("splitref", 0.6, [3.92]), ("watchmirror", 0.6, [4.91]), ("watchtail", 0.6, [6.3])]),
+    "WATCHTAIL": (72.4, UPPER, ["XMWC"], [("vbp", 0.6, [1.47]), ("watchtail", 0.6, [2.45]), ("vdd", 0.6, [0.59])]),
 }
+REFERENCES = ["SINK", "CASCODE", "IBIAS", "SPLITDIODE", "VBP", "VCP", "XRM", "XRSD"]
+
+# common centroid orders, in pairs of fingers about a shared drain
+IBIAS_UNITS = ["XMPN", "XMPN2", "XMPB", "XMPN2", "XMPN"]
+VBN_UNITS = ["XMNC", "XMNB", "XMNB", "XMNL", "XMNB", "XMNB", "XMNC"]
 
 # LOGIC: the start-up and watch logic and the bypass switches, one row of segments in one tie ring, each
 # segment a device or two sharing a source. Left edge and first active's lower edge.
 LOGIC = {
-    "LOGICSINK": (111.0, 54.25, [("XMDN", "XMEN"), ("XMWR",), ("XMWN",), ("XMWD",), ("XMKS",), ("XMKA",), ("XMKN",)]),
-    "LOGICSOURCE": (30.0, UPPER, [("XMDP", "XMEP"), ("XMWQ",), ("XMWP",), ("XMDR",), ("XMKL",)]),
+    "LOGICSINK": (46.0, 54.25, [("XMDN", "XMEN"), ("XMWR",), ("XMWN",), ("XMWD",)]),
+    "SWITCHES": (127.2, 54.25, [("XMKS",), ("XMKA",), ("XMKN",)]),
+    "LOGICSOURCE": (46.0, UPPER, [("XMDP", "XMEP"), ("XMWQ",), ("XMWP",), ("XMDR",), ("XMKL",)]),
 }
 NARROW = 0.8  # widest finger drawn as a narrow row
 LIFT = 1.8  # narrow rows' actives above the others', for their pads below
@@ -88,10 +100,11 @@ def pcell(kind, width, length):
     return name, [kind, {"w": f"{width:g}u", "l": f"{length:g}u"} | ({"b": "0"} if kind == "rppd" else {})]
 
 
-def build():
-    devices = read_devices(ROOT / "cells" / "preamp_bias.spice")
+def build(schematic=ROOT / "cells" / "preamp_bias.spice"):
+    devices = read_devices(schematic)
     net_current = net_currents(devices, CURRENT)
     drawing = Drawing("preamp_bias")
+    drawing.placed = {}  # outer box of each block and strip, for the tests
     verticals = []  # (net, x, width, start, end) on Metal3, each ending on its track, strap or rail
 
     tracks, y = {}, CHANNEL
@@ -103,7 +116,7 @@ def build():
     levels.update({net: (snap(y - wire / 2), snap(y + wire / 2)) for net, y, wire in STRAPS})
     levels["vss"], levels["vdd"] = (0.0, RAIL), (HEIGHT - RAIL, HEIGHT)
 
-    def reach(net, x, wire, start):
+    def route(net, x, wire, start):
         low, high = levels[net]
         verticals.append((net, snap(x), wire, start, high if (low + high) / 2 > start else low))
 
@@ -131,20 +144,33 @@ def build():
         requests[cell] = request
     make_pcells(requests)
 
-    def block(name, pmos, rows, members, spread=0.6):
-        x, y, trunks = BLOCKS[name]
+    def block(name, pmos, rows, spread=0.6):
+        x, y, members, trunks = BLOCKS[name]
         own = net_currents({member: devices[member] for member in members},
-                           {member: CURRENT.get(member, 0.0) for member in members})
+                           {member: CURRENT[member] for member in members})
         table = [(net, wire, offsets, own.get(net, 0.0)) for net, wire, offsets in trunks]
         box, placed = mos_block(drawing, x, y, pmos, rows, table, "vdd" if pmos else "vss", spread)
         for net, x, wire in placed:
             low, high = levels[net]
-            reach(net, x, wire, box[1] if (low + high) / 2 < box[1] else box[3])
+            route(net, x, wire, box[1] if (low + high) / 2 < box[1] else box[3])
+        drawing.placed[name] = box
         return box
 
-    def rows(name, per_row=None):
+    def rows(name):
         (drain, gate, source), width, length, count = mos(name)
         return [([fingers(gate, source, drain, count)], width, length, {drain})]
+
+    def units_row(units, supply):
+        """One row of pairs of fingers about their drains, one pair for each unit, with a dummy at each end."""
+        (_, gate, _), width, length, _ = mos(units[0])
+        sequence = [supply]
+        for unit in units:
+            (drain, unit_gate, source), *size = mos(unit)
+            if (unit_gate, source, *size) != (gate, supply, width, length, 2 * units.count(unit)):
+                raise ValueError(f"{unit}: the units of its row no longer fit the schematic")
+            sequence += [gate, drain, gate, supply]
+        drains = {devices[unit][1][0] for unit in units}
+        return [([[supply, None] + sequence + [None, supply]], width, length, drains)]
 
     # LOWER BAND
     # XMNS between the two halves of its diode, so that their centroids coincide
@@ -153,60 +179,51 @@ def build():
     (sink_drain, _, _), sink_width, sink_length, sink_count = mos("XMNS")
     block("SINK", False, [(half, width, length, {drain}),
                           ([fingers(gate, source, sink_drain, sink_count)], sink_width, sink_length, {sink_drain}),
-                          (half, width, length, {drain})], ["XMNSD", "XMNS"])
-    block("CASCODE", False, rows("XMND") + rows("XMNM"), ["XMND", "XMNM"])
+                          (half, width, length, {drain})])
+    block("CASCODE", False, rows("XMND") + rows("XMNM"))
 
-    # XMNC, XMNB, XMNL, XMNB, XMNC in pairs of fingers about a shared drain, so that the mirror is common centroid
-    sequence = ["vss"]
-    units = {"XMNC": 0, "XMNB": 0, "XMNL": 0}
-    for unit in ("XMNC", "XMNB", "XMNB", "XMNL", "XMNB", "XMNB", "XMNC"):
-        drain = devices[unit][1][0]
-        sequence += ["vbn", drain, "vbn", "vss"]
-        units[unit] += 2
-    for unit, fingers_drawn in units.items():
-        if fingers_drawn != mos(unit)[3] or mos(unit)[1:3] != mos("XMNB")[1:3]:
-            raise ValueError(f"{unit}: the vbn mirror's units no longer fit the schematic")
-    block("VBN", False, [([["vss", None] + sequence + [None, "vss"]], mos("XMNB")[1], mos("XMNB")[2],
-                          {"vcp", "vbn", "vbp"})], list(units))
+    # vbn mirror, common centroid
+    block("VBN", False, units_row(VBN_UNITS, "vss"))
 
     # XMWT's two fingers above and below XMWM's pair, so that the watch mirror is common centroid
     (tail_drain, tail_gate, tail_source), tail_width, tail_length, _ = mos("XMWT")
-    (_, _, _), mirror_width, mirror_length, mirror_count = mos("XMWM")
+    _, mirror_width, mirror_length, mirror_count = mos("XMWM")
     outer = ([fingers(tail_gate, tail_source, tail_drain, 1)], tail_width, tail_length, {tail_drain})
     block("WATCHSINK", False, [outer, ([fingers(tail_gate, "vss", tail_gate, mirror_count)], mirror_width,
-                                       mirror_length, {tail_gate}), outer], ["XMWT", "XMWM"])
+                                       mirror_length, {tail_gate}), outer])
 
     # UPPER BAND
-    # XMPN, XMPN2, XMPB, XMPN2, XMPN in pairs of fingers about a shared drain, common centroid
-    sequence = ["vdd"]
-    for unit in ("XMPN", "XMPN2", "XMPB", "XMPN2", "XMPN"):
-        sequence += ["ibias", devices[unit][1][0], "ibias", "vdd"]
-    block("IBIAS", True, [([["vdd", None] + sequence + [None, "vdd"]], mos("XMPN")[1], mos("XMPN")[2],
-                           {"vbn", "splitsink", "ibias"})], ["XMPN", "XMPN2", "XMPB"])
-    block("SPLITDIODE", True, rows("XMPSD"), ["XMPSD"])
-    block("VBP", True, rows("XMPLD"), ["XMPLD"])
-    block("VCP", True, rows("XMPCD"), ["XMPCD"])
-    block("CASCODESOURCE", True, rows("XMPM"), ["XMPM"])
-    # XMWF, XMWS, XMWS, XMWF about their shared tail, common centroid
-    (filtered, filtered_gate, tail), pair_width, pair_length, _ = mos("XMWF")
-    (reference, reference_gate, _), *_ = mos("XMWS")
-    half = pair_width / 2
-    abba = [filtered, None, filtered, filtered_gate, tail, reference_gate, reference, reference_gate, tail,
-            filtered_gate, filtered, None, filtered]
-    block("WATCHPAIR", True, [([abba], half, pair_length, {filtered, reference})], ["XMWF", "XMWS"])
-    block("WATCHTAIL", True, rows("XMWC"), ["XMWC"])
+    # ibias mirror, common centroid
+    block("IBIAS", True, units_row(IBIAS_UNITS, "vdd"))
+    block("SPLITDIODE", True, rows("XMPSD"))
+    block("VBP", True, rows("XMPLD"))
+    block("VCP", True, rows("XMPCD"))
+    block("CASCODESOURCE", True, rows("XMPM"))
+    # XMWF, XMWS, XMWS, XMWF about their shared tail, common centroid. The row has no dummies, because a
+    # dummy's gate on watch held watch to vdd through its channel while the supply ramped, and the watch
+    # tripped at every cold start.
+    (filtered, filtered_gate, tail), pair_width, pair_length, pair_count = mos("XMWF")
+    (reference, reference_gate, _), *size = mos("XMWS")
+    if size != [pair_width, pair_length, pair_count] or pair_count != 2:
+        raise ValueError("XMWF and XMWS must be equal pairs of fingers")
+    abba = [filtered, filtered_gate, tail, reference_gate, reference, reference_gate, tail, filtered_gate, filtered]
+    block("WATCHPAIR", True, [([abba], pair_width, pair_length, {filtered, reference})])
+    block("WATCHTAIL", True, rows("XMWC"))
 
     # LOGIC
     def logic(name, pmos):
         x, base, segments = LOGIC[name]
         supply = "vdd" if pmos else "vss"
-        placed, rows_drawn = [], []
-        for members in segments:
-            (drain, gate, source), width, length, count = mos(members[0])
-            if len(members) == 2:
-                (other, other_gate, other_source), *_ = mos(members[1])
-                if other_source != source or mos(members[1])[1:] != (width, length, count):
-                    raise ValueError(f"{members}: a segment of two shares a source and a size")
+        members = [member for segment in segments for member in segment]
+        own = net_currents({member: devices[member] for member in members},
+                           {member: CURRENT[member] for member in members})
+        placed, drawn = [], []
+        for segment in segments:
+            (drain, gate, source), width, length, count = mos(segment[0])
+            if len(segment) == 2:
+                (other, other_gate, other_source), *size = mos(segment[1])
+                if other_source != source or size != [width, length, count]:
+                    raise ValueError(f"{segment}: a segment of two shares a source and a size")
                 sequence = [drain, gate, source, other_gate, other]
             else:
                 sequence = fingers(gate, source, drain, count, dummies=False)
@@ -214,44 +231,57 @@ def build():
             pitch = snap(length + 0.38)
             left = snap(x + 1.1)
             y = base + LIFT if narrow else base
-            row = narrow_row if narrow else mos_row
-            bottom = {drain, sequence[-1]} - {source}
-            end = row(drawing, left, y, width, length, sequence, bottom, pmos)
+            end = (narrow_row if narrow else mos_row)(drawing, left, y, width, length, sequence,
+                                                      {drain, sequence[-1]} - {source}, pmos)
             if pmos:
                 drawing.box("psd", left - 0.18, y - 0.30, end + 0.18, y + width + 0.30)
-            bar = (y + width + BAR_LOW, y + width + BAR_HIGH)
+
             # A diffusion whose bus runs on to another of its net takes its trunk 0.15 um inwards, where the bus
             # is wide enough for a via.
             diffusions = sequence[0::2]
             for index, net in enumerate(diffusions):
                 shift = 0.15 * (1 if index < len(diffusions) / 2 else -1) if diffusions.count(net) > 1 else 0.0
-                placed.append((net, left + 0.15 + index * pitch + shift, 0.3))
-            # gate bars reach out of the segment, the first to the left and a second to the right
+                placed.append((net, left + 0.15 + index * pitch + shift))
+
+            # The gate bars reach out of the segment on Metal2, the first to the left and another to the right,
+            # because a trunk over a gate would meet the diffusions' trunks.
             gates = sequence[1::2]
-            centres = [left + 0.34 + index * pitch + length / 2 for index in range(len(gates))]
-            sides = [(gates[0], centres[0], -1)] + ([(gates[-1], centres[-1], 1)] if len(gates) > 1 and gates[-1] != gates[0] else [])
-            for net, centre, side in sides:
-                outside = left - 1.1 if side < 0 else end + 1.1
-                drawing.box("metal2", min(outside, centre), bar[0], max(outside, centre), bar[1], net)
-                placed.append((net, outside + 0.3 * -side, 0.3))
-            rows_drawn.append((left, end, y, width))
-            x = (end + 1.1 if len(sides) > 1 else end) + 0.8
+            reaches = [(gates[0], 0, left - 1.1)]
+            if gates[-1] != gates[0]:
+                reaches.append((gates[-1], len(gates) - 1, end + 1.1))
+            for net, index, outside in reaches:
+                centre = left + 0.34 + index * pitch + length / 2
+                drawing.box("metal2", min(outside, centre), y + width + BAR_LOW, max(outside, centre),
+                            y + width + BAR_HIGH, net)
+                placed.append((net, outside + (0.3 if outside < left else -0.3)))
+            drawn.append((y, width))
+            x = (end + 1.1 if len(reaches) > 1 else end) + 0.8
+
         gap, ring = (0.8, 1.0) if pmos else (0.6, 0.6)
-        inner = (rows_drawn[0][0] - 1.1 - gap, base - gap, x - 0.8 + gap,
-                 max(y + width + BAR_HIGH for _, _, y, width in rows_drawn) + gap)
+        inner = (snap(LOGIC[name][0] - gap), base - gap, x - 0.8 + gap,
+                 max(y + width + BAR_HIGH for y, width in drawn) + gap)
         tap_ring(drawing, *inner, supply, well=pmos)
         outer = (inner[0] - ring, inner[1] - ring, inner[2] + ring, inner[3] + ring)
-        for net, x, wire in placed:
-            rated(net, 0.0, width=wire)
-            trunk(drawing, net, x, outer[1], outer[3], wire)
+        landed = []
+        for net, x in placed:
+            rated(net, own.get(net, 0.0), width=0.3)
+            landed += [(net, box) for box in trunk(drawing, net, x, outer[1], outer[3], 0.3)]
             if net == supply:
                 for low in (outer[1], inner[3]):
-                    drawing.via("metal1", "metal3", x - wire / 2, low, x + wire / 2, low + ring, net)
+                    drawing.via("metal1", "metal3", x - 0.15, low, x + 0.15, low + ring, net)
             low, high = levels[net]
-            reach(net, x, wire, outer[1] if (low + high) / 2 < outer[1] else outer[3])
-        return outer
+            route(net, x, 0.3, outer[1] if (low + high) / 2 < outer[1] else outer[3])
+        # a gate bar is reached through its Metal2 reach, which overlaps it
+        missed = [box for net, layer, box in drawing.shapes if layer == "metal2" and net in own | {supply: 0}
+                  and inner[0] <= box[0] and box[2] <= inner[2] and inner[1] <= box[1] and box[3] <= inner[3]
+                  and not any(other[0] < box[2] and box[0] < other[2] and other[1] < box[3] and box[1] < other[3]
+                              for name_landed, other in landed if name_landed == net)]
+        if missed:
+            raise ValueError(f"{name}: no trunk lands on the Metal2 at {missed[0][:2]}")
+        drawing.placed[name] = outer
 
     logic("LOGICSINK", False)
+    logic("SWITCHES", False)
     logic("LOGICSOURCE", True)
 
     # STRIPS
@@ -259,12 +289,13 @@ def build():
     # lie over the substrate, as their bodies on vss ask.
     for name, (x, y) in STRIPS.items():
         cell, width, length, count, first, last = strips[name]
-        ends, _ = resistor_chain(drawing, x, y, [(cell, width, length, count, first, last)],
-                                 snap(width + (STRIP_PITCH - 0.5 if width == 0.5 else 1.0)))
+        pitch = snap(width + (STRIP_PITCH - 0.5 if width == 0.5 else 1.0))
+        ends, after = resistor_chain(drawing, x, y, [(cell, width, length, count, first, last)], pitch)
         for net, head in ends:
-            top = head[3] > y + 1.0
-            drawing.via("metal1", "metal3", head[0], head[1], head[0] + 0.6, head[3], net)
-            reach(net, head[0] + 0.3, 0.6, head[3] if top else head[1])
+            cuts = drawing.via("metal1", "metal3", head[0], head[1], head[0] + 0.6, head[3], net)
+            rated(net, CURRENT.get(name, 0.0), width=0.6, cuts=cuts)
+            route(net, head[0] + 0.3, 0.6, head[3] if head[3] > y + 1.0 else head[1])
+        drawing.placed[name] = (x, y, after - pitch + width + 0.4, y + length + 1.22)
 
     drawing.box("nwell", *FILTER_WELL)
     left, bottom, right, top = FILTER_WELL
@@ -273,7 +304,7 @@ def build():
     drawing.box("metal1", *tie, net="vdd")
     drawing.cuts("cont", *tie, 0.16, 0.20, 0.07)
     drawing.via("metal1", "metal3", tie[0], tie[3] - 1.0, tie[2], tie[3], "vdd")
-    reach("vdd", (tie[0] + tie[2]) / 2, 1.0, tie[3])
+    route("vdd", (tie[0] + tie[2]) / 2, 1.0, tie[3])
 
     # MIM ROWS
     # Each top plate takes a TopMetal1 tab to a Metal5 island in the gap on its right, and down to the track of
@@ -322,7 +353,8 @@ def build():
     for net, x, wire, start, end in verticals:
         low, high = levels[net]
         drawing.box("metal3", x - wire / 2, min(start, end), x + wire / 2, max(start, end), net)
-        drawing.cuts("via3", x - wire / 2, low, x + wire / 2, high, 0.19, 0.29, 0.05)
+        cuts = drawing.cuts("via3", x - wire / 2, low, x + wire / 2, high, 0.19, 0.29, 0.05)
+        rated(net, drawing.currents.get((net, x), net_current.get(net, 0.0)), cuts=cuts)
         first, last = ends.get(net, (x, x))
         ends[net] = (min(first, x - wire / 2 - 0.3), max(last, x + wire / 2 + 0.3))
     for net, x in islands:
