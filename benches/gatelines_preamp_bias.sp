@@ -6,21 +6,21 @@ galpeak preamplifier bias gate lines: supply ramp from 0 V, each filtered line a
 .include cells/preamp.spice
 
 * The core's schematic carries the gate lines, with the detector on its input and its loops closed as in the
-* channel. The shaper is left out, because the core's output does not reach the bias lines.
+* channel. The shaper is left out, because the core's output does not reach the bias lines, and the bias cell's
+* other two sinks draw from vdd.
 vdd vdd 0 pwl(0 0 1u {vdd})
 Xsensor pad 0 sensor
 Xbias ipreamp vdd vdd baseline vdd vdd 0 bias
 Xprebias ipreamp splitgate splitbias loadbias liftbias vcp vmc vdd 0 preamp_bias
 Xpre pad pad preout regulation regulation replica replicagate replicagate ipreamp splitgate splitbias loadbias
 + liftbias vcp vmc vdd 0 0 preamp
-Cload preout 0 1p
 
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(splitgate) v(splitbias) v(loadbias) v(liftbias) v(ipreamp) v(xprebias.splitref) v(xprebias.vbp)
-+ v(xprebias.splitsink) v(xprebias.delay)
+save v(vdd) v(splitgate) v(splitbias) v(loadbias) v(liftbias) v(ipreamp) v(xprebias.splitref) v(xprebias.vbp)
++ v(xprebias.splitsink) v(xprebias.kick)
 tran 5n 20u 0 20n uic
 let split = abs(v(splitgate) - v(xprebias.splitref))
 let amplifier = abs(v(splitbias) - v(ipreamp))
@@ -40,7 +40,8 @@ meas tran split_end find split at=20u
 meas tran amplifier_end find amplifier at=20u
 meas tran load_end find load at=20u
 meas tran lift_end find lift at=20u
-meas tran release when v(xprebias.delay)=0.6 rise=1
+let half = v(vdd) / 2
+meas tran release when v(xprebias.kick)=half fall=1
 if late_error < 2m
   let gate_settle_us = settled * 1e6
   print gate_settle_us

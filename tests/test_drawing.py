@@ -112,3 +112,30 @@ def test_net_current_is_the_larger_of_feed_and_draw():
 def test_current_of_a_device_missing_from_the_schematic_fails():
     with pytest.raises(KeyError):
         drawing.net_currents({}, {"XM1": 1.0})
+
+
+# NARROW ROWS
+def test_narrow_row_of_one_device():
+    drawing_ = drawing.Drawing("probe")
+    end = drawing.narrow_row(drawing_, 0.0, 2.0, 0.5, 0.5, ["d", "g", "s"], {"d"}, pmos=False)
+    assert end == pytest.approx(0.88 + 0.30)
+    pads = {net: box for net, layer, box in drawing_.shapes if layer == "metal2"}
+    assert pads["d"] == pytest.approx((-0.15, 1.2, 0.45, 1.7))  # upper level, under its diffusion
+    assert pads["s"] == pytest.approx((0.73, 0.45, 1.33, 0.95))  # lower level
+    assert pads["g"] == pytest.approx((0.29, 2.75, 0.89, 3.15))  # the gate bar above the active
+    assert drawing_.actives == [(0.0, 2.0, pytest.approx(1.18), 2.5)]
+    assert drawing.narrow_row(drawing.Drawing("probe"), 0, 0, 0.5, 0.5, ["d", "g", "s"], {"d"}, True) > 0
+    assert not drawing.Drawing("probe").actives
+
+
+def test_narrow_row_joins_pads_of_one_net_on_one_level():
+    drawing_ = drawing.Drawing("probe")
+    drawing.narrow_row(drawing_, 0.0, 0.0, 0.5, 0.5, ["a", "g", "s", "h", "a"], {"a"}, pmos=False)
+    pads = [box for net, layer, box in drawing_.shapes if layer == "metal2" and net == "a"]
+    assert pads == [pytest.approx((0.04, -0.8, 2.02, -0.3))]  # from the first diffusion to the last
+
+
+@pytest.mark.parametrize("sequence, length", [(["d", None, "s"], 0.5), (["d", "g", "s"], 0.13)])
+def test_narrow_row_without_room_for_its_pads_fails(sequence, length):
+    with pytest.raises(ValueError):
+        drawing.narrow_row(drawing.Drawing("probe"), 0, 0, 0.5, length, sequence, {"d"}, pmos=False)
