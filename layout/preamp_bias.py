@@ -79,8 +79,11 @@ REFERENCES = ["SINK", "CASCODE", "IBIAS", "SPLITDIODE", "VBP", "VCP", "XRM", "XR
 IBIAS_UNITS = ["XMPN", "XMPN2", "XMPB", "XMPN2", "XMPN"]
 VBN_UNITS = ["XMNC", "XMNB", "XMNB", "XMNL", "XMNB", "XMNB", "XMNC"]
 
-# LOGIC: the start-up and watch logic and the bypass switches, one row of segments in one tie ring, each
-# segment a device or two sharing a source. Left edge and first active's lower edge.
+# LOGIC
+# The start-up and watch logic and the bypass switches, each block a row of segments in one tie ring, a segment
+# being a device or two that share a source, with its left edge and the lower edge of its actives.
+# LOGICSINK lies under LOGICSOURCE from the same edge, so that the inverters' trunks of one net meet in the
+# channel.
 LOGIC = {
     "LOGICSINK": (46.0, 54.25, [("XMDN", "XMEN"), ("XMWR",), ("XMWN",), ("XMWD",)]),
     "SWITCHES": (127.2, 54.25, [("XMKS",), ("XMKA",), ("XMKN",)]),
@@ -102,6 +105,11 @@ def pcell(kind, width, length):
 
 def build(schematic=ROOT / "cells" / "preamp_bias.spice"):
     devices = read_devices(schematic)
+    known = {name for _, _, members, _ in BLOCKS.values() for name in members}
+    known |= {name for _, _, segments in LOGIC.values() for segment in segments for name in segment}
+    known |= set(STRIPS) | set(UPPER_ROW) | set(LOWER_ROW)
+    if set(devices) != known:
+        raise ValueError(f"devices the script does not place: {sorted(set(devices) ^ known)}")
     net_current = net_currents(devices, CURRENT)
     drawing = Drawing("preamp_bias")
     drawing.placed = {}  # outer box of each block and strip, for the tests
@@ -133,7 +141,8 @@ def build(schematic=ROOT / "cells" / "preamp_bias.spice"):
             mims[name] = (cell, parameters["w"], parameters["l"], nets[0], nets[1])
         elif model == "rppd":
             width, length = parameters["w"], parameters["l"]
-            # two segments at least where both ends must come out at the top
+            # Both ends come out at the top of two segments or more. XRSD stays one strip of XRS's length, as
+            # the split source's degeneration is.
             count = max(2 if name != "XRSD" else 1, -(-length // SEGMENT))
             while abs(snap(length / count) * count - length) > 1e-6:  # equal segments on the grid
                 count += 1
