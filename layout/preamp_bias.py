@@ -52,7 +52,7 @@ STRAPS = [("vmd", 24.3, 0.6), ("vme", 25.5, 0.6), ("splitsource", 96.5, 0.6), ("
 LOWER, UPPER = 5.0, 87.0
 BLOCKS = {
     "SINK": (168.1, 38.0, ["XMNSD", "XMNS"],
-             [("splitsink", 0.6, [10.0, 32.0]), ("splitref", 0.6, [21.0]), ("vss", 0.6, [2.0, 14.0])]),
+             [("splitsink", 0.6, [10.0, 29.91]), ("splitref", 0.6, [21.0]), ("vss", 0.6, [2.0, 14.0])]),
     "CASCODE": (197.1, LOWER, ["XMND", "XMNM"],
                 [("vme", 0.6, [4.0]), ("vmd", 0.6, [8.6]), ("vmc", 0.6, [7.05]), ("vss", 0.6, [1.0, 13.0])]),
     "VBN": (85.7, 51.35, ["XMNB", "XMNL", "XMNC"],
@@ -60,23 +60,22 @@ BLOCKS = {
              ("vss", 0.6, [1.0, 37.5])]),
     "WATCHSINK": (64.2, 36.7, ["XMWT", "XMWM"],
                   [("watchmirror", 0.6, [8.91]), ("watch", 0.6, [13.3]), ("vss", 0.6, [4.5])]),
-    "IBIAS": (199.7, UPPER, ["XMPN", "XMPN2", "XMPB"],
-              [("vbn", 0.6, [1.91, 8.95]), ("splitsink", 0.6, [3.67, 7.19]), ("ibias", 0.6, [5.43]),
-               ("vdd", 0.6, [2.79])]),
-    "SPLITDIODE": (191.65, UPPER, ["XMPSD"],
+    "IBIASDIODE": (207.66, UPPER, ["XMPB"], [("vdd", 0.6, [0.59]), ("ibias", 0.6, [1.47, 2.45])]),
+    "IBIAS": (193.46, UPPER, ["XMPN", "XMPN2"],
+              [("vbn", 0.6, [1.91, 7.19]), ("ibias", 0.6, [3.2]), ("splitsink", 0.6, [4.55]), ("vdd", 0.6, [6.0])]),
+    "SPLITDIODE": (185.42, UPPER, ["XMPSD"],
                    [("splitref", 0.6, [1.47, 2.45]), ("splitsource", 0.6, [0.59]), ("vdd", 0.6, [3.8])]),
-    "VBP": (180.4, UPPER, ["XMPLD"], [("vbp", 0.6, [2.6]), ("vdd", 0.6, [0.6])]),
-    "VCP": (171.5, UPPER, ["XMPCD"], [("vcp", 0.6, [1.91]), ("vdd", 0.6, [0.6])]),
+    "VBP": (174.2, UPPER, ["XMPLD"], [("vbp", 0.6, [2.6]), ("vdd", 0.6, [0.6])]),
     "CASCODESOURCE": (14.0, UPPER, ["XMPM"], [("loadbias", 0.6, [2.5]), ("vmc", 0.6, [4.5]), ("vdd", 0.6, [6.5])]),
     "WATCHPAIR": (80.4, UPPER, ["XMWF", "XMWS"],
                   [("watch", 0.6, [0.15, 9.67]), ("splitgate", 0.6, [1.34, 8.48]), ("vdd", 0.6, [2.6]),
                    ("splitref", 0.6, [3.92]), ("watchmirror", 0.6, [4.91]), ("watchtail", 0.6, [6.3])]),
     "WATCHTAIL": (72.4, UPPER, ["XMWC"], [("vbp", 0.6, [1.47]), ("watchtail", 0.6, [2.45]), ("vdd", 0.6, [0.59])]),
 }
-REFERENCES = ["SINK", "CASCODE", "IBIAS", "SPLITDIODE", "VBP", "VCP", "XRM", "XRSD"]
+REFERENCES = ["SINK", "CASCODE", "IBIASDIODE", "IBIAS", "SPLITDIODE", "VBP", "VCP", "XRM", "XRSD"]
 
 # common centroid orders, in pairs of fingers about a shared drain
-IBIAS_UNITS = ["XMPN", "XMPN2", "XMPB", "XMPN2", "XMPN"]
+IBIAS_UNITS = ["XMPN", "XMPN2", "XMPN2", "XMPN"]
 VBN_UNITS = ["XMNC", "XMNB", "XMNB", "XMNL", "XMNB", "XMNB", "XMNC"]
 
 # LOGIC
@@ -86,16 +85,17 @@ VBN_UNITS = ["XMNC", "XMNB", "XMNB", "XMNL", "XMNB", "XMNB", "XMNC"]
 # channel.
 LOGIC = {
     "LOGICSINK": (46.0, 54.25, [("XMDN", "XMEN"), ("XMWR",), ("XMWN",), ("XMWD",)]),
-    "SWITCHES": (127.2, 54.25, [("XMKS",), ("XMKA",), ("XMKN",)]),
+    "SWITCHES": (127.72, 54.25, [("XMKS",), ("XMKA",), ("XMKN",)]),
     "LOGICSOURCE": (46.0, UPPER, [("XMDP", "XMEP"), ("XMWQ",), ("XMWP",), ("XMDR",), ("XMKL",)]),
+    "VCP": (164.18, UPPER, [("XMPCD",)]),  # a reference of the core's, in fingers too narrow for buses
 }
 NARROW = 0.8  # widest finger drawn as a narrow row
 LIFT = 1.8  # narrow rows' actives above the others', for their pads below
 
 # STRIPS: origin of each resistor's chain
-STRIPS = {"XRFN": (137.5, 5.0), "XRD": (1.0, 4.5), "XRM": (185.1, LOWER), "XRSD": (187.9, 86.0),
-          "XRFS": (106.5, 86.5), "XRFA": (106.5 + 16 * STRIP_PITCH, 86.5), "XRFL": (106.5 + 32 * STRIP_PITCH, 86.5)}
-FILTER_WELL = (104.0, 85.9, 162.6, 136.9)  # n-well under XRFS, XRFA and XRFL, tied to vdd on its left side
+STRIPS = {"XRFN": (137.5, 5.0), "XRD": (1.0, 4.5), "XRM": (185.1, LOWER), "XRSD": (181.7, 86.0),
+          "XRFS": (104.5, 86.5), "XRFA": (104.5 + 16 * STRIP_PITCH, 86.5), "XRFL": (104.5 + 32 * STRIP_PITCH, 86.5)}
+FILTER_WELL = (102.0, 85.9, 160.6, 136.9)  # n-well under XRFS, XRFA and XRFL, tied to vdd on its left side
 
 
 def pcell(kind, width, length):
@@ -202,11 +202,11 @@ def build(schematic=ROOT / "cells" / "preamp_bias.spice"):
                                        mirror_length, {tail_gate}), outer])
 
     # UPPER BAND
-    # ibias mirror, common centroid
+    # ibias mirror, common centroid, with its diode beside it, which keeps its wider finger
+    block("IBIASDIODE", True, rows("XMPB"))
     block("IBIAS", True, units_row(IBIAS_UNITS, "vdd"))
     block("SPLITDIODE", True, rows("XMPSD"))
     block("VBP", True, rows("XMPLD"))
-    block("VCP", True, rows("XMPCD"))
     block("CASCODESOURCE", True, rows("XMPM"))
     # XMWF, XMWS, XMWS, XMWF about their shared tail, common centroid. The row has no dummies, because a
     # dummy's gate on watch held watch to vdd through its channel while the supply ramped, and the watch
@@ -292,6 +292,7 @@ def build(schematic=ROOT / "cells" / "preamp_bias.spice"):
     logic("LOGICSINK", False)
     logic("SWITCHES", False)
     logic("LOGICSOURCE", True)
+    logic("VCP", True)
 
     # STRIPS
     # The filter strips of the PMOS gates lie over an n-well on vdd; XRFN, XRD and the degeneration strips
