@@ -19,9 +19,7 @@ all: merged
 gmid:
 	$(PYTHON) gmid/sweep.py
 
-# the drawn leaves, each by its own script, then the channel assembled from them; KLayout draws the kit's
-# resistors and MIMs into build/gds/pcells first
-DRAWN := preamp ota shaper_network follower bias
+DRAWN := preamp preamp_bias ota shaper_network follower bias
 
 layout:
 	@for cell in $(DRAWN); do echo "$(PYTHON) layout/$$cell.py"; $(PYTHON) layout/$$cell.py || exit 1; done
