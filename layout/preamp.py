@@ -404,6 +404,8 @@ def build():
         drawing.box("metal4", first, low, last, high, net)
         pin = net in LEFT_PORTS | RIGHT_PORTS | BIAS_PORTS | {"in"}
         drawing.label("metal4", net, at, low, at + 2.0 if pin else at + 1.0, high)
+        if net in LEFT_PORTS and at != edge[0]:  # and at the edge, where the channel's strap lands
+            drawing.label("metal4", net, edge[0], low, edge[0] + 2.0, high)
 
     # The supply pins sit where their currents enter: vdd over the split source's resistor, vss over the
     # regulation amplifier's sources.
