@@ -27,6 +27,7 @@ Xfollower shaped out_split ifollower vdd_follower 0 follower
 Cload_split out_split 0 2p
 
 * KLU stalled on the probes (over 10 minutes against under 2 without it), so the deck keeps the default solver.
+* Steps of up to 100 ns during start-up halved the run with every leaf extracted with its wiring resistance.
 .options method=gear reltol=1e-4
 
 .control
@@ -34,7 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vdd) i(vbias) i(vprebias) i(vpre) i(vshaper) i(vfollower)
-tran 5n 20u 0 20n uic
+tran 5n 20u 0 100n uic
 let supply_current = -i(vdd)
 let bias_current = i(vbias)
 let preamp_bias_current = i(vprebias)

@@ -9,6 +9,7 @@ ROW = ["bias", "preamp_bias", "preamp", "shaper_network", "ota", "follower"]
 GAPS = {"preamp_bias": 6.0, "preamp": 16.0, "shaper_network": 10.0, "ota": 8.0, "follower": 6.0}
 RAIL = 3.0
 WIRE = 0.6
+GDS = ROOT / "build" / "gds"
 
 # CURRENT TABLE
 # Largest supply current of each leaf, mA, from the power bench's block currents at fast_hot, rounded up; the
@@ -21,15 +22,17 @@ VSS_LEAVES = ["bias", "preamp_bias", "preamp", "shaper_network", "ota"]
 # Net, the pin on the left (leaf, port), the pin on the right, and where the vertical part runs, um from the left
 # leaf's right edge. Horizontal parts run on Metal4 at their pins' heights and vertical parts on Metal3, so a strap
 # crosses others only on the other layer. A pair of pins of one leaf is joined beside that leaf's edge.
+# The bias lines leave preamp_bias in another order than they reach the core, so a strap whose left part lies at
+# the height of another's right part turns first: loadbias and splitbias before the lines they pass.
 STRAPS = [
     ("ipreamp", ("bias", "ipreamp"), ("preamp_bias", "ibias"), 3.0),
-    ("liftbias", ("preamp_bias", "liftbias"), ("preamp", "liftbias"), 1.5),
-    ("vcp", ("preamp_bias", "vcp"), ("preamp", "vcp"), 3.0),
-    ("vmc", ("preamp_bias", "vmc"), ("preamp", "vmc"), 4.5),
-    ("ipreamp", ("preamp_bias", "ibias"), ("preamp", "ibias"), 6.0),
-    ("splitbias", ("preamp_bias", "splitbias"), ("preamp", "splitbias"), 7.5),
-    ("loadbias", ("preamp_bias", "loadbias"), ("preamp", "loadbias"), 9.0),
-    ("splitgate", ("preamp_bias", "splitgate"), ("preamp", "splitgate"), 10.5),
+    ("loadbias", ("preamp_bias", "loadbias"), ("preamp", "loadbias"), 1.5),
+    ("splitbias", ("preamp_bias", "splitbias"), ("preamp", "splitbias"), 3.0),
+    ("splitgate", ("preamp_bias", "splitgate"), ("preamp", "splitgate"), 4.5),
+    ("liftbias", ("preamp_bias", "liftbias"), ("preamp", "liftbias"), 6.0),
+    ("vmc", ("preamp_bias", "vmc"), ("preamp", "vmc"), 7.5),
+    ("vcp", ("preamp_bias", "vcp"), ("preamp", "vcp"), 9.0),
+    ("ipreamp", ("preamp_bias", "ibias"), ("preamp", "ibias"), 10.5),
     ("preout", ("preamp", "out"), ("shaper_network", "in"), 4.5),
     ("replica", ("preamp", "replica"), ("shaper_network", "replica"), 6.0),
     ("sum", ("shaper_network", "sum"), ("ota", "minus"), 2.0),
@@ -57,7 +60,10 @@ SUPPLY_WIDTH = 4.0
 
 def leaf(name):
     """A leaf's top cell, its size and its pins: net -> [(layer, box)] of the pin shapes that carry its label."""
-    cell = gdstk.read_gds(str(ROOT / "build" / "gds" / f"{name}.gds")).top_level()[0]
+    path = GDS / f"{name}.gds"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing: draw the leaves first")
+    cell = gdstk.read_gds(str(path)).top_level()[0]
     (x0, y0), (x1, y1) = cell.bounding_box()
     if abs(x0) > 1e-6 or abs(y0) > 1e-6:
         raise ValueError(f"{name} does not start at the origin")
@@ -77,7 +83,7 @@ def layer_name(number):
 class Channel:
     def __init__(self):
         self.drawing = Drawing("channel")
-        self.origin, self.size, self.pins = {}, {}, {}
+        self.origin, self.size, self.pins, self.drops = {}, {}, {}, {}
         x = 0.0
         for name in ROW:
             cell, size, pins = leaf(name)
@@ -164,9 +170,29 @@ class Channel:
             self.drawing.box("topmetal1", x - 1.5, y0, x + 1.5, y + SUPPLY_WIDTH, net)
             rated(net, current[name], width=3.0)
             drops.append(x)
+            self.drops.setdefault(net, []).append((name, x))
         self.drawing.box("topmetal1", min(drops) - 1.5, y, max(drops) + 1.5, y + SUPPLY_WIDTH, net)
         rated(net, sum(current[name] for name in leaves), width=SUPPLY_WIDTH)
         return y
+
+
+SPACING = {"metal3": 0.21, "metal4": 0.21, "topmetal1": 1.64}  # least space between shapes of two nets
+
+
+def crowded(shapes):
+    """Pairs of the assembly's own shapes of different nets on one layer that touch or lie closer than its spacing."""
+    found = []
+    for index, (net, layer, box) in enumerate(shapes):
+        if layer not in SPACING:
+            continue
+        for other, other_layer, other_box in shapes[index + 1:]:
+            if other_layer != layer or other == net:
+                continue
+            gap_x = max(other_box[0] - box[2], box[0] - other_box[2])
+            gap_y = max(other_box[1] - box[3], box[1] - other_box[3])
+            if max(gap_x, gap_y) < SPACING[layer] - 1e-9:
+                found.append((net, other, layer, box))
+    return found
 
 
 def build():
@@ -201,7 +227,8 @@ def build():
     drawing.label("metal3", "in", joins["in"] - WIRE / 2, box[1], joins["in"] + WIRE / 2, box[3])
     layer, box = channel.pin("follower", "out", "right")
     drawing.label(layer, "out", *box)
-    drawing.label("topmetal1", "vdd", left, vdd, left + 3.0, vdd + SUPPLY_WIDTH)
+    start = min(x for name, x in channel.drops["vdd"])
+    drawing.label("topmetal1", "vdd", start - 1.5, vdd, start + 1.5, vdd + SUPPLY_WIDTH)
     drawing.label("topmetal1", "vddo", channel.width - 3.0, vddo, channel.width, vddo + SUPPLY_WIDTH)
     drawing.label("topmetal1", "vss", left + 1.0, 0, left + 3.0, RAIL)
     x = channel.origin["follower"]
@@ -209,6 +236,10 @@ def build():
     vssin = next(box for layer, box in channel.pins["preamp"]["vssin"] if layer == LAYERS["topmetal1"][0])
     x = channel.origin["preamp"]
     drawing.label("topmetal1", "vssin", vssin[0] + x, vssin[1], vssin[2] + x, vssin[3])
+    clash = crowded(drawing.shapes)
+    if clash:
+        net, other, layer, box = clash[0]
+        raise ValueError(f"straps of {net} and {other} too close on {layer} at {box[:2]}")
     return channel
 
 
