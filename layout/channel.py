@@ -114,7 +114,7 @@ class Channel:
         middle = (y0 + y1) / 2
         low, high = middle - max(WIRE, y1 - y0) / 2, middle + max(WIRE, y1 - y0) / 2
         inside = (x0, x1)
-        self.drawing.box("metal4", min(inside[0], x), low, max(inside[1], x), high, net)
+        self.drawing.box("metal4", min(inside[0], x - WIRE / 2), low, max(inside[1], x + WIRE / 2), high, net)
         if layer == "metal3":
             self.drawing.cuts("via3", x0, y0, x1, y1, 0.19, 0.29, 0.05)
         elif layer != "metal4":
@@ -126,7 +126,9 @@ class Channel:
         low = min(first[0], second[0])
         high = max(first[1], second[1])
         self.drawing.box("metal3", x - WIRE / 2, low, x + WIRE / 2, high, net)
-        for bottom, top in (first, second):
+        # two heights that overlap take one array of cuts, since two would not line up
+        landings = [first, second] if min(first[1], second[1]) < max(first[0], second[0]) else [(low, high)]
+        for bottom, top in landings:
             self.drawing.cuts("via3", x - WIRE / 2, bottom, x + WIRE / 2, top, 0.19, 0.29, 0.05)
 
     def strap(self, net, left, right, offset):
@@ -219,7 +221,7 @@ def build():
     drawing.box("metal3", x - WIRE / 2, y0, x + WIRE / 2, vddo + SUPPLY_WIDTH, "vddo")
     drawing.box("topmetal1", x - 1.5, vddo, channel.origin["follower"] + channel.size["follower"][0],
                 vddo + SUPPLY_WIDTH, "vddo")
-    cuts = drawing.via("metal3", "topmetal1", x - WIRE / 2, vddo, x + WIRE / 2, vddo + SUPPLY_WIDTH, "vddo")
+    cuts = drawing.via("metal3", "topmetal1", x - 1.0, vddo, x + 1.0, vddo + SUPPLY_WIDTH, "vddo")
     rated("vddo", CURRENT["baseline"], width=WIRE, cuts=cuts)
 
     # PORTS
