@@ -66,16 +66,20 @@ bench: merged
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The three configurations run side by side, each on its share of the cores, so that the last long runs of one
-# overlap the others instead of adding to them. Each writes its own log, printed in turn.
-JOBS ?= galpeak:5 galpeak_rc:3 preamp:1
+# The configurations run in three lanes side by side, each lane one configuration after another on its share of
+# the cores, so that the longest, the view with wiring resistance, has most of them. Each writes its own log,
+# printed in turn.
+LANES := galpeak_rc:5 galpeak:2,channel:2 preamp:1,preamp_bias:1,bias:1,ota:1,shaper_network:1,follower:1
+CONFIGS = $(foreach lane,$(LANES),$(subst $(comma), ,$(lane)))
+comma := ,
 
 check: test merged
 	@mkdir -p build/check
-	@status=0; for entry in $(JOBS); do name=$${entry%%:*}; \
-	  signoff run signoff/$$name.toml -j $${entry##*:} > build/check/$$name.log 2>&1 & \
+	@status=0; for lane in $(LANES); do \
+	  ( for entry in $$(echo $$lane | tr ',' ' '); do name=$${entry%%:*}; \
+	      signoff run signoff/$$name.toml -j $${entry##*:} > build/check/$$name.log 2>&1; done ) & \
 	done; wait; \
-	for entry in $(JOBS); do name=$${entry%%:*}; cat build/check/$$name.log; \
+	for entry in $(CONFIGS); do name=$${entry%%:*}; cat build/check/$$name.log; \
 	  tail -n 1 build/check/$$name.log | grep -qE "^SIGNOFF (PASS|OPEN)" || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -85,20 +85,36 @@ def drawn_cells(config):
     return cells
 
 
-def netlist_text(netlist, drawn, resistance=False):
-    """The netlist column of signoff names the whole run; a channel run with a drawn core says so."""
+def library_cells(config):
+    return tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text()).get("library", {}).get("cells", [])
+
+
+def plain_cells(config):
+    """Drawn cells that a view with resistance still extracts with capacitance only."""
+    if not resistance_view(config):
+        return []
+    text = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+    return [cell["name"] for cell in text.get("cell", []) if cell.get("layout") and cell.get("parasitics") == "c"]
+
+
+def netlist_text(netlist, drawn, resistance=False, leaves=None, plain=()):
+    """The netlist column of signoff names the whole run; a channel run with drawn cells says which, or that every
+    leaf is drawn."""
     extracted = "extracted with wiring resistance" if resistance else "extracted"
     if netlist == "schematic" and drawn:
+        if leaves and set(leaves) <= set(drawn):
+            text = f"every leaf {extracted}"
+            return f"{text} ({' and '.join(plain)} with capacitance only)" if resistance and plain else text
         return f"schematic, {' and '.join(drawn)} {extracted}"
     if netlist == "layout":
         return f"{extracted} layout" if not resistance else "extracted layout with wiring resistance"
     return netlist
 
 
-def source_text(row, netlist, drawn, resistance=False):
+def source_text(row, netlist, drawn, resistance=False, leaves=None, plain=()):
     """The netlist a figure comes from; a figure of the model bench comes from the model, built from block
     simulations on that netlist."""
-    text = netlist_text(netlist, drawn, resistance)
+    text = netlist_text(netlist, drawn, resistance, leaves, plain)
     return f"model from {text}" if row["figure"].startswith("model.") else text
 
 
@@ -193,8 +209,9 @@ def config_rows(config, values_path, rc_path=None):
         typical, worst_text = view_cells(row, found)
         netlist = worst(row, found)[2]
         status = status_of(row, found, pending)
+        source = source_text(row, netlist, drawn, resistance, library_cells(config), plain_cells(config))
         lines.append(f"| {name} | {limit_text(row)} {unit} | {typical} | {worst_text} | {rc_typical} | {rc_worst} | "
-                     f"{status}, {source_text(row, netlist, drawn, resistance)}"
+                     f"{status}, {source}"
                      f"{rc_status_text(row, rc_rows, rc_values, rc_pending)} |")
     return lines
 
@@ -245,7 +262,8 @@ def datasheet_rows(config, values_path, rc_path=None):
         else:
             cells.append("")
         netlist = worst(row, found)[2]
-        cells.append(f"{status_of(row, found, pending)}, {source_text(row, netlist, drawn, resistance)}"
+        source = source_text(row, netlist, drawn, resistance, library_cells(config), plain_cells(config))
+        cells.append(f"{status_of(row, found, pending)}, {source}"
                      f"{rc_status_text(row, rc_rows, rc_values, rc_pending)}")
         table.append(cells)
     return table

@@ -48,8 +48,18 @@ def test_a_channel_run_with_a_drawn_core_says_so():
 
 
 def test_drawn_cells_of_the_configurations():
-    assert results.drawn_cells("galpeak") == ["preamp"]
+    assert sorted(results.drawn_cells("galpeak")) == sorted(results.library_cells("galpeak"))
     assert results.drawn_cells("preamp") == ["preamp"]
+    assert results.plain_cells("galpeak_rc") == ["shaper_network"]
+    assert results.plain_cells("galpeak") == []
+
+
+def test_a_channel_run_with_every_leaf_drawn_says_so():
+    leaves = ["bias", "preamp"]
+    assert results.netlist_text("schematic", ["preamp", "bias"], leaves=leaves) == "every leaf extracted"
+    assert results.netlist_text("schematic", ["preamp"], leaves=leaves) == "schematic, preamp extracted"
+    assert (results.netlist_text("schematic", ["preamp", "bias"], True, leaves, ["bias"])
+            == "every leaf extracted with wiring resistance (bias with capacitance only)")
 
 
 # DATASHEET
@@ -86,7 +96,7 @@ def test_datasheet_row_gives_each_corner_and_the_worst_sample(tmp_path, order):
     mismatch = datasheet_row(table, "conversion_gain_mismatch")
     assert mismatch[3:7] == ["", "", "", ""]
     assert mismatch[7] == "3.4 (fast_hot, sample 2 of 2)"
-    assert mismatch[8] == "met, schematic, preamp extracted"
+    assert mismatch[8] == "met, every leaf extracted"
 
 
 def test_datasheet_row_that_misses_and_one_not_run(tmp_path):
@@ -163,7 +173,7 @@ def test_the_view_with_resistance_stands_beside_its_own_in_either_order(tmp_path
     paths = [view_values(tmp_path, config, lines[config]) for config in order]
     row = next(line for line in results.table(paths).splitlines() if line.startswith("| conversion_gain |"))
     assert "| 2.97 | 2.66 (slow_hot) | 2.45 | 2.25 (slow_hot) |" in row
-    assert row.endswith("met, schematic, preamp extracted; with resistance missed |")
+    assert row.endswith("met, every leaf extracted; with resistance missed |")
     datasheet = results.datasheet_table(paths)
     assert "     - 2.97 / 2.45\n" in datasheet and "     - 2.66 / 2.25\n" in datasheet
 
