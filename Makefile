@@ -34,6 +34,7 @@ merged: layout
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/preamp.gds doc/layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/channel.gds doc/channel.png 1800 420
 
 # the datasheet's plots, never run by CI: the channel with the core extracted at the four corners, the linearity
 # and loops at tt, the noise bench over the detector at tt, and the model's ENC sweep from make model-sweeps
@@ -46,7 +47,7 @@ plots: merged
 	signoff sim $(CONFIG) pulse zin --corner $(PLOT_CORNERS) --samples 0 -j 2 --out build/plots/corners
 	signoff sim $(CONFIG) linearity loop --corner tt --samples 0 -j 2 --out build/plots/typical
 	-signoff sim $(CONFIG) noise --corner tt --at cdet=$(PLOT_DETECTORS) -j 2 --out build/plots/enc
-	$(PYTHON) doc/area.py build/gds/preamp.gds
+	$(PYTHON) doc/area.py build/gds
 	$(PYTHON) doc/plots.py build/plots build/model-sweeps/tt/enc.csv doc
 
 # the model's ENC against detector capacitance and its linearity in 1 fC steps at the four corners, never run by

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Drawn area of the preamplifier core and an estimate of the whole channel's from its schematics.
+"""Drawn area of each leaf and of the assembled channel, beside the device area of their schematics.
 
-    python3 doc/area.py build/gds/preamp.gds
+    python3 doc/area.py build/gds
 """
 import pathlib
 import re
@@ -90,34 +90,21 @@ def drawn_size(gds):
     return right - left, top - bottom
 
 
-def channel_estimate(core_drawn_um2, core_devices_um2, rest_devices_um2):
-    """The drawn core plus the rest of the channel's device area times the core's own ratio of drawn area to
-    device area."""
-    if core_devices_um2 <= 0 or core_drawn_um2 < core_devices_um2:
-        raise AreaError(f"a drawn area of {core_drawn_um2:.0f} um2 cannot hold {core_devices_um2:.0f} um2 of devices")
-    if rest_devices_um2 < 0:
-        raise AreaError("the rest of the channel has a negative device area")
-    factor = core_drawn_um2 / core_devices_um2
-    return core_drawn_um2 + factor * rest_devices_um2, factor
+CELLS = ("bias", "preamp_bias", "preamp", "shaper_network", "ota", "follower", "channel")
 
 
 def main(argv):
     if len(argv) != 2:
         sys.exit(__doc__)
+    folder = pathlib.Path(argv[1])
     try:
-        width, height = drawn_size(argv[1])
-        core = device_area(ROOT / "cells" / "preamp.spice")
-        channel = device_area(ROOT / "cells" / "channel.spice")
-        core_devices, channel_devices = sum(core.values()), sum(channel.values())
-        estimate, factor = channel_estimate(width * height, core_devices, channel_devices - core_devices)
+        for cell in CELLS:
+            width, height = drawn_size(folder / f"{cell}.gds")
+            devices = sum(device_area(ROOT / "cells" / f"{cell}.spice").values())
+            print(f"{cell}: {width:.2f} x {height:.2f} um = {width * height:.0f} um2 drawn, {devices:.0f} um2 of "
+                  f"devices, {width * height / devices:.2f} times")
     except AreaError as error:
         sys.exit(f"area: {error}")
-    print(f"core drawn: {width:.2f} x {height:.2f} um = {width * height:.0f} um2")
-    print(f"core devices: {core_devices:.0f} um2, drawn over devices {factor:.2f}")
-    for device in KIT_DEVICES:
-        print(f"channel {device}: {channel[device]:.0f} um2, of which core {core[device]:.0f} um2")
-    print(f"channel devices: {channel_devices:.0f} um2")
-    print(f"channel estimate: {estimate:.0f} um2")
 
 
 if __name__ == "__main__":

@@ -392,3 +392,58 @@ row stays open, and W4, which asked for no change.
      - Such a loop now has an unbounded gain margin, which the bench writes to its details and does not print
        as a figure. A missing or garbled table, or any other figure that is not finite, still fails.
      - tests/test_measure.py
+
+Review of the channel on a real supply
+--------------------------------------
+
+After the dropout start-up, the supply bench, the model from block decks and the output stage's own supply pair
+were in place, the channel was reviewed with sags that stop short of 0 V, a skew between vdd and vddo, a reading of
+the supply paths and the CI time. Entries X1, X2 and X4 were repaired together with the drawing of every leaf.
+Entry X3 is open: its row stands and is not met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - A supply sag that does not reach 0 V left the filter bypass open: at slow_cold with 1 us ramps and 2 us
+       low, a sag to 0.6 V settled the output 12.2 us after the return and one to 0.8 V the supply current in
+       11.7 us. XMDR conducts only when vdd falls a threshold below delay, while the filter capacitors drag the
+       gates with vdd.
+     - serious
+     - A watch in preamp_bias compares the split source's filtered gate with its reference and discharges delay
+       when the filtered side falls about 30 mV behind, as it does in every sag and dropout, so the bypass
+       re-arms from the state of the filters rather than from the depth of the dip. The function bench runs
+       sags to 0.6 and 0.8 V held 2 us and a 20 us ramp down to 0 V at every corner.
+     - startup (the slowest of seven cases) and function rows at every corner
+   * - X2
+     - With vdd at 1.32 V and vddo at 1.08 V at slow_cold the output sat 6 mV under vddo, the follower's current
+       fell from 137 to 31 uA and 10 fC gave 0.87 mV/fC, because the baseline followed vdd while the follower's
+       source hangs from vddo.
+     - serious
+     - The baseline's drop in the bias cell hangs from vddo, so the output keeps its distance from the follower's
+       own rail. The channel allows vdd and vddo 0.1 V apart either way (at 0.24 V the nonlinearity reached
+       1.25 % at fast_hot), and the datasheet's operating conditions say so.
+     - skew_output_margin and skew_nonlinearity (rows of the project's own) on the skew bench at every corner
+   * - X3
+     - Splitting the supply by block named the split source's output conductance as the residual, but each PMOS
+       is held by its gate, source and well moving together with vdd, and what is left comes in through the
+       drains: the drain-side capacitance of the load that the core needs may alone use the 20 dB budget.
+     - serious
+     - Open: the supply bench and its row stand, and the row is not met. The terminal-by-terminal analysis and
+       its bound are not made yet.
+     - supply_rejection (pending, both views)
+   * - X4
+     - CI took 28 min 57 s in a clean clone; the package and function benches were the longest, and drawing the
+       other leaves would slow every bench.
+     - minor
+     - The capacitance-only view simulates each leaf's extraction with its parallel fingers merged into
+       multiplied devices, which the models treat exactly as separate fingers; the small-signal decks take their
+       operating point by source stepping; the function and power decks take steps of up to 100 ns during
+       start-up; make check runs the configurations in three lanes. No row, bench or corner is dropped.
+     - CI time of the whole run, in the datasheet

@@ -9,4 +9,5 @@ view.load_layer_props(f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout/te
 view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
-view.save_image(sys.argv[2] if len(sys.argv) > 2 else "doc/layout.png", 900, 760)
+size = (int(sys.argv[3]), int(sys.argv[4])) if len(sys.argv) > 4 else (900, 760)
+view.save_image(sys.argv[2] if len(sys.argv) > 2 else "doc/layout.png", *size)

@@ -50,17 +50,6 @@ def test_device_without_length_fails(tmp_path):
         area.device_area(tmp_path / "top.spice")
 
 
-def test_channel_estimate_scales_the_rest_by_the_core_ratio():
-    estimate, factor = area.channel_estimate(20000.0, 5000.0, 10000.0)
-    assert factor == pytest.approx(4.0)
-    assert estimate == pytest.approx(60000.0)
-
-
-def test_channel_estimate_rejects_a_core_smaller_than_its_devices():
-    with pytest.raises(AreaError):
-        area.channel_estimate(4000.0, 5000.0, 10000.0)
-
-
 def test_drawn_size_of_a_missing_gds_fails(tmp_path):
     with pytest.raises(AreaError, match="make layout"):
         area.drawn_size(tmp_path / "preamp.gds")

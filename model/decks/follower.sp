@@ -11,7 +11,11 @@ Vin in 0 dc @SHAPED@ ac 1
 Xfollower in out ifollower vdd 0 follower
 Cload out 0 2p
 
-.options noopiter
+* With every leaf extracted, gmin stepping failed on the preamplifier deck at ff, 1.32 V, -30 C, and the
+* operating points met singular pivots at middle nodes of series resistor segments at some corners, which
+* the bench counts as failures. The operating point goes straight to source stepping (gminsteps=0), and a
+* 1 TOhm shunt on every node (rshunt) removes the pivots; it moved the follower's DC sweep by 60 nV.
+.options noopiter gminsteps=0 rshunt=1e12
 
 .control
 set num_threads=1

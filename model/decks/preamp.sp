@@ -19,7 +19,11 @@ Xpre pad pad preout regulation regulation replica replicagate replicagate ipream
 * Its output is left unloaded, because the follower does not reach preout.
 Xshaper preout shaped shaped replica baseline iota vdd 0 shaper
 
-.options noopiter
+* With every leaf extracted, gmin stepping failed on the preamplifier deck at ff, 1.32 V, -30 C, and the
+* operating points met singular pivots at middle nodes of series resistor segments at some corners, which
+* the bench counts as failures. The operating point goes straight to source stepping (gminsteps=0), and a
+* 1 TOhm shunt on every node (rshunt) removes the pivots; it moved the follower's DC sweep by 60 nV.
+.options noopiter gminsteps=0 rshunt=1e12
 
 .control
 set num_threads=1

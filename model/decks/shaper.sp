@@ -21,10 +21,11 @@ Xshaper preout shaped shaped replica baseline iota vdd 0 shaper
 Xfollower shaped out ifollower vdd 0 follower
 Cload out 0 2p
 
-* At ff, 1.32 V, 85 C with wcs passives the first operating-point solve met a singular matrix at pz, which the
-* bench counts as a failed run. A starting guess near the OTA's input common mode avoids it.
-.options noopiter
-.nodeset v(xshaper.xnetwork.pz)=0.45 v(xshaper.sum)=0.4 v(xshaper.plus)=0.4
+* With every leaf extracted, gmin stepping failed on the preamplifier deck at ff, 1.32 V, -30 C, and the
+* operating points met singular pivots at middle nodes of series resistor segments at some corners, which
+* the bench counts as failures. The operating point goes straight to source stepping (gminsteps=0), and a
+* 1 TOhm shunt on every node (rshunt) removes the pivots; it moved the follower's DC sweep by 60 nV.
+.options noopiter gminsteps=0 rshunt=1e12
 
 * The shaper's DC gain is about 0.83, so 0.28 V up at its input moves shaped about 230 mV down, past the 50 fC
 * pulse.
