@@ -68,9 +68,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run in three lanes side by side, each lane one configuration after another on its share of
-# the cores, so that the longest, the view with wiring resistance, has most of them. Each writes its own log,
+# the cores, so that the two long ones, the channel's two views, have most of them. Each writes its own log,
 # printed in turn.
-LANES := galpeak_rc:5 galpeak:2,channel:2 preamp:1,preamp_bias:1,bias:1,ota:1,shaper_network:1,follower:1
+LANES := galpeak_rc:4,channel:4 galpeak:3 preamp:1,preamp_bias:1,bias:1,ota:1,shaper_network:1,follower:1
 CONFIGS = $(foreach lane,$(LANES),$(subst $(comma), ,$(lane)))
 comma := ,
 

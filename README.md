@@ -12,7 +12,7 @@ signal starts.
  47 pF | 1 nA | i(t) in ─► M1 + regulated cascode ─preout──► Cc‖Rpz + Rs ─► folded-cascode OTA ─shaped─► PMOS SF ─► out ── 2 pF
                      ▲    Cf 0.5 pF ‖ Rf 114 kOhm             Rfb ‖ Cfb, DC copy network at plus
                      └── feedback
- bias: constant-gm reference with start-up ──► ipreamp, iota, ifollower, baseline
+ bias: constant-gm reference with start-up ──► ipreamp, iota, ifollower; baseline from vddo
  supply pads             vdd vss vssin                       vdd vss                            vddo vsso
 ```
 
@@ -21,35 +21,40 @@ signal starts.
 The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, results at every corner and under
 mismatch, the main curves, the area and what the move to 1.2 V changed in the design.
 
-The preamplifier core (`cells/preamp.spice`) is drawn by `layout/preamp.py` from a current table, and every channel
-bench simulates it extracted, with the other cells as schematics with estimated wire loads: capacitance only in
-`signoff/galpeak.toml`, with its mismatch rows, and with Magic's wiring resistance too in `signoff/galpeak_rc.toml`
-at the four corners. M1 and its replica return to their own pin, `vssin`, to which the detector returns, as do
-the core's output and regulation capacitors. The follower runs on a supply pair of its own, `vddo` and `vsso`, and
-a package bench runs two channels on shared supply pins. The core alone
-is judged in `signoff/preamp.toml`: zero DRC errors with the kit's deck, an LVS match, its extraction, and its input
-impedance with its bias, the detector and the shaper as load. A planted layout fault (a Cf half wired to the
-feedback track) must fail its LVS. The drawing is 27,713 um2 (198.8 um by 139.4 um).
+Every leaf of the channel is drawn, each by a short script in `layout/` that places its devices from a current
+table and imports its helpers from `layout/drawing.py`: the constant-gm reference (`bias`), the core's bias with its
+filters (`preamp_bias`), the preamplifier core (`preamp`), the shaper's network (`shaper_network`) and its OTA
+(`ota`), and the follower. Every channel bench simulates all of them extracted: with capacitance only in
+`signoff/galpeak.toml`, with its mismatch rows and faults, and with Magic's wiring resistance too in
+`signoff/galpeak_rc.toml` at the four corners (the network, which has no MOS, with capacitance only). Each leaf has
+a configuration of its own with zero DRC errors with the kit's deck, an LVS match, its extraction and one row on
+the block alone, and `layout/channel.py` assembles the leaves in one row with straps from a table, which
+`signoff/channel.toml` checks whole: DRC, LVS against `cells/channel.spice` and the 10 fC gain of the channel
+extracted flat. M1 and its replica return to their own pin, `vssin`, to which the detector returns, and the
+follower runs on a supply pair of its own, `vddo` and `vsso`. A planted layout fault (a Cf half wired to the
+feedback track) must fail the core's LVS. The assembled channel is 967.2 um by 164.0 um, 0.159 mm2.
 
-![drawn preamplifier core](doc/layout.png)
+![drawn channel](doc/channel.png)
 
 A Python model of the channel (`model/`) is built at each corner from block simulations of the same netlist, with
-the core extracted: the preamplifier's open loop, input capacitance and feedback admittance, its input noise at 0
+every leaf extracted: the preamplifier's open loop, input capacitance and feedback admittance, its input noise at 0
 and 47 pF, and the shaper and follower each alone with its transfer, noise and DC curve. The model bench prints
 its 10 fC peak against the transistors' (row model_agreement), and its gain error, nonlinearity and ENC beside the
 transistors' figures. `make model-sweeps` runs it over detector capacitance and charge and records the result in
 `doc/model_sweeps.rst`. Two planted circuit faults must fail their rows in the sign-off run: a pole-zero resistor
-at the wrong width (pulse_tail) and a bias filter capacitor on the wrong side of its resistor (model_enc).
+at the wrong width (pulse_tail) and a bias filter capacitor on the wrong side of its resistor (model_enc); both
+patch a schematic, and their build step redraws and extracts the leaf.
 
-The channel is also run on a real supply. The function bench starts it from 0 V and again after supply dropouts
-of 1, 3 and 20 us, and the start-up row takes the slowest case. The supply bench puts ac on vdd and vddo and holds
-the rejection from 1 to 100 MHz to 20 dB, a row of the project's own, which is not met and stands in
-`signoff/pending`. The power bench also gives the supply current of each block.
+The channel is also run on a real supply. The function bench starts it from 0 V, again after supply dropouts of 1,
+3 and 20 us, after sags to 0.6 and 0.8 V and after a slow ramp down, and the start-up row takes the slowest case.
+The skew bench holds the output margins with vdd and vddo 0.1 V apart either way. The supply bench puts ac on vdd
+and vddo and holds the rejection from 1 to 100 MHz to 20 dB, a row of the project's own, which is not met and
+stands in `signoff/pending`. The power bench also gives the supply current of each block.
 
 The rows below are those of `signoff/galpeak.limits.toml` and `signoff/preamp.limits.toml`, plus the project's
-own rows in `signoff/galpeak.toml`. Each names the netlist it was met on. A row still open is listed with its
-reason in `signoff/pending`, and the runs at the crossings of the specification's ranges are in
-`doc/crossings.rst`.
+own rows in `signoff/galpeak.toml` and in the configurations of the drawn leaves and the assembled channel. Each
+names the netlist it was met on. A row still open is listed with its reason in `signoff/pending`, and the runs at
+the crossings of the specification's ranges are in `doc/crossings.rst`.
 
 <!-- results start -->
 From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 mismatch seeds at the corners that each mismatch row names), signoff/galpeak_rc.toml (core extracted with its wiring resistance, nominal devices) and signoff/preamp.toml (the core alone, with wiring resistance), the CI run of a clean clone at commit 081fdfa, at tt, slow_cold, slow_hot and fast_hot. preamp ended SIGNOFF PASS. galpeak ended SIGNOFF OPEN with package_gain_shift and supply_rejection missed, and galpeak_rc ended SIGNOFF OPEN with supply_rejection missed. Each missed row stands in signoff/pending. The worst value is the one nearest its limit.
@@ -100,11 +105,12 @@ Two commands set the project up and check it on a fresh machine with the tools b
 
 ```
 make          # simulates the channel at typical: pulse, power and noise benches
-make check    # the tests, the drawn core, the three sign-off configurations side by side, signoff/pending
+make check    # the tests, the drawn leaves, every sign-off configuration in three lanes, signoff/pending
 ```
 
-`make layout` draws the preamplifier core into `build/gds/preamp.gds` (gdstk, with KLayout for the kit's
-resistors and MIMs), and `make layout-plot` renews `doc/layout.png` from it. `make plots` runs the benches that the
+`make layout` draws every leaf and the assembled channel into `build/gds/` (gdstk, with KLayout for the kit's
+resistors and MIMs), `make merged` extracts the leaves with Magic and merges their parallel fingers for the
+capacitance-only view, and `make layout-plot` renews `doc/layout.png` (the core) and `doc/channel.png`. `make plots` runs the benches that the
 datasheet's plots need and redraws them in `doc/` (never in CI), with the model's ENC curve from
 `make model-sweeps`, which must run first. `make gmid` remakes the gm/ID
 tables in `gmid/tables/` from ngspice sweeps, `make bench BENCH=loop CORNER=slow_cold` runs one bench at one
@@ -124,12 +130,12 @@ The project needs these tools, which CI expects on the machine:
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit a file: leaves bias, preamp (the drawn core), preamp_bias, ota, follower; parents shaper and channel |
-| layout/ | the gdstk script of the preamplifier core, its PCell step and the plot of the drawing |
+| cells/ | one subcircuit a file: leaves bias, preamp, preamp_bias, ota, shaper_network, follower; parents shaper and channel |
+| layout/ | one gdstk script a leaf, the helpers they share, the channel's assembly, the PCell step, the finger merge and the plot |
 | benches/ | the sensor model, one ngspice deck a bench, and `measure.py`, which turns their tables into figures |
 | gmid/ | the gm/ID sweep, its tables and the look-up used to size the devices |
 | model/ | the Python model of the channel, its fits, the model bench with its block decks, and the sweeps |
-| signoff/ | the sign-off configurations of the channel and of the drawn core, the copies of the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the channel, of each drawn leaf and of the assembly, the copies of the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, which adds four corners to the sign-off configuration |
 | doc/ | datasheet with its plots, design review, design notes, crossing runs, and the results, plot and area scripts |
 | tests/ | pytest of the measurements and the model, with known-answer decks in tests/cases/ and the planted faults in tests/faults/ |
