@@ -39,6 +39,272 @@ enc_typical_stretch), which stand here for information and judge nothing.
      - wcs
 
 
+Every leaf drawn
+----------------
+
+These runs simulate the channel with every leaf drawn and extracted for capacitance, each leaf's parallel fingers
+merged as signoff/galpeak.toml simulates them, with the function bench's sags and slow ramp-down, the watch on
+the split filter, the baseline's drop on vddo and the skew bench.
+
+Run
+~~~
+
+``make crossings`` at commit d6049fe: every bench once at each crossing with nominal devices on 4 cores, then the
+20 gain seeds at ff_cold. Both took 7 minutes together on an otherwise idle machine (26 CPU minutes).
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 10 10 10 10 22
+
+   * - row
+     - limit
+     - ff_lowv_hot
+     - ff_cold
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - at the crossings
+   * - conversion_gain
+     - >= 2.55 and <= 3.45 mV/fC
+     - 3.047
+     - 3.358
+     - 2.972
+     - 2.961
+     - met
+   * - peaking_time
+     - >= 14 and <= 26 ns
+     - 18.01
+     - 17.01
+     - 19
+     - 22.35
+     - met
+   * - nonlinearity
+     - <= 1 % FS
+     - 0.1276
+     - 0.06676
+     - 0.02973
+     - 0.1482
+     - met
+   * - output_low_margin
+     - >= 0.1 V
+     - 0.751
+     - 0.9794
+     - 0.7407
+     - 0.9929
+     - met
+   * - output_high_margin
+     - >= 0.1 V
+     - 0.1751
+     - 0.1715
+     - 0.1897
+     - 0.1775
+     - met
+   * - stack_saturation
+     - >= 0 mV
+     - 56.15
+     - 68.4
+     - 51.53
+     - 62.92
+     - met
+   * - enc
+     - <= 2400 e- rms
+     - 2207
+     - 1678
+     - 1835
+     - 2029
+     - met
+   * - enc_typical_stretch
+     - <= 1800 e- rms
+     - 2207
+     - 1678
+     - 1835
+     - 2029
+     - stretch, not met
+   * - input_impedance
+     - <= 250 ohm
+     - 136.7
+     - 117.3
+     - 159.9
+     - 132.4
+     - met
+   * - preamp_phase_margin_cdet0
+     - >= 50 deg
+     - 74.55
+     - 69.81
+     - 68.31
+     - 71.49
+     - met
+   * - preamp_phase_margin_cdet47
+     - >= 50 deg
+     - 96.53
+     - 94.81
+     - 93.31
+     - 95.58
+     - met
+   * - cascode_phase_margin
+     - >= 50 deg
+     - 68.52
+     - 63.88
+     - 61.67
+     - 66.01
+     - met
+   * - shaper_phase_margin
+     - >= 50 deg
+     - 91.5
+     - 87.55
+     - 87.7
+     - 86.71
+     - met
+   * - power
+     - <= 5 mW
+     - 5.331
+     - 4.921
+     - 2.818
+     - 6.128
+     - over, judges nothing here
+   * - function_typical
+     - >= 2.55 and <= 3.45 mV/fC
+     - 3.046
+     - 3.356
+     - 2.971
+     - 2.962
+     - met
+   * - function
+     - >= 2.55 and <= 3.45 mV/fC
+     - 3.046
+     - 3.356
+     - 2.971
+     - 2.962
+     - met
+   * - startup
+     - <= 10 us
+     - 4.846
+     - 4.841
+     - 6.752
+     - 6.373
+     - met
+   * - model_agreement
+     - <= 3 %
+     - 0.5165
+     - 0.2882
+     - 0.3536
+     - 0.4113
+     - met
+   * - overload_recovery_stretch
+     - <= 1 % FS
+     - 1.716
+     - 7.54
+     - 15.82
+     - 1.984
+     - stretch, not met
+   * - regulation_saturation
+     - >= 0 mV
+     - 56.15
+     - 146.8
+     - 163.4
+     - 75.92
+     - met
+   * - replica_tracking
+     - <= 10 mV
+     - 3.143
+     - 0.6656
+     - 2.436
+     - 0.3857
+     - met
+   * - ota_tail_saturation
+     - >= 0 mV
+     - 137
+     - 299.2
+     - 104
+     - 280.7
+     - met
+   * - follower_source_saturation
+     - >= 0 mV
+     - 31.67
+     - 72.68
+     - 94.05
+     - 36.68
+     - met
+   * - replica_phase_margin
+     - >= 50 deg
+     - 65.73
+     - 63.68
+     - 63.48
+     - 68.36
+     - met
+   * - pulse_tail
+     - <= 1 %
+     - 0.2186
+     - 0.2768
+     - 0.5001
+     - 0.4712
+     - met
+   * - supply_rejection
+     - >= 20 dB
+     - 0.5027
+     - 2.119
+     - 2.098
+     - 3.11
+     - missed, pending
+   * - model_enc
+     - <= 2400 e- rms
+     - 2218
+     - 1694
+     - 1839
+     - 2059
+     - met
+   * - model_nonlinearity
+     - <= 1 % FS
+     - 0.1023
+     - 0.05122
+     - 0.02739
+     - 0.09162
+     - met
+   * - package_gain_shift
+     - <= 0.5 %
+     - 0.8048
+     - 0.6697
+     - 0.6372
+     - 0.547
+     - missed, pending
+   * - package_crosstalk
+     - <= 1 %
+     - 0.7579
+     - 0.8043
+     - 0.654
+     - 0.5141
+     - met
+   * - skew_output_margin
+     - >= 0.1 V
+     - 0.177
+     - 0.1698
+     - 0.1916
+     - 0.1756
+     - met
+   * - skew_nonlinearity
+     - <= 1 % FS
+     - 0.2963
+     - 0.0724
+     - 0.03238
+     - 0.287
+     - met
+
+What the table says
+~~~~~~~~~~~~~~~~~~~
+
+- Every row that holds at the four sign-off corners holds at the four crossings. Every start-up case settles within
+  6.75 us (the cold start at ss_cold_bcs), every sag and dropout case sooner, with the cold start's gain.
+- The gain is highest at ff_cold, 3.358 mV/fC and 3.390 mV/fC in 20 mismatch samples (3.312 to 3.390), against
+  3.45. The drawn shaper network put it about 0.4 % above the last run's 3.343.
+- The skew bench keeps the output 0.17 V or more from both rails of the follower with vdd and vddo 0.1 V apart.
+- The supply rejection misses at every crossing (0.50 to 3.11 dB against 20 dB), as it misses at the corners, and
+  stands in signoff/pending. So does the gain shift on a package (0.55 to 0.80 %). The crosstalk meets its 1 %.
+- Power is 6.13 mW at ff_hot_wcs and 5.33 mW at ff_lowv_hot, over the 5 mW that the specification gives at
+  typical; it judges nothing here.
+- The mismatch rows other than the gain were not run at the crossings (nominal devices).
+
 Supply bench, dropouts and block model
 --------------------------------------
 

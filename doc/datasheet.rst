@@ -134,6 +134,9 @@ Operating conditions
    * - output load
      - 2 pF
      - 2 pF
+   * - vddo against vdd
+     - within 0.1 V of vdd, either way, each within the supply range
+     - 0.1 V both ways at every corner (skew bench)
 
 The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -30 C, wcs passives), slow_hot (ss, 1.08 V, 85 C,
 wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). The runs at the crossings of these ranges are given in Crossing runs.
@@ -283,10 +286,13 @@ Start-up and supply dropouts
 ----------------------------
 
 The bias filters (0.4 to 0.8 MOhm) are bypassed for a few microseconds after every supply ramp, so the channel
-settles fast from a cold start and after a dropout alike. The function bench ramps vdd up from 0 V in 1 us, then
-cuts it to 0 V for 1, 3 and 20 us with 1 us ramps, each after 30 us of operation, and sends 1, 10 and 50 fC 14 us
-after each return. The start-up time runs from the start of the return ramp until the output baseline and the
-supply current are both within 1 % of the 50 fC amplitude (and of the current) of their settled values.
+settles fast from a cold start and after a dropout alike. A watch on the split source's filter closes the bypass
+again whenever the filtered gate falls behind its reference, as it does in any sag or dropout, so the bypass
+re-arms from the state of the filters rather than from the depth of the dip. The function bench ramps vdd up from
+0 V in 1 us, cuts it to 0 V for 1, 3 and 20 us, lets it sag to 0.6 and 0.8 V for 2 us, all with 1 us ramps, and
+ramps it down to 0 V over 20 us, each case 16 us after the previous return, and sends 1, 10 and 50 fC 14 us after
+each return. The start-up time runs from the start of the return ramp until the output baseline and the supply
+current are both within 1 % of the 50 fC amplitude (and of the current) of their settled values.
 
 .. list-table::
    :header-rows: 1
@@ -296,36 +302,52 @@ supply current are both within 1 % of the 50 fC amplitude (and of the current) o
      - after 1 us off (us)
      - after 3 us off (us)
      - after 20 us off (us)
+     - after a sag to 0.6 V (us)
+     - after a sag to 0.8 V (us)
+     - after a 20 us ramp down (us)
      - gain, every case (mV/fC)
    * - tt
-     - 6.05
-     - 3.94
-     - 4.65
-     - 5.77
-     - 3.005
+     - 6.07
+     - 5.31
+     - 5.35
+     - 6.08
+     - 3.92
+     - 3.48
+     - 5.78
+     - 3.012
    * - slow_cold
-     - 7.90
-     - 5.15
-     - 5.87
-     - 7.30
-     - 2.721
+     - 7.92
+     - 7.20
+     - 7.44
+     - 8.10
+     - 5.55
+     - 5.09
+     - 7.74
+     - 2.727
    * - slow_hot
-     - 7.57
-     - 4.75
-     - 5.61
-     - 7.18
-     - 2.688
+     - 7.59
+     - 6.61
+     - 6.54
+     - 7.26
+     - 5.10
+     - 4.65
+     - 6.06
+     - 2.689
    * - fast_hot
-     - 4.51
-     - 3.38
-     - 3.74
+     - 4.56
+     - 4.10
+     - 4.24
+     - 4.55
+     - 2.90
+     - 2.64
      - 4.46
-     - 3.240
+     - 3.250
 
-Function bench of the CI run at commit 081fdfa, core extracted for capacitance. The gain of the four cases agrees
-within 0.01 % at each corner, and the row startup (10 us) is met by the slowest case at each corner. At the
-crossings the slowest case takes 6.88 us (doc/crossings.rst). Only dropouts that take vdd below about 0.3 V re-arm
-the bypass. A shallower dip leaves the release delay charged and was not simulated.
+Function bench of the CI run named under Results, every leaf extracted for capacitance. The gain of the seven cases
+agrees within 0.01 % at each corner, and the row startup (10 us) is met by the slowest case at each corner. The
+watch trips once the filtered split gate is about 30 mV behind its reference, which a fast supply step of about
+0.1 V also does: the bypass then closes for one release delay and the filters re-settle. Slow supply drifts do not
+trip it.
 
 Package
 -------
@@ -823,28 +845,76 @@ The model's ENC against detector capacitance, with these points over it, is plot
 Layout and area
 ---------------
 
+.. image:: channel.png
+
+Every leaf is drawn by its own script in layout/ and passes the kit's DRC and LVS in its own configuration, and
+layout/channel.py assembles them in one row: bias, preamp_bias, the preamplifier core, the shaper's network, its
+OTA and the follower, with the straps, the bias bus above the row and the supply lines on TopMetal1. The assembled
+channel passes DRC and LVS against cells/channel.spice in signoff/channel.toml. The sizes are the bounding boxes
+of the top cells that ``make layout`` writes (``python3 doc/area.py build/gds``); the device area is W times L of
+every MOS, resistor strip and MIM plate of the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Drawn area (um2)
+     - Device area (um2)
+   * - bias
+     - 207.30 x 103.84
+     - 21,526
+     - 4,561
+   * - preamp_bias
+     - 213.40 x 140.00
+     - 29,876
+     - 29,521
+   * - preamp
+     - 198.80 x 139.40
+     - 27,713
+     - 6,423
+   * - shaper_network
+     - 143.20 x 124.47
+     - 17,824
+     - 4,775
+   * - ota
+     - 65.36 x 95.29
+     - 6,228
+     - 421
+   * - follower
+     - 93.12 x 34.85
+     - 3,245
+     - 546
+   * - channel, assembled
+     - 967.18 x 164.00
+     - 158,618
+     - 46,246
+
+The row leaves about a third of its bounding box empty above the short leaves. preamp_bias places its devices
+under its 27 pF of MIMs, so its drawn area is its device area.
+
 .. image:: layout.png
 
-The preamplifier core is drawn and measures 198.80 um by 139.40 um, 27,713 um2, the bounding box of the top cell
-of the GDS that ``make layout`` writes (``python3 doc/area.py build/gds/preamp.gds``). It passes the kit's DRC and
-LVS in the CI run above.
+The preamplifier core, 198.8 um by 139.4 um.
 
-The rest of the channel is not drawn, and its area is an estimate. The schematics hold 43,757 um2 of device area
-(W times L of every MOS, resistor strip and MIM plate), of which 6,423 um2 are in the core. The core's drawn area
-is 4.31 times its device area, and the same factor on the other 37,334 um2 gives about 0.19 mm2 for the whole
-channel. Most of that rest is the 24,900 um2 of filter capacitors in the core's bias leaf, and plain MIM arrays
-pack closer than the core's mixed rows, so the estimate is likely high.
+Pins of the assembled channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Views of the drawn core
-~~~~~~~~~~~~~~~~~~~~~~~
+in is the Metal3 strap that joins the core's input track to its feedback track just left of the core, where the
+detector's wire should land on a higher metal; out is the follower's Metal4 pin at the right edge. vdd and vddo
+are TopMetal1 lines above the row, vss and vsso the bottom rails (vss under every leaf but the follower), and vssin
+the TopMetal1 comb over M1's array in the core.
 
-The core is signed off in two extracted views. signoff/galpeak.toml extracts it with capacitance only and runs
-every channel bench on it, the mismatch rows and the planted faults included. signoff/galpeak_rc.toml adds Magic's
-wiring resistance (several thousand resistors) and runs the channel benches at the four corners with nominal
-devices. The Results table gives both views side by side. With resistance the gain is 0.5 to 0.8 % lower and
-ENC 1.5 to 2.4 % higher, the phase margins 1 to 6 degrees higher, and every row met in the capacitance view is met
-there too. signoff/preamp.toml judges the core alone with its resistance: DRC, LVS and its input impedance with
-its bias, the detector and the shaper's input network as load.
+Views of the drawn channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel is signed off in two extracted views of its leaves. signoff/galpeak.toml simulates every leaf from
+Magic's extraction with capacitance only, with each leaf's parallel fingers merged into one finger multiplied by m
+(make merged), which the models treat exactly as separate fingers, and runs every channel bench on it, the mismatch
+rows and the planted faults included. signoff/galpeak_rc.toml simulates Magic's extraction with wiring resistance
+(every leaf but the shaper's network, which has no MOS and keeps capacitance) and runs the channel benches at the
+four corners with nominal devices. The Results table gives both views side by side. signoff/channel.toml extracts
+the assembled channel flat and checks its 10 fC gain at tt, and each leaf's own configuration judges it alone.
 
 Changes for 1.2 V and one threshold
 -----------------------------------
