@@ -1,7 +1,7 @@
 from drawing import (
-    ROOT, TIE_GAP, Drawing, cap, chain_with_risers, check_latch_up, finger_pitch, fingers, make_pcells,
-    mos_block, net_currents, place, rail, rated, read_devices, resistor_chain, resistor_heads, row_width, snap,
-    tap_ring, top_plate_tab, trunk, write_gds,
+    ROOT, Drawing, cap, chain_with_risers, check_latch_up, column_starts, finger_pitch, fingers, land_faller,
+    land_riser, make_pcells, mos_block, net_currents, place, rail, rated, read_devices, resistor_chain,
+    resistor_heads, snap, tap_ring, top_plate_tab, tracks_from, trunk, write_gds,
 )
 
 # CURRENT TABLE
@@ -98,13 +98,7 @@ def core_rows(devices):
 
 def block_positions(rows, entries, x0=0.0):
     """Offsets of a block's trunks from its origin, from the column slots that mos_block lays out."""
-    columns = max(len(segments) for segments, *_ in rows)
-    slots = [max(row_width(segments[index], length) for segments, _, length, _ in rows if index < len(segments))
-             for index in range(columns)]
-    starts, x = [], x0
-    for slot in slots:
-        starts.append(x)
-        x += slot + 2 * TIE_GAP + 0.6
+    starts, _ = column_starts(rows, x0)
     return [snap(starts[column] + offset) for column, offset in entries]
 
 
@@ -233,12 +227,7 @@ def build():
 
     # CHANNEL
     channel_bottom = snap(max(start for *_, start in risers) + 1.0)
-    tracks, y = {}, channel_bottom
-    for net, wire in TRACKS:
-        rated(net, net_current.get(net, 0.0), width=wire)
-        tracks[net] = (snap(y), snap(y + wire))
-        y += wire + 0.6
-    channel_top = snap(y + 1.2)
+    tracks, channel_top = tracks_from(channel_bottom, TRACKS, net_current)
     upper = channel_top + 0.6
     ups = []  # Metal3 from the upper band to the top edge, for the ports there
 
@@ -334,20 +323,10 @@ def build():
 
     # RISERS AND FALLERS
     for net, x, wire, start in risers:
-        low, high = tracks[net]
-        drawing.box("metal3", x - wire / 2, start, x + wire / 2, high, net)
-        cuts = drawing.cuts("via3", x - wire / 2, low, x + wire / 2, high, 0.19, 0.29, 0.05)
-        rated(net, drawing.currents.get((net, x), net_current.get(net, 0.0)), cuts=cuts)
+        land_riser(drawing, net, x, wire, start, tracks[net], drawing.currents.get((net, x), net_current.get(net, 0.0)))
     for net, x, wire, start in fallers:
-        low, high = tracks[net]
         share = drawing.currents.get((net, x), net_current.get(net, 0.0))
-        wide = max(wire, 0.6)
-        drawing.box("metal3", x - wire / 2, channel_top, x + wire / 2, start, net)
-        cuts = drawing.via("metal3", "metal5", x - wide / 2, channel_top, x + wide / 2, channel_top + 2.0, net)
-        rated(net, share, cuts=cuts)
-        drawing.box("metal5", x - wide / 2, low, x + wide / 2, channel_top + 2.0, net)
-        cuts = drawing.cuts("via4", x - wide / 2, low, x + wide / 2, high, 0.19, 0.29, 0.05)
-        rated(net, share, cuts=cuts)
+        land_faller(drawing, net, x, wire, start, tracks[net], channel_top, share, max(wire, 0.6))
 
     low, high = tracks["vss"]
     drawing.box("metal5", plate_drop[0], low, plate_drop[0] + 0.8, plate_drop[1], "vss")

@@ -146,6 +146,49 @@ def finger_pitch(length):
     return snap(length + 0.38)
 
 
+def gate_bars(drawing, heads, pitch, top):
+    """A Metal1 and Metal2 bar over the gate heads of each run of one net, at the top edge of a row's active."""
+    runs = []
+    for net, centre in heads:
+        if runs and runs[-1][0] == net and centre - runs[-1][2] < pitch + 0.01:
+            runs[-1][2] = centre
+        else:
+            runs.append([net, centre, centre])
+    for net, left, right in runs:
+        grow = 0.30 if right == left and pitch >= 0.70 else 0.15
+        box = (left - grow, top + BAR_LOW, right + grow, top + BAR_HIGH)
+        drawing.box("metal1", *box)
+        drawing.box("metal2", *box, net=net)
+        drawing.cuts("via1", *box, 0.19, 0.22, 0.05)
+
+
+def tracks_from(bottom, table, currents):
+    """Metal4 tracks stacked upwards from bottom, 0.6 um apart, each rated at its net's current; returns the
+    tracks' spans and the top of the channel they make."""
+    tracks, y = {}, bottom
+    for net, wire in table:
+        rated(net, currents.get(net, 0.0), width=wire)
+        tracks[net] = (snap(y), snap(y + wire))
+        y += wire + 0.6
+    return tracks, snap(y + 1.2)
+
+
+def metal2_runs(drawing, strips, bottom, spread):
+    """One Metal2 box for each run of one net's strips on each side of a row, the lower side at least spread wide."""
+    for side in (True, False):
+        runs = []
+        for net, low, high, centre in strips:
+            if (net in bottom) != side:
+                continue
+            if runs and runs[-1][0] == net:
+                runs[-1][4] = centre
+            else:
+                runs.append([net, low, high, centre, centre])
+        for net, low, high, left, right in runs:
+            grow = max(0.11, (spread if side else 0.6) / 2 - (right - left) / 2)
+            drawing.box("metal2", left - grow, low, right + grow, high, net)
+
+
 def mos_row(drawing, x0, y0, width, length, sequence, bottom, pmos, spread=0.6):
     """Draws one row; nets in bottom take the lower Metal2 bus, the others the upper one.
 
@@ -191,33 +234,9 @@ def mos_row(drawing, x0, y0, width, length, sequence, bottom, pmos, spread=0.6):
         else:
             heads.append((net, centre))
 
-    # gate bars, one for each run of one net
-    runs = []
-    for net, centre in heads:
-        if runs and runs[-1][0] == net and centre - runs[-1][2] < pitch + 0.01:
-            runs[-1][2] = centre
-        else:
-            runs.append([net, centre, centre])
-    for net, left, right in runs:
-        grow = 0.30 if right == left and pitch >= 0.70 else 0.15
-        box = (left - grow, y0 + width + BAR_LOW, right + grow, y0 + width + BAR_HIGH)
-        drawing.box("metal1", *box)
-        drawing.box("metal2", *box, net=net)
-        drawing.cuts("via1", *box, 0.19, 0.22, 0.05)
+    gate_bars(drawing, heads, pitch, y0 + width)
 
-    # Metal2 buses, one for each run of one net on each side
-    for side in (True, False):
-        runs = []
-        for net, low, high, centre in buses:
-            if (net in bottom) != side:
-                continue
-            if runs and runs[-1][0] == net:
-                runs[-1][4] = centre
-            else:
-                runs.append([net, low, high, centre, centre])
-        for net, low, high, left, right in runs:
-            grow = max(0.11, (spread if side else 0.6) / 2 - (right - left) / 2)
-            drawing.box("metal2", left - grow, low, right + grow, high, net)
+    metal2_runs(drawing, buses, bottom, spread)
     return x1
 
 
@@ -291,12 +310,8 @@ ROW_GAP = 1.0
 TIE_GAP = 0.6  # n+ active to a tie strip inside an array
 
 
-def mos_block(drawing, x0, y0, pmos, rows, trunks, tie, spread=0.6):
-    """Rows stacked upwards in columns split by tie strips, a tie ring, and vertical Metal3 trunks over all of it.
-
-    rows are (segments, finger width, length, nets on the lower bus), a segment being a sequence; trunks are
-    (net, wire width, offsets from x0, current in mA through all of them). Every row that has a net's Metal2 is
-    reached by one of its trunks at least. Returns the ring's outer box and the trunks placed."""
+def column_starts(rows, x0):
+    """Left edge and width of each column of a block: as wide as its widest segment, with a tie strip between."""
     columns = max(len(segments) for segments, *_ in rows)
     slots = [max(row_width(segments[index], length) for segments, _, length, _ in rows if index < len(segments))
              for index in range(columns)]
@@ -304,7 +319,17 @@ def mos_block(drawing, x0, y0, pmos, rows, trunks, tie, spread=0.6):
     for slot in slots:
         starts.append(x)
         x += slot + 2 * TIE_GAP + 0.6
-    right = x - 2 * TIE_GAP - 0.6
+    return starts, slots
+
+
+def mos_block(drawing, x0, y0, pmos, rows, trunks, tie, spread=0.6):
+    """Rows stacked upwards in columns split by tie strips, a tie ring, and vertical Metal3 trunks over all of it.
+
+    rows are (segments, finger width, length, nets on the lower bus), a segment being a sequence; trunks are
+    (net, wire width, offsets from x0, current in mA through all of them). Every row that has a net's Metal2 is
+    reached by one of its trunks at least. Returns the ring's outer box and the trunks placed."""
+    starts, slots = column_starts(rows, x0)
+    right = starts[-1] + slots[-1]
     y = y0
     for segments, width, length, bottom in rows:
         for index, sequence in enumerate(segments):
@@ -496,30 +521,40 @@ def narrow_row(drawing, x0, y0, width, length, sequence, bottom, pmos):
         drawing.box("poly", centre - 0.15, y0 + width + 0.30, centre + 0.15, y0 + width + 0.60)
         drawing.box("cont", centre - 0.08, y0 + width + 0.37, centre + 0.08, y0 + width + 0.53)
         heads.append((net, centre))
-    runs = []
-    for net, centre in heads:
-        if runs and runs[-1][0] == net and centre - runs[-1][2] < pitch + 0.01:
-            runs[-1][2] = centre
-        else:
-            runs.append([net, centre, centre])
-    for net, left, right in runs:
-        grow = 0.30 if right == left and pitch >= 0.70 else 0.15
-        box = (left - grow, y0 + width + BAR_LOW, right + grow, y0 + width + BAR_HIGH)
-        drawing.box("metal1", *box)
-        drawing.box("metal2", *box, net=net)
-        drawing.cuts("via1", *box, 0.19, 0.22, 0.05)
+    gate_bars(drawing, heads, pitch, y0 + width)
 
-    # Metal2 pads, one for each run of one net on each level
-    for level in (True, False):
-        runs = []
-        for net, low, high, centre in pads:
-            if (net in bottom) != level:
-                continue
-            if runs and runs[-1][0] == net:
-                runs[-1][4] = centre
-            else:
-                runs.append([net, low, high, centre, centre])
-        for net, low, high, left, right in runs:
-            grow = max(0.11, 0.3 - (right - left) / 2)
-            drawing.box("metal2", left - grow, low, right + grow, high, net)
+    metal2_runs(drawing, pads, bottom, 0.6)
     return x1
+
+
+def square_mims(devices, names, requests):
+    """The kit cell, size and nets of each square MIM named, with its PCell request added to requests."""
+    capacitors = {}
+    for name in names:
+        _, nets, parameters = devices[name]
+        if parameters["w"] != parameters["l"]:
+            raise ValueError(f"{name}: only square MIMs are drawn")
+        cell = f"cmim_{parameters['w']:g}".replace(".", "p")
+        requests[cell] = ["cmim", {"w": f"{parameters['w']:g}u", "l": f"{parameters['l']:g}u"}]
+        capacitors[name] = (cell, parameters["w"], nets[0], nets[1])
+    return capacitors
+
+
+def land_riser(drawing, net, x, wire, start, track, current):
+    """Metal3 from a lower block's trunk up to its Metal4 track, with cuts onto the track rated at its current."""
+    low, high = track
+    drawing.box("metal3", x - wire / 2, start, x + wire / 2, high, net)
+    cuts = drawing.cuts("via3", x - wire / 2, low, x + wire / 2, high, 0.19, 0.29, 0.05)
+    rated(net, current, cuts=cuts)
+
+
+def land_faller(drawing, net, x, wire, start, track, channel_top, current, wide):
+    """Metal3 from an upper block's trunk down to the channel's top, up to Metal5 there and down onto its Metal4
+    track on Metal5, each step's cuts rated at the trunk's current."""
+    low, high = track
+    drawing.box("metal3", x - wire / 2, channel_top, x + wire / 2, start, net)
+    cuts = drawing.via("metal3", "metal5", x - wide / 2, channel_top, x + wide / 2, channel_top + 2.0, net)
+    rated(net, current, cuts=cuts)
+    drawing.box("metal5", x - wide / 2, low, x + wide / 2, channel_top + 2.0, net)
+    cuts = drawing.cuts("via4", x - wide / 2, low, x + wide / 2, high, 0.19, 0.29, 0.05)
+    rated(net, current, cuts=cuts)

@@ -1,6 +1,6 @@
 from drawing import (
-    ROOT, Drawing, check_latch_up, finger_pitch, mos_block, net_currents, rail, rated, read_devices, snap,
-    write_gds,
+    ROOT, Drawing, check_latch_up, finger_pitch, land_riser, mos_block, net_currents, rail, rated, read_devices,
+    snap, write_gds,
 )
 
 # CURRENT TABLE
@@ -151,10 +151,7 @@ def build():
 
     ends = {}
     for net, x, wire, start in risers:
-        low, high = tracks[net]
-        drawing.box("metal3", x - wire / 2, start, x + wire / 2, high, net)
-        cuts = drawing.cuts("via3", x - wire / 2, low, x + wire / 2, high, 0.19, 0.29, 0.05)
-        rated(net, drawing.currents.get((net, x), 0.0), cuts=cuts)
+        land_riser(drawing, net, x, wire, start, tracks[net], drawing.currents.get((net, x), 0.0))
         first, last = ends.get(net, (x, x))
         ends[net] = (min(first, x - wire / 2 - 0.5), max(last, x + wire / 2 + 0.5))
     for x, wire in supply:

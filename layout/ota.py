@@ -1,6 +1,6 @@
 from drawing import (
-    ROOT, Drawing, cap, check_latch_up, fingers, make_pcells, mos_block, net_currents, place, rail, rated,
-    read_devices, resistor_heads, snap, top_plate_tab, write_gds,
+    ROOT, Drawing, cap, check_latch_up, fingers, land_faller, land_riser, make_pcells, mos_block, net_currents,
+    place, rail, rated, read_devices, resistor_heads, snap, top_plate_tab, tracks_from, write_gds,
 )
 
 # CURRENT TABLE
@@ -143,7 +143,7 @@ def build():
                  capacitor[0]: ["cmim", {"w": f"{capacitor[1]:g}u", "l": f"{capacitor[1]:g}u"}]})
 
     drawing = Drawing("ota")
-    risers, fallers, rail_taps, supply_taps = [], [], [], []
+    risers, fallers, rail_taps = [], [], []
     base = RAIL + 1.6
 
     def block(name, left, y0):
@@ -198,12 +198,7 @@ def build():
 
     # CHANNEL
     channel_bottom = max(max(top for *_, top in risers), lower_top) + 1.0
-    tracks, y = {}, channel_bottom
-    for net, wire in TRACKS:
-        rated(net, net_current.get(net, 0.0), width=wire)
-        tracks[net] = (snap(y), snap(y + wire))
-        y += wire + 0.6
-    channel_top = snap(y + 1.2)
+    tracks, channel_top = tracks_from(channel_bottom, TRACKS, net_current)
     upper = channel_top + 0.6
 
     # UPPER BAND: PMOS
@@ -226,10 +221,7 @@ def build():
 
     # RISERS AND FALLERS
     for net, x, wire, start in risers:
-        low, high = tracks[net]
-        drawing.box("metal3", x - wire / 2, start, x + wire / 2, high, net)
-        cuts = drawing.cuts("via3", x - wire / 2, low, x + wire / 2, high, 0.19, 0.29, 0.05)
-        rated(net, drawing.currents.get((net, x), net_current.get(net, 0.0)), cuts=cuts)
+        land_riser(drawing, net, x, wire, start, tracks[net], drawing.currents.get((net, x), net_current.get(net, 0.0)))
     for net, x, wire, start in supply:
         drawing.box("metal3", x - wire / 2, start, x + wire / 2, rail_top + RAIL, net)
         if net == "vdd":
@@ -240,14 +232,8 @@ def build():
             drawing.label("metal3", net, x - 0.5, rail_top, x + 0.5, rail_top + RAIL)
     for net, x, wire, start in fallers:
         share = drawing.currents.get((net, x), net_current.get(net, 0.0))
-        low, high = tracks[net]
-        wide = wire  # the fallers of narrow trunks stay narrow, because they come 0.7 um apart
-        drawing.box("metal3", x - wire / 2, channel_top, x + wire / 2, start, net)
-        cuts = drawing.via("metal3", "metal5", x - wide / 2, channel_top, x + wide / 2, channel_top + 2.0, net)
-        rated(net, share, cuts=cuts)
-        drawing.box("metal5", x - wide / 2, low, x + wide / 2, channel_top + 2.0, net)
-        cuts = drawing.cuts("via4", x - wide / 2, low, x + wide / 2, high, 0.19, 0.29, 0.05)
-        rated(net, share, cuts=cuts)
+        # the fallers of narrow trunks stay narrow, because they come 0.7 um apart
+        land_faller(drawing, net, x, wire, start, tracks[net], channel_top, share, wire)
 
     # compensation capacitor's top plate to the output track, clear of the fallers, with a jog on TopMetal1 where
     # the upper band leaves no room over the plate

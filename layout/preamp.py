@@ -1,7 +1,7 @@
 from drawing import (
-    ROOT, TIE_GAP, Drawing, check_latch_up, cap, chain_with_risers, fingers, make_pcells, mim_column,
-    mos_block, net_currents, place, rail, rated, read_devices, resistor_heads, row_width, snap, split_rows,
-    top_plate_tab, write_gds,
+    ROOT, TIE_GAP, Drawing, cap, chain_with_risers, check_latch_up, fingers, land_faller, land_riser, make_pcells,
+    mim_column, mos_block, net_currents, place, rail, rated, read_devices, resistor_heads, row_width, snap,
+    split_rows, square_mims, top_plate_tab, tracks_from, write_gds,
 )
 
 # CURRENT TABLE
@@ -110,14 +110,7 @@ def build():
         cell = f"rppd_{parameters['w']:g}_{length:g}".replace(".", "p")
         requests[cell] = ["rppd", {"w": f"{parameters['w']:g}u", "l": f"{length:g}u", "b": "0"}]
         resistors[name] = (cell, parameters["w"], length, int(count), nets[0], nets[1])
-    capacitors = {}
-    for name in ("XCO", "XCR", "XCF1", "XCF2", "XCFR", "XCOR"):
-        _, nets, parameters = devices[name]
-        if parameters["w"] != parameters["l"]:
-            raise ValueError(f"{name}: only square MIMs are drawn")
-        cell = f"cmim_{parameters['w']:g}".replace(".", "p")
-        requests[cell] = ["cmim", {"w": f"{parameters['w']:g}u", "l": f"{parameters['l']:g}u"}]
-        capacitors[name] = (cell, parameters["w"], nets[0], nets[1])
+    capacitors = square_mims(devices, ("XCO", "XCR", "XCF1", "XCF2", "XCFR", "XCOR"), requests)
     make_pcells(requests)
 
     drawing = Drawing("preamp")
@@ -273,12 +266,7 @@ def build():
     # CHANNEL
     channel_bottom = max(risers_top for *_, risers_top in risers)
     channel_bottom = max(channel_bottom, max(plate[0][3] for plate in plates.values())) + 1.0
-    tracks, y = {}, channel_bottom
-    for net, wire in TRACKS:
-        rated(net, net_current.get(net, 0.0), width=wire)
-        tracks[net] = (snap(y), snap(y + wire))
-        y += wire + 0.6
-    channel_top = snap(y + 1.2)
+    tracks, channel_top = tracks_from(channel_bottom, TRACKS, net_current)
     upper = channel_top + 0.6
 
     # UPPER BAND: PMOS
@@ -341,10 +329,7 @@ def build():
 
     # RISERS AND FALLERS
     for net, x, wire, start in risers:
-        low, high = tracks[net]
-        drawing.box("metal3", x - wire / 2, start, x + wire / 2, high, net)
-        cuts = drawing.cuts("via3", x - wire / 2, low, x + wire / 2, high, 0.19, 0.29, 0.05)
-        rated(net, drawing.currents.get((net, x), net_current.get(net, 0.0)), cuts=cuts)
+        land_riser(drawing, net, x, wire, start, tracks[net], drawing.currents.get((net, x), net_current.get(net, 0.0)))
     for net, x, wire, start in fallers:
         share = drawing.currents.get((net, x), net_current.get(net, 0.0))
         if net == "vdd":
@@ -352,14 +337,7 @@ def build():
             cuts = drawing.cuts("via3", x - wire / 2, rail_top, x + wire / 2, rail_top + RAIL, 0.19, 0.29, 0.05)
             rated(net, share, cuts=cuts)
             continue
-        low, high = tracks[net]
-        wide = max(wire, 0.6)
-        drawing.box("metal3", x - wire / 2, channel_top, x + wire / 2, start, net)
-        cuts = drawing.via("metal3", "metal5", x - wide / 2, channel_top, x + wide / 2, channel_top + 2.0, net)
-        rated(net, share, cuts=cuts)
-        drawing.box("metal5", x - wide / 2, low, x + wide / 2, channel_top + 2.0, net)
-        cuts = drawing.cuts("via4", x - wide / 2, low, x + wide / 2, high, 0.19, 0.29, 0.05)
-        rated(net, share, cuts=cuts)
+        land_faller(drawing, net, x, wire, start, tracks[net], channel_top, share, max(wire, 0.6))
 
     # MIM top plates to their tracks, clear of the fallers
     tabs = {}

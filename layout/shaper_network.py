@@ -1,4 +1,7 @@
-from drawing import ROOT, Drawing, cap, make_pcells, place, rail, rated, read_devices, resistor_heads, snap, top_plate_tab, write_gds
+from drawing import (
+    ROOT, Drawing, cap, make_pcells, place, rail, rated, read_devices, resistor_heads, snap, square_mims,
+    top_plate_tab, write_gds,
+)
 
 # CURRENT TABLE
 # Largest DC current of each resistor, mA, rounded up, from operating points of the channel at tt, slow_hot and
@@ -82,14 +85,7 @@ def build():
         cell = f"rppd_{width:g}_{length:g}".replace(".", "p")
         requests[cell] = ["rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": "0"}]
         cells[(width, length)] = cell
-    capacitors = {}
-    for name in ("XCC", "XCFB", "XCPLUS"):
-        _, nets, parameters = devices[name]
-        if parameters["w"] != parameters["l"]:
-            raise ValueError(f"{name}: only square MIMs are drawn")
-        cell = f"cmim_{parameters['w']:g}".replace(".", "p")
-        requests[cell] = ["cmim", {"w": f"{parameters['w']:g}u", "l": f"{parameters['l']:g}u"}]
-        capacitors[name] = (cell, parameters["w"], nets[0], nets[1])
+    capacitors = square_mims(devices, ("XCC", "XCFB", "XCPLUS"), requests)
     make_pcells(requests)
 
     # SIDES

@@ -139,3 +139,33 @@ def test_narrow_row_joins_pads_of_one_net_on_one_level():
 def test_narrow_row_without_room_for_its_pads_fails(sequence, length):
     with pytest.raises(ValueError):
         drawing.narrow_row(drawing.Drawing("probe"), 0, 0, 0.5, length, sequence, {"d"}, pmos=False)
+
+
+# CHANNEL TRACKS AND COLUMNS
+def test_tracks_stack_upwards_with_their_gap():
+    tracks, top = drawing.tracks_from(10.0, [("a", 0.6), ("b", 2.0)], {"a": 0.5})
+    assert tracks == {"a": (10.0, 10.6), "b": (11.2, 13.2)}
+    assert top == pytest.approx(13.8 + 1.2)
+
+
+def test_track_too_narrow_for_its_current_fails():
+    with pytest.raises(ValueError, match="um wire"):
+        drawing.tracks_from(0.0, [("a", 0.6)], {"a": 1.3})
+
+
+def test_columns_take_the_widest_segment_and_a_tie_between():
+    short, wide = ["s", "g", "d"], ["s", "g", "d", "g", "s"]
+    rows = [([short, wide], 1.0, 0.5, set()), ([wide], 1.0, 0.5, set())]
+    starts, slots = drawing.column_starts(rows, 2.0)
+    assert slots == [pytest.approx(drawing.row_width(wide, 0.5))] * 2
+    assert starts[1] - starts[0] == pytest.approx(slots[0] + 2 * drawing.TIE_GAP + 0.6)
+
+
+def test_only_square_mims_are_drawn():
+    devices = {"XC1": ("cap_cmim", ["a", "b"], {"w": 10.0, "l": 10.0}),
+               "XC2": ("cap_cmim", ["a", "b"], {"w": 10.0, "l": 12.0})}
+    requests = {}
+    assert drawing.square_mims(devices, ["XC1"], requests) == {"XC1": ("cmim_10", 10.0, "a", "b")}
+    assert requests == {"cmim_10": ["cmim", {"w": "10u", "l": "10u"}]}
+    with pytest.raises(ValueError, match="square"):
+        drawing.square_mims(devices, ["XC2"], {})

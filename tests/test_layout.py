@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import drawing  # noqa: E402
 import preamp  # noqa: E402
+from trunk_tables import assert_trunks_are_their_blocks_own  # noqa: E402
 
 # devices of each block of the drawing, as build() places them
 BLOCKS = {
@@ -39,13 +40,7 @@ def test_every_transistor_has_a_current(devices):
 
 
 def test_trunk_currents_are_their_blocks_own(devices):
-    for block, trunks in preamp.TRUNKS.items():
-        members = {name: devices[name] for name in BLOCKS[block]}
-        own = drawing.net_currents(members, {name: preamp.CURRENT[name] for name in BLOCKS[block]})
-        for net, _, _, current in trunks:
-            assert current == pytest.approx(own.get(net, 0.0)), (block, net)
-        missing = {net for net, current in own.items() if current > 0} - {net for net, *_ in trunks}
-        assert not missing, (block, missing)
+    assert_trunks_are_their_blocks_own(devices, preamp.TRUNKS, BLOCKS, preamp.CURRENT)
 
 
 def test_trunks_carry_no_more_than_their_net(devices):

@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import bias  # noqa: E402
 import drawing  # noqa: E402
+from trunk_tables import assert_trunks_are_their_blocks_own  # noqa: E402
 
 # devices of each block of the drawing, as build() places them; XMsu1 is drawn alone in its own well
 BLOCKS = {
@@ -47,13 +48,7 @@ def test_every_transistor_has_a_current(devices):
 
 
 def test_trunk_currents_are_their_blocks_own(devices):
-    for block, trunks in bias.TRUNKS.items():
-        members = {name: devices[name] for name in BLOCKS[block]}
-        own = drawing.net_currents(members, {name: bias.CURRENT[name] for name in BLOCKS[block]})
-        for net, _, _, current in trunks:
-            assert current == pytest.approx(own.get(net, 0.0)), (block, net)
-        missing = {net for net, current in own.items() if current > 0} - {net for net, *_ in trunks}
-        assert not missing, (block, missing)
+    assert_trunks_are_their_blocks_own(devices, bias.TRUNKS, BLOCKS, bias.CURRENT)
 
 
 def test_resistor_currents_are_those_of_their_devices(devices):

@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import drawing  # noqa: E402
 import follower  # noqa: E402
+from trunk_tables import assert_trunks_are_their_blocks_own  # noqa: E402
 
 BLOCKS = {"source": ["XMsource", "XMdiode"], "follower": ["XMfollow"]}
 
@@ -31,13 +32,7 @@ def test_every_transistor_has_a_current(devices):
 
 
 def test_trunk_currents_are_their_blocks_own(devices):
-    for block, trunks in follower.TRUNKS.items():
-        members = {name: devices[name] for name in BLOCKS[block]}
-        own = drawing.net_currents(members, {name: follower.CURRENT[name] for name in BLOCKS[block]})
-        for net, _, _, current in trunks:
-            assert current == pytest.approx(own.get(net, 0.0)), (block, net)
-        missing = {net for net, current in own.items() if current > 0} - {net for net, *_ in trunks}
-        assert not missing, (block, missing)
+    assert_trunks_are_their_blocks_own(devices, follower.TRUNKS, BLOCKS, follower.CURRENT)
 
 
 def test_output_and_supply_currents(devices):
