@@ -144,9 +144,9 @@ wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). The runs at the crossings of these ra
 Supply current
 --------------
 
-The channel draws 3.64 mA at tt, 4.37 mW, against the specification's 5 mW at typical. The preamplifier core
+The channel draws 3.61 mA at tt, 4.33 mW, against the specification's 5 mW at typical. The preamplifier core
 takes four fifths of it, most of that in M1 and the split source. The follower alone runs on vddo. Power rises to
-7.5 mW at fast_hot, where the constant-gm reference's current, set by its resistor and the devices' mobility, rises
+7.45 mW at fast_hot, where the constant-gm reference's current, set by its resistor and the devices' mobility, rises
 with the bcs resistors and the heat, and the supply is 1.32 V. The
 specification gives power at typical only.
 
@@ -163,82 +163,83 @@ specification gives power at typical only.
      - Power (mW)
    * - tt
      - 1.2 V
-     - 0.074
-     - 0.194
-     - 2.886
-     - 0.277
-     - 0.209
-     - 4.37
+     - 0.073
+     - 0.195
+     - 2.861
+     - 0.274
+     - 0.206
+     - 4.33
    * - slow_cold
      - 1.08 V
-     - 0.060
+     - 0.059
      - 0.117
-     - 1.679
-     - 0.154
-     - 0.129
-     - 2.31
+     - 1.665
+     - 0.153
+     - 0.128
+     - 2.29
    * - slow_hot
      - 1.08 V
-     - 0.073
-     - 0.192
-     - 2.719
-     - 0.282
-     - 0.219
-     - 3.76
+     - 0.072
+     - 0.193
+     - 2.699
+     - 0.279
+     - 0.218
+     - 3.74
    * - fast_hot
      - 1.32 V
-     - 0.094
-     - 0.300
-     - 4.525
-     - 0.451
-     - 0.319
-     - 7.51
+     - 0.093
+     - 0.301
+     - 4.487
+     - 0.446
+     - 0.316
+     - 7.45
    * - ff_lowv_hot
      - 1.08 V
      - 0.088
-     - 0.271
-     - 3.907
-     - 0.410
-     - 0.300
-     - 5.37
+     - 0.272
+     - 3.874
+     - 0.406
+     - 0.297
+     - 5.33
    * - ff_cold
      - 1.32 V
      - 0.074
-     - 0.195
-     - 3.031
-     - 0.269
-     - 0.194
-     - 4.97
+     - 0.196
+     - 3.001
+     - 0.266
+     - 0.192
+     - 4.92
    * - ss_cold_bcs
      - 1.08 V
-     - 0.075
+     - 0.074
      - 0.144
-     - 2.062
-     - 0.194
-     - 0.162
-     - 2.85
+     - 2.041
+     - 0.191
+     - 0.160
+     - 2.82
    * - ff_hot_wcs
      - 1.32 V
      - 0.074
-     - 0.244
-     - 3.734
-     - 0.365
-     - 0.255
-     - 6.17
+     - 0.246
+     - 3.708
+     - 0.362
+     - 0.253
+     - 6.13
 
 The block currents are the means over 15 to 20 us of the power bench's second channel, which is written out from
 its blocks with a 0 V probe in each block's supply (``benches/power.sp``); the bench fails when their sum leaves
 the first channel's current by more than 0.5 %. The corners are from ``signoff sim signoff/galpeak.toml power
---corner tt,slow_cold,slow_hot,fast_hot`` and the crossings from ``make crossings``, both at commit 29d8a0d with the
-core extracted for capacitance.
+--corner tt,slow_cold,slow_hot,fast_hot`` at commit 0b93a36 and the crossings from ``make crossings`` at commit
+d6049fe, with every leaf extracted for capacitance. The follower's column includes the baseline's drop in the
+bias cell, which also runs on vddo (about 20 uA).
 
 Supply rejection
 ----------------
 
-The output baseline is referred to vdd, so at low frequency the output follows the supply by design (0.84 dB of
-rejection at 100 kHz, tt). In the shaper's band the channel is meant to reject the supply by 20 dB, and it does not.
-The supply bench puts 1 V of ac on vdd and vddo together, with the detector connected, and reads out/vdd. It also
-gives the charge at the output that 1 mV rms of white supply noise spread over 1 to 100 MHz is worth.
+The output baseline is referred to the supplies, so at low frequency the output follows them by design (0.83 dB of
+rejection at 100 kHz, tt). In the shaper's band the channel is meant to reject the supply by 20 dB, and it does
+not. The supply bench puts 1 V of ac on vdd and vddo together, with the detector connected, and reads out/vdd. It
+also gives the charge at the output that 1 mV rms of white supply noise spread over 1 to 100 MHz is worth.
 
 .. list-table::
    :header-rows: 1
@@ -250,37 +251,39 @@ gives the charge at the output that 1 mV rms of white supply noise spread over 1
      - 1 mV rms, 1 to 100 MHz (e- rms)
      - least rejection with resistance (dB)
    * - tt
-     - 4.41
-     - 15.8
-     - 7.86 / 4.91 / 8.84
-     - 923
-     - 4.63
-   * - slow_cold
-     - 5.86
+     - 2.54
      - 14.1
-     - 8.83 / 6.08 / 8.83
-     - 911
-     - 6.13
-   * - slow_hot
-     - 6.27
-     - 12.6
-     - 8.90 / 6.43 / 9.28
-     - 874
-     - 6.70
-   * - fast_hot
+     - 7.34 / 3.06 / 7.68
+     - 1088
      - 2.68
+   * - slow_cold
+     - 4.02
+     - 12.6
+     - 8.22 / 4.24 / 7.52
+     - 1070
+     - 4.17
+   * - slow_hot
+     - 4.16
+     - 12.6
+     - 8.22 / 4.32 / 7.96
+     - 1043
+     - 4.43
+   * - fast_hot
+     - 0.79
      - 17.8
-     - 6.76 / 3.61 / 8.13
-     - 1025
-     - 2.85
+     - 6.28 / 1.78 / 7.10
+     - 1217
+     - 0.94
 
-The figures are from the supply bench of the CI run at commit 081fdfa, with the core extracted for capacitance,
-and with its wiring resistance in the last column. The row supply_rejection (20 dB) stands in signoff/pending.
-The preamplifier's PMOS current sources (the split source, the load and the regulation amplifier's loads) and
-their gate lines put tens of uA of current into x and the preamplifier output for each volt of supply, and the
-closed loop turns that into about 2.1 kOhm at the preamplifier output. The design notes (Supply rejection) give
-the paths and the three attempts. A system that uses the channel must keep supply noise in the shaper's band low:
-1 mV rms from 1 to 100 MHz adds 870 to 1030 e- rms, in quadrature with the ENC of about 1900 to 2200 e-.
+The figures are from the supply bench of the CI run named under Results, with every leaf extracted for
+capacitance, and with their wiring resistance in the last column. The row supply_rejection (20 dB) stands in
+signoff/pending. The preamplifier's PMOS current sources (the split source, the load and the regulation
+amplifier's loads) and their gate lines put tens of uA of current into x and the preamplifier output for each volt
+of supply, and the closed loop turns that into about 2.1 kOhm at the preamplifier output. Drawing the leaves made it
+worse: with every cell as its schematic the bench gave 3.15 dB at fast_hot, and the drawn preamp_bias and the drawn
+core each cost about 1 dB there. The design notes (Supply rejection) give the paths and the three attempts. A
+system that uses the channel must keep supply noise in the shaper's band low: 1 mV rms from 1 to 100 MHz adds 1040
+to 1220 e- rms, in quadrature with the ENC of about 1900 to 2200 e-.
 
 Start-up and supply dropouts
 ----------------------------
@@ -354,10 +357,10 @@ Package
 
 The package bench runs two channels on shared pins, each pin one bond of 1 nH and 0.5 ohm, with 100 pF across
 each supply pair and the detectors returned at the board. The 10 and 50 fC peaks of a packaged channel move by
-0.47 to 0.72 % against an ideal-supply channel over the corners (0.59 % at tt), against 0.5 %, so the row
-package_gain_shift is met at slow_cold only and stands in signoff/pending. A quiet channel moves by 0.49 to 0.82 %
-of its neighbour's 50 fC peak (package_crosstalk, 1 %). The figures are from the CI run at commit 081fdfa, core
-extracted for capacitance.
+0.46 to 0.77 % against an ideal-supply channel over the corners (0.58 % at tt), against 0.5 %, so the row
+package_gain_shift is met at slow_cold only and stands in signoff/pending. A quiet channel moves by 0.48 to 0.80 %
+of its neighbour's 50 fC peak (package_crosstalk, 1 %). The figures are from the CI run named under Results, every
+leaf extracted for capacitance.
 
 Noise densities
 ---------------
@@ -411,16 +414,16 @@ within 1.3 % of the transistors' at every corner (Channel model).
 Results
 -------
 
-The table is generated from the values of a whole sign-off run of both configurations, and a later CI run renews
-it with ``python3 doc/results.py --datasheet "RUN" build/signoff/galpeak/spec/values.csv
-build/signoff/preamp/spec/values.csv``. Mismatch rows give their worst sample. The last column says which
-netlist the figure comes from: the channel with its preamplifier core extracted, the extracted core alone, or
-the model built from block simulations of the channel (the rows model_agreement, model_enc and
-model_nonlinearity).
+The table is generated from the values of a whole sign-off run of every configuration, and a later CI run renews
+it with ``python3 doc/results.py --datasheet "RUN"`` followed by the values files of build/signoff/galpeak,
+galpeak_rc, preamp, preamp_bias, bias, ota, shaper_network, follower and channel. Mismatch rows give their worst
+sample, and a value with resistance stands after the capacitance-only one. The last column says which netlist the
+figure comes from: the channel with every leaf extracted, an extracted leaf or the assembled channel alone, or the
+model built from block simulations of the channel (the rows model_agreement, model_enc and model_nonlinearity).
 
 .. results start
 
-From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20 mismatch seeds at the corners that each mismatch row names), signoff/galpeak_rc.toml (core extracted with its wiring resistance, nominal devices) and signoff/preamp.toml (the core alone, with wiring resistance), the CI run of a clean clone at commit 081fdfa, at tt, slow_cold, slow_hot and fast_hot. preamp ended SIGNOFF PASS. galpeak ended SIGNOFF OPEN with package_gain_shift and supply_rejection missed, and galpeak_rc ended SIGNOFF OPEN with supply_rejection missed. Each missed row stands in signoff/pending. The worst value is the one nearest its limit.
+From ``signoff run`` of signoff/galpeak.toml (every leaf extracted for capacitance, with its parallel fingers merged, 20 mismatch seeds at the corners that each mismatch row names), signoff/galpeak_rc.toml (every leaf extracted with its wiring resistance but the shaper network, nominal devices), signoff/preamp.toml and the configurations of the other drawn leaves (each leaf alone, with wiring resistance but the shaper network) and signoff/channel.toml (the assembled channel extracted flat, at tt), the CI run of a clean clone at commit 0b93a36, at tt, slow_cold, slow_hot and fast_hot. Every configuration but the two views of the channel ended SIGNOFF PASS. galpeak ended SIGNOFF OPEN with package_gain_shift and supply_rejection missed, and galpeak_rc ended SIGNOFF OPEN with supply_rejection missed. Each missed row stands in signoff/pending. The worst value is the one nearest its limit.
 
 .. list-table::
    :header-rows: 1
@@ -437,174 +440,174 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
    * - conversion_gain
      - >= 2.55 and <= 3.45
      - mV/fC
-     - 3.006 / 2.988
-     - 2.721 / 2.708
-     - 2.688 / 2.672
-     - 3.241 / 3.215
+     - 3.012 / 2.983
+     - 2.726 / 2.708
+     - 2.689 / 2.663
+     - 3.251 / 3.212
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - peaking_time
      - >= 14 and <= 26
      - ns
-     - 19.9 / 20
-     - 24.06 / 24.15
-     - 23.81 / 23.91
-     - 16.76 / 16.87
+     - 20.45 / 20.64
+     - 24.71 / 24.89
+     - 24.43 / 24.62
+     - 17.24 / 17.44
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - nonlinearity
      - <= 1
      - % FS
-     - 0.05964 / 0.06149
-     - 0.04136 / 0.04223
-     - 0.02675 / 0.03048
-     - 0.1345 / 0.141
+     - 0.05668 / 0.05894
+     - 0.04017 / 0.04076
+     - 0.02504 / 0.02897
+     - 0.1496 / 0.1415
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - output_low_margin
      - >= 0.1
      - V
-     - 0.8667 / 0.8686
-     - 0.756 / 0.7573
-     - 0.7536 / 0.7555
-     - 0.9714 / 0.9744
+     - 0.8667 / 0.8695
+     - 0.7567 / 0.7586
+     - 0.7545 / 0.7571
+     - 0.9706 / 0.9749
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - output_high_margin
      - >= 0.1
      - V
-     - 0.1823 / 0.1811
-     - 0.1872 / 0.1866
-     - 0.1916 / 0.1906
-     - 0.1848 / 0.183
+     - 0.1819 / 0.1805
+     - 0.1862 / 0.1854
+     - 0.1908 / 0.1893
+     - 0.1849 / 0.1827
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - stack_saturation
      - >= 0
      - mV
-     - 73.42 / 71.52
-     - 43.32 / 42.28
-     - 73.68 / 71.82
-     - 69.9 / 74.37
+     - 72.92 / 70.32
+     - 42.98 / 41.5
+     - 73.25 / 70.69
+     - 69.55 / 73.76
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - enc
      - <= 2400
      - e- rms
-     - 1929 / 1967
-     - 1750 / 1775
-     - 2195 / 2230
-     - 2139 / 2190
+     - 1931 / 1971
+     - 1753 / 1782
+     - 2198 / 2236
+     - 2138 / 2192
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - enc_typical_stretch
      - <= 1800
      - e- rms
-     - 1929 / 1967
+     - 1931 / 1971
      -
      -
      -
      -
-     - stretch, not met, schematic, preamp extracted; with resistance stretch, not met
+     - stretch, not met, every leaf extracted; with resistance stretch, not met
    * - input_impedance
      - <= 250
      - ohm
-     - 140.1 / 142.9
-     - 175.2 / 178
-     - 169.1 / 171.9
-     - 120.6 / 123.4
+     - 141.9 / 145.3
+     - 177.7 / 181.3
+     - 171.2 / 174.7
+     - 122 / 125.4
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - preamp_phase_margin_cdet0
      - >= 50
      - deg
-     - 69.86 / 71.16
-     - 66.35 / 68.34
+     - 69.86 / 71.18
+     - 66.31 / 68.32
      - 70.71 / 72.39
-     - 73.55 / 74.2
+     - 73.59 / 74.23
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - preamp_phase_margin_cdet47
      - >= 50
      - deg
-     - 95.15 / 94.95
-     - 94.19 / 94.06
-     - 96.05 / 95.99
-     - 96 / 95.74
+     - 95.17 / 94.97
+     - 94.22 / 94.09
+     - 96.07 / 96
+     - 96.04 / 95.78
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - cascode_phase_margin
      - >= 50
      - deg
-     - 63.87 / 69.1
-     - 61.23 / 66.84
-     - 65.17 / 71.28
-     - 67.01 / 71.83
+     - 63.75 / 68.97
+     - 61.09 / 66.68
+     - 65.03 / 71.12
+     - 66.92 / 71.7
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - shaper_phase_margin
      - >= 50
      - deg
-     - 84.35 / 84.32
-     - 85.07 / 85.04
-     - 84.42 / 84.39
-     - 85.39 / 85.45
+     - 88.27 / 89.25
+     - 87.77 / 88.93
+     - 88.57 / 89.8
+     - 89.8 / 90.71
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - power
      - <= 5
      - mW
-     - 4.367 / 4.315
+     - 4.332 / 4.259
      -
      -
      -
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - function_typical
      - >= 2.55 and <= 3.45
      - mV/fC
-     - 3.005
+     - 3.012
      -
      -
      -
      -
-     - met, schematic, preamp extracted
+     - met, every leaf extracted
    * - function
      - >= 2.55 and <= 3.45
      - mV/fC
-     - 3.005
-     - 2.721
-     - 2.688
-     - 3.24
+     - 3.012
+     - 2.727
+     - 2.689
+     - 3.25
      -
-     - met, schematic, preamp extracted
+     - met, every leaf extracted
    * - startup
      - <= 10
      - us
-     - 6.047
-     - 7.901
-     - 7.567
-     - 4.509
+     - 6.081
+     - 8.095
+     - 7.595
+     - 4.564
      -
-     - met, schematic, preamp extracted
+     - met, every leaf extracted
    * - model_agreement
      - <= 3
      - %
-     - 0.2719
-     - 0.3412
-     - 0.2226
-     - 0.5795
+     - 0.2317
+     - 0.2729
+     - 0.1875
+     - 0.555
      -
-     - met, model from schematic, preamp extracted
+     - met, model from every leaf extracted
    * - overload_recovery_stretch
      - <= 1
      - % FS
-     - 6.209
-     - 19.74
-     - 2.62
-     - 1.41
+     - 6.586
+     - 20.49
+     - 2.916
+     - 1.548
      -
-     - stretch, not met, schematic, preamp extracted
+     - stretch, not met, every leaf extracted
    * - output_high_margin_mismatch
      - >= 0.1
      - V
@@ -612,8 +615,8 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
      -
      -
      -
-     - 0.1832 (slow_cold, sample 15 of 20)
-     - met, schematic, preamp extracted
+     - 0.1757 (slow_cold, sample 11 of 20)
+     - met, every leaf extracted
    * - output_low_margin_mismatch
      - >= 0.1
      - V
@@ -621,8 +624,8 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
      -
      -
      -
-     - 0.7467 (slow_cold, sample 20 of 20)
-     - met, schematic, preamp extracted
+     - 0.7509 (slow_cold, sample 8 of 20)
+     - met, every leaf extracted
    * - nonlinearity_mismatch
      - <= 1
      - % FS
@@ -630,8 +633,8 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
      -
      -
      -
-     - 0.04394 (slow_cold, sample 6 of 20)
-     - met, schematic, preamp extracted
+     - 0.04539 (slow_cold, sample 11 of 20)
+     - met, every leaf extracted
    * - conversion_gain_mismatch
      - >= 2.55 and <= 3.45
      - mV/fC
@@ -639,8 +642,8 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
      -
      -
      -
-     - 2.688 (slow_cold, sample 8 of 20)
-     - met, schematic, preamp extracted
+     - 2.68 (slow_cold, sample 5 of 20)
+     - met, every leaf extracted
    * - stack_saturation_mismatch
      - >= 0
      - mV
@@ -648,116 +651,188 @@ From ``signoff run`` of signoff/galpeak.toml (core extracted for capacitance, 20
      -
      -
      -
-     - 39.21 (slow_cold, sample 18 of 20)
-     - met, schematic, preamp extracted
+     - 38.37 (slow_cold, sample 14 of 20)
+     - met, every leaf extracted
    * - regulation_saturation
      - >= 0
      - mV
-     - 136 / 137.1
-     - 197.2 / 198.4
-     - 92.16 / 92.98
-     - 73.85 / 75.43
+     - 136.1 / 139.1
+     - 198.6 / 200
+     - 93.8 / 95.09
+     - 73.99 / 78.45
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - replica_tracking
      - <= 10
      - mV
-     - 1.925 / 3.41
-     - 2.129 / 2.994
-     - 3.938 / 5.343
-     - 1.208 / 3.475
+     - 1.876 / 3.456
+     - 2.098 / 3.012
+     - 3.881 / 5.404
+     - 1.131 / 3.551
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - ota_tail_saturation
      - >= 0
      - mV
-     - 189.2 / 189.5
-     - 116.1 / 116.2
-     - 81.63 / 81.9
-     - 260.3 / 260.8
+     - 190 / 187.6
+     - 116.2 / 114.8
+     - 82.3 / 79.95
+     - 261.9 / 258.1
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - follower_source_saturation
      - >= 0
      - mV
-     - 63.66 / 62.52
-     - 93.49 / 92.83
-     - 53.42 / 52.36
-     - 40.23 / 38.49
+     - 63.38 / 61.95
+     - 92.55 / 91.79
+     - 52.66 / 51.19
+     - 40.49 / 38.25
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - replica_phase_margin
      - >= 50
      - deg
-     - 63.33 / 63.63
-     - 63.5 / 63.89
-     - 65.41 / 65.81
-     - 62.72 / 62.96
+     - 65.85 / 66.26
+     - 65.87 / 66.38
+     - 67.86 / 68.36
+     - 65.41 / 65.74
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - pulse_tail
      - <= 1
      - %
-     - 0.2122 / 0.213
-     - 0.3429 / 0.337
-     - 0.3654 / 0.4011
-     - 0.1925 / 0.1929
+     - 0.2338 / 0.239
+     - 0.37 / 0.1961
+     - 0.3324 / 0.3571
+     - 0.2132 / 0.1358
      -
-     - met, schematic, preamp extracted; with resistance met
+     - met, every leaf extracted; with resistance met
    * - supply_rejection
      - >= 20
      - dB
-     - 4.413 / 4.631
-     - 5.86 / 6.132
-     - 6.267 / 6.695
-     - 2.685 / 2.848
+     - 2.544 / 2.679
+     - 4.024 / 4.168
+     - 4.157 / 4.43
+     - 0.7859 / 0.9441
      -
-     - pending, schematic, preamp extracted; with resistance pending
+     - pending, every leaf extracted; with resistance pending
    * - model_enc
      - <= 2400
      - e- rms
-     - 1951
-     - 1765
-     - 2205
-     - 2171
+     - 1944
+     - 1759
+     - 2197
+     - 2160
      -
-     - met, model from schematic, preamp extracted
+     - met, model from every leaf extracted
    * - model_nonlinearity
      - <= 1
      - % FS
-     - 0.05406
-     - 0.02867
-     - 0.04116
-     - 0.118
+     - 0.04633
+     - 0.02527
+     - 0.03653
+     - 0.09792
      -
-     - met, model from schematic, preamp extracted
+     - met, model from every leaf extracted
    * - package_gain_shift
      - <= 0.5
      - %
-     - 0.5872
-     - 0.467
-     - 0.5772
-     - 0.7239
+     - 0.5821
+     - 0.4599
+     - 0.5597
+     - 0.7652
      -
-     - pending, schematic, preamp extracted
+     - pending, every leaf extracted
    * - package_crosstalk
      - <= 1
      - %
-     - 0.6483
-     - 0.4908
-     - 0.5255
-     - 0.8189
+     - 0.6335
+     - 0.481
+     - 0.5175
+     - 0.8041
      -
-     - met, schematic, preamp extracted
+     - met, every leaf extracted
+   * - skew_output_margin
+     - >= 0.1
+     - V
+     - 0.1836
+     - 0.188
+     - 0.193
+     - 0.1828
+     -
+     - met, every leaf extracted
+   * - skew_nonlinearity
+     - <= 1
+     - % FS
+     - 0.06141
+     - 0.04667
+     - 0.0492
+     - 0.3385
+     -
+     - met, every leaf extracted
    * - preamp_input_impedance
      - <= 250
      - ohm
-     - 142.9
-     - 178
-     - 171.9
-     - 123.4
+     - 143
+     - 178.3
+     - 172.1
+     - 123.5
      -
      - met, extracted layout with wiring resistance
+   * - preamp_bias_gate_settling
+     - <= 10
+     - us
+     - 3.427
+     - 5.266
+     - 4.676
+     - 1.24
+     -
+     - met, extracted layout with wiring resistance
+   * - bias_preamp_current
+     - >= 9.7 and <= 37
+     - uA
+     - 19.49
+     - 12.26
+     - 20.36
+     - 29.37
+     -
+     - met, extracted layout with wiring resistance
+   * - ota_gain_bandwidth
+     - >= 300
+     - MHz
+     - 406.2
+     - 312.5
+     - 347.7
+     - 493.8
+     -
+     - met, extracted layout with wiring resistance
+   * - copy_tracking
+     - >= 0.99 and <= 1.01
+     - ratio
+     - 0.9997
+     - 1.002
+     - 0.9994
+     - 0.9983
+     -
+     - met, extracted layout
+   * - follower_gain
+     - >= 0.865
+     - V/V
+     - 0.9051
+     - 0.8999
+     - 0.8995
+     - 0.9078
+     -
+     - met, extracted layout with wiring resistance
+   * - assembled_gain
+     - >= 2.55 and <= 3.45
+     - mV/fC
+     - 3.016
+     -
+     -
+     -
+     -
+     - met, extracted layout
 
 .. results end
 
@@ -958,21 +1033,23 @@ The design notes keep the failures met on the way to these figures, each with it
 Not met and not run
 -------------------
 
-- **ENC at typical, stretch row.** 1929 e- rms at tt against 1800 e-. The stretch row gates nothing, and the
-  limit of 2400 e- is met at every corner (2195 e- at slow_hot).
-- **Overload recovery, stretch row.** 500 ns after a 1 pC signal the output is still 1.4 % (fast_hot) to
-  19.7 % (slow_cold) of full scale from its baseline, 6.2 % at tt, against 1 %. Noise was kept lower at the cost
-  of this residual.
+- **ENC at typical, stretch row.** 1931 e- rms at tt against 1800 e-. The stretch row gates nothing, and the
+  limit of 2400 e- is met at every corner (2198 e- at slow_hot).
+- **Overload recovery, stretch row.** 500 ns after a 1 pC signal the output is still 1.5 % (fast_hot) to
+  20.5 % (slow_cold) of full scale from its baseline against 1 %. Noise was kept lower at the cost of this
+  residual.
 - **Gain shift on a package.** With two channels on shared bonds of 1 nH and 0.5 ohm and the follower on its own
-  supply pair, the gain moves by 0.47 to 0.72 % over the corners against 0.5 %, and only slow_cold meets it
-  (package bench in the CI run named under Results, core extracted for capacitance). The crosstalk into a quiet
-  channel, 0.49 to 0.82 %, meets its 1 %. The design notes give the cause, in section Input ground and package.
+  supply pair, the gain moves by 0.46 to 0.77 % over the corners against 0.5 %, and only slow_cold meets it. The
+  crosstalk into a quiet channel, 0.48 to 0.80 %, meets its 1 %. The design notes give the cause, in section Input
+  ground and package.
 - **Noise under mismatch.** Not run. ENC is simulated at the four corners with nominal devices only.
-- **Supply rejection.** 2.68 dB (fast_hot) to 6.27 dB (slow_hot) from 1 to 100 MHz against the project's own
-  20 dB, with the core extracted for capacitance, and 2.85 to 6.70 dB with its wiring resistance. The row stands
-  in signoff/pending, and the cause is given under Supply rejection.
-- **Shallow supply dips.** The bias filters' bypass re-arms when vdd falls below about 0.3 V. Dips that stay
-  above that were not simulated.
+- **Supply rejection.** 0.79 dB (fast_hot) to 4.16 dB (slow_hot) from 1 to 100 MHz against the project's own
+  20 dB with every leaf extracted for capacitance, and 0.94 to 4.43 dB with their wiring resistance. The row
+  stands in signoff/pending, and the cause is given under Supply rejection.
+- **Well capacitance.** Magic extracts no n-well junction capacitance, so the follower's well on out (about 90 fF
+  estimated) and the other wells' capacitance to the substrate are not in the extracted netlists.
+- **The OTA alone at unity feedback.** With the shaper's load it keeps 36.5 to 41 degrees drawn. No row asks for
+  it; the shaper's own loop, which the channel closes, keeps 85 degrees or more.
 - Leakage compensation and a time-of-arrival discriminator are not part of this channel.
 
 Channel model

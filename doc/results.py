@@ -101,7 +101,8 @@ def netlist_text(netlist, drawn, resistance=False, leaves=None, plain=()):
     """The netlist column of signoff names the whole run; a channel run with drawn cells says which, or that every
     leaf is drawn."""
     extracted = "extracted with wiring resistance" if resistance else "extracted"
-    if netlist == "schematic" and drawn:
+    # signoff calls the run "configured" where a drawn cell's netlist is the project's own, its merged extraction
+    if netlist in ("schematic", "configured") and drawn:
         if leaves and set(leaves) <= set(drawn):
             text = f"every leaf {extracted}"
             return f"{text} ({' and '.join(plain)} with capacitance only)" if resistance and plain else text

@@ -58,6 +58,7 @@ def test_a_channel_run_with_every_leaf_drawn_says_so():
     leaves = ["bias", "preamp"]
     assert results.netlist_text("schematic", ["preamp", "bias"], leaves=leaves) == "every leaf extracted"
     assert results.netlist_text("schematic", ["preamp"], leaves=leaves) == "schematic, preamp extracted"
+    assert results.netlist_text("configured", ["preamp", "bias"], leaves=leaves) == "every leaf extracted"
     assert (results.netlist_text("schematic", ["preamp", "bias"], True, leaves, ["bias"])
             == "every leaf extracted with wiring resistance (bias with capacitance only)")
 

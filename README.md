@@ -57,46 +57,54 @@ names the netlist it was met on. A row still open is listed with its reason in `
 the crossings of the specification's ranges are in `doc/crossings.rst`.
 
 <!-- results start -->
-From `signoff run` of signoff/galpeak.toml (core extracted for capacitance, 20 mismatch seeds at the corners that each mismatch row names), signoff/galpeak_rc.toml (core extracted with its wiring resistance, nominal devices) and signoff/preamp.toml (the core alone, with wiring resistance), the CI run of a clean clone at commit 081fdfa, at tt, slow_cold, slow_hot and fast_hot. preamp ended SIGNOFF PASS. galpeak ended SIGNOFF OPEN with package_gain_shift and supply_rejection missed, and galpeak_rc ended SIGNOFF OPEN with supply_rejection missed. Each missed row stands in signoff/pending. The worst value is the one nearest its limit.
+From `signoff run` of signoff/galpeak.toml (every leaf extracted for capacitance, with its parallel fingers merged, 20 mismatch seeds at the corners that each mismatch row names), signoff/galpeak_rc.toml (every leaf extracted with its wiring resistance but the shaper network, nominal devices), signoff/preamp.toml and the configurations of the other drawn leaves (each leaf alone, with wiring resistance but the shaper network) and signoff/channel.toml (the assembled channel extracted flat, at tt), the CI run of a clean clone at commit 0b93a36, at tt, slow_cold, slow_hot and fast_hot. Every configuration but the two views of the channel ended SIGNOFF PASS. galpeak ended SIGNOFF OPEN with package_gain_shift and supply_rejection missed, and galpeak_rc ended SIGNOFF OPEN with supply_rejection missed. Each missed row stands in signoff/pending. The worst value is the one nearest its limit.
 
 | row | limit | tt | worst (where) | tt, with resistance | worst, with resistance (where) | status |
 |---|---|---|---|---|---|---|
-| conversion_gain | >= 2.55 and <= 3.45 mV/fC | 3.006 | 2.688 (slow_hot) | 2.988 | 2.672 (slow_hot) | met, schematic, preamp extracted; with resistance met |
-| peaking_time | >= 14 and <= 26 ns | 19.9 | 24.06 (slow_cold) | 20 | 24.15 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| nonlinearity | <= 1 % FS | 0.05964 | 0.1345 (fast_hot) | 0.06149 | 0.141 (fast_hot) | met, schematic, preamp extracted; with resistance met |
-| output_low_margin | >= 0.1 V | 0.8667 | 0.7536 (slow_hot) | 0.8686 | 0.7555 (slow_hot) | met, schematic, preamp extracted; with resistance met |
-| output_high_margin | >= 0.1 V | 0.1823 | 0.1823 (tt) | 0.1811 | 0.1811 (tt) | met, schematic, preamp extracted; with resistance met |
-| stack_saturation | >= 0 mV | 73.42 | 43.32 (slow_cold) | 71.52 | 42.28 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| enc | <= 2400 e- rms | 1929 | 2195 (slow_hot) | 1967 | 2230 (slow_hot) | met, schematic, preamp extracted; with resistance met |
-| enc_typical_stretch | <= 1800 e- rms | 1929 | 1929 (tt) | 1967 | 1967 (tt) | stretch, not met, schematic, preamp extracted; with resistance stretch, not met |
-| input_impedance | <= 250 ohm | 140.1 | 175.2 (slow_cold) | 142.9 | 178 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| preamp_phase_margin_cdet0 | >= 50 deg | 69.86 | 66.35 (slow_cold) | 71.16 | 68.34 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| preamp_phase_margin_cdet47 | >= 50 deg | 95.15 | 94.19 (slow_cold) | 94.95 | 94.06 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| cascode_phase_margin | >= 50 deg | 63.87 | 61.23 (slow_cold) | 69.1 | 66.84 (slow_cold) | met, schematic, preamp extracted; with resistance met |
-| shaper_phase_margin | >= 50 deg | 84.35 | 84.35 (tt) | 84.32 | 84.32 (tt) | met, schematic, preamp extracted; with resistance met |
-| power | <= 5 mW | 4.367 | 4.367 (tt) | 4.315 | 4.315 (tt) | met, schematic, preamp extracted; with resistance met |
-| function_typical | >= 2.55 and <= 3.45 mV/fC | 3.005 | 3.005 (tt) | - | - | met, schematic, preamp extracted |
-| function | >= 2.55 and <= 3.45 mV/fC | 3.005 | 2.688 (slow_hot) | - | - | met, schematic, preamp extracted |
-| startup | <= 10 us | 6.047 | 7.901 (slow_cold) | - | - | met, schematic, preamp extracted |
-| model_agreement | <= 3 % | 0.2719 | 0.5795 (fast_hot) | - | - | met, model from schematic, preamp extracted |
-| overload_recovery_stretch | <= 1 % FS | 6.209 | 19.74 (slow_cold) | - | - | stretch, not met, schematic, preamp extracted |
-| output_high_margin_mismatch | >= 0.1 V | - | 0.1832 (slow_cold sample 15) | - | - | met, schematic, preamp extracted |
-| output_low_margin_mismatch | >= 0.1 V | - | 0.7467 (slow_cold sample 20) | - | - | met, schematic, preamp extracted |
-| nonlinearity_mismatch | <= 1 % FS | - | 0.04394 (slow_cold sample 6) | - | - | met, schematic, preamp extracted |
-| conversion_gain_mismatch | >= 2.55 and <= 3.45 mV/fC | - | 2.688 (slow_cold sample 8) | - | - | met, schematic, preamp extracted |
-| stack_saturation_mismatch | >= 0 mV | - | 39.21 (slow_cold sample 18) | - | - | met, schematic, preamp extracted |
-| regulation_saturation | >= 0 mV | 136 | 73.85 (fast_hot) | 137.1 | 75.43 (fast_hot) | met, schematic, preamp extracted; with resistance met |
-| replica_tracking | <= 10 mV | 1.925 | 3.938 (slow_hot) | 3.41 | 5.343 (slow_hot) | met, schematic, preamp extracted; with resistance met |
-| ota_tail_saturation | >= 0 mV | 189.2 | 81.63 (slow_hot) | 189.5 | 81.9 (slow_hot) | met, schematic, preamp extracted; with resistance met |
-| follower_source_saturation | >= 0 mV | 63.66 | 40.23 (fast_hot) | 62.52 | 38.49 (fast_hot) | met, schematic, preamp extracted; with resistance met |
-| replica_phase_margin | >= 50 deg | 63.33 | 62.72 (fast_hot) | 63.63 | 62.96 (fast_hot) | met, schematic, preamp extracted; with resistance met |
-| pulse_tail | <= 1 % | 0.2122 | 0.3654 (slow_hot) | 0.213 | 0.4011 (slow_hot) | met, schematic, preamp extracted; with resistance met |
-| supply_rejection | >= 20 dB | 4.413 | 2.685 (fast_hot) | 4.631 | 2.848 (fast_hot) | pending, schematic, preamp extracted; with resistance pending |
-| model_enc | <= 2400 e- rms | 1951 | 2205 (slow_hot) | - | - | met, model from schematic, preamp extracted |
-| model_nonlinearity | <= 1 % FS | 0.05406 | 0.118 (fast_hot) | - | - | met, model from schematic, preamp extracted |
-| package_gain_shift | <= 0.5 % | 0.5872 | 0.7239 (fast_hot) | - | - | pending, schematic, preamp extracted |
-| package_crosstalk | <= 1 % | 0.6483 | 0.8189 (fast_hot) | - | - | met, schematic, preamp extracted |
-| preamp_input_impedance | <= 250 ohm | 142.9 | 178 (slow_cold) | - | - | met, extracted layout with wiring resistance |
+| conversion_gain | >= 2.55 and <= 3.45 mV/fC | 3.012 | 2.689 (slow_hot) | 2.983 | 2.663 (slow_hot) | met, every leaf extracted; with resistance met |
+| peaking_time | >= 14 and <= 26 ns | 20.45 | 24.71 (slow_cold) | 20.64 | 24.89 (slow_cold) | met, every leaf extracted; with resistance met |
+| nonlinearity | <= 1 % FS | 0.05668 | 0.1496 (fast_hot) | 0.05894 | 0.1415 (fast_hot) | met, every leaf extracted; with resistance met |
+| output_low_margin | >= 0.1 V | 0.8667 | 0.7545 (slow_hot) | 0.8695 | 0.7571 (slow_hot) | met, every leaf extracted; with resistance met |
+| output_high_margin | >= 0.1 V | 0.1819 | 0.1819 (tt) | 0.1805 | 0.1805 (tt) | met, every leaf extracted; with resistance met |
+| stack_saturation | >= 0 mV | 72.92 | 42.98 (slow_cold) | 70.32 | 41.5 (slow_cold) | met, every leaf extracted; with resistance met |
+| enc | <= 2400 e- rms | 1931 | 2198 (slow_hot) | 1971 | 2236 (slow_hot) | met, every leaf extracted; with resistance met |
+| enc_typical_stretch | <= 1800 e- rms | 1931 | 1931 (tt) | 1971 | 1971 (tt) | stretch, not met, every leaf extracted; with resistance stretch, not met |
+| input_impedance | <= 250 ohm | 141.9 | 177.7 (slow_cold) | 145.3 | 181.3 (slow_cold) | met, every leaf extracted; with resistance met |
+| preamp_phase_margin_cdet0 | >= 50 deg | 69.86 | 66.31 (slow_cold) | 71.18 | 68.32 (slow_cold) | met, every leaf extracted; with resistance met |
+| preamp_phase_margin_cdet47 | >= 50 deg | 95.17 | 94.22 (slow_cold) | 94.97 | 94.09 (slow_cold) | met, every leaf extracted; with resistance met |
+| cascode_phase_margin | >= 50 deg | 63.75 | 61.09 (slow_cold) | 68.97 | 66.68 (slow_cold) | met, every leaf extracted; with resistance met |
+| shaper_phase_margin | >= 50 deg | 88.27 | 87.77 (slow_cold) | 89.25 | 88.93 (slow_cold) | met, every leaf extracted; with resistance met |
+| power | <= 5 mW | 4.332 | 4.332 (tt) | 4.259 | 4.259 (tt) | met, every leaf extracted; with resistance met |
+| function_typical | >= 2.55 and <= 3.45 mV/fC | 3.012 | 3.012 (tt) | - | - | met, every leaf extracted |
+| function | >= 2.55 and <= 3.45 mV/fC | 3.012 | 2.689 (slow_hot) | - | - | met, every leaf extracted |
+| startup | <= 10 us | 6.081 | 8.095 (slow_cold) | - | - | met, every leaf extracted |
+| model_agreement | <= 3 % | 0.2317 | 0.555 (fast_hot) | - | - | met, model from every leaf extracted |
+| overload_recovery_stretch | <= 1 % FS | 6.586 | 20.49 (slow_cold) | - | - | stretch, not met, every leaf extracted |
+| output_high_margin_mismatch | >= 0.1 V | - | 0.1757 (slow_cold sample 11) | - | - | met, every leaf extracted |
+| output_low_margin_mismatch | >= 0.1 V | - | 0.7509 (slow_cold sample 8) | - | - | met, every leaf extracted |
+| nonlinearity_mismatch | <= 1 % FS | - | 0.04539 (slow_cold sample 11) | - | - | met, every leaf extracted |
+| conversion_gain_mismatch | >= 2.55 and <= 3.45 mV/fC | - | 2.68 (slow_cold sample 5) | - | - | met, every leaf extracted |
+| stack_saturation_mismatch | >= 0 mV | - | 38.37 (slow_cold sample 14) | - | - | met, every leaf extracted |
+| regulation_saturation | >= 0 mV | 136.1 | 73.99 (fast_hot) | 139.1 | 78.45 (fast_hot) | met, every leaf extracted; with resistance met |
+| replica_tracking | <= 10 mV | 1.876 | 3.881 (slow_hot) | 3.456 | 5.404 (slow_hot) | met, every leaf extracted; with resistance met |
+| ota_tail_saturation | >= 0 mV | 190 | 82.3 (slow_hot) | 187.6 | 79.95 (slow_hot) | met, every leaf extracted; with resistance met |
+| follower_source_saturation | >= 0 mV | 63.38 | 40.49 (fast_hot) | 61.95 | 38.25 (fast_hot) | met, every leaf extracted; with resistance met |
+| replica_phase_margin | >= 50 deg | 65.85 | 65.41 (fast_hot) | 66.26 | 65.74 (fast_hot) | met, every leaf extracted; with resistance met |
+| pulse_tail | <= 1 % | 0.2338 | 0.37 (slow_cold) | 0.239 | 0.3571 (slow_hot) | met, every leaf extracted; with resistance met |
+| supply_rejection | >= 20 dB | 2.544 | 0.7859 (fast_hot) | 2.679 | 0.9441 (fast_hot) | pending, every leaf extracted; with resistance pending |
+| model_enc | <= 2400 e- rms | 1944 | 2197 (slow_hot) | - | - | met, model from every leaf extracted |
+| model_nonlinearity | <= 1 % FS | 0.04633 | 0.09792 (fast_hot) | - | - | met, model from every leaf extracted |
+| package_gain_shift | <= 0.5 % | 0.5821 | 0.7652 (fast_hot) | - | - | pending, every leaf extracted |
+| package_crosstalk | <= 1 % | 0.6335 | 0.8041 (fast_hot) | - | - | met, every leaf extracted |
+| skew_output_margin | >= 0.1 V | 0.1836 | 0.1828 (fast_hot) | - | - | met, every leaf extracted |
+| skew_nonlinearity | <= 1 % FS | 0.06141 | 0.3385 (fast_hot) | - | - | met, every leaf extracted |
+| preamp_input_impedance | <= 250 ohm | 143 | 178.3 (slow_cold) | - | - | met, extracted layout with wiring resistance |
+| preamp_bias_gate_settling | <= 10 us | 3.427 | 5.266 (slow_cold) | - | - | met, extracted layout with wiring resistance |
+| bias_preamp_current | >= 9.7 and <= 37 uA | 19.49 | 12.26 (slow_cold) | - | - | met, extracted layout with wiring resistance |
+| ota_gain_bandwidth | >= 300 MHz | 406.2 | 312.5 (slow_cold) | - | - | met, extracted layout with wiring resistance |
+| copy_tracking | >= 0.99 and <= 1.01 ratio | 0.9997 | 1.002 (slow_cold) | - | - | met, extracted layout |
+| follower_gain | >= 0.865 V/V | 0.9051 | 0.8995 (slow_hot) | - | - | met, extracted layout with wiring resistance |
+| assembled_gain | >= 2.55 and <= 3.45 mV/fC | 3.016 | 3.016 (tt) | - | - | met, extracted layout |
 <!-- results end -->
 
 ## Using it
