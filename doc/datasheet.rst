@@ -93,18 +93,20 @@ The channel is plain SPICE for ngspice with the kit's models. A netlist holds, i
    The slow corners use ``mos_ss`` with ``res_wcs`` and ``cap_wcs``, the fast corner ``mos_ff`` with ``res_bcs``
    and ``cap_bcs``. rppd and the MOS devices are OSDI models, which the kit's ``libs.tech/ngspice/.spiceinit``
    loads, so that file goes beside the deck and ngspice runs with ``PDK=ihp-sg13g2``.
-2. The leaf cells ``cells/bias.spice``, ``cells/preamp_bias.spice``, ``cells/ota.spice`` and
-   ``cells/follower.spice``, and the core, either as ``cells/preamp.spice`` (schematic) or as its extraction.
+2. The leaf cells ``cells/bias.spice``, ``cells/preamp_bias.spice``, ``cells/preamp.spice``,
+   ``cells/shaper_network.spice``, ``cells/ota.spice`` and ``cells/follower.spice``, each as its schematic or as
+   its extraction.
 3. The parents ``cells/shaper.spice`` and then ``cells/channel.spice``.
 4. One instance, ``Xchannel pad out vdd vss vssin vddo vsso channel``, with the detector between ``pad`` and
    vssin's pad, and the 2 pF load.
 
-The extracted core is the ``preamp`` subcircuit that the sign-off writes into every run folder of a channel bench,
-for example ``build/sim/NAME/spec/pulse/tt/cells.spice`` after ``make layout`` and ``signoff sim
-signoff/galpeak.toml pulse --corner tt --out build/sim/NAME``. signoff/galpeak.toml extracts it with capacitance
-only and signoff/galpeak_rc.toml with Magic's wiring resistance too. Its ports are those of ``cells/preamp.spice``,
-so either view drops into the same channel. The sign-off signs the channel off in both views, and they agree in
-gain within 1 % and in ENC within 2.5 % (Results).
+``make merged`` writes each leaf's extraction with capacitance only into ``build/extracted`` (one device a finger,
+as Magic writes it) and ``build/merged`` (parallel fingers merged into multiplied devices, what
+signoff/galpeak.toml simulates). The extraction with wiring resistance is in every run folder of a channel bench
+of signoff/galpeak_rc.toml, for example ``build/sim/NAME/spec/pulse/tt/cells.spice`` after ``signoff sim
+signoff/galpeak_rc.toml pulse --corner tt --out build/sim/NAME``. Their ports are those of the schematics, so any
+view drops into the same channel. The two views agree in gain within 1.0 % and in ENC within 2.1 % (Results). The
+assembled channel extracted flat is written by ``signoff extract signoff/channel.toml channel``.
 
 Operating conditions
 --------------------
@@ -380,36 +382,36 @@ The 1/f terms are given as their density at 1 MHz.
      - follower input, white / 1/f at 1 MHz (nV/rtHz)
    * - tt
      - 0.74
-     - 0.56
+     - 0.55
      - 0.30
-     - 17.4 / 37.5
-     - 1.66 / 19.4
+     - 18.3 / 38.2
+     - 1.77 / 19.2
    * - slow_cold
      - 0.74
-     - 0.47
+     - 0.46
      - 0.23
-     - 16.2 / 33.5
-     - 1.53 / 17.8
+     - 17.0 / 33.4
+     - 1.63 / 17.5
    * - slow_hot
      - 0.92
-     - 0.54
+     - 0.53
      - 0.32
-     - 19.8 / 40.4
-     - 1.89 / 21.7
+     - 20.8 / 40.7
+     - 2.01 / 21.4
    * - fast_hot
      - 0.75
-     - 0.67
-     - 0.36
-     - 18.3 / 41.6
-     - 1.77 / 20.5
+     - 0.66
+     - 0.37
+     - 19.2 / 43.3
+     - 1.89 / 20.3
 
-Model bench of the CI run at commit 081fdfa, core extracted for capacitance. The series term is the preamplifier's voltage
-noise referred to M1's gate. The fit finds no series 1/f term at any corner:
+Model bench of the CI run named under Results, every leaf extracted for capacitance. The series term is the
+preamplifier's voltage noise referred to M1's gate. The fit finds no series 1/f term at any corner:
 M1's flicker noise (2000 um by 0.5 um) stays below the white terms in the block spectra. The parallel noise holds
 the thermal noise of the effective Rf (0.35 pA/rtHz at 132 kOhm), the lift sink's current at the tap and the
 detector's shot noise (0.018 pA/rtHz at 1 nA). The shaper's and follower's terms reach the output after the
 preamplifier's gain of Ct/Cf, so they add little at 47 pF. With 47 pF the model's ENC from these densities is
-within 1.3 % of the transistors' at every corner (Channel model).
+within 0.8 % of the transistors' at every corner (Channel model).
 
 Results
 -------
@@ -839,13 +841,13 @@ From ``signoff run`` of signoff/galpeak.toml (every leaf extracted for capacitan
 Main curves
 -----------
 
-The plots are generated files. ``make plots`` runs the benches through ``signoff sim`` on the channel with the
-core extracted and the other cells as schematics, and redraws them. Those here were made at commit 081fdfa, whose
-cells are those of the CI run above, and the figures printed in them equal that run's to the digits shown.
+The plots are generated files. ``make plots`` runs the benches through ``signoff sim`` on the channel with every
+leaf extracted for capacitance, and redraws them. Those here were made at commit 1ff2048, whose cells and
+drawings are those of the CI run above, and the figures printed in them equal that run's to the digits shown.
 
 .. image:: pulse_corners.png
 
-The 10 fC pulse at the four corners (pulse bench). The peak moves from 16.8 ns at fast_hot to 24.1 ns at
+The 10 fC pulse at the four corners (pulse bench). The peak moves from 17.2 ns at fast_hot to 24.7 ns at
 slow_cold, mostly with the preamplifier's closed-loop rise, and the pulse is back within 0.5 % of its baseline
 150 ns after its peak.
 
@@ -857,13 +859,13 @@ the origin point and the six pulses. The deviation stays within 0.06 % of the 50
 .. image:: zin.png
 
 Input impedance at the preamplifier pin with the detector connected, at the four corners (zin bench, current
-through a 0 V probe). It is flat up to about 100 MHz and is highest at slow_cold, 175 ohm at 50 MHz.
+through a 0 V probe). It is flat up to about 100 MHz and is highest at slow_cold, 178 ohm at 50 MHz.
 
 .. image:: loop_gain.png
 
 Return ratios of the four loops at tt (loop bench), each broken at the port pair that the channel joins. The
-preamplifier loop without the detector and the regulated cascode's local loop cross over near 121 and 126 MHz,
-and set the least margins (69.9 and 63.9 degrees).
+preamplifier loop without the detector and the regulated cascode's local loop cross over near 119 and 125 MHz,
+and set the least margins (69.9 and 63.7 degrees).
 
 Detector capacitance
 ~~~~~~~~~~~~~~~~~~~~
@@ -879,23 +881,23 @@ loop, so its margin is least with no detector.
      - preamplifier loop, 0 / 47 pF (deg)
      - regulated cascode loop, worse of 0 and 47 pF (deg)
    * - tt
-     - 69.9 / 95.1
-     - 63.9
+     - 69.9 / 95.2
+     - 63.7
    * - slow_cold
      - 66.3 / 94.2
-     - 61.2
+     - 61.1
    * - slow_hot
      - 70.7 / 96.1
-     - 65.2
+     - 65.0
    * - fast_hot
      - 73.6 / 96.0
-     - 67.0
+     - 66.9
 
-Loop bench of the CI run named under Results, core extracted for capacitance. With its wiring resistance the
-margins are 1 to 6 degrees higher (Results).
+Loop bench of the CI run named under Results, every leaf extracted for capacitance. With their wiring resistance
+the margins are 1 to 6 degrees higher (Results).
 
 ENC is taken from ``.noise`` at the output with the leakage shot noise, over the 10 fC peak of the same run (noise
-bench at tt, detector set by ``--at cdet=...``, from ``make plots`` at commit 081fdfa).
+bench at tt, detector set by ``--at cdet=...``, from ``make plots`` at commit 1ff2048).
 
 .. list-table::
    :header-rows: 1
@@ -904,13 +906,13 @@ bench at tt, detector set by ``--at cdet=...``, from ``make plots`` at commit 08
    * - Detector capacitance
      - ENC at tt
    * - 0 pF
-     - 821 e- rms
+     - 832 e- rms
    * - 22 pF
-     - 1303 e- rms
+     - 1307 e- rms
    * - 47 pF
-     - 1929 e- rms
+     - 1931 e- rms
    * - 100 pF
-     - 3212 e- rms
+     - 3209 e- rms
 
 ENC grows by about 24 e- for each pF. Interpolated between these points, the channel meets the 2400 e- limit up
 to about 66 pF at tt. Above 47 pF the phase margins were not run.
@@ -997,7 +999,7 @@ Changes for 1.2 V and one threshold
 The front end was first built for 1.5 V, in a process with a native NMOS and more than one threshold. At 1.2 V,
 with the one sg13_lv threshold and no native device, the same topology leaves the stack and the output window
 without headroom at 1.08 V. Five changes follow from this. The figures are from the CI run named under Results, on
-the channel with the core extracted, and the margins are Vds - Vdsat of each device at baseline and over a 50 fC
+the channel with every leaf extracted, and the margins are Vds - Vdsat of each device at baseline and over a 50 fC
 pulse (headroom and linearity benches).
 
 - **Level-shifted regulation amplifier.** Rf holds the preamplifier output near M1's Vgs, and a grounded NMOS
@@ -1005,28 +1007,28 @@ pulse (headroom and linearity benches).
   nothing for the cascode M2. With no native or low-threshold NMOS there is no device with a small enough Vgs to
   do it, so the regulation NMOS is driven from x through a PMOS level shift in weak inversion. x is then the
   regulation NMOS's Vgs less the shift's Vsg, and because the N and P thresholds move together it stays at 0.18 to
-  0.22 V over the corners. The regulation NMOS, its cascode and its load keep at least 73.8 mV (fast_hot,
+  0.22 V over the corners. The regulation NMOS, its cascode and its load keep at least 74.0 mV (fast_hot,
   regulation_saturation).
 - **DC lift at the Rf tap.** At fast_hot M1's Vgs falls to 0.24 V, which leaves the output too low for x and M2.
   A low-threshold input device would have given that room. Here a small sink at a tap of Rf draws a DC current
   from the output through the short part of Rf, which lifts the output above the input by 0.13 V at slow_cold to
   0.25 V at fast_hot. The tap sits 28 um into the 439 um strip, and only about a sixteenth of the sink's noise
-  current reaches the input. The whole stack keeps at least 43.3 mV (slow_cold, stack_saturation) and 39.2 mV in
+  current reaches the input. The whole stack keeps at least 43.0 mV (slow_cold, stack_saturation) and 38.4 mV in
   20 mismatch seeds there. The replica that sets the shaper's DC copy carries a matched lift and tracks the
   output within 3.9 mV (slow_hot, replica_tracking).
 - **PMOS follower and its output window.** The follower's source sits a Vsg above the shaper output, so at 1.08 V
   the shaper output has only about 0.25 to 0.45 V to move in. The follower runs at a high gm/ID (22) for a small
-  Vsg, at two thirds of its replica's current density, and its current source keeps at least 40.3 mV (fast_hot,
+  Vsg, at two thirds of its replica's current density, and its current source keeps at least 40.5 mV (fast_hot,
   follower_source_saturation). The output keeps 0.182 V from vdd at tt, its least, and 0.754 V above vss
   (slow_hot) over the 0 to 50 fC sweep (output_high_margin and output_low_margin), against 0.1 V each.
-- **Baseline reference.** The window's top moves with vdd and the follower's Vsg, so the baseline is vdd less the
-  Vsg of a replica of the follower device less a drop that stays flat over temperature. The output baseline then
-  stays 0.182 to 0.192 V below vdd at every corner, and 0.183 V in 20 mismatch seeds at slow_cold
-  (output_high_margin_mismatch), with the nonlinearity at most 0.13 % FS.
+- **Baseline reference.** The window's top moves with the follower's supply and its Vsg, so the baseline is vddo
+  less the Vsg of a replica of the follower device less a drop that stays flat over temperature. The output
+  baseline then stays 0.182 to 0.191 V below vddo at every corner, and 0.176 V in 20 mismatch seeds at slow_cold
+  (output_high_margin_mismatch), with the nonlinearity at most 0.15 % FS.
 - **OTA inputs pulled down.** With the preamplifier output and the DC copy near 0.5 V, the OTA's inputs would sit
   where the PMOS pair leaves its tail in triode at slow_cold. The summing node is pulled down by 120 kOhm and its
   copy at the positive input by a matched 1.2 MOhm, and the pair sits in its own well tied to the tail. The tail
-  keeps at least 81.6 mV (slow_hot) and 116.1 mV at slow_cold (ota_tail_saturation).
+  keeps at least 82.3 mV (slow_hot) and 116.2 mV at slow_cold (ota_tail_saturation).
 
 The design notes keep the failures met on the way to these figures, each with its cause and fix.
 
@@ -1057,7 +1059,7 @@ Channel model
 
 ``model/`` holds a small-signal model of the channel in Python, with the stages' DC transfer curves for the
 nonlinearity. The model bench builds it at each corner from block simulations of the same netlist that the
-channel benches run (core extracted), and prints its figures beside the transistors' of the same corner.
+channel benches run (every leaf extracted), and prints its figures beside the transistors' of the same corner.
 
 - **Preamplifier.** A charge amplifier with input capacitance Cin and the effective Rf in parallel with Cf, around
   an open loop A(s) = a0 (1 + s tz) / ((1 + s t1)(1 + s t2)). The dominant pole t1 gives the gain-bandwidth a0/(2
@@ -1101,40 +1103,40 @@ the model is compared with. A run or a fit that fails stops the bench.
      - shaper zero (ns)
      - follower gain
    * - tt
-     - 839
-     - 1.71
-     - 7.46
-     - 132.6
-     - 0.492
-     - -0.795
-     - 62.3
+     - 832
+     - 1.69
+     - 7.65
+     - 132.4
+     - 0.491
+     - -0.796
+     - 62.4
      - 0.974
    * - slow_cold
-     - 792
-     - 1.27
-     - 6.81
-     - 140.3
+     - 785
+     - 1.26
+     - 6.97
+     - 140.2
      - 0.541
-     - -0.793
-     - 74.7
+     - -0.794
+     - 74.9
      - 0.978
    * - slow_hot
-     - 687
-     - 1.26
-     - 7.20
-     - 147.6
+     - 684
+     - 1.25
+     - 7.37
+     - 147.5
      - 0.542
-     - -0.792
-     - 76.1
+     - -0.793
+     - 76.3
      - 0.973
    * - fast_hot
-     - 837
-     - 2.16
-     - 8.18
-     - 123.7
+     - 832
+     - 2.13
+     - 8.37
+     - 123.5
      - 0.442
-     - -0.795
-     - 51.1
+     - -0.796
+     - 51.2
      - 0.969
 
 The model against the transistors at 47 pF (model bench, CI run named under Results; the nonlinearity of the
@@ -1150,40 +1152,40 @@ transistors is the linearity bench's, the model's is over 1 to 50 fC in 1 fC ste
      - nonlinearity, model / transistors (% FS)
      - ENC, model / transistors (e- rms)
    * - tt
-     - 29.97 / 30.06
-     - 0.27
-     - 28.5 / 28.3
-     - 0.054 / 0.060
-     - 1951 / 1933
+     - 30.05 / 30.12
+     - 0.23
+     - 28.3 / 28.2
+     - 0.046 / 0.057
+     - 1944 / 1936
    * - slow_cold
-     - 27.11 / 27.21
-     - 0.34
-     - 28.4 / 28.2
-     - 0.029 / 0.041
-     - 1765 / 1753
+     - 27.19 / 27.26
+     - 0.27
+     - 28.2 / 28.0
+     - 0.025 / 0.040
+     - 1759 / 1758
    * - slow_hot
-     - 26.82 / 26.88
-     - 0.22
-     - 29.1 / 29.0
-     - 0.041 / 0.027
-     - 2205 / 2200
+     - 26.84 / 26.89
+     - 0.19
+     - 28.9 / 28.8
+     - 0.037 / 0.025
+     - 2197 / 2203
    * - fast_hot
-     - 32.22 / 32.41
-     - 0.58
-     - 30.5 / 30.1
-     - 0.118 / 0.135
-     - 2171 / 2143
+     - 32.33 / 32.51
+     - 0.55
+     - 30.2 / 29.8
+     - 0.098 / 0.150
+     - 2160 / 2143
 
-The row model_agreement (at most 3 %) is met at every corner with 0.58 % at most (fast_hot), where the
+The row model_agreement (at most 3 %) is met at every corner with 0.55 % at most (fast_hot), where the
 preamplifier rebuilt from its open loop differs most from the simulated closed loop. The gain error is taken
 against the same chain with an ideal charge amplifier (a 10 fC step of Q/Cf decaying with Rf Cf), so it holds
 both the finite loop gain and the ballistic deficit of the closed-loop rise. With 47 pF the rise, about 7 ns, is
-close to the shaper's time constants and makes most of the 28 to 31 %. The shaper's gain was set on the simulated
-chain, so the conversion gain row holds it. The low-frequency part alone, (Ct + Cf)/(a0 Cf), is 13.4 % at tt.
+close to the shaper's time constants and makes most of the 28 to 30 %. The shaper's gain was set on the simulated
+chain, so the conversion gain row holds it. The low-frequency part alone, (Ct + Cf)/(a0 Cf), is 13.5 % at tt.
 
 The transistor ENC in this table is the integrated ``.noise`` of the model bench's own whole-channel run over its
 10 fC peak, so it differs from the noise bench's by under 0.5 %. The model's ENC, from the block densities under
-Noise densities, is 0.3 to 1.3 % above it. The rows model_enc and model_nonlinearity hold the model's own figures
+Noise densities, is within 0.8 % of it (0.3 % below at slow_hot to 0.8 % above at fast_hot). The rows model_enc and model_nonlinearity hold the model's own figures
 to the specification's limits, because the sweeps below rest on them.
 
 .. image:: enc_cdet.png
@@ -1198,10 +1200,10 @@ Limits of the model:
   from it.
 - Cin falls from about 11 pF at 1 kHz to 7 pF above 10 MHz (Miller effect at x), and the model keeps one value,
   weighted to the pulse band. Its spread over that band is 8 to 16 %.
-- The open-loop fit leaves at most 3.0 % weighted error, the shaper's 1.5 % and the follower's 0.2 %. The
-  preamplifier rebuilt from the open loop meets the simulated closed-loop preamplifier within 1.3 to 1.8 %, and
+- The open-loop fit leaves at most 3.0 % weighted error, the shaper's 1.8 % and the follower's 0.2 %. The
+  preamplifier rebuilt from the open loop meets the simulated closed-loop preamplifier within 1.4 to 1.8 %, and
   the bench stops if it misses by more than 10 %. The network that stands for the preamplifier's output
-  impedance in the shaper's deck fits it within 4.6 %.
-- The white and 1/f forms follow the block noise spectra only roughly, within 18 to 22 % rms for the
-  preamplifier and the shaper and 62 to 65 % for the follower, whose input noise falls over the whole band. The
+  impedance in the shaper's deck fits it within 4.5 %.
+- The white and 1/f forms follow the block noise spectra only roughly, within 17 to 22 % rms for the
+  preamplifier and the shaper and 61 to 64 % for the follower, whose input noise falls over the whole band. The
   integrated output noise, which sets the ENC, agrees far better (Noise densities).

@@ -446,4 +446,4 @@ Entry X3 is open: its row stands and is not met.
        multiplied devices, which the models treat exactly as separate fingers; the small-signal decks take their
        operating point by source stepping; the function and power decks take steps of up to 100 ns during
        start-up; make check runs the configurations in three lanes. No row, bench or corner is dropped.
-     - CI time of the whole run, in the datasheet
+     - CI time of the whole run (19 min 12 s at commit 0b93a36), in the design notes
