@@ -25,8 +25,8 @@ The chain has four blocks:
                   └──── feedback                                           ▲ baseline
    bias: constant-gm reference with start-up ──► ipreamp, iota, ifollower, baseline
 
-The preamplifier core is drawn and is simulated extracted (capacitance only) in every channel bench. The bias
-leaf of the core, the shaper, the OTA, the follower and the reference are schematics with estimated wire loads.
+Every leaf is drawn, and every channel bench simulates the leaves extracted, with capacitance only or with wiring
+resistance too (Results).
 
 Pins
 ----
@@ -55,7 +55,7 @@ The channel is the subcircuit ``channel`` with seven ports. Each supply port is 
        resistive load.
    * - vdd
      - supply
-     - 1.08 to 1.32 V, 3.43 mA at tt
+     - 1.08 to 1.32 V; for its current see Supply current
      - the supply of the bias, the preamplifier and the shaper
    * - vss
      - ground
@@ -68,16 +68,16 @@ The channel is the subcircuit ``channel`` with seven ports. Each supply port is 
        return. It taps no substrate.
    * - vddo
      - supply
-     - the same supply as vdd, 0.21 mA at tt
-     - the supply of the follower, the output stage
+     - the same supply as vdd; for its current see Supply current
+     - the supply of the follower and of the bias cell's baseline drop
    * - vsso
      - ground
      - 0 V
      - the follower's drain, the return of the output stage. It taps no substrate.
 
 The levels are the baselines of the headroom bench before its signal, from the CI run named under Results
-(``python3 doc/plots.py levels`` on its headroom run folders). The supply currents are the power bench's block
-currents at tt (Supply current).
+(``python3 doc/plots.py levels`` on its headroom run folders). No bench measures the vdd and vddo pins apart;
+Supply current gives each block's current.
 
 Instantiating the channel
 -------------------------
@@ -147,10 +147,9 @@ Supply current
 --------------
 
 The channel draws 3.61 mA at tt, 4.33 mW, against the specification's 5 mW at typical. The preamplifier core
-takes four fifths of it, most of that in M1 and the split source. The follower alone runs on vddo. Power rises to
-7.45 mW at fast_hot, where the constant-gm reference's current, set by its resistor and the devices' mobility, rises
-with the bcs resistors and the heat, and the supply is 1.32 V. The
-specification gives power at typical only.
+takes four fifths of it, most of that in M1 and the split source. Power rises to 7.45 mW at fast_hot, where the
+constant-gm reference's current, set by its resistor and the devices' mobility, rises with the bcs resistors and
+the heat, and the supply is 1.32 V. The specification gives power at typical only.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +160,7 @@ specification gives power at typical only.
      - preamp_bias (mA)
      - preamp (mA)
      - shaper (mA)
-     - follower, vddo (mA)
+     - follower (mA)
      - Power (mW)
    * - tt
      - 1.2 V
@@ -232,8 +231,8 @@ The block currents are the means over 15 to 20 us of the power bench's second ch
 its blocks with a 0 V probe in each block's supply (``benches/power.sp``); the bench fails when their sum leaves
 the first channel's current by more than 0.5 %. The corners are from ``signoff sim signoff/galpeak.toml power
 --corner tt,slow_cold,slow_hot,fast_hot`` at commit 0b93a36 and the crossings from ``make crossings`` at commit
-d6049fe, with every leaf extracted for capacitance. The follower's column includes the baseline's drop in the
-bias cell, which also runs on vddo (about 20 uA).
+d6049fe, with every leaf extracted for capacitance. The bias column includes the baseline's drop, which the bias
+cell draws from vddo. The vddo pin carries the follower column and that drop.
 
 Supply rejection
 ----------------

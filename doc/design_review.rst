@@ -398,8 +398,8 @@ Review of the channel on a real supply
 
 After the dropout start-up, the supply bench, the model from block decks and the output stage's own supply pair
 were in place, the channel was reviewed with sags that stop short of 0 V, a skew between vdd and vddo, a reading of
-the supply paths and the CI time. Entries X1, X2 and X4 were repaired together with the drawing of every leaf.
-Entry X3 is open: its row stands and is not met.
+the supply paths and the CI time. Entries X1, X2 and X4 were repaired together with the drawing of every leaf,
+and X5 in the datasheet. Entry X3 is open: its row stands and is not met.
 
 .. list-table::
    :header-rows: 1
@@ -447,3 +447,8 @@ Entry X3 is open: its row stands and is not met.
        operating point by source stepping; the function and power decks take steps of up to 100 ns during
        start-up; make check runs the configurations in three lanes. No row, bench or corner is dropped.
      - CI time of the whole run (19 min 12 s at commit 0b93a36), in the design notes
+   * - X5
+     - The datasheet gave vddo as the follower's supply alone, at 0.21 mA, and most leaves as schematics.
+     - minor
+     - Pins and Supply current put the baseline drop on vddo, without pin currents; every leaf is stated drawn.
+     - words only, no run
