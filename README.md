@@ -31,9 +31,9 @@ a configuration of its own with zero DRC errors with the kit's deck, an LVS matc
 the block alone, and `layout/channel.py` assembles the leaves in one row with straps from a table, which
 `signoff/channel.toml` checks whole: DRC, LVS against `cells/channel.spice` and the 10 fC gain of the channel
 extracted flat. M1 and its replica return to their own pin, `vssin`, to which the detector returns, the
-follower runs on a supply pair of its own, `vddo` and `vsso`, and `vddo` also feeds the bias cell's baseline
-drop. A planted layout fault (a Cf half wired to the feedback track) must fail the core's LVS. The assembled
-channel is 967.2 um by 164.0 um, 0.159 mm2.
+follower runs on a supply pair apart from the other blocks, `vddo` and `vsso`, and `vddo` also feeds the bias
+cell's baseline drop. A planted layout fault (a Cf half wired to the feedback track) must fail the core's LVS.
+The assembled channel is 967.2 um by 164.0 um, 0.159 mm2.
 
 ![drawn channel](doc/channel.png)
 
