@@ -24,6 +24,7 @@ DRAWN := preamp preamp_bias ota shaper_network follower bias
 layout:
 	@for cell in $(DRAWN); do echo "$(PYTHON) layout/$$cell.py"; $(PYTHON) layout/$$cell.py || exit 1; done
 	$(PYTHON) layout/channel.py
+	klayout -zz -rd files="$(foreach cell,$(DRAWN) channel,build/gds/$(cell).gds)" -r layout/wide_spacing.py
 
 # Magic's extraction of the drawn leaves with capacitance only, each leaf's parallel fingers merged into multiplied
 # devices for signoff/galpeak.toml; emptying the netlist entries of [vars] makes signoff extract run Magic itself

@@ -926,7 +926,10 @@ Layout and area
 Every leaf is drawn by its own script in layout/ and passes the kit's DRC and LVS in its own configuration, and
 layout/channel.py assembles them in one row: bias, preamp_bias, the preamplifier core, the shaper's network, its
 OTA and the follower, with the straps, the bias bus above the row and the supply lines on TopMetal1. The assembled
-channel passes DRC and LVS against cells/channel.spice in signoff/channel.toml. The sizes are the bounding boxes
+channel passes DRC and LVS against cells/channel.spice in signoff/channel.toml. The kit's deck, as signoff runs
+it, does not report the spacing rules for wide lines (M1.e, M1.f, Mn.e, Mn.f) where both lines are wide, so
+``make layout`` checks them on every leaf and on the channel with layout/wide_spacing.py, which finds no fault
+(``make layout``, which CI runs). The sizes are the bounding boxes
 of the top cells that ``make layout`` writes (``python3 doc/area.py build/gds``); the device area is W times L of
 every MOS, resistor strip and MIM plate of the schematic.
 

@@ -140,6 +140,7 @@ def tie_distance(actives, ties, step=0.25):
 CONTACT, CONTACT_PITCH = 0.16, 0.36
 BAR_LOW, BAR_HIGH = 0.25, 0.65  # gate bar above the active, over the width
 BUS = 1.2  # Metal2 over a row kept narrow, for less capacitance on the drains
+BUS_GAP = 0.24  # between a row's two buses: Mn.e, 0.24 um beside a line wider than 0.39 um over more than 1 um
 
 
 def finger_pitch(length):
@@ -211,7 +212,8 @@ def mos_row(drawing, x0, y0, width, length, sequence, bottom, pmos, spread=0.6):
         for row in range(count):
             y = first + row * CONTACT_PITCH
             drawing.box("cont", centre - 0.08, y, centre + 0.08, y + CONTACT)
-        low, high = (y0, min(split - 0.105, y0 + BUS)) if net in bottom else (max(split + 0.105, y0 + width - BUS), y0 + width)
+        low, high = ((y0, min(split - BUS_GAP / 2, y0 + BUS)) if net in bottom
+                     else (max(split + BUS_GAP / 2, y0 + width - BUS), y0 + width))
         drawing.box("metal1", centre - 0.08, y0, centre + 0.08, y0 + width, net)
         drawing.box("metal1", centre - 0.11, low, centre + 0.11, high, net)  # wider only where the vias are
         drawing.cuts("via1", centre - 0.095, low, centre + 0.095, high, 0.19, 0.22, 0.05)

@@ -30,7 +30,9 @@ filters (`preamp_bias`), the preamplifier core (`preamp`), the shaper's network 
 a configuration of its own with zero DRC errors with the kit's deck, an LVS match, its extraction and one row on
 the block alone, and `layout/channel.py` assembles the leaves in one row with straps from a table, which
 `signoff/channel.toml` checks whole: DRC, LVS against `cells/channel.spice` and the 10 fC gain of the channel
-extracted flat. M1 and its replica return to their own pin, `vssin`, to which the detector returns, the
+extracted flat. `make layout` also holds every leaf and the channel to the kit's spacing rules for wide lines
+(M1.e, M1.f, Mn.e and Mn.f) with `layout/wide_spacing.py`, since the kit's deck as `signoff` runs it does not report
+them (Known issues). M1 and its replica return to their own pin, `vssin`, to which the detector returns, the
 follower runs on a supply pair apart from the other blocks, `vddo` and `vsso`, and `vddo` also feeds the bias
 cell's baseline drop. A planted layout fault (a Cf half wired to the feedback track) must fail the core's LVS.
 The assembled channel is 967.2 um by 164.0 um, 0.159 mm2.
@@ -135,12 +137,21 @@ The project needs these tools, which CI expects on the machine:
 - Python 3.11 or later with NumPy, pytest, gdstk and matplotlib (CI installs them in a virtual environment).
   CI does not run `make plots`, but its tests draw the plots from small tables.
 
+## Known issues
+
+- The kit's KLayout deck, which `signoff` runs for each layout's DRC, measures the spacing rules for wide lines
+  (M1.e, M1.f, Mn.e, Mn.f) between a metal and its own wide part, and reports no fault where two lines that are
+  both wide sit closer than the rule, such as two Metal2 lines 1.1 um wide 0.21 um apart. `make layout` runs
+  `layout/wide_spacing.py`, which measures these rules between the lines themselves, on every drawn leaf and the
+  channel, and fails on any fault; it finds none in them now, and `tests/test_wide_spacing.py` holds it to known
+  answers.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file: leaves bias, preamp, preamp_bias, ota, shaper_network, follower; parents shaper and channel |
-| layout/ | one gdstk script a leaf, the helpers they share, the channel's assembly, the PCell step, the finger merge and the plot |
+| layout/ | one gdstk script a leaf, the helpers they share, the channel's assembly, the PCell step, the check of the wide-line spacing rules, the finger merge and the plot |
 | benches/ | the sensor model, one ngspice deck a bench, and `measure.py`, which turns their tables into figures |
 | gmid/ | the gm/ID sweep, its tables and the look-up used to size the devices |
 | model/ | the Python model of the channel, its fits, the model bench with its block decks, and the sweeps |
