@@ -928,8 +928,8 @@ layout/channel.py assembles them in one row: bias, preamp_bias, the preamplifier
 OTA and the follower, with the straps, the bias bus above the row and the supply lines on TopMetal1. The assembled
 channel passes DRC and LVS against cells/channel.spice in signoff/channel.toml. The kit's deck, as signoff runs
 it, does not report the spacing rules for wide lines (M1.e, M1.f, Mn.e, Mn.f) where both lines are wide, so
-``make layout`` checks them on every leaf and on the channel with layout/wide_spacing.py, which finds no fault
-(``make layout``, which CI runs). The sizes are the bounding boxes
+``make layout`` checks them on every leaf and on the channel with layout/wide_spacing.py; it found no fault in
+the CI run of a clean clone at commit d252c79. The sizes are the bounding boxes
 of the top cells that ``make layout`` writes (``python3 doc/area.py build/gds``); the device area is W times L of
 every MOS, resistor strip and MIM plate of the schematic.
 

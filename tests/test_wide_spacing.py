@@ -137,7 +137,7 @@ def test_very_wide_lines_keep_their_larger_space(report):
 @pytest.mark.parametrize("width", ROWS)
 def test_a_rows_two_buses_keep_the_wide_line_space(report, width):
     probe = row(width)
-    buses = sorted({box[1:4:2] for net, layer, box in probe.shapes if layer == "metal2" and net in "ds"})
+    buses = sorted({box[1:4:2] for net, layer, box in probe.shapes if layer == "metal2" and net in ("d", "s")})
     assert len(buses) == 2 and buses[1][0] - buses[0][1] == pytest.approx(drawing.BUS_GAP)
     assert report[1][probe.cell.name] == []
 

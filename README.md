@@ -141,7 +141,7 @@ The project needs these tools, which CI expects on the machine:
 
 - The kit's KLayout deck, which `signoff` runs for each layout's DRC, measures the spacing rules for wide lines
   (M1.e, M1.f, Mn.e, Mn.f) between a metal and its own wide part, and reports no fault where two lines that are
-  both wide sit closer than the rule, such as two Metal2 lines 1.1 um wide 0.21 um apart. `make layout` runs
+  both wide sit closer than the rule, such as two Metal2 lines about 1.1 um wide and 0.21 um apart. `make layout` runs
   `layout/wide_spacing.py`, which measures these rules between the lines themselves, on every drawn leaf and the
   channel, and fails on any fault; it finds none in them now, and `tests/test_wide_spacing.py` holds it to known
   answers.
